@@ -1,0 +1,283 @@
+Design review
+=============
+
+The SLANT architecture describes slant_vco, a 2.4 GHz NMOS cross-coupled LC
+oscillator at 1.2 V on SKY130, together with the layout primitives, benches and
+sign-off configurations that build it. The plan was reviewed once against the
+specification before any design work began. The review was divided among three
+reviewers by kind of failure: ordinary operation, limits and mode changes, and
+budgets. Failing cases were worked through with short ngspice runs on the kit
+models, and findings that overlapped are given once below. Every fix was
+written into the SLANT architecture, and no limit of the specification was
+changed.
+
+Apart from the transconductance row of the pair test key, the parts that
+would cover these findings are not built yet. They stand as rows of the
+project's pending list, and the rows are named in the tables below.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 26 26 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage
+   * - 1
+     - A pfet_01v8 mirror pulls the IREF pin below VSS.
+     - serious
+     - A long pfet_01v8 has a threshold near 1 V. At 100 uA the mirror diode
+       needs a VSG of 1.16 V at tt and 1.26 V at ss, -40 C, 1.14 V. The IREF
+       pin then sits at +43 mV at tt and between -123 mV and -264 mV at the
+       cold crossing and at the 1.09 V point of the pushing bench. Only the
+       ideal current source of the bench allows this.
+     - The current source and its diode are pfet_01v8_lvt with L of at least
+       1 um. The IREF pin is then at 0.47 V at tt and 0.25 V at the cold
+       crossing.
+     - The osc bench prints iref_v, a project goal holds it at 0.25 V or
+       more, and the crossing runs include ss, -40 C, 1.14 V. Not built yet.
+       Pending rows slant:goal:iref_pin and slant:study:crossings.
+   * - 2
+     - The start-up figure passes an oscillator that never starts.
+     - serious
+     - With the pair cut to 0.6 um fingers the envelope decays from 0.55 mV
+       to 49 uV at tt and to 4e-14 V at ss_hot. It first reaches 90 % of its
+       own final value at the kick, and startup_ns reads about 0 ns. A single
+       kick also decays to solver round-off before the mirror turns on at 44
+       to 90 ns, and the healthy figure then depends on the time step and on
+       the netlist order.
+     - The settled swing must be at least 0.6 Vpp and agree within 2 % over
+       the last two windows of a run of at least 400 ns. Otherwise the run
+       length is printed. A fixed-seed trrandom current into OUTP lasts for
+       the whole run.
+     - Unit cases of the startup bench for a dead run, a still-growing run
+       and a healthy run, and the pair-width fault, which must fail
+       spec:startup. Not built yet. Pending rows vco:spec:startup* and
+       slant:fault:pair_width_cut.
+   * - 3
+     - The spiral Q at ss_hot prevents start-up and thins the swing.
+     - serious
+     - The met5 sheet resistance rises from 0.0275 to 0.032 ohm/sq at res
+       high, and tc1 of 3.5e-3/K with tc2 of -7.5e-7/K2 add 33 % at 125 C.
+       A Q of 10 at tt falls to 6.8. With the varactor loss at VTUNE = 0 V
+       each pair device needs at least 6.3 mS at 1 mA. A 20 um pair gives
+       6.1 mS and did not start within 400 ns. The swing estimate of 0.98 Vpp
+       scales to 0.57 to 0.67 Vpp at this corner.
+     - The pair and the current are sized at ss_hot with VTUNE = 0 V and the
+       corner Q of the model. A 40 um pair started in 146 ns with 0.84 Vpp,
+       and an 80 um pair in 110 ns with 0.96 Vpp. The spiral model takes its
+       resistance from the kit's met5 resistor model, which carries the res
+       corner and the temperature coefficients.
+     - The pair_gm row of the primitives configuration holds one device of
+       the extracted pair test key (8 fingers of 5 um) at 6.3 mS or more at
+       1 mA at every corner. The startup and swing rows at ss_hot and
+       VTUNE = 0 V, and an inductor model test at ss_hot, are not built yet.
+       Pending rows vco:spec:startup*, vco:spec:swing* and
+       slant:model:spiral.
+   * - 4
+     - A tool row on the assembly would keep the whole VCO open.
+     - serious
+     - Magic joins OUTP, OUTN and CT through the met5 spiral, and the kit's
+       KLayout deck has its inductor extraction commented out. Any
+       configuration that contains slant_vco therefore ends SIGNOFF OPEN, and
+       ``signoff run --release`` allows no open item.
+     - slant_vco_core is signed off alone in signoff/vco.toml and can reach
+       SIGNOFF PASS. The assembly slant_vco has its own configuration
+       (signoff/vco_top.toml) for DRC. Its LVS and PEX items become 'tool:'
+       rows only after the ``extracted`` route has been tried. The project's
+       own assembly check stands in, and the datasheet states that the
+       assembly cannot be released while that row stands.
+     - ``signoff run`` on both configurations and the tests of the assembly
+       check. Not built yet. Pending rows slant:config:vco_top and
+       slant:check:top_assembly.
+   * - 5
+     - CI cannot simulate the raw extraction.
+     - serious
+     - Magic extracts each varactor finger as its own instance, which gives
+       340 in the core. Single-threaded ngspice needs 50 to 60 s per
+       nanosecond of simulated time for them, against about 1 s/ns when they
+       are merged. The benches need about 21,000 ns, which is 150 h on 2
+       cores.
+     - A merged simulation netlist is written from Magic's extraction and
+       given to signoff through each cell's ``extracted`` key. Benches start
+       from the bias point where this is allowed, and a whole run must end
+       within 45 minutes on 2 cores. Note that m=20 on a cap_var_lvt instance
+       equals 20 instances exactly. vm=20 is 3.7 % low in Cs but carries the
+       kit's mismatch scaling.
+     - A test of the merged netlist against repeated instances in an AC run
+       and a short mismatch run, and one timed whole run on 2 cores. Not
+       built yet. Pending rows slant:netlist:merged and slant:budget:ci_time.
+   * - 6
+     - The mismatch runs get no VTUNE.
+     - minor
+     - The imbalance row has no ``at`` entry. Its 40 runs of the osc deck
+       meet ``{vtune}`` undefined, and ngspice stops with "Undefined
+       parameter [vtune]".
+     - Every deck sets ``.param vtune=0.6`` before its first use.
+     - spec:imbalance in ``signoff run``. Not built yet. Pending row
+       vco:spec:imbalance*.
+   * - 7
+     - Signed figures are compared with a lone maximum.
+     - minor
+     - By the ngspice convention i(VDD) is negative (-2.06 mA), and a signed
+       imbalance is negative in about half of the samples. signoff fails a
+       figure that meets a lone maximum only by being negative.
+     - core_ma, imbalance_pct and pushing_mhz_per_v are printed as
+       magnitudes.
+     - Unit tests with both orders of the two amplitudes and both signs of
+       the current. Not built yet. These tests have no row of their own, and
+       the figures stand under pending rows vco:spec:core_current*,
+       vco:spec:imbalance* and vco:spec:pushing*.
+   * - 8
+     - The spur figure depends on a VTUNE that is not stated.
+     - minor
+     - The sideband is Kvco x 1 mV / (2 x 10 MHz). A Kvco of 428 to
+       453 MHz/V near VTUNE = 0.3 V gives -33 dBc against a limit of
+       -40 dBc, while the flat region above 0.6 V passes without meaning.
+     - The spur bench runs at VTUNE = 0.3 V. The stretch row is expected to
+       print as unmet, gates nothing and keeps its limit.
+     - The spur bench and its comparison with the narrow-band FM sideband
+       ("CMOS RF VCO Design with Substrate Noise Consideration", equation
+       4.13). Not built yet. Pending row slant:stretch:spur.
+   * - 9
+     - The assembly check cannot tell one lead from another.
+     - minor
+     - To Magic the spiral is one met5 net. A check that it joins OUTP, OUTN
+       and CT still passes with the CT and OUTN leads swapped, while the
+       benches use the correctly wired model.
+     - The spiral ends and the centre tap carry the kit's inductor terminal
+       layers (82/26, 82/27 and 82/28). The check requires the lead of each
+       core pin to land on its own terminal.
+     - A swapped-lead test case of the assembly check. Not built yet.
+       Pending row slant:check:top_assembly.
+
+Found sound
+-----------
+
+The review found the following parts of the plan sound. The figures are the
+reviewers' planning figures from runs on the kit models and are not results
+of the project, which replaces each of them with its own extracted result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Planning figure
+   * - Varactor orientation
+     - The gate is on the output and the well is on VTUNE, as required by
+       "CMOS RF VCO Design with Substrate Noise Consideration", section
+       2.1.7, and the n-well capacitance to the substrate hangs on VTUNE.
+   * - Current source at the top against pushing
+     - The supply pushing is 3 to 13 MHz/V at the corners against a limit
+       of 60 MHz/V.
+   * - Core current
+     - The core draws 2.05 mA against a limit of 3 mA.
+   * - Band
+     - The band at tt is 2.32 GHz to 2.68 GHz with about 180 fF per side left
+       for wiring and the spiral.
+   * - Frequency resolution
+     - With 100 periods at a 2 ps step, repeated runs differ by 0.3 to
+       0.9 MHz. A pushing of 60 MHz/V is a change of 6 MHz over 0.1 V.
+   * - Halved-varactor fault
+     - f_min rises to about 2.56 GHz, and the tuning_low row fails.
+
+Second review
+-------------
+
+The plan was reviewed a second time by reading the SLANT architecture and the
+specification only. Nothing was simulated, and the figures below are rough
+estimates taken from the plan's own numbers. Five cases were found, and the
+project adopts one rule for each.
+
+Wiring and lead parasitics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tank wiring and the leads to the spiral carry resistance and inductance
+that no simulation contains. The merged netlist keeps only capacitors, and the
+leads belong to slant_vco, which is not simulated. A met1 trunk of about
+2.5 ohm per side adds about 5 ohm in all to the spiral's 8.6 ohm at ss_hot.
+This could lower the swing at ss_hot from 0.84 Vpp to about 0.55 Vpp, which is
+below the 0.6 Vpp limit of the swing row.
+
+The resistance and inductance of the wiring and the leads are computed from
+the layout at each res corner and placed in series in the spiral include.
+Every row of the specification must hold with them in place.
+
+Open and shorted turns
+~~~~~~~~~~~~~~~~~~~~~~
+
+The assembly check removes every shape under the inductor marker before it
+compares nets. It therefore cannot see an open underpass, such as a missing
+via4, or a shorted turn.
+
+Before the shapes are removed, the check requires OUTP, CT and OUTN to be
+joined through the spiral. The deletion of any single turn segment or
+underpass must separate OUTP from OUTN. An open turn and a shorted turn are
+test cases of the check.
+
+Benches at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing runs use only the shortest bench, which is the osc bench, and
+pushing and start-up are never measured at a crossing. At ss, -40 C, 1.14 V
+the current source may leave saturation, and the output common mode may then
+follow VDD.
+
+At every crossing the osc, startup and pushing benches are run at VTUNE 0,
+0.6 and 1.2 V, and each figure is compared with its row.
+
+IREF pin gate
+~~~~~~~~~~~~~
+
+No item fails when the IREF pin falls below 0.25 V. The pin is held only by a
+printed figure and by a goal at the three corners, and the cold crossing is
+run outside CI.
+
+A failing IREF pin must fail a gate. The proposed means is for the osc bench
+to print swing_vpp as 0 when iref_v is below 0.25 V. The crossing ss, -40 C,
+1.14 V becomes a permanent corner of the project's configuration.
+
+Simulation time
+~~~~~~~~~~~~~~~
+
+A whole run must end within 45 minutes on 2 cores, which is 5,400
+core-seconds. For the 21,000 ns of the benches this allows about 0.26 s per
+simulated nanosecond, while the merged netlist of the plan runs at a few
+seconds per nanosecond. The startup row alone covers 3 corners, 3 VTUNE points
+and 400 ns per run, which needs 7,200 core-seconds at 2 s/ns.
+
+One run of the merged core is timed before the benches are written, with a
+target of 0.2 s/ns. The target is to be reached by combining the parasitic
+capacitors of each net pair and by reducing the number of device instances.
+
+Status
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Rule
+     - Status
+     - Pending row
+   * - Wiring and lead parasitics in the spiral include
+     - not built yet
+     - slant:model:spiral
+   * - Open and shorted turns in the assembly check
+     - not built yet
+     - slant:check:top_assembly
+   * - Benches at the crossings
+     - not built yet
+     - slant:study:crossings
+   * - IREF pin gate
+     - not built yet
+     - slant:goal:iref_pin
+   * - Simulation time
+     - not built yet
+     - slant:budget:ci_time

@@ -1,0 +1,126 @@
+"""Drawing on a klayout.db cell in micrometres."""
+
+from dataclasses import dataclass
+from math import floor
+
+import klayout.db as db
+
+from slant.tech import LAYERS, snap, value
+
+DBU = 0.001
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0),
+                   max(self.x1, other.x1), max(self.y1, other.y1))
+
+
+def centred_run(start, stop, size, space):
+    """Lower edges of as many cuts of `size` at pitch size + space as fit in [start, stop], centred."""
+    count = floor(round((stop - start + space) / (size + space), 6))
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    first = snap(start + (stop - start - used) / 2)
+    return [snap(first + index * (size + space)) for index in range(count)]
+
+
+class Canvas:
+    """One cell of a layout, drawn in micrometres on named kit layers."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    @property
+    def name(self):
+        return self.cell.name
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def rect(self, layer, box):
+        to_dbu = lambda x: int(round(snap(x) / DBU))
+        shape = db.Box(to_dbu(box.x0), to_dbu(box.y0), to_dbu(box.x1), to_dbu(box.y1))
+        if shape.empty() or shape.width() <= 0 or shape.height() <= 0:
+            raise ValueError(f"empty {layer} rectangle {box}")
+        self.cell.shapes(self.layer(layer)).insert(shape)
+        return box
+
+    def polygon(self, layer, points):
+        to_dbu = lambda x: int(round(snap(x) / DBU))
+        self.cell.shapes(self.layer(layer)).insert(
+            db.Polygon([db.Point(to_dbu(x), to_dbu(y)) for x, y in points]))
+
+    def cuts(self, layer, box, size, space):
+        """A centred array of square cuts inside box; returns the cut boxes."""
+        placed = []
+        for x in centred_run(box.x0, box.x1, size, space):
+            for y in centred_run(box.y0, box.y1, size, space):
+                placed.append(self.rect(layer, Box(x, y, x + size, y + size)))
+        if not placed:
+            raise ValueError(f"no {layer} cut fits in {box}")
+        return placed
+
+    def pin(self, metal, box, net):
+        """A pin shape and its label on a metal, over drawn metal of the same net."""
+        self.rect(f"{metal}.pin", box)
+        number, datatype = LAYERS[f"{metal}.label"]
+        to_dbu = lambda x: int(round(snap(x) / DBU))
+        self.cell.shapes(self.layout.layer(number, datatype)).insert(
+            db.Text(net, db.Trans(db.Point(to_dbu(box.cx), to_dbu(box.cy)))))
+
+    def place(self, other, dx=0.0, dy=0.0, mirror_x=False):
+        to_dbu = lambda x: int(round(snap(x) / DBU))
+        trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, to_dbu(dx), to_dbu(dy))
+        self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
+
+    def bbox(self, layer=None):
+        box = self.cell.bbox() if layer is None else self.cell.bbox(self.layer(layer))
+        return Box(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+
+
+def via1_stack(canvas, box):
+    """via1 cuts in a box that met1 and met2 already cover with their enclosures."""
+    return canvas.cuts("via1", box, value("via.1a"), value("via.2"))
+
+
+def via2_stack(canvas, box):
+    return canvas.cuts("via2", box, value("via2.1a"), value("via2.2"))

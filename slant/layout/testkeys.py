@@ -1,0 +1,70 @@
+"""Test keys: each primitive alone inside its p+ guard ring.
+
+    python -m slant.layout.testkeys build/gds
+"""
+
+import sys
+from pathlib import Path
+
+from slant.layout.draw import Box, Canvas, new_layout
+from slant.layout.guard_ring import guard_ring, ring_sides
+from slant.layout.pair import cross_coupled_pair
+from slant.keys import BANK, PAIR
+from slant.layout.varactor import varactor_bank
+from slant.tech import snap, value
+
+RING_WIDTH = 0.5
+RING_MARGIN = 1.0
+
+
+
+def _ring_around(layout, top, contents, margin=RING_MARGIN):
+    box = contents.bbox()
+    inner = Box(snap(box.x0 - margin), snap(box.y0 - margin), snap(box.x1 + margin), snap(box.y1 + margin))
+    ring = guard_ring(layout, inner, "p", RING_WIDTH, "VSS", name=f"{top.name}_ring")
+    top.place(ring)
+    return inner
+
+
+def _tie_to_ring(top, inner, y0, y1):
+    """Carry a met2 source bus out to both sides of the ring, and down to its met1."""
+    via = value("via.1a")
+    left, right = ring_sides(inner, RING_WIDTH)[2:]
+    top.rect("met2", Box(left.x0, y0, right.x1, y1))
+    for side in (left, right):
+        top.cuts("via1", Box(side.cx - via / 2, y0 + value("via.5a"), side.cx + via / 2, y1 - value("via.5a")),
+                 via, value("via.2"))
+
+
+def pair_test_key(layout, name="slant_pair_tk", **sizes):
+    top = Canvas(layout, name)
+    pair, layout_plan = cross_coupled_pair(layout, name=f"{name}_pair", **(PAIR | sizes))
+    top.place(pair)
+    inner = _ring_around(layout, top, pair)
+    source = layout_plan.buses["VSS"]
+    _tie_to_ring(top, inner, source.y0, source.y1)
+    top.cell.flatten(True)
+    return top
+
+
+def bank_test_key(layout, name="slant_varbank_tk", **sizes):
+    top = Canvas(layout, name)
+    bank, _ = varactor_bank(layout, name=f"{name}_bank", **(BANK | sizes))
+    top.place(bank)
+    _ring_around(layout, top, bank)
+    top.cell.flatten(True)
+    return top
+
+
+def build(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for maker in (pair_test_key, bank_test_key):
+        layout = new_layout()
+        top = maker(layout)
+        layout.write(str(folder / f"{top.name}.gds"))
+        print(f"wrote {folder / top.name}.gds")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")

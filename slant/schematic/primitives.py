@@ -1,0 +1,58 @@
+"""Hdl21 modules of the primitives, at the same sizes as their layouts."""
+
+import hdl21 as h
+from vlsirtools import SpiceType
+
+from slant.sizes import BankSizes, PairSizes
+
+
+@h.paramclass
+class DeviceSize:
+    w = h.Param(dtype=float, desc="width of one finger in um")
+    l = h.Param(dtype=float, desc="length in um")
+
+
+nfet_01v8_lvt = h.ExternalModule(
+    domain="sky130",
+    name="sky130_fd_pr__nfet_01v8_lvt",
+    desc="kit nfet_01v8_lvt",
+    port_list=[h.Port(name=name) for name in ("d", "g", "s", "b")],
+    paramtype=DeviceSize,
+    spicetype=SpiceType.SUBCKT,
+)
+
+cap_var_lvt = h.ExternalModule(
+    domain="sky130",
+    name="sky130_fd_pr__cap_var_lvt",
+    desc="kit cap_var_lvt, gate c0, well c1, substrate b",
+    port_list=[h.Port(name=name) for name in ("c0", "c1", "b")],
+    paramtype=DeviceSize,
+    spicetype=SpiceType.SUBCKT,
+)
+
+
+def cross_coupled_pair(sizes: PairSizes, name="slant_pair"):
+    """Device A drains to OUTP with its gate on OUTN, device B the reverse.
+
+    Each finger is its own instance, as the layout draws it. The shorted
+    dummies carry no current and are left out.
+    """
+    module = h.Module(name=name)
+    module.OUTP = h.Port()
+    module.OUTN = h.Port()
+    module.VSS = h.Port()
+    finger = nfet_01v8_lvt(DeviceSize(w=sizes.finger_width, l=sizes.length))
+    module.a = sizes.fingers * finger(d=module.OUTP, g=module.OUTN, s=module.VSS, b=module.VSS)
+    module.b = sizes.fingers * finger(d=module.OUTN, g=module.OUTP, s=module.VSS, b=module.VSS)
+    return module
+
+
+def varactor_bank(sizes: BankSizes, name="slant_varbank"):
+    """Every gate on C0, the well on C1, the well's substrate on VSS."""
+    module = h.Module(name=name)
+    module.C0 = h.Port()
+    module.C1 = h.Port()
+    module.VSS = h.Port()
+    finger = cap_var_lvt(DeviceSize(w=sizes.finger_width, l=sizes.length))
+    module.v = sizes.fingers * finger(c0=module.C0, c1=module.C1, b=module.VSS)
+    return module

@@ -1,0 +1,102 @@
+"""Sizes of the primitives, checked against the kit rules.
+
+Both the layout generators and the Hdl21 modules take these, so a size that
+breaks a rule is refused before anything is drawn or netlisted.
+"""
+
+from dataclasses import dataclass
+from math import isfinite
+
+from slant.tech import GRID, Rule, RuleError, on_grid, rule
+
+
+class SizeError(ValueError):
+    """A size that is missing, of the wrong type or off the grid."""
+
+
+def _length(name, x):
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise SizeError(f"{name} must be a length in micrometres, not {x!r}")
+    if not isfinite(x):
+        raise SizeError(f"{name} must be finite, not {x!r}")
+    if not on_grid(x):
+        raise SizeError(f"{name} = {x!r} is off the {GRID} um manufacturing grid")
+    return float(x)
+
+
+def _count(name, x):
+    if isinstance(x, bool) or not isinstance(x, int):
+        raise SizeError(f"{name} must be a whole number, not {x!r}")
+    return x
+
+
+def _at_least(name, x, limit):
+    if x < limit.value - 1e-9:
+        raise RuleError(limit, name, x)
+
+
+# limits of the primitives themselves, beside the kit rules
+PAIR_PATTERN = Rule("slant.pair.1", 4, "fingers per device must be a multiple of 4 for the ABBA pattern")
+PAIR_DUMMIES = Rule("slant.pair.2", 1, "at least one shorted dummy finger at each end")
+BANK_FINGERS = Rule("slant.bank.1", 1, "at least one varactor finger")
+BANK_ROWS = Rule("slant.bank.2", 1, "at least one row, and the fingers must split evenly into the rows")
+RING_WIDTH = Rule("slant.ring.1", 0.29, "minimum guard-ring width for a contacted tap under met1")
+RING_KINDS = ("p", "n")
+
+
+@dataclass(frozen=True)
+class PairSizes:
+    finger_width: float
+    length: float
+    fingers: int
+    dummies: int = 1
+
+    def __post_init__(self):
+        _length("finger_width", self.finger_width)
+        _length("length", self.length)
+        _count("fingers", self.fingers)
+        _count("dummies", self.dummies)
+        _at_least("finger_width", self.finger_width, rule("difftap.2"))
+        _at_least("length", self.length, rule("poly.1a"))
+        if self.fingers < PAIR_PATTERN.value or self.fingers % PAIR_PATTERN.value:
+            raise RuleError(PAIR_PATTERN, "fingers", self.fingers)
+        _at_least("dummies", self.dummies, PAIR_DUMMIES)
+
+    @property
+    def device_width(self):
+        return self.finger_width * self.fingers
+
+
+@dataclass(frozen=True)
+class BankSizes:
+    finger_width: float
+    length: float
+    fingers: int
+    rows: int = 1
+
+    def __post_init__(self):
+        _length("finger_width", self.finger_width)
+        _length("length", self.length)
+        _count("fingers", self.fingers)
+        _count("rows", self.rows)
+        _at_least("finger_width", self.finger_width, rule("var.2"))
+        _at_least("length", self.length, rule("var.1"))
+        _at_least("fingers", self.fingers, BANK_FINGERS)
+        if self.rows < 1 or self.fingers % self.rows:
+            raise RuleError(BANK_ROWS, "rows", self.rows)
+
+    @property
+    def per_row(self):
+        return self.fingers // self.rows
+
+
+@dataclass(frozen=True)
+class RingSizes:
+    kind: str
+    width: float = 0.5
+
+    def __post_init__(self):
+        if self.kind not in RING_KINDS:
+            raise SizeError(f"kind must be 'p' (p+ tap ring) or 'n' (n-well ring), not {self.kind!r}")
+        _length("width", self.width)
+        _at_least("width", self.width, RING_WIDTH)

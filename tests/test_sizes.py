@@ -1,0 +1,75 @@
+import pytest
+
+from slant.sizes import BankSizes, PairSizes, RingSizes, SizeError
+from slant.tech import RuleError
+
+PAIR = dict(finger_width=5.0, length=0.15, fingers=8, dummies=1)
+BANK = dict(finger_width=2.0, length=0.25, fingers=170, rows=10)
+
+
+@pytest.mark.parametrize("field, bad, good, rule", [
+    ("finger_width", 0.415, 0.42, "difftap.2"),
+    ("length", 0.145, 0.15, "poly.1a"),
+    ("fingers", 6, 4, "slant.pair.1"),
+    ("fingers", 0, 12, "slant.pair.1"),
+    ("fingers", -4, 16, "slant.pair.1"),
+    ("dummies", 0, 1, "slant.pair.2"),
+    ("dummies", -1, 2, "slant.pair.2"),
+])
+def test_pair_limit(field, bad, good, rule):
+    PairSizes(**(PAIR | {field: good}))
+    with pytest.raises(RuleError, match=rule.replace(".", r"\.")):
+        PairSizes(**(PAIR | {field: bad}))
+
+
+@pytest.mark.parametrize("field, bad, good, rule", [
+    ("finger_width", 0.995, 1.0, "var.2"),
+    ("length", 0.175, 0.18, "var.1"),
+    ("fingers", 0, 1, "slant.bank.1"),
+    ("fingers", -10, 10, "slant.bank.1"),
+    ("rows", 0, 1, "slant.bank.2"),
+    ("rows", 2, 1, "slant.bank.2"),
+])
+def test_bank_limit(field, bad, good, rule):
+    base = BANK | {"fingers": 5, "rows": 1}
+    BankSizes(**(base | {field: good}))
+    with pytest.raises(RuleError, match=rule.replace(".", r"\.")):
+        BankSizes(**(base | {field: bad}))
+
+
+def test_ring_limit():
+    RingSizes("p", 0.29)
+    with pytest.raises(RuleError, match=r"slant\.ring\.1"):
+        RingSizes("p", 0.285)
+    with pytest.raises(SizeError, match="kind"):
+        RingSizes("x", 0.5)
+
+
+@pytest.mark.parametrize("field, garbled", [
+    ("finger_width", "5um"),
+    ("finger_width", None),
+    ("finger_width", float("nan")),
+    ("finger_width", True),
+    ("finger_width", 5.0012),
+    ("length", [0.15]),
+    ("fingers", 8.0),
+    ("fingers", "8"),
+    ("dummies", None),
+])
+def test_pair_garbled(field, garbled):
+    with pytest.raises(SizeError, match=field):
+        PairSizes(**(PAIR | {field: garbled}))
+
+
+def test_missing_argument():
+    with pytest.raises(TypeError, match="missing"):
+        PairSizes(finger_width=5.0)
+    with pytest.raises(TypeError, match="missing"):
+        BankSizes(finger_width=2.0, length=0.25)
+
+
+def test_error_names_rule_and_value():
+    with pytest.raises(RuleError) as caught:
+        PairSizes(**(PAIR | {"finger_width": 0.4}))
+    message = str(caught.value)
+    assert "difftap.2" in message and "0.42" in message and "0.4" in message

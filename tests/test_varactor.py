@@ -1,0 +1,43 @@
+import pytest
+
+from slant.layout.testkeys import bank_test_key
+from slant.layout.varactor import varactor_bank
+from slant.tech import RuleError
+
+from conftest import Shapes, closed_ring
+
+
+@pytest.mark.parametrize("fingers, rows", [(170, 10), (12, 3), (1, 1)])
+def test_fingers_and_rows(layout, fingers, rows):
+    canvas, plan = varactor_bank(layout, fingers=fingers, rows=rows)
+    shapes = Shapes(canvas)
+    gates = (shapes["poly"] & shapes["tap"] & shapes["nsdm"] & shapes["nwell"]).merged()
+    assert gates.count() == fingers
+    assert len({gate.bbox().bottom for gate in gates.each()}) == rows
+    assert shapes["nwell"].count() == 1
+    assert shapes["nwell"].bbox().contains(shapes["poly"].bbox().p1)
+    assert shapes.labels() == ["C0", "C1"]
+
+
+def test_gates_joined_and_every_well_piece_contacted(layout):
+    canvas, plan = varactor_bank(layout, fingers=12, rows=3)
+    shapes = Shapes(canvas)
+    assert shapes["poly"].count() == 1
+    pieces = (shapes["tap"] - shapes["poly"]).merged()
+    assert pieces.count() == 3 * (4 + 1)
+    assert pieces.not_interacting(shapes["licon"]).is_empty()
+
+
+def test_bank_test_key_pins_and_ring(layout):
+    top = bank_test_key(layout)
+    shapes = Shapes(top)
+    assert shapes.labels() == ["C0", "C1", "VSS"]
+    ring = shapes["tap"].not_interacting(shapes["nwell"])
+    assert closed_ring(ring)
+    assert shapes["nwell"].bbox().inside(ring.bbox())
+
+
+def test_refuses_before_drawing(layout):
+    with pytest.raises(RuleError, match="var.1"):
+        varactor_bank(layout, length=0.15)
+    assert layout.cells() == 0

@@ -1,0 +1,48 @@
+# SLANT
+
+SLANT is a Python library of layout primitives for LC oscillators on the SKY130 process, together with one complete 2.4 GHz voltage-controlled oscillator built from them. The primitives draw in klayout.db and each comes with an Hdl21 module of the same sizes, so every layout is matched against a schematic that is generated from the same numbers. The isolation structures (guard rings, deep n-well, ground shield) are part of the primitives, so they need not be redrawn for each test chip.
+
+| Primitive | Draws |
+|---|---|
+| cross_coupled_pair | two nfet_01v8_lvt devices interdigitated ABBA, with shorted dummy fingers at both ends and cross-wired gates |
+| varactor_bank | cap_var_lvt fingers in one n-well, gates strapped to C0 and the well to C1 |
+| guard_ring | a closed p+ tap ring at VSS, or an n+ tap ring in n-well at VDD, contacted up to met1 all round |
+
+The deep n-well NMOS, the patterned ground shield, the octagonal spiral and the VCO itself are not drawn yet. signoff/pending lists every part of the specification that is still open.
+
+## Building
+
+Two commands cover the project.
+
+| Command | Does |
+|---|---|
+| `make` | builds every layout and netlist into build/ and runs signoff on every configuration |
+| `make test` | builds the same, runs the unit tests, then `signoff run` whole on every configuration |
+
+The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`. After a change to a module, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
+
+## Tools
+
+The project needs these tools on the machine, and does not install them itself.
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction and the benches |
+| Magic, netgen, KLayout, ngspice | run by signoff |
+| the SKY130 PDK (sky130A) under PDK_ROOT | rules, device models and the tools' set-up |
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and it is not a sign-off.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| slant/tech.py | SKY130 layers and the rule values, each named after its rule |
+| slant/sizes.py | the sizes of each primitive, refused when they break a rule |
+| slant/layout/ | the primitives and the test keys |
+| slant/schematic/ | the Hdl21 modules and the netlist writer |
+| slant/checks/ | the project's own layout checks |
+| cells/ | generated schematics |
+| benches/ | ngspice decks |
+| signoff/ | signoff configurations, the locked specification and the list of open items |
+| doc/ | design notes and the design review |
