@@ -6,21 +6,19 @@
 import sys
 from pathlib import Path
 
+from slant.keys import BANK, PAIR
 from slant.layout.draw import Box, Canvas, new_layout
 from slant.layout.guard_ring import guard_ring, ring_sides
 from slant.layout.pair import cross_coupled_pair
-from slant.keys import BANK, PAIR
 from slant.layout.varactor import varactor_bank
-from slant.tech import snap, value
+from slant.tech import value
 
 RING_WIDTH = 0.5
 RING_MARGIN = 1.0
 
 
-
 def _ring_around(layout, top, contents, margin=RING_MARGIN):
-    box = contents.bbox()
-    inner = Box(snap(box.x0 - margin), snap(box.y0 - margin), snap(box.x1 + margin), snap(box.y1 + margin))
+    inner = contents.bbox().grow(margin)
     ring = guard_ring(layout, inner, "p", RING_WIDTH, "VSS", name=f"{top.name}_ring")
     top.place(ring)
     return inner
