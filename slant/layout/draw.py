@@ -117,10 +117,10 @@ class Canvas:
         return Box(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
 
 
-def via1_stack(canvas, box):
-    """via1 cuts in a box that met1 and met2 already cover with their enclosures."""
-    return canvas.cuts("via1", box, value("via.1a"), value("via.2"))
-
-
-def via2_stack(canvas, box):
-    return canvas.cuts("via2", box, value("via2.1a"), value("via2.2"))
+def contact_column(canvas, x, y0, y1, metal_y0, metal_y1, metal_width):
+    """licon, li, mcon and met1 up a diffusion or tap column centred on x, contacts within y0..y1."""
+    licon, mcon = value("licon.1"), value("ct.1")
+    cuts = canvas.cuts("licon", Box(x - licon / 2, y0 + 0.06, x + licon / 2, y1 - 0.06), licon, value("licon.2"))
+    canvas.rect("li", Box(x - licon / 2, cuts[0].y0 - value("li.5"), x + licon / 2, cuts[-1].y1 + value("li.5")))
+    canvas.cuts("mcon", Box(x - mcon / 2, y0 + 0.08, x + mcon / 2, y1 - 0.08), mcon, value("ct.2"))
+    canvas.rect("met1", Box(x - metal_width / 2, metal_y0, x + metal_width / 2, metal_y1))

@@ -9,7 +9,7 @@ the drain columns, so both devices see the same routing.
 
 from dataclasses import dataclass
 
-from slant.layout.draw import Box, Canvas
+from slant.layout.draw import Box, Canvas, contact_column
 from slant.sizes import PairSizes
 from slant.tech import snap, snap_down, value
 
@@ -110,10 +110,7 @@ def cross_coupled_pair(layout, finger_width=5.0, length=0.15, fingers=8, dummies
     # source and drain columns
     bus_x = {}
     for x, net in layout_plan.columns:
-        cuts = canvas.cuts("licon", Box(x - licon / 2, 0.06, x + licon / 2, width - 0.06), licon, value("licon.2"))
-        canvas.rect("li", Box(x - licon / 2, cuts[0].y0 - value("li.5"), x + licon / 2, cuts[-1].y1 + value("li.5")))
-        canvas.cuts("mcon", Box(x - mcon / 2, 0.08, x + mcon / 2, width - 0.08), mcon, value("ct.2"))
-        canvas.rect("met1", Box(x - COLUMN_METAL / 2, low, x + COLUMN_METAL / 2, high))
+        contact_column(canvas, x, 0.0, width, low, high, COLUMN_METAL)
         y0, y1 = rows[net]
         canvas.cuts("via1", Box(x - via / 2, y0 + value("via.5a"), x + via / 2, y1 - value("via.5a")),
                     via, value("via.2"))
@@ -149,7 +146,7 @@ def cross_coupled_pair(layout, finger_width=5.0, length=0.15, fingers=8, dummies
         canvas.rect("npc", Box(spans[0].x0, spans[0].y0, spans[-1].x1, spans[0].y1).grow(value("licon.15")))
 
     for device, spans in straps.items():
-        drain_net, gate_net = NETS[device]
+        gate_net = NETS[device][1]
         other_drains = bus_x[gate_net]
         x0 = min(min(span.x0 for span in spans) - value("m1.5"), min(other_drains) - via / 2 - value("via.5a"))
         x1 = max(max(span.x1 for span in spans) + value("m1.5"), max(other_drains) + via / 2 + value("via.5a"))

@@ -7,7 +7,7 @@ below the row, which the neighbouring rows share.
 
 from dataclasses import dataclass
 
-from slant.layout.draw import Box, Canvas
+from slant.layout.draw import Box, Canvas, contact_column
 from slant.sizes import BankSizes
 from slant.tech import snap, value
 
@@ -23,6 +23,7 @@ class BankPlan:
     gate_pitch: float
     row_pitch: float
     row_length: float
+    columns: list     # x centres of the well contact columns
     gates: list       # (row, x0, x1)
 
 
@@ -38,7 +39,8 @@ def plan(sizes):
         for index in range(sizes.per_row):
             x0 = snap(end + gap / 2 + index * pitch)
             gates.append((row, x0, snap(x0 + sizes.length)))
-    return BankPlan(sizes, pitch, row_pitch, length, gates)
+    columns = [snap(end + index * pitch) for index in range(sizes.per_row + 1)]
+    return BankPlan(sizes, pitch, row_pitch, length, columns, gates)
 
 
 def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, name="slant_varbank"):
@@ -48,9 +50,7 @@ def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, n
     canvas = Canvas(layout, name)
     licon, mcon, via = value("licon.1"), value("ct.1"), value("via.1a")
     width = sizes.finger_width
-    end = value("licon.7") + licon / 2
-
-    column_xs = [snap(end + index * bank.gate_pitch) for index in range(sizes.per_row + 1)]
+    column_xs = bank.columns
     c0_x0 = snap(column_xs[0] - COLUMN_METAL / 2 - SPINE_SPACE - SPINE)
     c1_x1 = snap(column_xs[-1] + COLUMN_METAL / 2 + SPINE_SPACE + SPINE)
 
@@ -59,11 +59,7 @@ def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, n
         y = row * bank.row_pitch
         canvas.rect("tap", Box(0, y, bank.row_length, y + width))
         for x in column_xs:
-            cuts = canvas.cuts("licon", Box(x - licon / 2, y + 0.06, x + licon / 2, y + width - 0.06),
-                               licon, value("licon.2"))
-            canvas.rect("li", Box(x - licon / 2, cuts[0].y0 - value("li.5"), x + licon / 2, cuts[-1].y1 + value("li.5")))
-            canvas.cuts("mcon", Box(x - mcon / 2, y + 0.08, x + mcon / 2, y + width - 0.08), mcon, value("ct.2"))
-            canvas.rect("met1", Box(x - COLUMN_METAL / 2, y, x + COLUMN_METAL / 2, y + width))
+            contact_column(canvas, x, y, y + width, y, y + width, COLUMN_METAL)
             canvas.cuts("via1", Box(x - via / 2, y + value("via.5a"), x + via / 2, y + width - value("via.5a")),
                         via, value("via.2"))
         canvas.rect("met2", Box(column_xs[0] - via / 2 - value("m2.5"), y, c1_x1, y + width))
