@@ -3,10 +3,11 @@ VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL_PY := $(HDL_VENV)/bin/python
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/spiral.toml
 KEYS := build/gds/slant_pair_tk.gds build/gds/slant_varbank_tk.gds
+SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
-.PHONY: all layout netlists cells check signoff test clean
+.PHONY: all layout netlists cells figures check signoff test clean
 
 all: signoff
 
@@ -23,16 +24,22 @@ $(HDL_VENV)/ready: requirements-hdl21.txt
 layout: $(VENV)/ready
 	$(PY) -m slant.layout.testkeys build/gds
 
-# schematics are built here and compared with the committed ones by signoff
-netlists: $(HDL_VENV)/ready
+# schematics, the spiral model and its figures are built here and compared with the committed ones by signoff
+netlists: $(HDL_VENV)/ready $(VENV)/ready
 	$(HDL_PY) -m slant.schematic.write build/cells
+	$(PY) -m slant.inductor model build/cells
+	$(PY) -m slant.inductor figures build/doc
 
-# renews the committed schematics after a change to the modules
-cells: $(HDL_VENV)/ready
+# renews the committed schematics, the spiral model and its figures after a change
+cells: $(HDL_VENV)/ready $(VENV)/ready
 	$(HDL_PY) -m slant.schematic.write cells
+	$(PY) -m slant.inductor model cells
+	$(PY) -m slant.inductor figures doc
 
 check: layout
 	$(PY) -m slant.checks.taps $(KEYS)
+	$(PY) -m slant.checks.spiral $(SPIRAL_KEY)
+	$(PY) -m slant.checks.coil signoff/spiral.toml cells/slant_spiral.spice
 
 signoff: layout netlists check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -42,6 +42,12 @@ BANK_FINGERS = Rule("slant.bank.1", 1, "at least one varactor finger")
 BANK_ROWS = Rule("slant.bank.2", 1, "at least one row, and the fingers must split evenly into the rows")
 RING_WIDTH = Rule("slant.ring.1", 0.29, "minimum guard-ring width for a contacted tap under met1")
 RING_KINDS = ("p", "n")
+SPIRAL_TURNS = Rule("slant.spiral.1", 1, "at least one turn")
+SPIRAL_PITCH = Rule("slant.spiral.2", 0.01, "width, spacing and inner diameter on a 10 nm pitch, so that the coil is symmetric on the grid")
+SPIRAL_INNER = Rule("slant.spiral.3", 0.0, "inner diameter large enough to keep every crossover and centre-tap via on the flat sides of the inner turn")
+SPIRAL_LEAD = Rule("slant.spiral.4", 1.6, "lead at least one met5 width long, so that each terminal and pin lies outside the inductor marker")
+SHIELD_LAYERS = ("poly", "li")
+SHIELD_SIZE = Rule("slant.shield.1", 0.0, "outer size large enough for the rim and at least two strips in each quadrant")
 
 
 @dataclass(frozen=True)
@@ -100,3 +106,64 @@ class RingSizes:
             raise SizeError(f"kind must be 'p' (p+ tap ring) or 'n' (n-well ring), not {self.kind!r}")
         _length("width", self.width)
         _at_least("width", self.width, RING_WIDTH)
+
+
+def _on_pitch(name, x, rule):
+    if abs(x / rule.value - round(x / rule.value)) > 1e-6:
+        raise RuleError(rule, name, x)
+
+
+@dataclass(frozen=True)
+class SpiralSizes:
+    turns: int
+    width: float
+    spacing: float
+    inner_diameter: float
+    lead_length: float = 10.0
+
+    def __post_init__(self):
+        _count("turns", self.turns)
+        for name in ("width", "spacing", "inner_diameter", "lead_length"):
+            _length(name, getattr(self, name))
+        if self.turns < SPIRAL_TURNS.value:
+            raise RuleError(SPIRAL_TURNS, "turns", self.turns)
+        _at_least("width", self.width, rule("m5.1"))
+        _at_least("spacing", self.spacing, rule("m5.2"))
+        _at_least("lead_length", self.lead_length, SPIRAL_LEAD)
+        for name in ("width", "spacing", "inner_diameter"):
+            _on_pitch(name, getattr(self, name), SPIRAL_PITCH)
+
+    @property
+    def pitch(self):
+        return self.width + self.spacing
+
+    @property
+    def outer_diameter(self):
+        return self.inner_diameter + 2 * self.turns * self.width + 2 * (self.turns - 1) * self.spacing
+
+
+@dataclass(frozen=True)
+class ShieldSizes:
+    layer: str
+    strip_width: float
+    slot_width: float
+    outer_size: float
+    rim_width: float = 2.0
+
+    def __post_init__(self):
+        if self.layer not in SHIELD_LAYERS:
+            raise SizeError(f"layer must be 'poly' or 'li', not {self.layer!r}")
+        for name in ("strip_width", "slot_width", "outer_size", "rim_width"):
+            _length(name, getattr(self, name))
+        width, space = ("poly.1a", "poly.2") if self.layer == "poly" else ("li.1", "li.3")
+        _at_least("strip_width", self.strip_width, rule(width))
+        _at_least("slot_width", self.slot_width, rule(space))
+        _at_least("rim_width", self.rim_width, RING_WIDTH)
+        _on_pitch("outer_size", self.outer_size, SPIRAL_PITCH)
+        least = 2 * (self.rim_width + 2 * (self.strip_width + self.slot_width) + self.slot_width)
+        if self.outer_size < least - 1e-9:
+            raise RuleError(SHIELD_SIZE, "outer_size", self.outer_size)
+
+    @property
+    def pitch(self):
+        return self.strip_width + self.slot_width

@@ -166,7 +166,65 @@ RULES = _rules(
     ("m3.2", 0.3, "minimum met3 spacing"),
     ("m3.4", 0.065, "minimum met3 enclosure of via2"),
     ("m3.6", 0.24, "minimum met3 area in um2"),
+    ("m3.3d", 0.4, "minimum spacing of met3 wider than 3 um to other met3"),
+
+    # via 3 and metal 4
+    ("via3.1", 0.2, "via3 size"),
+    ("via3.2", 0.2, "minimum via3 spacing"),
+    ("via3.4", 0.06, "minimum met3 enclosure of via3"),
+    ("via3.5", 0.09, "minimum met3 enclosure of via3 on two adjacent sides"),
+    ("m4.1", 0.3, "minimum met4 width"),
+    ("m4.2", 0.3, "minimum met4 spacing"),
+    ("m4.3", 0.065, "minimum met4 enclosure of via3"),
+    ("m4.4a", 0.24, "minimum met4 area in um2"),
+    ("m4.5b", 0.4, "minimum spacing of met4 wider than 3 um to other met4"),
+
+    # via 4 and metal 5
+    ("via4.1", 0.8, "via4 size"),
+    ("via4.2", 0.8, "minimum via4 spacing"),
+    ("via4.4", 0.19, "minimum met4 enclosure of via4"),
+    ("m5.1", 1.6, "minimum met5 width"),
+    ("m5.2", 1.6, "minimum met5 spacing"),
+    ("m5.3", 0.31, "minimum met5 enclosure of via4"),
+    ("m5.4", 4.0, "minimum met5 area in um2"),
 )
+
+
+# Layer heights and thicknesses (um) from the height lines of the kit's Magic
+# technology file, and the extraction values (aF/um2 over area, aF/um of edge)
+# of its default ngspice extraction style. A test reads both from the kit.
+STACK = {
+    "poly": (0.3262, 0.18),
+    "li": (0.9361, 0.10),
+    "met1": (1.3761, 0.36),
+    "met3": (2.7861, 0.845),
+    "met4": (4.0211, 0.845),
+    "met5": (5.3711, 1.26),
+}
+
+OVERLAP_CAP = {
+    ("met5", "poly"): (7.21, 39.91),
+    ("met5", "li"): (8.03, 41.15),
+    ("met4", "poly"): (10.01, 38.11),
+    ("met4", "li"): (11.67, 39.71),
+    ("met3", "poly"): (16.06, 43.53),
+    ("met3", "li"): (20.79, 46.71),
+    ("met5", "met4"): (68.33, 82.82),
+}
+
+# fringe from a met4 edge up to met5 over it, aF/um
+MET4_UNDER_MET5 = 46.98
+
+# sidewall coupling of two met5 edges: capacitance / (spacing + offset), aF/um
+MET5_SIDEWALL = (155.0, 0.5)
+
+# relative permittivity taken for the oxide between the layers
+OXIDE_PERMITTIVITY = 3.9
+
+# sheet resistances (ohm/sq) of the extraction style, for the shield strips
+SHEET_RESISTANCE = {"poly": 48.2, "li": 12.8}
+
+EPSILON_0 = 8.854e-18  # F/um
 
 
 def rule(name):

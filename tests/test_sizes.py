@@ -73,3 +73,59 @@ def test_error_names_rule_and_value():
         PairSizes(**(PAIR | {"finger_width": 0.4}))
     message = str(caught.value)
     assert "difftap.2" in message and "0.42" in message and "0.4" in message
+
+
+SPIRAL = dict(turns=3, width=34.0, spacing=2.0, inner_diameter=230.0, lead_length=10.0)
+SHIELD = dict(layer="li", strip_width=2.0, slot_width=0.5, outer_size=100.0, rim_width=2.0)
+
+
+@pytest.mark.parametrize("field, bad, good, rule", [
+    ("turns", 0, 1, "slant.spiral.1"),
+    ("turns", -2, 1, "slant.spiral.1"),
+    ("width", 1.595, 1.6, "m5.1"),
+    ("spacing", 1.595, 1.6, "m5.2"),
+    ("lead_length", 1.595, 1.6, "slant.spiral.4"),
+    ("width", 20.005, 20.01, "slant.spiral.2"),
+    ("spacing", 2.005, 2.01, "slant.spiral.2"),
+    ("inner_diameter", 230.005, 230.01, "slant.spiral.2"),
+])
+def test_spiral_limit(field, bad, good, rule):
+    from slant.sizes import SpiralSizes
+    SpiralSizes(**(SPIRAL | {field: good}))
+    with pytest.raises(RuleError, match=rule.replace(".", r"\.")):
+        SpiralSizes(**(SPIRAL | {field: bad}))
+
+
+@pytest.mark.parametrize("layer, field, bad, good, rule", [
+    ("poly", "strip_width", 0.145, 0.15, "poly.1a"),
+    ("poly", "slot_width", 0.205, 0.21, "poly.2"),
+    ("li", "strip_width", 0.165, 0.17, "li.1"),
+    ("li", "slot_width", 0.165, 0.17, "li.3"),
+    ("li", "rim_width", 0.285, 0.29, "slant.ring.1"),
+    ("li", "outer_size", 14.99, 15.0, "slant.shield.1"),
+])
+def test_shield_limit(layer, field, bad, good, rule):
+    from slant.sizes import ShieldSizes
+    ShieldSizes(**(SHIELD | {"layer": layer, field: good}))
+    with pytest.raises(RuleError, match=rule.replace(".", r"\.")):
+        ShieldSizes(**(SHIELD | {"layer": layer, field: bad}))
+
+
+@pytest.mark.parametrize("field, garbled", [
+    ("turns", 2.0), ("turns", "3"), ("width", None), ("width", "34um"), ("spacing", float("inf")),
+    ("inner_diameter", [230.0]), ("lead_length", True),
+])
+def test_spiral_garbled(field, garbled):
+    from slant.sizes import SpiralSizes
+    with pytest.raises(SizeError, match=field):
+        SpiralSizes(**(SPIRAL | {field: garbled}))
+
+
+def test_shield_garbled():
+    from slant.sizes import ShieldSizes
+    with pytest.raises(SizeError, match="layer"):
+        ShieldSizes(**(SHIELD | {"layer": "met1"}))
+    with pytest.raises(SizeError, match="strip_width"):
+        ShieldSizes(**(SHIELD | {"strip_width": "2"}))
+    with pytest.raises(TypeError, match="missing"):
+        ShieldSizes(layer="li", strip_width=2.0)

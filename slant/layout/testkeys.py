@@ -1,4 +1,4 @@
-"""Test keys: each primitive alone inside its p+ guard ring.
+"""Test keys: each device primitive alone inside its p+ guard ring, and the spiral over its shield.
 
     python -m slant.layout.testkeys build/gds
 """
@@ -6,11 +6,14 @@
 import sys
 from pathlib import Path
 
-from slant.keys import BANK, PAIR
+from slant.keys import BANK, PAIR, SHIELD, SHIELD_MARGIN, SPIRAL
 from slant.layout.draw import Box, Canvas, new_layout
 from slant.layout.guard_ring import guard_ring, ring_sides
 from slant.layout.pair import cross_coupled_pair
+from slant.layout.shield import ground_shield, under
+from slant.layout.spiral import octagonal_spiral
 from slant.layout.varactor import varactor_bank
+from slant.sizes import SpiralSizes
 from slant.tech import value
 
 RING_WIDTH = 0.5
@@ -54,10 +57,23 @@ def bank_test_key(layout, name="slant_varbank_tk", **sizes):
     return top
 
 
+def spiral_test_key(layout, name="slant_spiral_tk", **sizes):
+    """The spiral over its ground shield, both centred on the origin."""
+    top = Canvas(layout, name)
+    spiral_sizes = SPIRAL | sizes
+    spiral, _ = octagonal_spiral(layout, name=f"{name}_coil", **spiral_sizes)
+    shield_sizes = under(SpiralSizes(**spiral_sizes), SHIELD_MARGIN, **SHIELD)
+    shield, _ = ground_shield(layout, name=f"{name}_shield", **vars(shield_sizes))
+    top.place(shield)
+    top.place(spiral)
+    top.cell.flatten(True)
+    return top
+
+
 def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for maker in (pair_test_key, bank_test_key):
+    for maker in (pair_test_key, bank_test_key, spiral_test_key):
         layout = new_layout()
         top = maker(layout)
         layout.write(str(folder / f"{top.name}.gds"))

@@ -34,7 +34,14 @@ def bank_test_key():
     return module
 
 
-CELLS = {"slant_pair_tk": pair_test_key, "slant_varbank_tk": bank_test_key}
+def spiral_test_key():
+    """Ports only: the coil and the shield hold no device that LVS can match."""
+    module = h.Module(name="slant_spiral_tk")
+    module.OUTP, module.OUTN, module.CT, module.VSS = h.Port(), h.Port(), h.Port(), h.Port()
+    return module
+
+
+CELLS = {"slant_pair_tk": pair_test_key, "slant_varbank_tk": bank_test_key, "slant_spiral_tk": spiral_test_key}
 
 
 def netlist(cell):
