@@ -75,10 +75,13 @@ Findings
        corner and the temperature coefficients.
      - The pair_gm row of the primitives configuration holds one device of
        the extracted pair test key (8 fingers of 5 um) at 6.3 mS or more at
-       1 mA at every corner. The startup and swing rows at ss_hot and
-       VTUNE = 0 V, and an inductor model test at ss_hot, are not built yet.
-       Pending rows vco:spec:startup*, vco:spec:swing* and
-       slant:model:spiral.
+       1 mA at every corner. The spiral model takes its resistance from the
+       kit's metal resistor models, a test holds its ratio between ss_hot and
+       tt to the kit's res-high sheet resistance and temperature coefficients,
+       and the quality row of the spiral configuration holds its Q at 6.8 or
+       more at every corner. The startup and swing rows at ss_hot and
+       VTUNE = 0 V are not built yet. Pending rows vco:spec:startup* and
+       vco:spec:swing*.
    * - 4
      - A tool row on the assembly would keep the whole VCO open.
      - serious
@@ -153,8 +156,10 @@ Findings
      - The spiral ends and the centre tap carry the kit's inductor terminal
        layers (82/26, 82/27 and 82/28). The check requires the lead of each
        core pin to land on its own terminal.
-     - A swapped-lead test case of the assembly check. Not built yet.
-       Pending row slant:check:top_assembly.
+     - The spiral draws the terminal layers, and the own check of the spiral
+       test key has a swapped-terminal case. The swapped-lead case of the
+       assembly check is not built yet. Pending row
+       slant:check:top_assembly.
 
 Found sound
 -----------
@@ -267,10 +272,10 @@ Status
      - Status
      - Pending row
    * - Wiring and lead parasitics in the spiral include
-     - not built yet
+     - leads built, tank wiring not built yet
      - slant:model:spiral
    * - Open and shorted turns in the assembly check
-     - not built yet
+     - cases in the spiral key's own check, assembly check not built yet
      - slant:check:top_assembly
    * - Benches at the crossings
      - not built yet

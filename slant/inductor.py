@@ -12,7 +12,6 @@ each section to the shield is split between its two ends.
 
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
@@ -24,7 +23,7 @@ import klayout.db as db
 from slant import kit
 from slant.keys import SHIELD, SHIELD_MARGIN, SPIRAL
 from slant.layout.shield import under
-from slant.layout.spiral import Segment, _crossover_shapes, _polygon, plan as spiral_plan, via_count
+from slant.layout.spiral import Segment, crossover_shapes, plan as spiral_plan, via_count
 from slant.sizes import ShieldSizes, SpiralSizes
 from slant.tech import EPSILON_0, MET4_UNDER_MET5, MET5_SIDEWALL, OVERLAP_CAP, OXIDE_PERMITTIVITY, STACK
 
@@ -74,10 +73,10 @@ def _mean_distance(distance, width, thickness):
     return distance * exp(-ratio ** 2 / 12 - ratio ** 4 / 60 - ratio ** 6 / 168)
 
 
-def _parallel(a, b, width, thickness):
+def _parallel(a, b):
     u = _direction(a)
     offset = (b.start[0] - a.start[0], b.start[1] - a.start[1])
-    distance = _mean_distance(abs(_cross(offset, u)), width, thickness)
+    distance = _mean_distance(abs(_cross(offset, u)), (a.width + b.width) / 2, STACK[a.layer][1])
     first = offset[0] * u[0] + offset[1] * u[1]
     last = (b.end[0] - a.start[0]) * u[0] + (b.end[1] - a.start[1]) * u[1]
     sign = 1.0 if last > first else -1.0
@@ -112,23 +111,22 @@ def _angled(a, b):
     return MU0_4PI * (corner(a1, b1) - corner(a0, b1) - corner(a1, b0) + corner(a0, b0))
 
 
-def mutual(a, b, width):
-    """Partial mutual inductance in nH of two straight segments of one width, oriented as drawn."""
-    thickness = STACK[a.layer][1]
+def mutual(a, b):
+    """Partial mutual inductance in nH of two straight segments, oriented as drawn."""
     if abs(_cross(_direction(a), _direction(b))) < 1e-9:
-        return _parallel(a, b, width, thickness)
+        return _parallel(a, b)
     return _angled(a, b)
 
 
-def partial_inductance(segments, others, width):
+def partial_inductance(segments, others):
     """Sum of the partial inductances between two lists of segments, with the self terms where a list meets itself."""
     total = 0.0
     for a in segments:
         for b in others:
             if a is b:
-                total += self_inductance(a.length, width, STACK[a.layer][1])
+                total += self_inductance(a.length, a.width, STACK[a.layer][1])
             else:
-                total += mutual(a, b, width)
+                total += mutual(a, b)
     return total
 
 
@@ -144,8 +142,8 @@ def split(segments, at):
             share = (at - walked) / segment.length
             (x0, y0), (x1, y1) = segment.start, segment.end
             middle = (x0 + share * (x1 - x0), y0 + share * (y1 - y0))
-            before.append(Segment(segment.start, middle, segment.layer))
-            after.append(Segment(middle, segment.end, segment.layer))
+            before.append(Segment(segment.start, middle, segment.layer, segment.width))
+            after.append(Segment(middle, segment.end, segment.layer, segment.width))
         walked += segment.length
     return before, after
 
@@ -196,25 +194,25 @@ def _sections(built):
                 Section("c", "m", "nm", n_first), Section("d", "nm", "n", n_second),
                 Section("t", "m", "ct", list(built.ct_lead))]
 
-    ends = iter(built.underpass_ends())
+    # every underpass end is drawn alike, so each change of layer along the coil is one such via array
+    ends = built.underpass_ends()
     chain = [(section, segment) for section in sections[:4] for segment in section.segments]
     for index in range(1, len(chain)):
         (section, before), (_, after) = chain[index - 1], chain[index]
         if before.layer != after.layer:
-            end = next(ends)
-            section.vias["via4"] = section.vias.get("via4", 0) + via_count(end, "via4")
+            section.vias["via4"] = section.vias.get("via4", 0) + via_count(ends[0], "via4")
     pad = built.ct_pad()
     if pad is not None:
         sections[4].vias = {"via4": via_count(pad, "via4"), "via3": via_count(pad, "via3")}
     return sections
 
 
-def _shield_cap(segment, width, layer):
+def _shield_cap(segment, layer):
     """fF of one segment to the shield: the plate from the layer heights, the fringe from the kit's extraction."""
     area_cap, fringe = OVERLAP_CAP[(segment.layer, layer)]
     height = STACK[segment.layer][0] - sum(STACK[layer])
     plate = EPSILON_0 * OXIDE_PERMITTIVITY / height * 1e18
-    return (plate * segment.length * width + fringe * 2 * segment.length) * 1e-3
+    return (plate * segment.length * segment.width + fringe * 2 * segment.length) * 1e-3
 
 
 def _neighbours(sections, width, pitch):
@@ -242,26 +240,44 @@ def _neighbours(sections, width, pitch):
 
 
 def _crossings(built, sections):
-    """fF where each met5 path crosses over its met4 path, and the sections that hold the two paths."""
+    """fF where the two paths of each crossover overlap, and where the met3 centre-tap lead passes under them.
+
+    Keys are pairs of section indices; the met5 path, the met4 path and the
+    centre-tap lead are held by the sections whose centre lines cross there.
+    """
     width = built.sizes.width
-    area_cap, fringe = OVERLAP_CAP[("met5", "met4")]
+    strip = built.ct_strip()
+    tap = db.Region(_box(strip)) if strip else db.Region()
     found = {}
+
+    def add(key, capacitance):
+        key = tuple(sorted(key))
+        found[key] = found.get(key, 0.0) + capacitance
+
     for turn, side in built.crossovers:
-        over, under, _ = _crossover_shapes(built, turn, side)
-        area = (db.Region(over) & db.Region(under)).area() * 1e-6
-        capacitance = (area_cap * area + (fringe + MET4_UNDER_MET5) * 2 * width) * 1e-3
+        over, under, _ = crossover_shapes(built, turn, side)
         centre = (0.0, side * (built.rings[turn - 1].centre + built.rings[turn].centre) / 2)
-        holders = []
+        holders = {}
         for layer in ("met5", "met4"):
             for index, section in enumerate(sections[:4]):
                 if any(s.layer == layer and _through(s, centre) for s in section.segments):
-                    holders.append(index)
+                    holders[layer] = index
                     break
         if len(holders) != 2:
             raise ValueError(f"crossover of turn {turn} not found on the centre line")
-        key = tuple(sorted(holders))
-        found[key] = found.get(key, 0.0) + capacitance
+        area_cap, fringe = OVERLAP_CAP[("met5", "met4")]
+        area = (db.Region(over) & db.Region(under)).area() * 1e-6
+        add((holders["met5"], holders["met4"]), (area_cap * area + (fringe + MET4_UNDER_MET5) * 2 * width) * 1e-3)
+        for layer, path in (("met5", over), ("met4", under)):
+            area = (db.Region(path) & tap).area() * 1e-6
+            if area:
+                area_cap, fringe = OVERLAP_CAP[(layer, "met3")]
+                add((holders[layer], 4), (area_cap * area + fringe * 2 * built.ct_width * sqrt(2)) * 1e-3)
     return found
+
+
+def _box(box):
+    return db.Box(round(box.x0 * 1000), round(box.y0 * 1000), round(box.x1 * 1000), round(box.y1 * 1000))
 
 
 def _through(segment, point):
@@ -271,7 +287,7 @@ def _through(segment, point):
     return min(x0, x1) - 1e-9 <= point[0] <= max(x0, x1) + 1e-9 and min(y0, y1) - 1e-9 <= point[1] <= max(y0, y1) + 1e-9
 
 
-def _shield_resistor(built, shield, sections):
+def _shield_resistor(shield, sections):
     """Kit resistor from the shield node to VSS: the strips from under each trace out to the rim, in parallel.
 
     With the coil's charge spread evenly along its length, the series
@@ -299,15 +315,15 @@ def build_model(spiral=None, shield=None):
     built = spiral_plan(spiral)
     sections = _sections(built)
     width = spiral.width
-    matrix = [[partial_inductance(a.segments, b.segments, width) for b in sections] for a in sections]
+    matrix = [[partial_inductance(a.segments, b.segments) for b in sections] for a in sections]
 
     leads = {id(segment) for section in sections for segment in section.segments
              if segment.start[1] == -built.lead_end or segment.end[1] == -built.lead_end}
     coil = [segment for section in sections[:4] for segment in section.segments if id(segment) not in leads]
-    coil_sum = partial_inductance(coil, coil, width)
+    coil_sum = partial_inductance(coil, coil)
     coil_sheet = current_sheet(spiral.turns, 2 * built.outer, 2 * built.rings[-1].inner)
 
-    shield_cap = [sum(_shield_cap(segment, width, shield.layer) for segment in section.segments) for section in sections]
+    shield_cap = [sum(_shield_cap(segment, shield.layer) for segment in section.segments) for section in sections]
     couplings = {}
     for (i, j), capacitance in list(_neighbours(sections, width, spiral.pitch).items()) + \
             list(_crossings(built, sections).items()):
@@ -320,7 +336,7 @@ def build_model(spiral=None, shield=None):
     skin = skin_depth_factor()
     notes = [f"one-dimensional skin factor of the 1.26 um met5 at 2.45 GHz and tt: {skin:.2f}"]
     return Model(spiral, shield, sections, matrix, shield_cap, couplings,
-                 _shield_resistor(built, shield, sections), coil_sheet, coil_sum, notes)
+                 _shield_resistor(shield, sections), coil_sheet, coil_sum, notes)
 
 
 def skin_depth_factor(frequency=FREQUENCY, sheet=MET5_SHEET, thickness=STACK["met5"][1]):
@@ -361,7 +377,7 @@ def netlist(model):
         previous = section.start
         for count, (layer, length) in enumerate(resistors):
             following = f"{node}{count}"
-            lines.append(f"r{section.name}{layer} {previous} {following} {RESISTOR[layer]} w={_format(spiral.width)} "
+            lines.append(f"r{section.name}{layer} {previous} {following} {RESISTOR[layer]} w={_format(section.segments[0].width)} "
                          f"l={_format(length)} scale={SKIN_FACTOR}")
             previous = following
         for via, count in section.vias.items():
@@ -455,7 +471,7 @@ def kit_comparison(widths=(4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0), spacing=2.0):
 
 
 # coils of about 4 nH that were weighed against the chosen one: turns, width, inner diameter (um)
-CANDIDATES = [(2, 30.0, 460.0), (3, 26.0, 228.0), (3, 30.0, 230.0), (3, 34.0, 230.0), (3, 38.0, 228.0),
+CANDIDATES = [(2, 30.0, 460.0), (3, 30.0, 230.0), (3, 34.0, 228.0), (3, 36.0, 226.0), (3, 38.0, 224.0),
               (4, 22.0, 125.0), (4, 26.0, 121.0)]
 
 

@@ -53,7 +53,7 @@ def models(process, passives="typ"):
     return text
 
 
-def run(deck, folder, timeout=300):
+def run(deck, folder):
     """Run a deck in batch mode in its own folder; returns the log, and raises on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -62,8 +62,7 @@ def run(deck, folder, timeout=300):
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=timeout)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise KitError("ngspice is not on the PATH") from None
     log = done.stdout + done.stderr

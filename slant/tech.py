@@ -210,6 +210,8 @@ OVERLAP_CAP = {
     ("met3", "poly"): (16.06, 43.53),
     ("met3", "li"): (20.79, 46.71),
     ("met5", "met4"): (68.33, 82.82),
+    ("met5", "met3"): (19.63, 54.15),
+    ("met4", "met3"): (84.03, 70.52),
 }
 
 # fringe from a met4 edge up to met5 over it, aF/um

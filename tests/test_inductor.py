@@ -46,31 +46,31 @@ def test_self_inductance_by_hand():
 
 
 @pytest.mark.parametrize("a, b", [
-    (Segment((0, 0), (100, 0), "met5"), Segment((20, 30), (150, 30), "met5")),
-    (Segment((0, 0), (100, 0), "met5"), Segment((150, 40), (20, 40), "met5")),
-    (Segment((0, 0), (100, 0), "met5"), Segment((120, 20), (200, 100), "met5")),
-    (Segment((0, 0), (100, 0), "met5"), Segment((130, 10), (60, 80), "met5")),
-    (Segment((0, 0), (100, 0), "met5"), Segment((-10, 15), (-80, 85), "met5")),
+    (Segment((0, 0), (100, 0), "met5", 1e-3), Segment((20, 30), (150, 30), "met5", 1e-3)),
+    (Segment((0, 0), (100, 0), "met5", 1e-3), Segment((150, 40), (20, 40), "met5", 1e-3)),
+    (Segment((0, 0), (100, 0), "met5", 1e-3), Segment((120, 20), (200, 100), "met5", 1e-3)),
+    (Segment((0, 0), (100, 0), "met5", 1e-3), Segment((130, 10), (60, 80), "met5", 1e-3)),
+    (Segment((0, 0), (100, 0), "met5", 1e-3), Segment((-10, 15), (-80, 85), "met5", 1e-3)),
 ])
 def test_filament_formulas_against_quadrature(a, b):
-    assert mutual(a, b, 1e-3) == pytest.approx(neumann(a, b), rel=2e-3)
+    assert mutual(a, b) == pytest.approx(neumann(a, b), rel=2e-3)
 
 
 def test_corner_filaments_and_crossing_ones():
-    horizontal = Segment((0, 0), (100, 0), "met5")
-    diagonal = Segment((100, 0), (170, 70), "met5")
+    horizontal = Segment((0, 0), (100, 0), "met5", 1e-3)
+    diagonal = Segment((100, 0), (170, 70), "met5", 1e-3)
     # two filaments meeting at 135 degrees: finite, and the sign follows the current
-    assert 0 < mutual(horizontal, diagonal, 1e-3) == pytest.approx(neumann(horizontal, diagonal, 2000), rel=1e-2)
-    crossing = Segment((50, -50), (50, 50), "met5")
-    assert mutual(horizontal, crossing, 1e-3) == pytest.approx(0.0, abs=1e-12)
+    assert 0 < mutual(horizontal, diagonal) == pytest.approx(neumann(horizontal, diagonal, 2000), rel=1e-2)
+    crossing = Segment((50, -50), (50, 50), "met5", 1e-3)
+    assert mutual(horizontal, crossing) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_splitting_a_bar_keeps_its_inductance():
-    bar = [Segment((0, 0), (300, 0), "met5")]
-    whole = partial_inductance(bar, bar, 20.0)
+    bar = [Segment((0, 0), (300, 0), "met5", 20.0)]
+    whole = partial_inductance(bar, bar)
     first, second = split(bar, 110.0)
     pieces = first + second
-    assert partial_inductance(pieces, pieces, 20.0) == pytest.approx(whole, rel=5e-3)
+    assert partial_inductance(pieces, pieces) == pytest.approx(whole, rel=5e-3)
 
 
 @pytest.mark.parametrize("turns, width, inner", [(2, 20.0, 200.0), (3, 34.0, 230.0), (4, 10.0, 150.0)])
@@ -100,8 +100,8 @@ def test_committed_model_is_the_generated_one():
 def test_shield_capacitance_by_hand():
     # plate 8.854e-18 x 3.9 / (5.3711 - 1.0361) F/um2 = 7.9655 aF/um2 over 100 um x 10 um,
     # and 41.15 aF/um of fringe along both 100 um edges: 7965.5 + 8230 aF
-    segment = Segment((0, 0), (100, 0), "met5")
-    assert _shield_cap(segment, 10.0, "li") == pytest.approx(16.1955, rel=1e-4)
+    segment = Segment((0, 0), (100, 0), "met5", 10.0)
+    assert _shield_cap(segment, "li") == pytest.approx(16.1955, rel=1e-4)
     # the plate from the heights lies within 1 % of the kit's own area capacitance
     assert 7.9655 == pytest.approx(OVERLAP_CAP[("met5", "li")][0], rel=0.01)
 
@@ -171,3 +171,20 @@ def test_missing_model_and_garbled_deck_fail(tmp_path):
         kit.models("nokit")
     assert main([]) == 2
     assert main(["model"]) == 2
+
+
+def test_self_resonance_against_the_rise_of_inductance(figures):
+    # below resonance L(f) = L0 / (1 - (f / f_srf)^2), so two frequencies give a second estimate
+    found = figures["tt"]
+    estimate = FREQUENCY / 1e9 / np.sqrt(1 - found["l_low_nh"] / found["l_nh"])
+    assert found["srf_ghz"] == pytest.approx(estimate, rel=0.05)
+
+
+def test_shield_resistor_by_hand():
+    from slant.inductor import Section, _shield_resistor
+    from slant.sizes import ShieldSizes
+    shield = ShieldSizes("li", 2.0, 0.5, 100.0, 2.0)
+    # 48 um from the centre to the rim's inner edge, the trace 30 um out: 18 um to the rim all along,
+    # over 0.8 of the 20 um of trace
+    section = Section("a", "p", "n", [Segment((-10.0, 30.0), (10.0, 30.0), "met5", 5.0)])
+    assert _shield_resistor(shield, [section]) == pytest.approx((18.0, 16.0))

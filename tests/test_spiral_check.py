@@ -56,6 +56,16 @@ def test_shorted_turn_fails(tmp_path):
     assert any("shorted turn" in line for line in wrong)
 
 
+def test_turns_shorted_under_the_coil_fail(tmp_path):
+    def bridge(top):
+        for ring in (OUTER, SECOND):
+            end = Box(-ring.outer + 1.0, -3.0, -ring.inner - 1.0, 3.0)
+            top.cuts("via4", end.grow(-0.31), 0.8, 0.8)
+        top.rect("met4", Box(-OUTER.outer + 1.0, -3.0, -SECOND.inner - 1.0, 3.0))
+    cell, wrong = findings(key(tmp_path, bridge))
+    assert any("shorted turn" in line for line in wrong)
+
+
 def test_open_turn_fails(tmp_path):
     def cut(top):
         region = db.Region(shapes_of(top, "met5"))

@@ -15,20 +15,16 @@ tell neither an open turn nor a swapped lead. This check stands in:
 """
 
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
+from slant.checks.gds import CheckError, read_top
 from slant.tech import LAYERS
 
 STACK = ["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 METALS = STACK[0::2]
 TERMINALS = {"OUTP": "inductor.term1", "OUTN": "inductor.term2", "CT": "inductor.term3"}
 SHIELD_NET = "VSS"
-
-
-class CheckError(Exception):
-    """The check could not judge its input."""
 
 
 class Conductors:
@@ -86,21 +82,6 @@ class Conductors:
         return edges - len(members) + 1 + holes
 
 
-def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
-
-
 def _regions(layout, top):
     regions = {}
     for name, (number, datatype) in LAYERS.items():
@@ -128,7 +109,7 @@ def _labels(layout, top):
 
 def findings(path):
     """The cell's name and what is wrong with it, an empty list when nothing is."""
-    layout, top = _read(path)
+    layout, top = read_top(path)
     regions = _regions(layout, top)
     labels = _labels(layout, top)
     marker = regions["inductor"]

@@ -8,15 +8,11 @@ tap outside poly is split into its pieces, and each piece must hold a licon.
 """
 
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
+from slant.checks.gds import CheckError, read_top
 from slant.tech import LAYERS
-
-
-class CheckError(Exception):
-    """The check could not judge its input."""
 
 
 def _region(layout, cell, name):
@@ -25,18 +21,7 @@ def _region(layout, cell, name):
 
 def uncontacted_taps(path):
     """Boxes (um) of tap pieces with no licon; raises CheckError on unreadable input."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
+    layout, top = read_top(path)
     taps = _region(layout, top, "tap")
     if taps.is_empty():
         raise CheckError(f"{path}: {top.name} has no tap to check")

@@ -26,6 +26,7 @@ from slant.tech import GRID, RuleError, snap, value
 
 TAN = tan(pi / 8)
 VIA_RUN = 4.0         # length of each underpass end that carries the via4 array
+CT_STRIP = 4.0        # width of a met3 centre-tap lead, kept narrow because it passes under the crossovers
 TERMINALS = {"OUTP": "inductor.term1", "OUTN": "inductor.term2", "CT": "inductor.term3"}
 
 
@@ -66,6 +67,7 @@ class Segment:
     start: tuple
     end: tuple
     layer: str
+    width: float
 
     @property
     def length(self):
@@ -81,20 +83,29 @@ class SpiralPlan:
     gap: float            # port gap in the outer turn
     ct_side: int
     ct_layer: str
+    ct_width: float
     lead_x: float         # |x| of the OUTP and OUTN lead centre lines
     halves: dict          # centre-line segments, "p" from OUTP to the middle and "n" from the middle to OUTN
     ct_lead: list         # centre-line segments from the coil's middle to the CT pin
 
     def underpass_ends(self):
         """The met5 ends of every met4 path, where its via4 arrays lie."""
-        return [end for turn, side in self.crossovers for end in _crossover_shapes(self, turn, side)[2]]
+        return [end for turn, side in self.crossovers for end in crossover_shapes(self, turn, side)[2]]
 
     def ct_pad(self):
         """The centre tap's via stack on the inner turn, or None where the tap leaves on met5."""
         if self.ct_layer == "met5":
             return None
-        ring, half = self.rings[-1], self.sizes.width / 2
+        ring, half = self.rings[-1], self.ct_width / 2
         y0, y1 = sorted((self.ct_side * ring.outer, self.ct_side * ring.inner))
+        return Box(-half, y0, half, y1)
+
+    def ct_strip(self):
+        """The met3 centre-tap lead from the inner turn to its pin, or None where the tap leaves on met5."""
+        if self.ct_layer == "met5":
+            return None
+        half = self.ct_width / 2
+        y0, y1 = sorted((self.ct_side * self.rings[-1].inner, self.ct_side * self.lead_end))
         return Box(-half, y0, half, y1)
 
     @property
@@ -135,31 +146,30 @@ def crossover_window(sizes):
 
 
 def minimum_inner_diameter(turns, width, spacing):
-    """Smallest inner diameter on the 10 nm pitch that plan() accepts."""
+    """Smallest inner diameter on the 10 nm pitch that plan() accepts, by bisection up to 4 mm."""
+    def fits(diameter):
+        try:
+            plan(SpiralSizes(turns, width, spacing, diameter))
+            return True
+        except RuleError:
+            return False
+
     low, high = 0.0, 4000.0
-    probe = lambda d: _fits(SpiralSizes(turns, width, spacing, d, max(width, 1.6)))
-    if not probe(high):
+    if not fits(high):
         raise ValueError("no inner diameter up to 4 mm fits")
-    while high - low > 0.01 + 1e-9:
-        middle = round(round((low + high) / 2 / 0.01) * 0.01, 2)
+    while high - low > 0.011:
+        middle = round((low + high) / 2, 2)
         if middle in (low, high):
             break
-        low, high = (low, middle) if probe(middle) else (middle, high)
+        low, high = (low, middle) if fits(middle) else (middle, high)
     return high
-
-
-def _fits(sizes):
-    try:
-        plan(sizes)
-        return True
-    except RuleError:
-        return False
 
 
 def plan(sizes):
     rings = _rings(sizes)
     width, space, turns = sizes.width, sizes.spacing, sizes.turns
     ct_layer = "met5" if turns <= 2 else "met3"
+    ct_width = width if ct_layer == "met5" else min(width, CT_STRIP)
     gap = width + 2 * space if turns % 2 == 0 else 2 * ceil_grid(space / 2)
     window = crossover_window(sizes)
     crossovers = [(k, 1 if k % 2 else -1) for k in range(1, turns)]
@@ -172,7 +182,7 @@ def plan(sizes):
         raise RuleError(SPIRAL_INNER, "inner_diameter", sizes.inner_diameter)
 
     lead_x = round(gap / 2 + width / 2, 6)
-    built = SpiralPlan(sizes, rings, crossovers, window, gap, ct_side, ct_layer, lead_x, {}, [])
+    built = SpiralPlan(sizes, rings, crossovers, window, gap, ct_side, ct_layer, ct_width, lead_x, {}, [])
     built.halves, built.ct_lead = _centre_line(built)
     return built
 
@@ -230,9 +240,10 @@ def _centre_line(built):
     n_points += [((built.lead_x, -rings[0].centre), "met5"), ((built.lead_x, -lead), "met5")]
 
     def segments(points):
-        return [Segment(points[index - 1][0], point, layer) for index, (point, layer) in enumerate(points) if index]
+        return [Segment(points[index - 1][0], point, layer, built.sizes.width)
+                for index, (point, layer) in enumerate(points) if index]
 
-    ct = [Segment(middle, (0.0, built.ct_side * lead), built.ct_layer)]
+    ct = [Segment(middle, (0.0, built.ct_side * lead), built.ct_layer, built.ct_width)]
     return {"p": segments(p_points), "n": segments(n_points)}, ct
 
 
@@ -244,7 +255,7 @@ def _box(box):
     return db.Region(db.Box(round(box.x0 / DBU), round(box.y0 / DBU), round(box.x1 / DBU), round(box.y1 / DBU)))
 
 
-def _crossover_shapes(built, turn, side):
+def crossover_shapes(built, turn, side):
     """met5 path, met4 path and the met4 path's two met5 ends, for a crossover at the top, flipped for the bottom."""
     outer, inner = built.rings[turn - 1], built.rings[turn]
     top, bottom = crossover_offsets(built.sizes)
@@ -300,7 +311,7 @@ def octagonal_spiral(layout, turns=2, width=20.0, spacing=2.0, inner_diameter=20
     met5 -= windows
 
     for turn, side in built.crossovers:
-        path5, path4, ends = _crossover_shapes(built, turn, side)
+        path5, path4, ends = crossover_shapes(built, turn, side)
         met5.insert(path5)
         met4.insert(path4)
         for end in ends:
@@ -315,19 +326,18 @@ def octagonal_spiral(layout, turns=2, width=20.0, spacing=2.0, inner_diameter=20
         leads[net] = Box(x0, -lead, x1, -rings[0].outer)
         met5 += _box(Box(x0, -lead, x1, -rings[0].inner))
 
-    side, half = built.ct_side, width / 2
-    ct_y0, ct_y1 = sorted((side * rings[-1].outer, side * lead))
+    side, half = built.ct_side, built.ct_width / 2
     ct_outer = sorted((side * rings[0].outer, side * lead))
     leads["CT"] = Box(-half, ct_outer[0], half, ct_outer[1])
     if built.ct_layer == "met5":
+        ct_y0, ct_y1 = sorted((side * rings[-1].outer, side * lead))
         met5 += _box(Box(-half, ct_y0, half, ct_y1))
     else:
         pad = built.ct_pad()
         met4 += _box(pad)
         _via4(canvas, pad)
         canvas.cuts("via3", via_field(pad, "via3"), value("via3.1"), value("via3.2"))
-        ct_y0, ct_y1 = sorted((side * rings[-1].inner, side * lead))
-        canvas.rect("met3", Box(-half, ct_y0, half, ct_y1))
+        canvas.rect("met3", built.ct_strip())
 
     canvas.cell.shapes(canvas.layer("met5")).insert(met5.merged())
     canvas.cell.shapes(canvas.layer("met4")).insert(met4.merged())
@@ -336,7 +346,7 @@ def octagonal_spiral(layout, turns=2, width=20.0, spacing=2.0, inner_diameter=20
     for net, box in leads.items():
         metal = built.ct_layer if net == "CT" else "met5"
         canvas.rect(TERMINALS[net], box)
-        end = Box(box.x0, box.y0, box.x1, box.y0 + min(width, box.height)) if box.y1 <= 0 else \
-            Box(box.x0, box.y1 - min(width, box.height), box.x1, box.y1)
+        size = min(box.width, box.height)
+        end = Box(box.x0, box.y0, box.x1, box.y0 + size) if box.y1 <= 0 else Box(box.x0, box.y1 - size, box.x1, box.y1)
         canvas.pin(metal, end, net)
     return canvas, built

@@ -7,8 +7,10 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | cross_coupled_pair | two nfet_01v8_lvt devices interdigitated ABBA, with shorted dummy fingers at both ends and cross-wired gates |
 | varactor_bank | cap_var_lvt fingers in one n-well, gates strapped to C0 and the well to C1 |
 | guard_ring | a closed p+ tap ring at VSS, or an n+ tap ring in n-well at VDD, contacted up to met1 all round |
+| octagonal_spiral | a differential octagon on met5 with met4 underpasses and a centre tap, under the inductor marker with a terminal layer on each lead |
+| ground_shield | strips on li or poly in four quadrants at right angles to the turns, joined to VSS at an open rim |
 
-The deep n-well NMOS, the patterned ground shield, the octagonal spiral and the VCO itself are not drawn yet. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. doc/inductor.rst describes the coil, the shield, the model and its figures. The deep n-well NMOS and the VCO itself are not drawn yet. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
@@ -19,7 +21,12 @@ Two commands cover the project.
 | `make` | builds every layout and netlist into build/ and runs signoff on every configuration |
 | `make test` | builds the same, runs the unit tests, then `signoff run` whole on every configuration |
 
-The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`. After a change to a module, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
+The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`, and the spiral model and doc/inductor_figures.rst by `slant/inductor.py`. After a change, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
+
+| Configuration | Holds |
+|---|---|
+| signoff/primitives.toml | the cross-coupled pair and the varactor bank, each inside its p+ ring |
+| signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 
 ## Tools
 
@@ -41,7 +48,8 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | slant/sizes.py | the sizes of each primitive, refused when they break a rule |
 | slant/layout/ | the primitives and the test keys |
 | slant/schematic/ | the Hdl21 modules and the netlist writer |
-| slant/checks/ | the project's own layout checks |
+| slant/inductor.py | the lumped model of the spiral and its figures |
+| slant/checks/ | the project's own checks, where signoff cannot judge a part |
 | cells/ | generated schematics |
 | benches/ | ngspice decks |
 | signoff/ | signoff configurations, the locked specification and the list of open items |
