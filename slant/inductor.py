@@ -2,12 +2,7 @@
 
     python -m slant.inductor model cells      cells/slant_spiral.spice
     python -m slant.inductor figures doc      doc/inductor_figures.rst, from ngspice at tt and ss_hot
-
-The coil is cut into five sections: the OUTP half and the OUTN half in two
-each, and the centre-tap lead. Each section is a kit metal resistor in
-series with an inductor, every pair of inductors is coupled through the
-partial mutual inductances of the drawn segments, and the capacitance of
-each section to the shield is split between its two ends.
+    python -m slant.inductor bench            the coil bench of signoff/spiral.toml
 """
 
 import os

@@ -1,15 +1,9 @@
 """The spiral over its ground shield, where LVS has no device to match.
 
 Magic joins the three terminals of the coil through its met5, so LVS can
-tell neither an open turn nor a swapped lead. This check stands in:
-
-* OUTP, OUTN and CT are joined through the coil, and the coil's conductors
-  form no loop (a shorted turn or a second path);
-* with every shape under the inductor marker removed, the three are parted;
-* each terminal layer touches the lead of its own pin and no other;
-* the shield carries only the VSS pin, every shield piece is on VSS, and its
-  outline seen from above has no hole, so no closed loop can carry an image
-  current.
+tell neither an open or shorted turn nor a swapped lead. The shield is
+judged by its outline seen from above, because only a hole in it lets an
+image current circle under the coil.
 
     python -m slant.checks.spiral build/gds/CELL.gds [...]
 """
@@ -21,8 +15,8 @@ import klayout.db as db
 from slant.checks.gds import CheckError, read_top
 from slant.tech import LAYERS
 
-STACK = ["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
-METALS = STACK[0::2]
+CONNECTIONS = ["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
+METALS = CONNECTIONS[0::2]
 TERMINALS = {"OUTP": "inductor.term1", "OUTN": "inductor.term2", "CT": "inductor.term3"}
 SHIELD_NET = "VSS"
 
@@ -41,8 +35,8 @@ class Conductors:
                 by_layer[layer].append(len(self.pieces))
                 self.pieces.append((layer, polygon))
                 self.parent.append(len(self.parent))
-        for index in range(1, len(STACK), 2):
-            via, lower, upper = regions[STACK[index]], STACK[index - 1], STACK[index + 1]
+        for index in range(1, len(CONNECTIONS), 2):
+            via, lower, upper = regions[CONNECTIONS[index]], CONNECTIONS[index - 1], CONNECTIONS[index + 1]
             if via.is_empty():
                 continue
             for low in by_layer[lower]:
@@ -108,7 +102,13 @@ def _labels(layout, top):
 
 
 def findings(path):
-    """The cell's name and what is wrong with it, an empty list when nothing is."""
+    """The cell's name and what is wrong with it, an empty list when nothing is.
+
+    OUTP, OUTN and CT must be joined through the coil without any closed
+    path, and parted once every shape under the marker is removed; each
+    terminal layer must touch its own lead only; the shield must carry VSS
+    alone, hold no piece off VSS and show no hole from above.
+    """
     layout, top = read_top(path)
     regions = _regions(layout, top)
     labels = _labels(layout, top)
@@ -154,7 +154,7 @@ def findings(path):
     if holes:
         wrong.append(f"the shield seen from above has {holes} hole(s): a closed loop")
 
-    outside = {name: (region - marker) if name in STACK else region for name, region in regions.items()}
+    outside = {name: (region - marker) if name in CONNECTIONS else region for name, region in regions.items()}
     apart = Conductors(outside, labels)
     ends = {name: apart.labels.get(name, set()) for name in TERMINALS}
     for name, found in ends.items():
