@@ -80,14 +80,16 @@ the self-resonance falls, because the capacitance to the shield grows with
 the metal area. 36 um leaves 4 % on the quality row at ss_hot and 6 % on the
 resonance row, and 38 um would leave 3.5 % on the resonance row. Three turns
 give a higher Q than two in less than two thirds of the area, and four turns
-lose Q to the narrower trace that fits. A poly shield gave a higher Q than
-an li one at the same coil, because the 0.53 um of extra height lowers the
-capacitance more than the poly's higher sheet resistance adds loss.
+lose Q to the narrower trace that fits. Over an li shield the same coil has
+a lower Q and a lower self-resonance, because the poly's 0.53 um of extra
+depth lowers the capacitance more than its higher sheet resistance adds
+loss.
 
 The met3 centre-tap lead passes under the crossover at the top, where the
 met4 path belongs to the OUTN half and the met5 path to the OUTP half. The
 lead is kept to 4 um so that the unequal capacitance it adds to the two
-halves stays near 13 fF, and the model carries it.
+halves stays near 13 fF (the capacitors from ct and m to the two halves in
+cells/slant_spiral.spice), and the model carries it.
 
 Model
 -----
@@ -131,7 +133,8 @@ Every metal resistor carries ``scale=1.6``, the skin-effect factor of the
 SLANT architecture (section Planning estimates). The one-dimensional
 expression for a strip whose current flows within one skin depth of its
 surface (Yue and Wong, "Physical Modeling of Spiral Inductors on Silicon",
-2000) gives 1.37 for the 1.26 um met5 at 2.45 GHz and tt, and the rest is an
+2000) gives 1.37 for the 1.26 um met5 at 2.45 GHz and tt (printed in the
+header of cells/slant_spiral.spice), and the rest is an
 allowance for current crowding in the inner turns, which nothing here
 measures. The same factor is applied at DC and on the thinner met4 and met3,
 so those resistances are somewhat high.

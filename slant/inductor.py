@@ -465,9 +465,9 @@ def kit_comparison(widths=(4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0), spacing=2.0):
     return rows
 
 
-# coils of about 4 nH that were weighed against the chosen one: turns, width, inner diameter (um)
-CANDIDATES = [(2, 30.0, 460.0), (3, 30.0, 230.0), (3, 34.0, 228.0), (3, 36.0, 226.0), (3, 38.0, 224.0),
-              (4, 22.0, 125.0), (4, 26.0, 121.0)]
+# coils of about 4 nH that were weighed against the chosen one: turns, width and inner diameter (um), shield layer
+CANDIDATES = [(2, 30.0, 460.0, "poly"), (3, 30.0, 230.0, "poly"), (3, 34.0, 228.0, "poly"), (3, 36.0, 226.0, "poly"),
+              (3, 36.0, 226.0, "li"), (3, 38.0, 224.0, "poly"), (4, 22.0, 125.0, "poly"), (4, 26.0, 121.0, "poly")]
 
 
 def figures(model_path, folder):
@@ -488,17 +488,20 @@ def figures(model_path, folder):
               "   * - Current sheet (nH)", "     - Segment sum (nH)", "     - Difference", "     - With the leads (nH)",
               f"   * - {model.coil_sheet:.3f}", f"     - {model.coil_sum:.3f}", f"     - {difference:+.1f} %",
               f"     - {model.differential:.3f}"]
-    lines += ["", "Coils of about 4 nH at 2 um spacing over the same shield, from the same model and ngspice at 2.45 GHz:", "",
+    lines += ["", "Coils of about 4 nH at 2 um spacing, each over a shield like the chosen one on the layer named, "
+              "from the same model and ngspice at 2.45 GHz:", "",
               ".. list-table::", "   :header-rows: 1", "",
-              "   * - Turns", "     - Width (um)", "     - Inner diameter (um)", "     - Outer diameter (um)",
+              "   * - Turns", "     - Width (um)", "     - Inner diameter (um)", "     - Outer diameter (um)", "     - Shield",
               "     - L at 245 MHz (nH)", "     - Q at tt", "     - Q at ss_hot", "     - Self-resonance (GHz)"]
-    for index, (turns, width, inner) in enumerate(CANDIDATES):
+    for index, (turns, width, inner, layer) in enumerate(CANDIDATES):
         spiral = SpiralSizes(turns, width, SPIRAL["spacing"], inner, SPIRAL["lead_length"])
+        shield = under(spiral, SHIELD_MARGIN, **(SHIELD | {"layer": layer}))
         path = Path(folder) / f"candidate{index}" / "slant_spiral.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist(build_model(spiral)))
+        path.write_text(netlist(build_model(spiral, shield)))
         found = {corner: characterise(path, corner_header(corner), path.parent / corner) for corner in CORNERS}
         lines += [f"   * - {turns}", f"     - {width:g}", f"     - {inner:g}", f"     - {spiral.outer_diameter:g}",
+                  f"     - {layer}",
                   f"     - {found['tt']['l_low_nh']:.2f}", f"     - {found['tt']['q']:.2f}",
                   f"     - {found['ss_hot']['q']:.2f}", f"     - {found['tt']['srf_ghz']:.2f}"]
     turns, inner, kit_nh = KIT_COIL
