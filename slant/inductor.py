@@ -18,7 +18,7 @@ import klayout.db as db
 from slant import kit
 from slant.keys import SHIELD, SHIELD_MARGIN, SPIRAL
 from slant.layout.shield import under
-from slant.layout.spiral import Segment, crossover_shapes, plan as spiral_plan, via_count
+from slant.layout.spiral import Segment, box_region, crossover_shapes, plan as spiral_plan, via_count
 from slant.sizes import ShieldSizes, SpiralSizes
 from slant.tech import EPSILON_0, MET4_UNDER_MET5, MET5_SIDEWALL, OVERLAP_CAP, OXIDE_PERMITTIVITY, STACK
 
@@ -173,7 +173,7 @@ class Model:
     shield_resistor: tuple
     coil_sheet: float
     coil_sum: float
-    notes: list
+    skin: float           # one-dimensional skin factor of met5 at 2.45 GHz and tt
 
     @property
     def differential(self):
@@ -242,7 +242,7 @@ def _crossings(built, sections):
     """
     width = built.sizes.width
     strip = built.ct_strip()
-    tap = db.Region(_box(strip)) if strip else db.Region()
+    tap = box_region(strip) if strip else db.Region()
     found = {}
 
     def add(key, capacitance):
@@ -269,10 +269,6 @@ def _crossings(built, sections):
                 area_cap, fringe = OVERLAP_CAP[(layer, "met3")]
                 add((holders[layer], 4), (area_cap * area + fringe * 2 * built.ct_width * sqrt(2)) * 1e-3)
     return found
-
-
-def _box(box):
-    return db.Box(round(box.x0 * 1000), round(box.y0 * 1000), round(box.x1 * 1000), round(box.y1 * 1000))
 
 
 def _through(segment, point):
@@ -328,10 +324,8 @@ def build_model(spiral=None, shield=None):
         for pair in pairs:
             couplings[pair] = couplings.get(pair, 0.0) + capacitance / len(pairs)
 
-    skin = skin_depth_factor()
-    notes = [f"one-dimensional skin factor of the 1.26 um met5 at 2.45 GHz and tt: {skin:.2f}"]
     return Model(spiral, shield, sections, matrix, shield_cap, couplings,
-                 _shield_resistor(shield, sections), coil_sheet, coil_sum, notes)
+                 _shield_resistor(shield, sections), coil_sheet, coil_sum, skin_depth_factor())
 
 
 def skin_depth_factor(frequency=FREQUENCY, sheet=MET5_SHEET, thickness=STACK["met5"][1]):
@@ -357,7 +351,8 @@ def netlist(model):
         f"({100 * (model.coil_sum / model.coil_sheet - 1):+.1f} %)",
         f"* OUTP to OUTN with the leads: segment sum {model.differential:.4f} nH",
         f"* resistance: kit metal resistors at the drawn length and width, times a skin factor of {SKIN_FACTOR}",
-        f"* ({model.notes[0]}; the rest allows for current crowding, which no solver here measures)",
+        f"* (one-dimensional skin factor of the 1.26 um met5 at 2.45 GHz and tt: {model.skin:.2f}; "
+        "the rest allows for current crowding, which no solver here measures)",
         "* section  from  to   length um  met5 um  met4 um  met3 um  L nH  C to shield fF",
     ]
     for index, section in enumerate(sections):
@@ -429,8 +424,7 @@ def _deck(model_path, header):
 
 
 def corner_header(corner):
-    process, passives, temperature = CORNERS[corner]
-    return kit.models(process, passives) + f"\n.temp {temperature}"
+    return kit.header(*CORNERS[corner])
 
 
 def _figure(log, name):

@@ -53,6 +53,14 @@ def models(process, passives="typ"):
     return text
 
 
+def header(process, passives, temperature, vdd=None):
+    """Models, temperature and supply of a corner, as the lines that open a deck."""
+    lines = [models(process, passives), f".temp {temperature}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    return "\n".join(lines)
+
+
 def run(deck, folder):
     """Run a deck in batch mode in its own folder; returns the log, and raises on any error."""
     folder = Path(folder)

@@ -63,11 +63,6 @@ def judge(figures, specs, corner):
     return lines
 
 
-def header(corner):
-    passives = corner.get("res", "typ")
-    return kit.models(corner["process"], passives) + f"\n.temp {corner['temp']}\n.param vdd={corner['vdd']}"
-
-
 def main(arguments, runs="build/checks/coil"):
     if len(arguments) != 2:
         print("coil: usage: python -m slant.checks.coil CONFIG MODEL")
@@ -78,7 +73,8 @@ def main(arguments, runs="build/checks/coil"):
         lines = []
         for corner in corners:
             folder = Path(runs) / corner["name"]
-            lines += judge(characterise(Path(model), header(corner), folder), specs, corner["name"])
+            header = kit.header(corner["process"], corner.get("res", "typ"), corner["temp"], corner["vdd"])
+            lines += judge(characterise(Path(model), header, folder), specs, corner["name"])
     except (CheckError, kit.KitError, KeyError) as error:
         print(f"coil: ERROR {error}")
         return 1

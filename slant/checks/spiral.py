@@ -138,13 +138,11 @@ def findings(path):
             wrong.append(f"the coil's conductors form {loops} closed path(s): a shorted turn or a second path")
 
     shield = next(iter(nets[SHIELD_NET]))
-    if shield == coil or shield in nets["OUTN"] | nets["CT"]:
-        wrong.append("the shield is joined to the coil")
     for name, found in nets.items():
         if name != SHIELD_NET and shield in found:
             wrong.append(f"the shield carries {name}")
     floating = [index for index, (layer, _) in enumerate(whole.pieces)
-                if layer in ("poly", "li") and whole.net(index) != shield and whole.net(index) != coil]
+                if layer in ("poly", "li") and whole.net(index) != shield]
     if floating:
         wrong.append(f"{len(floating)} shield piece(s) on poly or li are not on {SHIELD_NET}")
     outline = db.Region()
@@ -170,7 +168,7 @@ def findings(path):
         if terminal.is_empty():
             wrong.append(f"no {name} terminal ({'/'.join(map(str, LAYERS[layer]))})")
             continue
-        if not terminal.interacting(marker).count() == terminal.count():
+        if terminal.interacting(marker).count() != terminal.count():
             wrong.append(f"the {name} terminal does not sit at the edge of the coil")
         metals = {metal for label, metal, _ in labels if label == name}
         touched = set()

@@ -251,7 +251,7 @@ def _polygon(points):
     return db.Polygon([db.Point(round(x / DBU), round(y / DBU)) for x, y in points])
 
 
-def _box(box):
+def box_region(box):
     return db.Region(db.Box(round(box.x0 / DBU), round(box.y0 / DBU), round(box.x1 / DBU), round(box.y1 / DBU)))
 
 
@@ -306,8 +306,8 @@ def octagonal_spiral(layout, turns=2, width=20.0, spacing=2.0, inner_diameter=20
     for turn, side in built.crossovers:
         outer, inner = rings[turn - 1], rings[turn]
         y0, y1 = sorted((side * inner.inner, side * outer.outer))
-        windows += _box(Box(-built.window, y0, built.window, y1))
-    windows += _box(Box(-built.gap / 2, -rings[0].outer, built.gap / 2, -rings[0].inner))
+        windows += box_region(Box(-built.window, y0, built.window, y1))
+    windows += box_region(Box(-built.gap / 2, -rings[0].outer, built.gap / 2, -rings[0].inner))
     met5 -= windows
 
     for turn, side in built.crossovers:
@@ -315,7 +315,7 @@ def octagonal_spiral(layout, turns=2, width=20.0, spacing=2.0, inner_diameter=20
         met5.insert(path5)
         met4.insert(path4)
         for end in ends:
-            met5 += _box(end)
+            met5 += box_region(end)
             _via4(canvas, end)
 
     # leads
@@ -324,17 +324,17 @@ def octagonal_spiral(layout, turns=2, width=20.0, spacing=2.0, inner_diameter=20
     for net, sign in (("OUTP", -1), ("OUTN", 1)):
         x0, x1 = sorted((sign * (built.lead_x - width / 2), sign * (built.lead_x + width / 2)))
         leads[net] = Box(x0, -lead, x1, -rings[0].outer)
-        met5 += _box(Box(x0, -lead, x1, -rings[0].inner))
+        met5 += box_region(Box(x0, -lead, x1, -rings[0].inner))
 
     side, half = built.ct_side, built.ct_width / 2
     ct_outer = sorted((side * rings[0].outer, side * lead))
     leads["CT"] = Box(-half, ct_outer[0], half, ct_outer[1])
     if built.ct_layer == "met5":
         ct_y0, ct_y1 = sorted((side * rings[-1].outer, side * lead))
-        met5 += _box(Box(-half, ct_y0, half, ct_y1))
+        met5 += box_region(Box(-half, ct_y0, half, ct_y1))
     else:
         pad = built.ct_pad()
-        met4 += _box(pad)
+        met4 += box_region(pad)
         _via4(canvas, pad)
         canvas.cuts("via3", via_field(pad, "via3"), value("via3.1"), value("via3.2"))
         canvas.rect("met3", built.ct_strip())
