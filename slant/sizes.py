@@ -167,3 +167,9 @@ class ShieldSizes:
     @property
     def pitch(self):
         return self.strip_width + self.slot_width
+
+# @@mim sizes@@
+
+# @@mirror sizes@@
+
+# @@dnw sizes@@

@@ -84,7 +84,11 @@ RULES = _rules(
     # wells
     ("nwell.1", 0.84, "minimum n-well width"),
     ("nwell.2a", 1.27, "minimum n-well spacing"),
+    ("nwell.5a", 0.4, "minimum n-well enclosure of the deep n-well edge outside it"),
+    ("nwell.6", 1.03, "minimum n-well overlap inside the deep n-well edge"),
+    ("nwell.7", 4.5, "minimum spacing of the deep n-well to n-well not over its edge"),
     ("dnwell.1", 3.0, "minimum deep n-well width"),
+    ("dnwell.3", 6.3, "minimum deep n-well spacing"),
 
     # diffusion and tap
     ("difftap.1", 0.15, "minimum diffusion or tap width"),
@@ -100,6 +104,9 @@ RULES = _rules(
     ("nsd.2", 0.38, "minimum nsdm spacing"),
     ("nsd.5a", 0.125, "minimum nsdm enclosure of diffusion"),
     ("nsd.5b", 0.125, "minimum nsdm enclosure of tap"),
+    ("psd.1", 0.38, "minimum psdm width"),
+    ("psd.2", 0.38, "minimum psdm spacing"),
+    ("psd.5a", 0.125, "minimum psdm enclosure of diffusion"),
     ("psd.5b", 0.125, "minimum psdm enclosure of tap"),
     ("lvtn.1a", 0.38, "minimum lvtn width"),
     ("lvtn.4b", 0.18, "minimum lvtn enclosure of a gate"),
@@ -178,6 +185,16 @@ RULES = _rules(
     ("m4.3", 0.065, "minimum met4 enclosure of via3"),
     ("m4.4a", 0.24, "minimum met4 area in um2"),
     ("m4.5b", 0.4, "minimum spacing of met4 wider than 3 um to other met4"),
+
+    # mim capacitor on metal 3; the larger of the KLayout deck's and Magic's value
+    ("capm.1", 1.0, "minimum capm width"),
+    ("capm.2a", 0.84, "minimum capm spacing"),
+    ("capm.2b", 1.2, "minimum spacing of two bottom plates"),
+    ("capm.3", 0.14, "minimum met3 enclosure of capm"),
+    ("capm.4", 0.14, "minimum capm enclosure of via3"),
+    ("capm.5", 0.14, "minimum capm spacing to via3"),
+    ("capm.8", 0.1, "minimum capm spacing to via2"),
+    ("capm.11", 1.34, "minimum capm spacing to met3 of another plate"),
 
     # via 4 and metal 5
     ("via4.1", 0.8, "via4 size"),
