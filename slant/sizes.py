@@ -168,8 +168,80 @@ class ShieldSizes:
     def pitch(self):
         return self.strip_width + self.slot_width
 
-# @@mim sizes@@
+@dataclass(frozen=True)
+class MimSizes:
+    width: float
+    length: float
 
-# @@mirror sizes@@
+    def __post_init__(self):
+        _length("width", self.width)
+        _length("length", self.length)
+        _at_least("width", self.width, rule("capm.1"))
+        _at_least("length", self.length, rule("capm.1"))
+        largest = rule("capm.6")
+        if min(self.width, self.length) > largest.value + 1e-9:
+            raise RuleError(largest, "width and length", (self.width, self.length))
 
-# @@dnw sizes@@
+MIRROR_LENGTH = Rule("slant.mirror.1", 1.0, "long channel, so that the lvt threshold holds the IREF pin above 0.25 V")
+MIRROR_DIODE = Rule("slant.mirror.2", 2, "diode fingers a multiple of twice the rows, so that each row holds whole units of two")
+MIRROR_RATIO = Rule("slant.mirror.3", 1, "whole ratio of at least 1, with the source fingers of each row in whole units of two on either side of the diode")
+
+
+@dataclass(frozen=True)
+class MirrorSizes:
+    finger_width: float
+    length: float
+    diode_fingers: int
+    ratio: int
+    rows: int = 1
+    dummies: int = 1
+
+    def __post_init__(self):
+        _length("finger_width", self.finger_width)
+        _length("length", self.length)
+        for name in ("diode_fingers", "ratio", "rows", "dummies"):
+            _count(name, getattr(self, name))
+        _at_least("finger_width", self.finger_width, rule("difftap.2"))
+        _at_least("length", self.length, MIRROR_LENGTH)
+        if self.rows < 1:
+            raise RuleError(MIRROR_DIODE, "rows", self.rows)
+        unit = MIRROR_DIODE.value * self.rows
+        if self.diode_fingers < unit or self.diode_fingers % unit:
+            raise RuleError(MIRROR_DIODE, "diode_fingers", self.diode_fingers)
+        if self.ratio < MIRROR_RATIO.value or self.source_per_row % 4:
+            raise RuleError(MIRROR_RATIO, "ratio", self.ratio)
+        _at_least("dummies", self.dummies, PAIR_DUMMIES)
+
+    @property
+    def diode_per_row(self):
+        return self.diode_fingers // self.rows
+
+    @property
+    def source_per_row(self):
+        return self.diode_per_row * self.ratio
+
+    @property
+    def source_fingers(self):
+        return self.diode_fingers * self.ratio
+
+DNW_RING = Rule("slant.dnw.1", round(rule("nwell.5a").value + rule("nwell.6").value, 6),
+                "n-well ring width at least nwell.5a outside plus nwell.6 inside the deep n-well edge")
+DNW_MARGIN = Rule("slant.dnw.2", round(rule("nwell.6").value + rule("difftap.11").value, 6),
+                  "deep n-well margin beyond the p+ tap ring at least nwell.6 plus difftap.11, "
+                  "so that the n-well ring inside the edge clears the tap")
+
+
+@dataclass(frozen=True)
+class DnwSizes:
+    dnw_margin: float
+    ring_width: float
+    tap_width: float = 0.5
+
+    def __post_init__(self):
+        for name in ("dnw_margin", "ring_width", "tap_width"):
+            _length(name, getattr(self, name))
+        _at_least("tap_width", self.tap_width, RING_WIDTH)
+        _at_least("dnw_margin", self.dnw_margin, DNW_MARGIN)
+        _at_least("ring_width", self.ring_width, DNW_RING)
+        if self.ring_width < self.tap_width + 2 * rule("difftap.10").value - 1e-9:
+            raise RuleError(rule("difftap.10"), "ring_width", self.ring_width)

@@ -193,6 +193,7 @@ RULES = _rules(
     ("capm.3", 0.14, "minimum met3 enclosure of capm"),
     ("capm.4", 0.14, "minimum capm enclosure of via3"),
     ("capm.5", 0.14, "minimum capm spacing to via3"),
+    ("capm.6", 40.0, "maximum capm size; only one of width and length may exceed it"),
     ("capm.8", 0.1, "minimum capm spacing to via2"),
     ("capm.11", 1.34, "minimum capm spacing to met3 of another plate"),
 

@@ -124,3 +124,25 @@ def contact_column(canvas, x, y0, y1, metal_y0, metal_y1, metal_width):
     canvas.rect("li", Box(x - licon / 2, cuts[0].y0 - value("li.5"), x + licon / 2, cuts[-1].y1 + value("li.5")))
     canvas.cuts("mcon", Box(x - mcon / 2, y0 + 0.08, x + mcon / 2, y1 - 0.08), mcon, value("ct.2"))
     canvas.rect("met1", Box(x - metal_width / 2, metal_y0, x + metal_width / 2, metal_y1))
+
+
+# cut, size, spacing and the enclosure that both metals keep on every side
+VIA_LEVELS = [
+    ("met1", "met2", "via", value("via.1a"), value("via.2"), max(value("via.5a"), value("m2.5"))),
+    ("met2", "met3", "via2", value("via2.1a"), value("via2.2"), max(value("via2.5"), value("m3.4"))),
+    ("met3", "met4", "via3", value("via3.1"), value("via3.2"), max(value("via3.5"), value("m4.3"))),
+    ("met4", "met5", "via4", value("via4.1"), value("via4.2"), max(value("via4.4"), value("m5.3"))),
+]
+METALS = ["met1", "met2", "met3", "met4", "met5"]
+
+
+def via_stack(canvas, box, bottom, top):
+    """Metal on every level from `bottom` to `top` over box, joined by a cut array at each step."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    if low >= high:
+        raise ValueError(f"no via stack from {bottom} up to {top}")
+    for below, above, cut, size, space, enclosure in VIA_LEVELS[low:high]:
+        canvas.rect(below, box)
+        canvas.rect(above, box)
+        canvas.cuts("via1" if cut == "via" else cut, box.grow(-enclosure), size, space)
+    return box

@@ -3,7 +3,7 @@
 import hdl21 as h
 from vlsirtools import SpiceType
 
-from slant.sizes import BankSizes, PairSizes
+from slant.sizes import BankSizes, MimSizes, MirrorSizes, PairSizes
 
 
 @h.paramclass
@@ -17,6 +17,24 @@ nfet_01v8_lvt = h.ExternalModule(
     name="sky130_fd_pr__nfet_01v8_lvt",
     desc="kit nfet_01v8_lvt",
     port_list=[h.Port(name=name) for name in ("d", "g", "s", "b")],
+    paramtype=DeviceSize,
+    spicetype=SpiceType.SUBCKT,
+)
+
+pfet_01v8_lvt = h.ExternalModule(
+    domain="sky130",
+    name="sky130_fd_pr__pfet_01v8_lvt",
+    desc="kit pfet_01v8_lvt",
+    port_list=[h.Port(name=name) for name in ("d", "g", "s", "b")],
+    paramtype=DeviceSize,
+    spicetype=SpiceType.SUBCKT,
+)
+
+cap_mim_m3_1 = h.ExternalModule(
+    domain="sky130",
+    name="sky130_fd_pr__cap_mim_m3_1",
+    desc="kit cap_mim_m3_1, top plate c0, met3 bottom plate c1",
+    port_list=[h.Port(name=name) for name in ("c0", "c1")],
     paramtype=DeviceSize,
     spicetype=SpiceType.SUBCKT,
 )
@@ -55,4 +73,27 @@ def varactor_bank(sizes: BankSizes, name="slant_varbank"):
     module.VSS = h.Port()
     finger = cap_var_lvt(DeviceSize(w=sizes.finger_width, l=sizes.length))
     module.v = sizes.fingers * finger(c0=module.C0, c1=module.C1, b=module.VSS)
+    return module
+
+
+def current_mirror(sizes: MirrorSizes, name="slant_mirror"):
+    """The diode on IREF and the source on OUT, both with sources and wells on VDD.
+
+    The shorted dummies at the row ends carry no current and are left out.
+    """
+    module = h.Module(name=name)
+    module.VDD = h.Port()
+    module.IREF = h.Port()
+    module.OUT = h.Port()
+    finger = pfet_01v8_lvt(DeviceSize(w=sizes.finger_width, l=sizes.length))
+    module.d = sizes.diode_fingers * finger(d=module.IREF, g=module.IREF, s=module.VDD, b=module.VDD)
+    module.s = sizes.diode_fingers * sizes.ratio * finger(d=module.OUT, g=module.IREF, s=module.VDD, b=module.VDD)
+    return module
+
+
+def mim_capacitor(sizes: MimSizes, name="slant_mim"):
+    module = h.Module(name=name)
+    module.TOP = h.Port()
+    module.BOT = h.Port()
+    module.c = cap_mim_m3_1(DeviceSize(w=sizes.width, l=sizes.length))(c0=module.TOP, c1=module.BOT)
     return module

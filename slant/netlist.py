@@ -1,0 +1,196 @@
+"""The merged simulation netlist of a cell, written from Magic's extraction.
+
+    python -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice
+
+Magic writes every finger of a device as its own instance. Fingers of one
+device, with the same model, nets, width and length, become one instance
+with m equal to their count, and every other line of the extraction (the
+parasitic capacitors) is kept as it stands.
+"""
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# the kit scales mismatch by 1/sqrt(mult) in these models, and mult changes nothing else
+MULT_MODELS = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim)")
+MOS_MODELS = re.compile(r"^sky130_fd_pr__[np]fet")
+SWAPPED_WITH_DRAIN = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class NetlistError(ValueError):
+    """An extraction that cannot be read or merged."""
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: tuple
+    model: str
+    params: dict
+
+    def line(self):
+        values = " ".join(f"{key}={_format(value)}" for key, value in self.params.items())
+        return f"{self.name} {' '.join(self.nets)} {self.model} {values}".rstrip()
+
+
+@dataclass
+class Extraction:
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)
+    others: list = field(default_factory=list)
+    comments: list = field(default_factory=list)
+
+
+def _format(value):
+    return f"{value:.6g}"
+
+
+def _logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.split("\n"), 1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: a continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        elif line:
+            lines.append((number, line))
+    return lines
+
+
+def _instance(number, line):
+    words = line.split()
+    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    positional, assignments = words[:split], words[split:]
+    if len(positional) < 3 or any("=" not in word for word in assignments):
+        raise NetlistError(f"line {number}: not an instance line: {line!r}")
+    params = {}
+    for word in assignments:
+        key, _, value = word.partition("=")
+        if not key or not NUMBER.match(value):
+            raise NetlistError(f"line {number}: {word!r} is no numeric parameter")
+        params[key.lower()] = float(value)
+    if "m" in params:
+        raise NetlistError(f"line {number}: {positional[0]} is already multiplied")
+    return Instance(positional[0], tuple(positional[1:-1]), positional[-1], params)
+
+
+def read(text):
+    """Parse one flat subcircuit as `signoff extract` writes it."""
+    extraction = None
+    ended = False
+    for number, line in _logical_lines(text):
+        head = line.split()[0].lower()
+        if line.startswith("*"):
+            if extraction is None:
+                continue
+            extraction.comments.append(line)
+        elif head == ".subckt":
+            if extraction is not None:
+                raise NetlistError(f"line {number}: a second subcircuit, the extraction must be flat")
+            words = line.split()
+            if len(words) < 2:
+                raise NetlistError(f"line {number}: a subcircuit with no name")
+            extraction = Extraction(words[1], words[2:])
+        elif head == ".ends":
+            if extraction is None:
+                raise NetlistError(f"line {number}: .ends before .subckt")
+            ended = True
+        elif extraction is None or ended:
+            raise NetlistError(f"line {number}: {line!r} is outside the subcircuit")
+        elif head.startswith("x"):
+            extraction.instances.append(_instance(number, line))
+        elif head[0] in "cr" and len(line.split()) == 4 and NUMBER.match(line.split()[3]):
+            extraction.others.append(line)
+        else:
+            raise NetlistError(f"line {number}: unexpected line {line!r}")
+    if extraction is None:
+        raise NetlistError("no subcircuit in the extraction")
+    if not ended:
+        raise NetlistError(f"subcircuit {extraction.name} has no .ends")
+    if not extraction.instances:
+        raise NetlistError(f"subcircuit {extraction.name} holds no device")
+    return extraction
+
+
+def _oriented(instance, drain):
+    """The instance with its drain on `drain`, swapping source and drain if needed."""
+    if not MOS_MODELS.match(instance.model) or instance.nets[0] == drain:
+        return instance
+    d, g, s, *rest = instance.nets
+    params = {SWAPPED_WITH_DRAIN.get(key, key): value for key, value in instance.params.items()}
+    return Instance(instance.name, (s, g, d, *rest), instance.model, params)
+
+
+def _key(instance):
+    nets = instance.nets
+    if MOS_MODELS.match(instance.model):
+        if len(nets) != 4:
+            raise NetlistError(f"{instance.name}: a MOS device needs d g s b, not {len(nets)} nets")
+        nets = (frozenset((nets[0], nets[2])), nets[1], nets[3])
+    sizes = tuple(sorted((key, round(value, 6)) for key, value in instance.params.items()
+                         if key not in SWAPPED_WITH_DRAIN))
+    return instance.model, nets, sizes
+
+
+def merge(extraction):
+    """One instance for each group of equal fingers, with m (and mult where the kit reads it)."""
+    groups = {}
+    for instance in extraction.instances:
+        groups.setdefault(_key(instance), []).append(instance)
+
+    merged = []
+    for members in groups.values():
+        first = members[0]
+        oriented = [_oriented(member, first.nets[0]) for member in members]
+        params = {}
+        for key in first.params:
+            values = [member.params[key] for member in oriented]
+            params[key] = sum(values) / len(values) if key in SWAPPED_WITH_DRAIN else first.params[key]
+        count = len(members)
+        if count > 1:
+            params["m"] = count
+            if MULT_MODELS.match(first.model):
+                params["mult"] = count
+        merged.append(Instance(first.name, first.nets, first.model, params))
+    return merged
+
+
+def write(extraction, merged):
+    counts = f"{len(extraction.instances)} instances merged into {len(merged)}"
+    lines = [f"* {extraction.name}: merged by slant/netlist.py from Magic's extraction (signoff extract); {counts}",
+             f".subckt {extraction.name} {' '.join(extraction.ports)}"]
+    lines += [instance.line() for instance in merged]
+    lines += extraction.others
+    lines.append(f".ends {extraction.name}")
+    return "\n".join(lines) + "\n"
+
+
+def convert(source, target):
+    extraction = read(Path(source).read_text())
+    merged = merge(extraction)
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text(write(extraction, merged))
+    return extraction, merged
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python -m slant.netlist EXTRACTED MERGED", file=sys.stderr)
+        return 2
+    try:
+        extraction, merged = convert(*arguments)
+    except (OSError, NetlistError) as error:
+        print(f"slant.netlist: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {arguments[1]}: {len(extraction.instances)} instances into {len(merged)}, "
+          f"{len(extraction.others)} parasitic elements kept")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,186 @@
+import re
+from statistics import mean, pstdev
+
+import pytest
+
+from slant import kit
+from slant.netlist import NetlistError, convert, main, merge, read, write
+
+FREQUENCY = 2.45e9
+
+
+def extraction(body, ports="C0 C1 VSS", name="key"):
+    return f"* {name}, extracted by Magic\n.subckt {name} {ports}\n{body}\n.ends {name}\n"
+
+
+def varactors(count, c0="C0", c1="C1"):
+    return "\n".join(f"X{index} {c0} {c1} VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25" for index in range(count))
+
+
+def merged_body(text):
+    """The instance and element lines of a netlist, without its subckt frame."""
+    lines = write(*(lambda extracted: (extracted, merge(extracted)))(read(text))).split("\n")
+    return "\n".join(line for line in lines if line and not line.startswith(("*", ".subckt", ".ends")))
+
+
+def test_fingers_merge_with_source_and_drain_swapped():
+    body = "\n".join([
+        "X0 VSS G OUT VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=2 ps=6 w=5 l=0.15",
+        "X1 OUT G VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=3 pd=8 as=1 ps=4 w=5 l=0.15",
+        "Cw0 OUT VSS 1e-15",
+    ])
+    extracted = read(extraction(body, "OUT G VSS"))
+    merged = merge(extracted)
+    assert len(merged) == 1
+    device = merged[0]
+    assert device.nets == ("VSS", "G", "OUT", "VSS")
+    assert device.params["m"] == 2 and device.params["mult"] == 2
+    # X1 turned round: its drain area (3) is on VSS's side, the source side of X0
+    assert device.params["ad"] == pytest.approx((1 + 1) / 2)
+    assert device.params["as"] == pytest.approx((2 + 3) / 2)
+    assert "Cw0 OUT VSS 1e-15" in write(extracted, merged)
+
+
+@pytest.mark.parametrize("first, second", [("w=5 l=0.15", "w=4 l=0.15"), ("w=4 l=0.15", "w=5 l=0.15"),
+                                           ("w=5 l=0.15", "w=5 l=0.2")])
+def test_unequal_fingers_stay_apart(first, second):
+    body = (f"X0 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt {first}\n"
+            f"X1 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt {second}")
+    assert len(merge(read(extraction(body, "D G VSS")))) == 2
+
+
+def test_gate_on_another_net_stays_apart():
+    body = ("X0 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n"
+            "X1 D H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15")
+    assert len(merge(read(extraction(body, "D G H VSS")))) == 2
+
+
+def test_varactors_take_m_alone():
+    merged = merge(read(extraction(varactors(170))))
+    assert len(merged) == 1
+    assert merged[0].params == {"w": 2.0, "l": 0.25, "m": 170}
+
+
+def test_mim_takes_mult():
+    body = "X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nX1 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
+    merged = merge(read(extraction(body, "TOP BOT")))
+    # a MIM is polar, so a turned plate is another device
+    assert len(merged) == 2
+    body = "X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nX1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
+    assert merge(read(extraction(body, "TOP BOT")))[0].params["mult"] == 2
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no subcircuit"),
+    (".subckt key A\nX0 A A A sky130_fd_pr__cap_var_lvt w=2 l=0.25\n", "no .ends"),
+    (extraction("X0 C0 C1 VSS sky130_fd_pr__cap_var_lvt w=two l=0.25"), "no numeric parameter"),
+    (extraction("X0 C0 C1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=4"), "already multiplied"),
+    (extraction("X0 sky130_fd_pr__cap_var_lvt"), "not an instance line"),
+    (extraction("Cw0 C0 VSS"), "unexpected line"),
+    (extraction("La C0 C1 1n"), "unexpected line"),
+    (extraction("Cw0 C0 VSS 1e-15"), "holds no device"),
+    (extraction("X0 C0 C1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25") * 2, "second subcircuit"),
+    (extraction("X0 D G VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15", "D G VSS"), "needs d g s b"),
+])
+def test_garbled_extraction_fails(text, message):
+    with pytest.raises(NetlistError, match=message):
+        merge(read(text))
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert main([str(tmp_path / "absent.spice"), str(tmp_path / "merged.spice")]) == 1
+    assert "absent.spice" in capsys.readouterr().err
+    assert not (tmp_path / "merged.spice").exists()
+
+
+def test_command_writes_merged_netlist(tmp_path):
+    source = tmp_path / "key.spice"
+    source.write_text(extraction(varactors(4) + "\nCw0 C0 VSS 2e-15"))
+    extracted, merged = convert(source, tmp_path / "out" / "key.spice")
+    text = (tmp_path / "out" / "key.spice").read_text()
+    assert "merged by slant/netlist.py" in text
+    assert "4 instances merged into 1" in text and "Cw0 C0 VSS 2e-15" in text
+
+
+# simulation against repeated instances
+
+def bank_deck(body, copies, vtune, mismatch=False, seed=1):
+    header = kit.header("tt", "typ", 27)
+    if mismatch:
+        header = header.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") + f"\n.option seed={seed}"
+    lines = ["* bank against its merged netlist", header, f".param vtune={vtune}"]
+    lines += [re.sub(r"\bC0\b", f"c0_{copy}", body).replace("X", f"X{copy}_") for copy in range(copies)]
+    lines += [f"vg{copy} c0_{copy} 0 dc 0.75 ac 1" for copy in range(copies)]
+    lines += ["vw C1 0 dc {vtune}", "vss VSS 0 0", ".control", f"ac lin 1 {FREQUENCY} {FREQUENCY}"]
+    for copy in range(copies):
+        lines += [f"let z = 1 / (-i(vg{copy}))",
+                  f"let cs = -1 / (2 * pi * {FREQUENCY} * imag(z))",
+                  "let q = abs(imag(z) / real(z))",
+                  f'echo "cs{copy} = $&cs"', f'echo "q{copy} = $&q"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def figures(log, name):
+    found = dict(re.findall(rf"^({name}\d+) = ([-+\d.eE]+)\s*$", log, re.M))
+    return [float(value) for _, value in sorted(found.items(), key=lambda item: int(item[0][len(name):]))]
+
+
+@pytest.mark.parametrize("vtune", [0.0, 1.2])
+def test_merged_bank_keeps_cs_and_q(tmp_path, vtune):
+    repeated = varactors(170)
+    merged = merged_body(extraction(repeated))
+    runs = {}
+    for form, body in (("repeated", repeated), ("merged", merged)):
+        log = kit.run(bank_deck(body, 1, vtune), tmp_path / form)
+        runs[form] = (figures(log, "cs")[0], figures(log, "q")[0])
+    (cs_repeated, q_repeated), (cs_merged, q_merged) = runs["repeated"], runs["merged"]
+    assert cs_repeated > 0.2e-12 and q_repeated > 3
+    assert cs_merged == pytest.approx(cs_repeated, rel=0.005)
+    assert q_merged == pytest.approx(q_repeated, rel=0.005)
+
+
+def spread(values):
+    return pstdev(values) / mean(values)
+
+
+@pytest.mark.xfail(strict=True, reason="signoff counts only m as a multiplier and refuses vm (it printed 'is cap_var_lvt W=340 "
+                   "L=0.25 in the schematic and W=2 L=0.25 in the layout'), and m repeats one mismatch draw for every "
+                   "finger, so the merged bank's Cs spread is about sqrt(20) times that of 20 repeated fingers")
+def test_merged_bank_keeps_mismatch_spread(tmp_path):
+    repeated = varactors(20)
+    merged = merged_body(extraction(repeated))
+    spreads = {}
+    for form, body in (("repeated", repeated), ("merged", merged)):
+        log = kit.run(bank_deck(body, 60, 0.0, mismatch=True, seed=7), tmp_path / form)
+        values = figures(log, "cs")
+        assert len(values) == 60
+        spreads[form] = spread(values)
+    assert spreads["repeated"] > 0
+    assert spreads["merged"] == pytest.approx(spreads["repeated"], rel=0.2)
+
+
+def pair_deck(body, copies, seed):
+    header = kit.header("tt", "typ", 27).replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") + f"\n.option seed={seed}"
+    lines = ["* fingers against their merged device", header]
+    lines += [re.sub(r"\bD\b", f"d_{copy}", body).replace("X", f"X{copy}_") for copy in range(copies)]
+    lines += [f"vd{copy} d_{copy} 0 0.6" for copy in range(copies)]
+    lines += ["vg G 0 0.6", "vss VSS 0 0", ".control", "op"]
+    lines += [f'let id = -i(vd{copy})\necho "id{copy} = $&id"' for copy in range(copies)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_merged_fingers_keep_mismatch_spread(tmp_path):
+    repeated = "\n".join(f"X{index} D G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15" for index in range(8))
+    merged = merged_body(extraction(repeated, "D G VSS"))
+    assert "m=8 mult=8" in merged
+    spreads, currents = {}, {}
+    for form, body in (("repeated", repeated), ("merged", merged)):
+        log = kit.run(pair_deck(body, 200, seed=3), tmp_path / form)
+        values = figures(log, "id")
+        assert len(values) == 200
+        spreads[form], currents[form] = spread(values), mean(values)
+    assert currents["merged"] == pytest.approx(currents["repeated"], rel=0.01)
+    assert spreads["repeated"] > 0
+    assert spreads["merged"] == pytest.approx(spreads["repeated"], rel=0.2)
