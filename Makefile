@@ -3,11 +3,11 @@ VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL_PY := $(HDL_VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/spiral.toml
-KEYS := build/gds/slant_pair_tk.gds build/gds/slant_varbank_tk.gds
+CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml
+KEYS := build/gds/slant_pair_tk.gds build/gds/slant_varbank_tk.gds build/gds/slant_vco_core.gds
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
-.PHONY: all layout netlists cells figures check signoff test clean
+.PHONY: all layout netlists merged cells figures check signoff test clean
 
 all: signoff
 
@@ -23,6 +23,12 @@ $(HDL_VENV)/ready: requirements-hdl21.txt
 
 layout: $(VENV)/ready
 	$(PY) -m slant.layout.testkeys build/gds
+	$(PY) -m slant.layout.core build/gds
+
+# the core's extraction, with its fingers merged, is the netlist that signoff simulates
+merged: layout
+	signoff extract signoff/vco.toml slant_vco_core -D merged=
+	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice
 
 # schematics, the spiral model and its figures are built here and compared with the committed ones by signoff
 netlists: $(HDL_VENV)/ready $(VENV)/ready
@@ -41,11 +47,11 @@ check: layout
 	$(PY) -m slant.checks.spiral $(SPIRAL_KEY)
 	$(PY) -m slant.checks.coil signoff/spiral.toml cells/slant_spiral.spice
 
-signoff: layout netlists check
+signoff: layout netlists merged check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # pytest exits 5 when it collects nothing, which is a broken checkout here
-test: layout netlists check
+test: layout netlists merged check
 	@$(PY) -m pytest tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; \
 	exit $$status

@@ -1,4 +1,4 @@
-* osc: steady oscillation of the core on the spiral model at VTUNE = {vtune}
+* osc: steady oscillation of the core on the spiral model
 * The core starts from its bias point, and a short current pulse into OUTP
 * at 1 ns starts the growth. Everything is read over the last 20 ns of a
 * 100 ns run, where the swing has settled at every corner.

@@ -17,7 +17,9 @@ from pathlib import Path
 MULT_MODELS = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim)")
 MOS_MODELS = re.compile(r"^sky130_fd_pr__[np]fet")
 SWAPPED_WITH_DRAIN = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NUMBER = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(meg|mil|[tgkmunpfa])?$", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
 
 
 class NetlistError(ValueError):
@@ -45,6 +47,14 @@ class Extraction:
     comments: list = field(default_factory=list)
 
 
+def number(text):
+    """A SPICE number, with its scale suffix (1.5k, 2.3f, 4meg)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{text!r} is no number")
+    return float(match[1]) * SCALE.get((match[4] or "").lower(), 1.0)
+
+
 def _format(value):
     return f"{value:.6g}"
 
@@ -62,20 +72,20 @@ def _logical_lines(text):
     return lines
 
 
-def _instance(number, line):
+def _instance(line_number, line):
     words = line.split()
     split = next((index for index, word in enumerate(words) if "=" in word), len(words))
     positional, assignments = words[:split], words[split:]
     if len(positional) < 3 or any("=" not in word for word in assignments):
-        raise NetlistError(f"line {number}: not an instance line: {line!r}")
+        raise NetlistError(f"line {line_number}: not an instance line: {line!r}")
     params = {}
     for word in assignments:
         key, _, value = word.partition("=")
         if not key or not NUMBER.match(value):
-            raise NetlistError(f"line {number}: {word!r} is no numeric parameter")
-        params[key.lower()] = float(value)
+            raise NetlistError(f"line {line_number}: {word!r} is no numeric parameter")
+        params[key.lower()] = number(value)
     if "m" in params:
-        raise NetlistError(f"line {number}: {positional[0]} is already multiplied")
+        raise NetlistError(f"line {line_number}: {positional[0]} is already multiplied")
     return Instance(positional[0], tuple(positional[1:-1]), positional[-1], params)
 
 

@@ -4,7 +4,7 @@ from statistics import mean, pstdev
 import pytest
 
 from slant import kit
-from slant.netlist import NetlistError, convert, main, merge, read, write
+from slant.netlist import NetlistError, convert, main, merge, number, read, write
 
 FREQUENCY = 2.45e9
 
@@ -68,6 +68,26 @@ def test_mim_takes_mult():
     assert len(merged) == 2
     body = "X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nX1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
     assert merge(read(extraction(body, "TOP BOT")))[0].params["mult"] == 2
+
+
+@pytest.mark.parametrize("text, value", [("1.97752k", 1977.52), ("2.3f", 2.3e-15), ("4meg", 4e6), ("5M", 5e-3),
+                                         ("-1.5e-3", -1.5e-3), ("0.75", 0.75), ("10u", 1e-5)])
+def test_numbers_with_scale(text, value):
+    assert number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["k", "1.5x", "1..5", "", "1e", "two"])
+def test_garbled_number_fails(text):
+    with pytest.raises(NetlistError):
+        number(text)
+
+
+def test_magic_area_with_scale_merges():
+    body = ("X0 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1.5 pd=10.3 as=35.95 ps=1.97752k w=10 l=1\n"
+            "X1 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1.5 pd=10.3 as=0.05 ps=2.48k w=10 l=1")
+    (device,) = merge(read(extraction(body, "D G VSS")))
+    assert device.params["ps"] == pytest.approx((1977.52 + 2480) / 2)
+    assert device.params["as"] == pytest.approx(18.0)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -5,7 +5,7 @@ the well contact (C1) and every gate is strapped to C0 by poly bars above and
 below the row, which the neighbouring rows share.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from slant.layout.draw import Box, Canvas, contact_column
 from slant.sizes import BankSizes
@@ -25,6 +25,7 @@ class BankPlan:
     row_length: float
     columns: list     # x centres of the well contact columns
     gates: list       # (row, x0, x1)
+    spines: dict = field(default_factory=dict)   # C0 on met1, C1 on met2
 
 
 def plan(sizes):
@@ -92,6 +93,7 @@ def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, n
     top = snap((sizes.rows - 1) * bank.row_pitch + width + BAR_OFFSET + licon + value("m1.5"))
     c0 = canvas.rect("met1", Box(c0_x0, bottom, c0_x0 + SPINE, top))
     c1 = canvas.rect("met2", Box(c1_x1 - SPINE, 0, c1_x1, (sizes.rows - 1) * bank.row_pitch + width))
+    bank.spines.update(C0=c0, C1=c1)
 
     # well and implant
     taps = Box(0, 0, bank.row_length, (sizes.rows - 1) * bank.row_pitch + width)

@@ -1,0 +1,263 @@
+"""slant_vco_core: the pair in deep n-well, the varactor banks, the tank and
+centre-tap capacitors and the current source, inside a p+ guard ring.
+
+The pair sits at the bottom of the centre column, the centre-tap capacitor
+above it and the mirror at the top. Each side column holds a bank in its own
+p+ ring and a tank capacitor, OUTP on the left and OUTN on the right. The
+tank nodes run on met4, VTUNE and IREF on met3, and VSS and VDD on met1 and
+met2 bridges between the rings.
+
+    python -m slant.layout.core build/gds
+"""
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from slant.keys import CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, TANK_MIM
+from slant.layout.dnw import dnw_nmos
+from slant.layout.draw import DBU, Box, Canvas, new_layout, via_stack
+from slant.layout.guard_ring import guard_ring, ring_sides
+from slant.layout.mim import mim_capacitor
+from slant.layout.mirror import current_mirror
+from slant.layout.pair import cross_coupled_pair
+from slant.layout.varactor import varactor_bank
+from slant.tech import LAYERS, snap, value
+
+RING_WIDTH = 0.5
+BANK_MARGIN = 1.0
+OUTER_MARGIN = 3.0
+COLUMN_GAP = 7.0      # centre column to side column, room for the tank strap
+ROW_GAP = 6.0
+MIRROR_GAP = 8.0     # room for the centre-tap junction, and capm.2b to the mirror's met3
+STRAP = 3.0           # met4 tank straps
+RAIL = 1.0            # met3 VTUNE and met1/met2 bridges
+PIN = 1.0
+
+
+@dataclass
+class CorePlan:
+    blocks: dict = field(default_factory=dict)    # name -> placed bbox
+    pins: dict = field(default_factory=dict)      # net -> (metal, box)
+    outer: Box = None
+
+
+def _moved(box, dx, dy, flip=False):
+    """A box of a cell placed at (dx, dy), mirrored left to right first if flip."""
+    if flip:
+        box = Box(-box.x1, box.y0, -box.x0, box.y1)
+    return Box(snap(box.x0 + dx), snap(box.y0 + dy), snap(box.x1 + dx), snap(box.y1 + dy))
+
+
+def _place(top, canvas, dx, dy, flip=False):
+    trans = db.Trans(db.Trans.M90 if flip else db.Trans.R0, round(dx / DBU), round(dy / DBU))
+    top.cell.insert(db.CellInstArray(canvas.cell.cell_index(), trans))
+
+
+def _via1_column(canvas, box):
+    via = value("via.1a")
+    canvas.cuts("via1", box.grow(-value("via.5a")), via, value("via.2"))
+
+
+def _bank_in_ring(layout, name):
+    cell = Canvas(layout, name)
+    bank, bank_plan = varactor_bank(layout, name=f"{name}_bank", **CORE_BANK)
+    cell.place(bank)
+    inner = bank.bbox().grow(BANK_MARGIN)
+    cell.place(guard_ring(layout, inner, "p", RING_WIDTH, "VSS", name=f"{name}_ring"))
+    return cell, bank, bank_plan, inner
+
+
+def _pair_in_dnw(layout, name):
+    pair, pair_plan = cross_coupled_pair(layout, name=f"{name}_pair", **CORE_PAIR)
+    block, block_plan = dnw_nmos(layout, [(pair, 0.0, 0.0)], name=name)
+
+    # sources out to both sides of the p-well tap ring
+    source = pair_plan.buses["VSS"]
+    left, right = ring_sides(block_plan.tap_inner, block_plan.sizes.tap_width)[2:]
+    block.rect("met2", Box(left.x0, source.y0, right.x1, source.y1))
+    for side in (left, right):
+        _via1_column(block, Box(side.x0, source.y0, side.x1, source.y1))
+    return block, block_plan, pair_plan
+
+
+def _strip_labels(canvas):
+    for name in LAYERS:
+        if name.endswith((".label", ".pin")):
+            canvas.cell.shapes(canvas.layer(name)).clear()
+
+
+def vco_core(layout, name="slant_vco_core"):
+    """Draw the core; returns the canvas and its plan."""
+    top = Canvas(layout, name)
+    plan = CorePlan()
+
+    dnw, dnw_plan, pair_plan = _pair_in_dnw(layout, f"{name}_dnw")
+    decoupling, decoupling_plan = mim_capacitor(layout, name=f"{name}_decoupling", **CT_MIM)
+    mirror, mirror_plan = current_mirror(layout, name=f"{name}_mirror", **CORE_MIRROR)
+    tank, tank_plan = mim_capacitor(layout, name=f"{name}_tank", **TANK_MIM)
+    bank, bank_only, bank_plan, bank_inner = _bank_in_ring(layout, f"{name}_bank")
+
+    # centre column, centred on x = 0
+    dnw_box = dnw.bbox()
+    dnw_at = (snap(-dnw_box.cx), snap(-dnw_box.y0))
+    dnw_placed = _moved(dnw_box, *dnw_at)
+    decoupling_box = decoupling.bbox()
+    decoupling_at = (snap(-decoupling_box.cx), snap(dnw_placed.y1 + ROW_GAP - decoupling_box.y0))
+    decoupling_placed = _moved(decoupling_box, *decoupling_at)
+    mirror_box = mirror.bbox()
+    mirror_at = (snap(-mirror_box.cx), snap(decoupling_placed.y1 + MIRROR_GAP - mirror_box.y0))
+    mirror_placed = _moved(mirror_box, *mirror_at)
+    half = max(mirror_placed.x1, decoupling_placed.x1, dnw_placed.x1)
+
+    # side columns: the bank level with the decoupling capacitor, the tank capacitor level with the mirror
+    bank_box = bank.bbox()
+    tank_box = tank.bbox()
+    column = max(bank_box.width, tank_box.width)
+    inner_edge = snap(half + COLUMN_GAP)
+    sides = {}
+    for side, sign, flip in (("OUTP", -1, True), ("OUTN", 1, False)):
+        if flip:
+            bank_at = (snap(-inner_edge + bank_box.x0), decoupling_placed.y0 - bank_box.y0)
+        else:
+            bank_at = (snap(inner_edge - bank_box.x0), decoupling_placed.y0 - bank_box.y0)
+        tank_x = -inner_edge - tank_box.x1 if sign < 0 else inner_edge - tank_box.x0
+        tank_at = (snap(tank_x), snap(mirror_placed.y1 - tank_box.y1))
+        sides[side] = dict(sign=sign, flip=flip, bank_at=bank_at, tank_at=tank_at)
+
+    _place(top, dnw, *dnw_at)
+    _place(top, decoupling, *decoupling_at)
+    _place(top, mirror, *mirror_at)
+    for side in sides.values():
+        _place(top, bank, *side["bank_at"], flip=side["flip"])
+        _place(top, tank, *side["tank_at"])
+
+    plan.blocks.update(dnw=dnw_placed, decoupling=decoupling_placed, mirror=mirror_placed)
+
+    # outer p+ guard ring
+    contents = top.bbox()
+    outer_inner = contents.grow(OUTER_MARGIN + 2 * RAIL)
+    top.place(guard_ring(layout, outer_inner, "p", RING_WIDTH, "VSS", name=f"{name}_ring"))
+    outer_sides = dict(zip(("top", "bottom", "left", "right"), ring_sides(outer_inner, RING_WIDTH)))
+    plan.outer = outer_inner.grow(RING_WIDTH)
+
+    # tank nodes on met4: pair drain bus, bank gate spine, tank top plate
+    level = lambda box: _moved(box, *dnw_at)
+    for net, side in sides.items():
+        sign, flip = side["sign"], side["flip"]
+        bus = level(pair_plan.buses[net])
+        ring = _moved(dnw_plan.ring_outer, *dnw_at)
+        if sign < 0:
+            reach = Box(ring.x0 - 2.5, bus.y0, bus.x0 + 0.5, bus.y1)
+            stack = Box(ring.x0 - 2.5, bus.y0, ring.x0 - 0.5, bus.y1)
+        else:
+            reach = Box(bus.x1 - 0.5, bus.y0, ring.x1 + 2.5, bus.y1)
+            stack = Box(ring.x1 + 0.5, bus.y0, ring.x1 + 2.5, bus.y1)
+        top.rect("met2", reach)
+        via_stack(top, stack, "met2", "met4")
+
+        strap_x = sign * snap(half + COLUMN_GAP / 2)
+        strap = Box(strap_x - STRAP / 2, stack.y0, strap_x + STRAP / 2, 0)
+        spine = _moved(bank_plan.spines["C0"], *side["bank_at"], flip=flip)
+        tank_top = _moved(tank_plan.top, *side["tank_at"])
+        strap = Box(strap.x0, min(stack.y0, spine.y0), strap.x1, tank_top.y1)
+        top.rect("met4", strap)
+        top.rect("met4", Box(min(stack.x0, strap.x0), stack.y0, max(stack.x1, strap.x1), stack.y1))
+
+        via_stack(top, spine, "met1", "met4")
+        top.rect("met4", Box(min(spine.x0, strap.x0), spine.y0, max(spine.x1, strap.x1), spine.y0 + STRAP))
+        top.rect("met4", Box(min(tank_top.x0, strap.x0), tank_top.y1 - STRAP, max(tank_top.x1, strap.x1), tank_top.y1))
+        plan.pins[net] = ("met4", Box(tank_top.cx - PIN, tank_top.cy - PIN, tank_top.cx + PIN, tank_top.cy + PIN))
+
+        # bank wells down to the VTUNE rail on met3
+        well = _moved(bank_plan.spines["C1"], *side["bank_at"], flip=flip)
+        via_stack(top, well, "met2", "met3")
+        side["well"] = well
+
+        # tank bottom plate and bank ring to the outer ring
+        frame = _moved(tank_plan.frame, *side["tank_at"])
+        outer = outer_sides["left" if sign < 0 else "right"]
+        bank_ring = _moved(bank_inner.grow(RING_WIDTH), *side["bank_at"], flip=flip)
+        if sign < 0:
+            top.rect("met2", Box(outer.x0, frame.cy - RAIL / 2, frame.x0 + 0.4, frame.cy + RAIL / 2))
+            top.rect("met1", Box(outer.x0, bank_ring.cy - RAIL / 2, bank_ring.x0 + RING_WIDTH, bank_ring.cy + RAIL / 2))
+            _via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
+        else:
+            top.rect("met2", Box(frame.x1 - 0.4, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
+            top.rect("met1", Box(bank_ring.x1 - RING_WIDTH, bank_ring.cy - RAIL / 2, outer.x1, bank_ring.cy + RAIL / 2))
+            _via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
+        side["bank_ring"] = bank_ring
+
+    # VTUNE rail under the pair
+    rail_y = snap(dnw_placed.y0 - OUTER_MARGIN / 2 - RAIL)
+    wells = [side["well"] for side in sides.values()]
+    for well in wells:
+        top.rect("met3", Box(well.x0, rail_y, well.x1, well.y1))
+    top.rect("met3", Box(min(well.x0 for well in wells), rail_y, max(well.x1 for well in wells), rail_y + RAIL))
+    plan.pins["VTUNE"] = ("met3", Box(-PIN, rail_y, PIN, rail_y + RAIL))
+
+    # p-well tap ring down to the outer ring, over the n-well ring
+    tap_bottom = ring_sides(_moved(dnw_plan.tap_inner, *dnw_at), dnw_plan.sizes.tap_width)[1]
+    bottom = outer_sides["bottom"]
+    bridge = Box(-RAIL / 2, bottom.y0, RAIL / 2, tap_bottom.y1)
+    top.rect("met2", bridge)
+    _via1_column(top, Box(bridge.x0, tap_bottom.y0, bridge.x1, tap_bottom.y1))
+    _via1_column(top, Box(bridge.x0, bottom.y0, bridge.x1, bottom.y1))
+    plan.pins["VSS"] = ("met1", Box(bottom.x0 + 2, bottom.y0, bottom.x0 + 2 + PIN, bottom.y1))
+
+    # decoupling capacitor bottom plate to the OUTP bank ring
+    frame = _moved(decoupling_plan.frame, *decoupling_at)
+    bank_ring = sides["OUTP"]["bank_ring"]
+    link = Box(bank_ring.x1 - RING_WIDTH, frame.cy - RAIL / 2, frame.x0 + 0.4, frame.cy + RAIL / 2)
+    top.rect("met2", link)
+    _via1_column(top, Box(bank_ring.x1 - RING_WIDTH, link.y0, bank_ring.x1, link.y1))
+
+    # VDD: the n-well ring of the pair up to the mirror's ring, on met1 under the decoupling capacitor
+    ring_top = ring_sides(_moved(dnw_plan.ring_inner, *dnw_at), dnw_plan.sizes.ring_width)[0]
+    mirror_ring = _moved(mirror_plan.ring_outer, *mirror_at)
+    top.rect("met1", Box(-RAIL / 2, ring_top.y0 + 0.5, RAIL / 2, mirror_ring.y0 + RING_WIDTH))
+    pin = _moved(mirror_plan.pins["VDD"], *mirror_at)
+    plan.pins["VDD"] = ("met1", pin)
+
+    # centre tap: the mirror's OUT spines down to the decoupling top plate
+    decoupling_top = _moved(decoupling_plan.top, *decoupling_at)
+    junction_y = snap(mirror_ring.y0 - 2.0)
+    ends = []
+    for spine in mirror_plan.spines["OUT"]:
+        spine = _moved(spine, *mirror_at)
+        top.rect("met3", Box(spine.x0, junction_y - STRAP, spine.x1, spine.y1))
+        ends.append(via_stack(top, Box(spine.x0, junction_y - STRAP, spine.x1, junction_y), "met3", "met4"))
+    junction = Box(min(end.x0 for end in ends), junction_y - STRAP, max(end.x1 for end in ends), junction_y)
+    top.rect("met4", junction)
+    top.rect("met4", Box(decoupling_top.x0, decoupling_top.y0, decoupling_top.x1, junction.y1))
+    plan.pins["CT"] = ("met4", Box(-PIN, junction.y0, PIN, junction.y1))
+
+    # IREF out of the top on met3
+    spines = [_moved(spine, *mirror_at) for spine in mirror_plan.spines["IREF"]]
+    iref_top = snap(outer_inner.y1 - 0.5)
+    for spine in spines:
+        top.rect("met3", Box(spine.x0, spine.y0, spine.x1, iref_top))
+    iref = Box(spines[0].x0, iref_top - RAIL, spines[-1].x1, iref_top)
+    top.rect("met3", iref)
+    plan.pins["IREF"] = ("met3", iref)
+
+    top.cell.flatten(True)
+    _strip_labels(top)
+    for net, (metal, box) in plan.pins.items():
+        top.pin(metal, box, net)
+    return top, plan
+
+
+def build(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = new_layout()
+    top, _ = vco_core(layout)
+    layout.write(str(folder / f"{top.name}.gds"))
+    print(f"wrote {folder / top.name}.gds")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
