@@ -11,9 +11,8 @@ models, and findings that overlapped are given once below. Every fix was
 written into the SLANT architecture, and no limit of the specification was
 changed.
 
-Apart from the transconductance row of the pair test key, the parts that
-would cover these findings are not built yet. They stand as rows of the
-project's pending list, and the rows are named in the tables below.
+The coverage column below names what now covers each finding, and the
+pending rows of the project for the parts that are not built yet.
 
 Findings
 --------
@@ -39,9 +38,12 @@ Findings
      - The current source and its diode are pfet_01v8_lvt with L of at least
        1 um. The IREF pin is then at 0.47 V at tt and 0.25 V at the cold
        crossing.
-     - The osc bench prints iref_v, a project goal holds it at 0.25 V or
-       more, and the crossing runs include ss, -40 C, 1.14 V. Not built yet.
-       Pending rows slant:goal:iref_pin and slant:study:crossings.
+     - The core's mirror is pfet_01v8_lvt with L = 1 um. The osc bench
+       prints iref_v at every corner and VTUNE point of signoff/vco.toml,
+       and a goal on the stretch row iref_pin fails the run below 0.25 V.
+       The corner ss, -40 C, 1.14 V is not in that configuration yet, and
+       the crossings are not run. Pending rows slant:goal:iref_pin and
+       slant:study:crossings.
    * - 2
      - The start-up figure passes an oscillator that never starts.
      - serious
@@ -79,9 +81,10 @@ Findings
        kit's metal resistor models, a test holds its ratio between ss_hot and
        tt to the kit's res-high sheet resistance and temperature coefficients,
        and the quality row of the spiral configuration holds its Q at 6.8 or
-       more at every corner. The startup and swing rows at ss_hot and
-       VTUNE = 0 V are not built yet. Pending rows vco:spec:startup* and
-       vco:spec:swing*.
+       more at every corner. The swing row of signoff/vco.toml holds the
+       extracted core at ss_hot and VTUNE = 0 V, on the spiral model at that
+       corner. The startup row is not built yet. Pending row
+       vco:spec:startup*.
    * - 4
      - A tool row on the assembly would keep the whole VCO open.
      - serious
@@ -112,9 +115,14 @@ Findings
        within 45 minutes on 2 cores. Note that m=20 on a cap_var_lvt instance
        equals 20 instances exactly. vm=20 is 3.7 % low in Cs but carries the
        kit's mismatch scaling.
-     - A test of the merged netlist against repeated instances in an AC run
-       and a short mismatch run, and one timed whole run on 2 cores. Not
-       built yet. Pending rows slant:netlist:merged and slant:budget:ci_time.
+     - slant/netlist.py writes the merged netlist of slant_vco_core, which
+       signoff accepts through the ``extracted`` key. Its tests hold Cs and
+       Q of a merged bank to repeated instances within 0.5 % and the current
+       spread of merged nfet fingers within 20 %. signoff counts only m and
+       refuses vm, so the banks' mismatch spread is not kept. That test is a
+       listed miss, and pending row slant:netlist:merged starts with
+       'tool:'. The whole run with every bench is not timed yet. Pending row
+       slant:budget:ci_time.
    * - 6
      - The mismatch runs get no VTUNE.
      - minor
@@ -122,8 +130,11 @@ Findings
        meet ``{vtune}`` undefined, and ngspice stops with "Undefined
        parameter [vtune]".
      - Every deck sets ``.param vtune=0.6`` before its first use.
-     - spec:imbalance in ``signoff run``. Not built yet. Pending row
-       vco:spec:imbalance*.
+     - The osc deck sets ``.param vtune=0.6`` before its first use, and a
+       test holds that order. The 40 samples of spec:imbalance run in
+       ``signoff run signoff/vco.toml``. The figure stands under pending row
+       vco:spec:imbalance*, because of the merged banks' mismatch (finding
+       5).
    * - 7
      - Signed figures are compared with a lone maximum.
      - minor
@@ -132,10 +143,10 @@ Findings
        figure that meets a lone maximum only by being negative.
      - core_ma, imbalance_pct and pushing_mhz_per_v are printed as
        magnitudes.
-     - Unit tests with both orders of the two amplitudes and both signs of
-       the current. Not built yet. These tests have no row of their own, and
-       the figures stand under pending rows vco:spec:core_current*,
-       vco:spec:imbalance* and vco:spec:pushing*.
+     - The osc bench's measurements are run on ideal sine waves with both
+       orders of the two amplitudes and both signs of the supply current
+       (tests/test_osc_bench.py), and the core_current row holds. The
+       pushing figure stands under pending row vco:spec:pushing*.
    * - 8
      - The spur figure depends on a VTUNE that is not stated.
      - minor
@@ -281,8 +292,10 @@ Status
      - not built yet
      - slant:study:crossings
    * - IREF pin gate
-     - not built yet
+     - a goal fails the run below 0.25 V at the three corners; the cold
+       corner is not in signoff/vco.toml yet
      - slant:goal:iref_pin
    * - Simulation time
-     - not built yet
+     - one merged core run timed at about 0.03 s/ns; the whole run with
+       every bench not timed yet
      - slant:budget:ci_time

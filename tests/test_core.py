@@ -29,10 +29,10 @@ def labels(canvas):
 
 
 def test_pins_are_the_ports_on_their_metals(core):
-    canvas, plan, _ = core
+    canvas, _, _ = core
     found = labels(canvas)
     assert sorted(found) == sorted(PORTS)
-    assert {net: metals for net, metals in found.items()} == {
+    assert found == {
         "VDD": ["met1"], "VSS": ["met1"], "VTUNE": ["met3"], "IREF": ["met3"],
         "OUTP": ["met4"], "OUTN": ["met4"], "CT": ["met4"]}
 

@@ -116,7 +116,7 @@ def test_missing_file_fails(tmp_path, capsys):
 def test_command_writes_merged_netlist(tmp_path):
     source = tmp_path / "key.spice"
     source.write_text(extraction(varactors(4) + "\nCw0 C0 VSS 2e-15"))
-    extracted, merged = convert(source, tmp_path / "out" / "key.spice")
+    convert(source, tmp_path / "out" / "key.spice")
     text = (tmp_path / "out" / "key.spice").read_text()
     assert "merged by slant/netlist.py" in text
     assert "4 instances merged into 1" in text and "Cw0 C0 VSS 2e-15" in text

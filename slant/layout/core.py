@@ -67,7 +67,7 @@ def _bank_in_ring(layout, name):
     cell.place(bank)
     inner = bank.bbox().grow(BANK_MARGIN)
     cell.place(guard_ring(layout, inner, "p", RING_WIDTH, "VSS", name=f"{name}_ring"))
-    return cell, bank, bank_plan, inner
+    return cell, bank_plan, inner
 
 
 def _pair_in_dnw(layout, name):
@@ -98,7 +98,7 @@ def vco_core(layout, name="slant_vco_core"):
     decoupling, decoupling_plan = mim_capacitor(layout, name=f"{name}_decoupling", **CT_MIM)
     mirror, mirror_plan = current_mirror(layout, name=f"{name}_mirror", **CORE_MIRROR)
     tank, tank_plan = mim_capacitor(layout, name=f"{name}_tank", **TANK_MIM)
-    bank, bank_only, bank_plan, bank_inner = _bank_in_ring(layout, f"{name}_bank")
+    bank, bank_plan, bank_inner = _bank_in_ring(layout, f"{name}_bank")
 
     # centre column, centred on x = 0
     dnw_box = dnw.bbox()
@@ -115,7 +115,6 @@ def vco_core(layout, name="slant_vco_core"):
     # side columns: the bank level with the decoupling capacitor, the tank capacitor level with the mirror
     bank_box = bank.bbox()
     tank_box = tank.bbox()
-    column = max(bank_box.width, tank_box.width)
     inner_edge = snap(half + COLUMN_GAP)
     sides = {}
     for side, sign, flip in (("OUTP", -1, True), ("OUTN", 1, False)):

@@ -9,8 +9,11 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | guard_ring | a closed p+ tap ring at VSS, or an n+ tap ring in n-well at VDD, contacted up to met1 all round |
 | octagonal_spiral | a differential octagon on met5 with met4 underpasses and a centre tap, under the inductor marker with a terminal layer on each lead |
 | ground_shield | strips on li or poly in four quadrants at right angles to the turns, joined to VSS at an open rim |
+| dnw_nmos | nfet cells in a p-well tied by a p+ tap ring, in deep n-well with an n-well ring at VDD over its edge |
+| current_mirror | a pfet_01v8_lvt diode and current source of L = 1 um or more in rows, in one n-well inside an n+ ring at VDD |
+| mim_capacitor | a cap_mim_m3_1 with its top plate on met4 and its met3 bottom plate contacted to a met2 frame all round |
 
-The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. doc/inductor.rst describes the coil, the shield, the model and its figures. The deep n-well NMOS and the VCO itself are not drawn yet. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. doc/inductor.rst describes the coil, the shield, the model and its figures. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. The assembly of the core with the spiral is not drawn yet. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
@@ -27,6 +30,9 @@ The Makefile creates two Python environments from pinned requirements. `.venv` h
 |---|---|
 | signoff/primitives.toml | the cross-coupled pair and the varactor bank, each inside its p+ ring |
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
+| signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
+
+signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance and keeps every extracted capacitor, into build/merged/slant_vco_core.spice.
 
 ## Tools
 
@@ -46,9 +52,10 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 |---|---|
 | slant/tech.py | SKY130 layers and the rule values, each named after its rule |
 | slant/sizes.py | the sizes of each primitive, refused when they break a rule |
-| slant/layout/ | the primitives and the test keys |
+| slant/layout/ | the primitives, the test keys and the VCO core |
 | slant/schematic/ | the Hdl21 modules and the netlist writer |
 | slant/inductor.py | the lumped model of the spiral and its figures |
+| slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
 | slant/checks/ | the project's own checks, where signoff cannot judge a part |
 | cells/ | generated schematics |
 | benches/ | ngspice decks |
