@@ -3,6 +3,7 @@ from statistics import mean, pstdev
 
 import pytest
 
+from conftest import ROOT
 from slant import kit
 from slant.netlist import NetlistError, convert, main, merge, number, read, write
 
@@ -204,3 +205,29 @@ def test_merged_fingers_keep_mismatch_spread(tmp_path):
     assert currents["merged"] == pytest.approx(currents["repeated"], rel=0.01)
     assert spreads["repeated"] > 0
     assert spreads["merged"] == pytest.approx(spreads["repeated"], rel=0.2)
+
+
+def core_deck(netlist):
+    lines = ["* core against its merged netlist", kit.header("tt", "typ", 27, 1.2),
+             f".include {netlist}", f".include {ROOT / 'cells/slant_spiral.spice'}",
+             "xdut vdd vss vtune iref outp outn ct slant_vco_core", "xcoil outp outn ct vss slant_spiral",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", "vt vtune 0 0.6", "iref iref 0 100u",
+             "iac vss outp dc 0 ac 1u", ".control", "op",
+             'let supply = -i(vdd)', 'echo "supply0 = $&supply"', 'let ct = v(ct)', 'echo "ct0 = $&ct"',
+             f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let zin = abs(v(outp) - v(outn)) / 1u",
+             'echo "zin0 = $&zin"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_merged_core_keeps_bias_and_tank(tmp_path):
+    """The core's own extraction against its merged netlist, both as `make merged` leaves them."""
+    results = {}
+    for form, path in (("extracted", ROOT / "build/extracted/slant_vco_core.spice"),
+                       ("merged", ROOT / "build/merged/slant_vco_core.spice")):
+        assert path.is_file(), f"{path} is missing: run make merged first"
+        log = kit.run(core_deck(path), tmp_path / form)
+        results[form] = {name: figures(log, name)[0] for name in ("supply", "ct", "zin")}
+    extracted, merged = results["extracted"], results["merged"]
+    assert 1.5e-3 < extracted["supply"] < 3e-3
+    for name in ("supply", "ct", "zin"):
+        assert merged[name] == pytest.approx(extracted[name], rel=0.005), name
