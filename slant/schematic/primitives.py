@@ -12,41 +12,21 @@ class DeviceSize:
     l = h.Param(dtype=float, desc="length in um")
 
 
-nfet_01v8_lvt = h.ExternalModule(
-    domain="sky130",
-    name="sky130_fd_pr__nfet_01v8_lvt",
-    desc="kit nfet_01v8_lvt",
-    port_list=[h.Port(name=name) for name in ("d", "g", "s", "b")],
-    paramtype=DeviceSize,
-    spicetype=SpiceType.SUBCKT,
-)
+def kit_device(name, ports, desc):
+    return h.ExternalModule(
+        domain="sky130",
+        name=f"sky130_fd_pr__{name}",
+        desc=desc,
+        port_list=[h.Port(name=port) for port in ports],
+        paramtype=DeviceSize,
+        spicetype=SpiceType.SUBCKT,
+    )
 
-pfet_01v8_lvt = h.ExternalModule(
-    domain="sky130",
-    name="sky130_fd_pr__pfet_01v8_lvt",
-    desc="kit pfet_01v8_lvt",
-    port_list=[h.Port(name=name) for name in ("d", "g", "s", "b")],
-    paramtype=DeviceSize,
-    spicetype=SpiceType.SUBCKT,
-)
 
-cap_mim_m3_1 = h.ExternalModule(
-    domain="sky130",
-    name="sky130_fd_pr__cap_mim_m3_1",
-    desc="kit cap_mim_m3_1, top plate c0, met3 bottom plate c1",
-    port_list=[h.Port(name=name) for name in ("c0", "c1")],
-    paramtype=DeviceSize,
-    spicetype=SpiceType.SUBCKT,
-)
-
-cap_var_lvt = h.ExternalModule(
-    domain="sky130",
-    name="sky130_fd_pr__cap_var_lvt",
-    desc="kit cap_var_lvt, gate c0, well c1, substrate b",
-    port_list=[h.Port(name=name) for name in ("c0", "c1", "b")],
-    paramtype=DeviceSize,
-    spicetype=SpiceType.SUBCKT,
-)
+nfet_01v8_lvt = kit_device("nfet_01v8_lvt", ("d", "g", "s", "b"), "kit nfet_01v8_lvt")
+pfet_01v8_lvt = kit_device("pfet_01v8_lvt", ("d", "g", "s", "b"), "kit pfet_01v8_lvt")
+cap_mim_m3_1 = kit_device("cap_mim_m3_1", ("c0", "c1"), "kit cap_mim_m3_1, top plate c0, met3 bottom plate c1")
+cap_var_lvt = kit_device("cap_var_lvt", ("c0", "c1", "b"), "kit cap_var_lvt, gate c0, well c1, substrate b")
 
 
 def cross_coupled_pair(sizes: PairSizes, name="slant_pair"):
