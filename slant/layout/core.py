@@ -24,7 +24,7 @@ from slant.layout.mim import mim_capacitor
 from slant.layout.mirror import current_mirror
 from slant.layout.pair import cross_coupled_pair
 from slant.layout.varactor import varactor_bank
-from slant.tech import LAYERS, snap, value
+from slant.tech import LAYERS, snap, snap_down, value
 
 RING_WIDTH = 0.5
 BANK_MARGIN = 1.0
@@ -143,10 +143,9 @@ def vco_core(layout, name="slant_vco_core"):
     plan.outer = outer_inner.grow(RING_WIDTH)
 
     # tank nodes on met4: pair drain bus, bank gate spine, tank top plate
-    level = lambda box: _moved(box, *dnw_at)
     for net, side in sides.items():
         sign, flip = side["sign"], side["flip"]
-        bus = level(pair_plan.buses[net])
+        bus = _moved(pair_plan.buses[net], *dnw_at)
         ring = _moved(dnw_plan.ring_outer, *dnw_at)
         if sign < 0:
             reach = Box(ring.x0 - 2.5, bus.y0, bus.x0 + 0.5, bus.y1)
@@ -158,10 +157,9 @@ def vco_core(layout, name="slant_vco_core"):
         via_stack(top, stack, "met2", "met4")
 
         strap_x = sign * snap(half + COLUMN_GAP / 2)
-        strap = Box(strap_x - STRAP / 2, stack.y0, strap_x + STRAP / 2, 0)
         spine = _moved(bank_plan.spines["C0"], *side["bank_at"], flip=flip)
         tank_top = _moved(tank_plan.top, *side["tank_at"])
-        strap = Box(strap.x0, min(stack.y0, spine.y0), strap.x1, tank_top.y1)
+        strap = Box(strap_x - STRAP / 2, min(stack.y0, spine.y0), strap_x + STRAP / 2, tank_top.y1)
         top.rect("met4", strap)
         top.rect("met4", Box(min(stack.x0, strap.x0), stack.y0, max(stack.x1, strap.x1), stack.y1))
 
@@ -214,9 +212,11 @@ def vco_core(layout, name="slant_vco_core"):
     _via1_column(top, Box(bank_ring.x1 - RING_WIDTH, link.y0, bank_ring.x1, link.y1))
 
     # VDD: the n-well ring of the pair up to the mirror's ring, on met1 under the decoupling capacitor
-    ring_top = ring_sides(_moved(dnw_plan.ring_inner, *dnw_at), dnw_plan.sizes.ring_width)[0]
+    # the n+ tap and its met1 run along the middle of the n-well ring
+    sizes = dnw_plan.sizes
+    tap_top = _moved(dnw_plan.ring_inner, *dnw_at).y1 + snap_down((sizes.ring_width - sizes.tap_width) / 2)
     mirror_ring = _moved(mirror_plan.ring_outer, *mirror_at)
-    top.rect("met1", Box(-RAIL / 2, ring_top.y0 + 0.5, RAIL / 2, mirror_ring.y0 + RING_WIDTH))
+    top.rect("met1", Box(-RAIL / 2, snap(tap_top + sizes.tap_width / 2), RAIL / 2, mirror_ring.y0 + RING_WIDTH))
     pin = _moved(mirror_plan.pins["VDD"], *mirror_at)
     plan.pins["VDD"] = ("met1", pin)
 
