@@ -42,10 +42,11 @@ cells: $(HDL_VENV)/ready $(VENV)/ready
 	$(PY) -m slant.inductor model cells
 	$(PY) -m slant.inductor figures doc
 
-check: layout
+check: layout merged
 	$(PY) -m slant.checks.taps $(KEYS)
 	$(PY) -m slant.checks.spiral $(SPIRAL_KEY)
 	$(PY) -m slant.checks.coil signoff/spiral.toml cells/slant_spiral.spice
+	$(PY) -m slant.checks.imbalance signoff/vco.limits.toml build/merged/slant_vco_core.spice
 
 signoff: layout netlists merged check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -134,7 +134,8 @@ Findings
        test holds that order. The 40 samples of spec:imbalance run in
        ``signoff run signoff/vco.toml``. The figure stands under pending row
        vco:spec:imbalance*, because of the merged banks' mismatch (finding
-       5).
+       5), and the own check slant/checks/imbalance.py runs the same samples
+       with the banks' mismatch kept.
    * - 7
      - Signed figures are compared with a lone maximum.
      - minor

@@ -232,9 +232,16 @@ and merged core, spiral model at the corner):
      - 0.06 %
 
 The core_current row (at most 3 mA) and the swing row (at least 0.6 Vpp)
-hold at every corner and VTUNE point. The 40 mismatch samples at tt give an
-imbalance of up to 3.88 %, on the merged banks described above. The
-imbalance in the table is that of the nominal runs.
+hold at every corner and VTUNE point. The imbalance in the table is that of
+the nominal runs. signoff's 40 mismatch samples at tt give an imbalance of up
+to 3.88 % (sample 25), on the merged banks described above.
+
+``python -m slant.checks.imbalance`` (run by ``make check``) runs the osc
+bench on the same 40 seeds at tt with each bank given vm in place of m, and
+with the 0.15 fF terminal capacitors of the kit's model that vm leaves
+unscaled added for the other 169 fingers. It gives at most 0.34 % (sample
+25), against the 2 % of the imbalance row. A test holds that form of a
+20-finger bank to repeated fingers in Cs, Q and Cs spread.
 
 Open items
 ----------
