@@ -10,35 +10,25 @@ figure against the same row.
 
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from slant import kit
+from slant.checks.inputs import CheckError, read_config
 from slant.inductor import characterise
 
 BENCH = "coil"
 
 
-class CheckError(Exception):
-    """The check could not judge its input."""
-
-
 def rows(config):
     """The configuration's corners and its spec rows whose figures the coil bench prints."""
-    path = Path(config)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such configuration")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: not TOML ({error})") from None
+    table = read_config(config)
     corners = table.get("corner", [])
     specs = [row for row in table.get("spec", []) if str(row.get("figure", "")).startswith(f"{BENCH}.")]
     if not corners or not specs:
-        raise CheckError(f"{path}: no corner or no row of the {BENCH} bench")
+        raise CheckError(f"{config}: no corner or no row of the {BENCH} bench")
     for row in specs:
         if "min" not in row and "max" not in row:
-            raise CheckError(f"{path}: row {row.get('name')} has no limit")
+            raise CheckError(f"{config}: row {row.get('name')} has no limit")
     return corners, specs
 
 

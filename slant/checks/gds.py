@@ -4,9 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-
-class CheckError(Exception):
-    """The check could not judge its input."""
+from slant.checks.inputs import CheckError
 
 
 def read_top(path):

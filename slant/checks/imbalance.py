@@ -14,20 +14,16 @@ import math
 import os
 import re
 import sys
-import tomllib
 from multiprocessing import Pool
 from pathlib import Path
 
 from slant import kit
+from slant.checks.inputs import CheckError, read_config
 
 ROW = "imbalance"
 FIGURE = re.compile(r"^imbalance_pct = ([-+\d.eE]+)\s*$", re.M)
 VARACTOR = re.compile(r"^(X\S*) (\S+) (\S+) (\S+) sky130_fd_pr__cap_var_lvt (.*)\bm=(\d+)(.*)$", re.M)
 PASSIVES = {None: "typ", "low": "low", "high": "high"}
-
-
-class CheckError(Exception):
-    """The check could not judge its input."""
 
 
 def terminal_capacitors():
@@ -38,7 +34,7 @@ def terminal_capacitors():
         raise CheckError(f"no cap_var_lvt model at {path}")
     found = dict(re.findall(r"^c\w*\s+(c0|c1)\s+b\s+c='([-+\d.eE]+)'", path.read_text(), re.M))
     if sorted(found) != ["c0", "c1"]:
-        raise CheckError(f"{path}: no fixed capacitors from c0 and c1 to b")
+        raise CheckError(f"{limits}: no fixed capacitors from c0 and c1 to b")
     return {terminal: float(value) for terminal, value in found.items()}
 
 
@@ -60,20 +56,14 @@ def with_vm(text, capacitors):
 
 def row(limits):
     """The imbalance row and the corner that it is held at."""
-    path = Path(limits)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such configuration")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: not TOML ({error})") from None
+    table = read_config(limits)
     rows = [spec for spec in table.get("spec", []) if spec.get("name") == ROW]
     if len(rows) != 1 or "max" not in rows[0] or "samples" not in rows[0]:
-        raise CheckError(f"{path}: no {ROW} row with a max and samples")
+        raise CheckError(f"{limits}: no {ROW} row with a max and samples")
     names = rows[0].get("corners", ["tt"])
     corners = [corner for corner in table.get("corner", []) if corner.get("name") in names]
     if len(corners) != 1:
-        raise CheckError(f"{path}: the {ROW} row needs exactly one corner, not {names}")
+        raise CheckError(f"{limits}: the {ROW} row needs exactly one corner, not {names}")
     return rows[0], corners[0]
 
 
@@ -116,7 +106,7 @@ def check(limits, netlist, folder="build/checks/imbalance"):
     spec, corner = row(limits)
     path = Path(netlist)
     if not path.is_file():
-        raise CheckError(f"{path}: no such netlist")
+        raise CheckError(f"{limits}: no such netlist")
     text = Path(folder, "slant_vco_core_vm.spice")
     text.parent.mkdir(parents=True, exist_ok=True)
     text.write_text(with_vm(path.read_text(), terminal_capacitors()))
