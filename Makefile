@@ -4,7 +4,9 @@ HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL_PY := $(HDL_VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml
-KEYS := build/gds/slant_pair_tk.gds build/gds/slant_varbank_tk.gds build/gds/slant_vco_core.gds
+KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pair_l1_tk.gds \
+	slant_varbank_tk.gds slant_varbank_min_tk.gds slant_varbank_w5p94_tk.gds slant_varbank_w5p04_tk.gds \
+	slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
 .PHONY: all layout netlists merged cells figures check signoff test clean

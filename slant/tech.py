@@ -160,6 +160,7 @@ RULES = _rules(
     # metal 2 and via 2
     ("m2.1", 0.14, "minimum met2 width"),
     ("m2.2", 0.14, "minimum met2 spacing"),
+    ("m2.3a", 0.28, "minimum spacing of met2 attached to and within 0.28 um of met2 wider than 3 um"),
     ("m2.4", 0.055, "minimum met2 enclosure of via"),
     ("m2.5", 0.085, "minimum met2 enclosure of via on two adjacent sides"),
     ("m2.6", 0.0676, "minimum met2 area in um2"),

@@ -1,6 +1,6 @@
 import pytest
 
-from slant.layout.pair import cross_coupled_pair
+from slant.layout.pair import BUS_MAX, cross_coupled_pair
 from slant.layout.testkeys import pair_test_key
 from slant.tech import RuleError
 
@@ -81,3 +81,13 @@ def test_refuses_before_drawing(layout):
     with pytest.raises(RuleError, match="difftap.2"):
         cross_coupled_pair(layout, finger_width=0.41)
     assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("finger_width", [9.4, 9.71, 12.0])
+def test_wide_fingers_keep_buses_narrow(layout, finger_width):
+    """Buses over 3 um would need 0.28 um to their neighbours (m2.3ab); they stop at BUS_MAX instead."""
+    canvas, plan = cross_coupled_pair(layout, finger_width=finger_width)
+    met2 = Shapes(canvas)["met2"]
+    half = round(1.5 / layout.dbu)
+    assert met2.sized(-half).sized(half).is_empty()
+    assert all(bus.height <= BUS_MAX + 1e-9 for bus in plan.buses.values())

@@ -1,8 +1,9 @@
 import pytest
 
+from slant.keys import BANK_KEYS
 from slant.layout.testkeys import bank_test_key
 from slant.layout.varactor import varactor_bank
-from slant.tech import RuleError
+from slant.tech import RuleError, value
 
 from conftest import Shapes, closed_ring
 
@@ -41,3 +42,25 @@ def test_refuses_before_drawing(layout):
     with pytest.raises(RuleError, match="var.1"):
         varactor_bank(layout, length=0.15)
     assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("name", ["slant_varbank_w5p94_tk", "slant_varbank_w5p04_tk"])
+def test_wide_rows_join_within_reach_of_both(layout, name):
+    """Rows over 3 um make wide met2; each join at the spine must lie within m2.3a of both rows (Magic's met2.3a)."""
+    sizes = BANK_KEYS[name]
+    canvas, plan = varactor_bank(layout, **sizes)
+    met2 = Shapes(canvas)["met2"]
+    half = round(1.5 / layout.dbu)
+    wide = met2.sized(-half).sized(half)
+    joins = list((met2 - wide).merged().each())
+    assert wide.count() == sizes["rows"] and len(joins) == sizes["rows"] - 1
+    for join in joins:
+        assert join.bbox().height() <= round(2 * value("m2.3a") / layout.dbu)
+
+
+def test_narrow_rows_keep_buses_on_the_tap(layout):
+    """Below 3 um the C1 buses stay off the gate poly beyond the tap, which would add C0 to C1 capacitance."""
+    canvas, plan = varactor_bank(layout)
+    shapes = Shapes(canvas)
+    assert plan.bus_reach == 0
+    assert (shapes["met2"] & (shapes["poly"] - shapes["tap"])).is_empty()

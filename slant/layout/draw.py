@@ -121,8 +121,12 @@ def contact_column(canvas, x, y0, y1, metal_y0, metal_y1, metal_width):
     """licon, li, mcon and met1 up a diffusion or tap column centred on x, contacts within y0..y1."""
     licon, mcon = value("licon.1"), value("ct.1")
     cuts = canvas.cuts("licon", Box(x - licon / 2, y0 + 0.06, x + licon / 2, y1 - 0.06), licon, value("licon.2"))
-    canvas.rect("li", Box(x - licon / 2, cuts[0].y0 - value("li.5"), x + licon / 2, cuts[-1].y1 + value("li.5")))
-    canvas.cuts("mcon", Box(x - mcon / 2, y0 + 0.08, x + mcon / 2, y1 - 0.08), mcon, value("ct.2"))
+    vias = canvas.cuts("mcon", Box(x - mcon / 2, y0 + 0.08, x + mcon / 2, y1 - 0.08), mcon, value("ct.2"))
+
+    # the two arrays are centred on different pitches, so on some widths the mcon ends pass the licon's li
+    low = min(cuts[0].y0 - value("li.5"), vias[0].y0)
+    high = max(cuts[-1].y1 + value("li.5"), vias[-1].y1)
+    canvas.rect("li", Box(x - licon / 2, low, x + licon / 2, high))
     canvas.rect("met1", Box(x - metal_width / 2, metal_y0, x + metal_width / 2, metal_y1))
 
 

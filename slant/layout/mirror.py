@@ -9,18 +9,15 @@ from dataclasses import dataclass, field
 
 from slant.layout.draw import Box, Canvas, contact_column
 from slant.layout.guard_ring import guard_ring, ring_sides
-from slant.layout.pair import BUS_MIN, BUS_SPACE, COLUMN_METAL, GAP
+from slant.layout.pair import COLUMN_METAL, GAP, vertical_levels
 from slant.sizes import MirrorSizes
-from slant.tech import snap, snap_down, value
+from slant.tech import snap, value
 
 RING_WIDTH = 0.5
 RING_MARGIN = 0.5
 TIE_WIDTH = 0.5
 TIE_SPACE = 0.3       # a row's npc, poly and met1, and the ring's tap, to a well tie, with margin
 SPINE = 0.5
-
-# met2 under 3 um wide keeps the 0.14 um spacing; wider met2 needs 0.28 um (m2.3ab)
-BUS_MAX = 2.5
 
 DRAINS = {"diode": "IREF", "source": "OUT"}
 
@@ -63,25 +60,6 @@ def row_devices(sizes):
     return dummies + side + ["diode"] * sizes.diode_per_row + side + dummies
 
 
-def _levels(width):
-    """Column metal span, the bus rows, and the gate contact rows above and below."""
-    need = 3 * BUS_MIN + 2 * BUS_SPACE
-    low = snap(min(0.0, width / 2 - need / 2))
-    high = snap(width - low)
-    row = min(snap_down((high - low - 2 * BUS_SPACE) / 3), BUS_MAX)
-    space = snap_down((high - low - 3 * row) / 2)
-    levels = {
-        "OUT": (low, snap(low + row)),
-        "VDD": (snap(low + row + space), snap(low + 2 * row + space)),
-        "IREF": (snap(high - row), high),
-    }
-
-    # Magic holds poly contacts 0.235 um from p+ diffusion (licon.9 with psd.5a), so they sit 0.25 um off
-    top_contact = snap(max(width + 0.25, high + 0.26))
-    bottom_contact = snap(width - top_contact - value("licon.1"))
-    return low, high, levels, top_contact, bottom_contact
-
-
 def plan(sizes):
     licon = value("licon.1")
     pitch = sizes.length + GAP
@@ -96,7 +74,7 @@ def plan(sizes):
         shared_drain = left == right != "dummy" and (index - sizes.dummies) % 2 == 1
         columns.append((x, DRAINS[left] if shared_drain else "VDD"))
 
-    low, high, _, top_contact, bottom_contact = _levels(sizes.finger_width)
+    low, high, _, top_contact, bottom_contact = vertical_levels(sizes.finger_width, ("OUT", "VDD", "IREF"))
     bottom = min(low, bottom_contact - value("licon.15"))
     top = max(high, top_contact + licon + value("licon.15"))
     row_pitch = snap(top - bottom + 2 * TIE_SPACE + TIE_WIDTH)
@@ -198,7 +176,7 @@ def current_mirror(layout, finger_width=10.0, length=1.0, diode_fingers=8, ratio
     sizes = MirrorSizes(finger_width, length, diode_fingers, ratio, rows, dummies)
     mirror = plan(sizes)
     canvas = Canvas(layout, name)
-    levels = _levels(sizes.finger_width)
+    levels = vertical_levels(sizes.finger_width, ("OUT", "VDD", "IREF"))
     low, high, bus_levels = levels[:3]
     for row in range(sizes.rows):
         _draw_row(canvas, mirror, row, levels)

@@ -17,6 +17,9 @@ GAP = 0.30            # gate to gate across a contact column, licon.11 with marg
 COLUMN_METAL = 0.26   # met1 over a contact column, wide enough for via1
 BUS_SPACE = 0.20
 BUS_MIN = 0.32
+
+# met2 under 3 um wide keeps the 0.14 um spacing; wider met2 needs 0.28 um (m2.3ab)
+BUS_MAX = 2.5
 PATTERN = "ABBA"
 
 NETS = {"A": ("OUTP", "OUTN"), "B": ("OUTN", "OUTP")}  # drain, gate
@@ -68,17 +71,24 @@ def plan(sizes):
     return PairPlan(sizes, fingers, columns, diffusion, {})
 
 
-def _levels(width):
-    """Vertical levels: column metal span, the bus rows, and the gate contact rows."""
+def vertical_levels(width, nets=("OUTP", "VSS", "OUTN")):
+    """Vertical levels: column metal span, the bus rows of three nets from the bottom, and the gate contact rows."""
     need = 3 * BUS_MIN + 2 * BUS_SPACE
     low = snap(min(0.0, width / 2 - need / 2))
     high = snap(width - low)
     row = snap_down((high - low - 2 * BUS_SPACE) / 3)
+    space = BUS_SPACE
+    if row > BUS_MAX:
+        row = BUS_MAX
+        space = snap_down((high - low - 3 * row) / 2)
+    bottom, middle, top = nets
     rows = {
-        "OUTP": (low, snap(low + row)),
-        "VSS": (snap(low + row + BUS_SPACE), snap(low + 2 * row + BUS_SPACE)),
-        "OUTN": (snap(high - row), high),
+        bottom: (low, snap(low + row)),
+        middle: (snap(low + row + space), snap(low + 2 * row + space)),
+        top: (snap(high - row), high),
     }
+
+    # Magic holds poly contacts 0.235 um from p+ diffusion (licon.9 with psd.5a), so they sit 0.25 um off
     top_contact = snap(max(width + 0.25, high + 0.26))
     bottom_contact = snap(width - top_contact - value("licon.1"))
     return low, high, rows, top_contact, bottom_contact
@@ -94,7 +104,7 @@ def cross_coupled_pair(layout, finger_width=5.0, length=0.15, fingers=8, dummies
     canvas = Canvas(layout, name)
     licon, mcon, via = value("licon.1"), value("ct.1"), value("via.1a")
     width = sizes.finger_width
-    low, high, rows, top_contact, bottom_contact = _levels(width)
+    low, high, rows, top_contact, bottom_contact = vertical_levels(width)
     diffusion = layout_plan.diffusion
 
     # diffusion, implant and threshold

@@ -4,9 +4,10 @@
 """
 
 import sys
+from functools import partial
 from pathlib import Path
 
-from slant.keys import BANK, PAIR, SHIELD, SHIELD_MARGIN, SPIRAL
+from slant.keys import BANK, BANK_KEYS, PAIR, PAIR_KEYS, SHIELD, SHIELD_MARGIN, SPIRAL
 from slant.layout.draw import Box, Canvas, new_layout
 from slant.layout.guard_ring import guard_ring, ring_sides
 from slant.layout.pair import cross_coupled_pair
@@ -70,14 +71,21 @@ def spiral_test_key(layout, name="slant_spiral_tk", **sizes):
     return top
 
 
+def makers():
+    """Every test key: (cell name, function drawing it on a layout)."""
+    keys = [(name, partial(pair_test_key, name=name, **sizes)) for name, sizes in PAIR_KEYS.items()]
+    keys += [(name, partial(bank_test_key, name=name, **sizes)) for name, sizes in BANK_KEYS.items()]
+    return keys + [("slant_spiral_tk", spiral_test_key)]
+
+
 def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for maker in (pair_test_key, bank_test_key, spiral_test_key):
+    for name, maker in makers():
         layout = new_layout()
-        top = maker(layout)
-        layout.write(str(folder / f"{top.name}.gds"))
-        print(f"wrote {folder / top.name}.gds")
+        maker(layout)
+        layout.write(str(folder / f"{name}.gds"))
+        print(f"wrote {folder / name}.gds")
 
 
 if __name__ == "__main__":

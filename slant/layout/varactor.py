@@ -9,12 +9,13 @@ from dataclasses import dataclass, field
 
 from slant.layout.draw import Box, Canvas, contact_column
 from slant.sizes import BankSizes
-from slant.tech import snap, value
+from slant.tech import GRID, snap, value
 
 COLUMN_METAL = 0.26
 SPINE = 0.5
 SPINE_SPACE = 0.3
 BAR_OFFSET = 0.25     # tap edge to the bar's contact, licon.14 and li spacing with margin
+WIDE_METAL = 3.0      # met2 wider than this falls under m2.3a
 
 
 @dataclass
@@ -25,6 +26,7 @@ class BankPlan:
     row_length: float
     columns: list     # x centres of the well contact columns
     gates: list       # (row, x0, x1)
+    bus_reach: float  # met2 bus beyond each side of its row
     spines: dict = field(default_factory=dict)   # C0 on met1, C1 on met2
 
 
@@ -41,7 +43,15 @@ def plan(sizes):
             x0 = snap(end + gap / 2 + index * pitch)
             gates.append((row, x0, snap(x0 + sizes.length)))
     columns = [snap(end + index * pitch) for index in range(sizes.per_row + 1)]
-    return BankPlan(sizes, pitch, row_pitch, length, columns, gates)
+
+    # Rows wider than 3 um make their met2 buses wide metal, and Magic's met2.3a then sees the two ends
+    # of each join at the spine as separate features 0.11 um apart. The buses reach into the gap between
+    # rows so that every join lies within m2.3a of both of its rows. Narrower rows keep their buses on
+    # the tap, since the reach adds C0 to C1 capacitance under the gate bars.
+    bus_reach = 0.0
+    if sizes.finger_width > WIDE_METAL:
+        bus_reach = snap(max(0.0, (row_pitch - sizes.finger_width - 2 * value("m2.3a")) / 2 + GRID))
+    return BankPlan(sizes, pitch, row_pitch, length, columns, gates, bus_reach)
 
 
 def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, name="slant_varbank"):
@@ -63,7 +73,8 @@ def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, n
             contact_column(canvas, x, y, y + width, y, y + width, COLUMN_METAL)
             canvas.cuts("via1", Box(x - via / 2, y + value("via.5a"), x + via / 2, y + width - value("via.5a")),
                         via, value("via.2"))
-        canvas.rect("met2", Box(column_xs[0] - via / 2 - value("m2.5"), y, c1_x1, y + width))
+        canvas.rect("met2", Box(column_xs[0] - via / 2 - value("m2.5"), y - bank.bus_reach, c1_x1,
+                                y + width + bank.bus_reach))
 
     # gates, from the bar below each row to the bar above it
     bar_low = -BAR_OFFSET - licon - value("licon.8a")
@@ -92,7 +103,8 @@ def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, n
     bottom = snap(-BAR_OFFSET - licon - value("m1.5"))
     top = snap((sizes.rows - 1) * bank.row_pitch + width + BAR_OFFSET + licon + value("m1.5"))
     c0 = canvas.rect("met1", Box(c0_x0, bottom, c0_x0 + SPINE, top))
-    c1 = canvas.rect("met2", Box(c1_x1 - SPINE, 0, c1_x1, (sizes.rows - 1) * bank.row_pitch + width))
+    c1 = canvas.rect("met2", Box(c1_x1 - SPINE, -bank.bus_reach, c1_x1,
+                                 (sizes.rows - 1) * bank.row_pitch + width + bank.bus_reach))
     bank.spines.update(C0=c0, C1=c1)
 
     # well and implant

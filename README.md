@@ -28,7 +28,7 @@ The Makefile creates two Python environments from pinned requirements. `.venv` h
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | the cross-coupled pair and the varactor bank, each inside its p+ ring |
+| signoff/primitives.toml | test keys of the cross-coupled pair and the varactor bank, each inside its p+ ring: the 8-finger pair and the 170-finger bank that its rows measure, the smallest of each that slant/sizes.py accepts, a pair of L = 1 um and two banks of wide fingers (sizes in slant/keys.py) |
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
 
