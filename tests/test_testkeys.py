@@ -51,6 +51,7 @@ def test_every_key_is_signed_off():
 
 def test_refused_key_names_its_rule(layout):
     with pytest.raises(RuleError, match=r"var\.2"):
-        bank_test_key(layout, name="slant_varbank_narrow_tk", **(BANK_KEYS["slant_varbank_min_tk"] | {"finger_width": 0.99}))
+        narrow = BANK_KEYS["slant_varbank_min_tk"] | {"finger_width": 0.99}
+        bank_test_key(layout, name="slant_varbank_narrow_tk", **narrow)
     with pytest.raises(RuleError, match=r"poly\.1a"):
         pair_test_key(layout, name="slant_pair_short_tk", **(PAIR_KEYS["slant_pair_min_tk"] | {"length": 0.145}))

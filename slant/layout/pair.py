@@ -17,9 +17,7 @@ GAP = 0.30            # gate to gate across a contact column, licon.11 with marg
 COLUMN_METAL = 0.26   # met1 over a contact column, wide enough for via1
 BUS_SPACE = 0.20
 BUS_MIN = 0.32
-
-# met2 under 3 um wide keeps the 0.14 um spacing; wider met2 needs 0.28 um (m2.3ab)
-BUS_MAX = 2.5
+BUS_MAX = 2.5         # met2 over 3 um wide would need 0.28 um to its neighbours (m2.3ab)
 PATTERN = "ABBA"
 
 NETS = {"A": ("OUTP", "OUTN"), "B": ("OUTN", "OUTP")}  # drain, gate
