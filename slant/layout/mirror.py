@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 from slant.layout.draw import Box, Canvas, contact_column
 from slant.layout.guard_ring import guard_ring, ring_sides
-from slant.layout.pair import COLUMN_METAL, GAP, vertical_levels
+from slant.layout.pair import COLUMN_METAL, GAP, column_centres, vertical_levels
 from slant.sizes import MirrorSizes
 from slant.tech import snap, value
 
@@ -62,10 +62,8 @@ def row_devices(sizes):
 
 def plan(sizes):
     licon = value("licon.1")
-    pitch = sizes.length + GAP
     devices = row_devices(sizes)
-    first = value("licon.5c") + licon / 2
-    centres = [snap(first + index * pitch) for index in range(len(devices) + 1)]
+    centres = column_centres(sizes.length, len(devices))
 
     columns = []
     for index, x in enumerate(centres):

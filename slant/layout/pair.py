@@ -48,12 +48,16 @@ def finger_devices(sizes):
     return devices + ["D"] * sizes.dummies
 
 
+def column_centres(length, fingers):
+    """x centres of the contact columns on either side of each of a row's fingers."""
+    first = value("licon.5c") + value("licon.1") / 2
+    return [snap(first + index * (length + GAP)) for index in range(fingers + 1)]
+
+
 def plan(sizes):
     licon = value("licon.1")
-    pitch = sizes.length + GAP
     devices = finger_devices(sizes)
-    first = value("licon.5c") + licon / 2
-    centres = [snap(first + index * pitch) for index in range(len(devices) + 1)]
+    centres = column_centres(sizes.length, len(devices))
     fingers = [Finger(index, device, snap(centres[index] + GAP / 2), snap(centres[index] + GAP / 2 + sizes.length))
                for index, device in enumerate(devices)]
 
