@@ -30,7 +30,7 @@ layout: $(VENV)/ready
 # the core's extraction, with its fingers merged, is the netlist that signoff simulates
 merged: layout
 	signoff extract signoff/vco.toml slant_vco_core -D merged=
-	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice
+	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice --tank-wiring
 
 # schematics, the spiral model and its figures are built here and compared with the committed ones by signoff
 netlists: $(HDL_VENV)/ready $(VENV)/ready

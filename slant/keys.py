@@ -22,6 +22,6 @@ BANK_KEYS = {
 # the VCO core
 CORE_PAIR = dict(finger_width=5.0, length=0.15, fingers=12, dummies=1)
 CORE_BANK = BANK
-CORE_MIRROR = dict(finger_width=10.0, length=1.0, diode_fingers=8, ratio=20, rows=4, dummies=1)
+CORE_MIRROR = dict(finger_width=15.0, length=1.0, diode_fingers=8, ratio=20, rows=4, dummies=1)
 TANK_MIM = dict(width=20.0, length=20.0)
 CT_MIM = dict(width=40.0, length=40.0)

@@ -13,6 +13,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from slant import wiring
+
 # the kit scales mismatch by 1/sqrt(mult) in these models, and mult changes nothing else
 MULT_MODELS = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim)")
 MOS_MODELS = re.compile(r"^sky130_fd_pr__[np]fet")
@@ -170,31 +172,40 @@ def merge(extraction):
     return merged
 
 
-def write(extraction, merged):
+def write(extraction, merged, resistors=()):
     counts = f"{len(extraction.instances)} instances merged into {len(merged)}"
-    lines = [f"* {extraction.name}: merged by slant/netlist.py from Magic's extraction (signoff extract); {counts}",
-             f".subckt {extraction.name} {' '.join(extraction.ports)}"]
+    lines = [f"* {extraction.name}: merged by slant/netlist.py from Magic's extraction (signoff extract); {counts}"]
+    if resistors:
+        lines.append("* tank straps from slant/wiring.py, at the kit's high sheet and via resistance")
+    lines.append(f".subckt {extraction.name} {' '.join(extraction.ports)}")
     lines += [instance.line() for instance in merged]
+    lines += [resistor.line() for resistor in resistors]
     lines += extraction.others
     lines.append(f".ends {extraction.name}")
     return "\n".join(lines) + "\n"
 
 
-def convert(source, target):
+def convert(source, target, tank_wiring=False):
     extraction = read(Path(source).read_text())
     merged = merge(extraction)
+    resistors = []
+    if tank_wiring:
+        resistors = wiring.tank_resistors()
+        merged = wiring.placed(merged, resistors)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    Path(target).write_text(write(extraction, merged))
+    Path(target).write_text(write(extraction, merged, resistors))
     return extraction, merged
 
 
 def main(arguments):
+    tank_wiring = "--tank-wiring" in arguments
+    arguments = [argument for argument in arguments if argument != "--tank-wiring"]
     if len(arguments) != 2:
-        print("usage: python -m slant.netlist EXTRACTED MERGED", file=sys.stderr)
+        print("usage: python -m slant.netlist EXTRACTED MERGED [--tank-wiring]", file=sys.stderr)
         return 2
     try:
-        extraction, merged = convert(*arguments)
-    except (OSError, NetlistError) as error:
+        extraction, merged = convert(*arguments, tank_wiring=tank_wiring)
+    except (OSError, NetlistError, wiring.WiringError) as error:
         print(f"slant.netlist: {error}", file=sys.stderr)
         return 1
     print(f"wrote {arguments[1]}: {len(extraction.instances)} instances into {len(merged)}, "

@@ -220,11 +220,12 @@ def core_deck(netlist):
 
 
 def test_merged_core_keeps_bias_and_tank(tmp_path):
-    """The core's own extraction against its merged netlist, both as `make merged` leaves them."""
+    """The core's own extraction, as `make merged` leaves it, against its merged netlist without the straps."""
+    extracted = ROOT / "build/extracted/slant_vco_core.spice"
+    assert extracted.is_file(), f"{extracted} is missing: run make merged first"
+    convert(extracted, tmp_path / "merged.spice")
     results = {}
-    for form, path in (("extracted", ROOT / "build/extracted/slant_vco_core.spice"),
-                       ("merged", ROOT / "build/merged/slant_vco_core.spice")):
-        assert path.is_file(), f"{path} is missing: run make merged first"
+    for form, path in (("extracted", extracted), ("merged", tmp_path / "merged.spice")):
         log = kit.run(core_deck(path), tmp_path / form)
         results[form] = {name: figures(log, name)[0] for name in ("supply", "ct", "zin")}
     extracted, merged = results["extracted"], results["merged"]

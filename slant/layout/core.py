@@ -29,10 +29,12 @@ from slant.tech import LAYERS, snap, snap_down, value
 RING_WIDTH = 0.5
 BANK_MARGIN = 1.0
 OUTER_MARGIN = 3.0
-COLUMN_GAP = 7.0      # centre column to side column, room for the tank strap
+COLUMN_GAP = 9.0      # centre column to side column, room for the tank strap
 ROW_GAP = 6.0
 MIRROR_GAP = 8.0     # room for the centre-tap junction, and capm.2b to the mirror's met3
-STRAP = 3.0           # met4 tank straps
+STRAP = 3.0           # met4 centre-tap junction
+TANK_STRAP = 5.0      # met4 tank straps
+PAIR_BAND = 5.0       # met2 to met4 stack from the tank strap to the pair's drain bus
 RAIL = 1.0            # met3 VTUNE and met1/met2 bridges
 PIN = 1.0
 
@@ -41,6 +43,7 @@ PIN = 1.0
 class CorePlan:
     blocks: dict = field(default_factory=dict)    # name -> placed bbox
     pins: dict = field(default_factory=dict)      # net -> (metal, box)
+    tank: dict = field(default_factory=dict)      # net -> the boxes that carry its current, by name
     outer: Box = None
 
 
@@ -147,26 +150,36 @@ def vco_core(layout, name="slant_vco_core"):
         sign, flip = side["sign"], side["flip"]
         bus = _moved(pair_plan.buses[net], *dnw_at)
         ring = _moved(dnw_plan.ring_outer, *dnw_at)
-        if sign < 0:
-            reach = Box(ring.x0 - 2.5, bus.y0, bus.x0 + 0.5, bus.y1)
-            stack = Box(ring.x0 - 2.5, bus.y0, ring.x0 - 0.5, bus.y1)
-        else:
-            reach = Box(bus.x1 - 0.5, bus.y0, ring.x1 + 2.5, bus.y1)
-            stack = Box(ring.x1 + 0.5, bus.y0, ring.x1 + 2.5, bus.y1)
-        top.rect("met2", reach)
-        via_stack(top, stack, "met2", "met4")
-
         strap_x = sign * snap(half + COLUMN_GAP / 2)
         spine = _moved(bank_plan.spines["C0"], *side["bank_at"], flip=flip)
         tank_top = _moved(tank_plan.top, *side["tank_at"])
-        strap = Box(strap_x - STRAP / 2, min(stack.y0, spine.y0), strap_x + STRAP / 2, tank_top.y1)
+        band_y0, band_y1 = snap(bus.cy - PAIR_BAND / 2), snap(bus.cy + PAIR_BAND / 2)
+        if sign < 0:
+            reach = Box(ring.x0 - 2.5, bus.y0, bus.x0 + 0.5, bus.y1)
+            stack = Box(strap_x - TANK_STRAP / 2, band_y0, ring.x0 - 0.5, band_y1)
+        else:
+            reach = Box(bus.x1 - 0.5, bus.y0, ring.x1 + 2.5, bus.y1)
+            stack = Box(ring.x1 + 0.5, band_y0, strap_x + TANK_STRAP / 2, band_y1)
+        # the reach's cuts keep one via spacing clear of the band's
+        clear = value("via3.2") + 2 * value("via3.4")
+        top.rect("met2", reach)
+        via_stack(top, stack, "met2", "met4")
+        if sign < 0:
+            via_stack(top, Box(stack.x1 + clear, reach.y0, reach.x1, reach.y1), "met2", "met4")
+        else:
+            via_stack(top, Box(reach.x0, reach.y0, stack.x0 - clear, reach.y1), "met2", "met4")
+        for metal in ("met3", "met4"):
+            top.rect(metal, reach)
+
+        strap = Box(strap_x - TANK_STRAP / 2, min(stack.y0, spine.y0), strap_x + TANK_STRAP / 2, tank_top.y1)
         top.rect("met4", strap)
-        top.rect("met4", Box(min(stack.x0, strap.x0), stack.y0, max(stack.x1, strap.x1), stack.y1))
 
         via_stack(top, spine, "met1", "met4")
-        top.rect("met4", Box(min(spine.x0, strap.x0), spine.y0, max(spine.x1, strap.x1), spine.y0 + STRAP))
-        top.rect("met4", Box(min(tank_top.x0, strap.x0), tank_top.y1 - STRAP, max(tank_top.x1, strap.x1), tank_top.y1))
+        top.rect("met4", Box(min(spine.x0, strap.x0), spine.y0, max(spine.x1, strap.x1), spine.y0 + TANK_STRAP))
+        top.rect("met4", Box(min(tank_top.x0, strap.x0), tank_top.y1 - TANK_STRAP, max(tank_top.x1, strap.x1),
+                             tank_top.y1))
         plan.pins[net] = ("met4", Box(tank_top.cx - PIN, tank_top.cy - PIN, tank_top.cx + PIN, tank_top.cy + PIN))
+        plan.tank[net] = dict(plate=tank_top, strap=strap, spine=spine, stack=stack, reach=reach, bus=bus)
 
         # bank wells down to the VTUNE rail on met3
         well = _moved(bank_plan.spines["C1"], *side["bank_at"], flip=flip)
