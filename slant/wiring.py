@@ -1,13 +1,10 @@
 """Resistance of the tank straps of slant_vco_core, taken from the drawn layout.
 
-Magic's resistance extraction stops on the varactors, so the merged netlist
-gets these resistors in its place. The spiral lead lands on the OUTP (OUTN)
-pin, on the top plate of the tank capacitor, so the capacitor's current
-crosses no strap. The strap carries the bank's current down to the bank's
-gate spine and the pair's current on down to the drain bus.
-
-Every resistor is at the kit's high sheet and via resistance, the corner
-that costs the most swing, with the kit's temperature coefficients.
+Magic's resistance extraction stops on the varactors, so these resistors
+stand in for it in the merged netlist. The spiral lead lands on the tank
+capacitor's top plate, so only the bank's and the pair's currents cross a
+strap. Every value is at the kit's high sheet and via resistance, the
+corner that costs the most swing.
 """
 
 import os
@@ -140,7 +137,8 @@ def tank_resistors(materials_by_layer=None):
     for net in TANK_NETS:
         if net not in plan.tank:
             raise WiringError(f"the core's plan has no strap for {net}")
-        plate, strap, spine, stack, reach, bus = (plan.tank[net][name] for name in
+        parts = plan.tank[net]
+        plate, strap, spine, stack, reach, bus = (parts[name] for name in
                                                   ("plate", "strap", "spine", "stack", "reach", "bus"))
         width = strap.x1 - strap.x0
         band_top = plate.y1 - width / 2
@@ -166,7 +164,7 @@ def tank_resistors(materials_by_layer=None):
         pair.metal(["met4"], band_spine - stack.cy, width)
         pair.stack(top.cell, stack, "met4", "met2")
         pair.metal(STACK_METALS[1:], strap.cx - far, stack.y1 - stack.y0)
-        pair.metal(STACK_METALS[1:], far - near_bus, reach.y1 - reach.y0, last=True)
+        pair.metal(parts["reach_metals"], far - near_bus, reach.y1 - reach.y0, last=True)
 
         resistors += trunk.resistors + bank.resistors + pair.resistors
     return resistors

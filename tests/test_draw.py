@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import Shapes
-from slant.layout.draw import Canvas, contact_column
+from slant.layout.draw import Box, Canvas, contact_column, stack_fits
 from slant.tech import value
 
 
@@ -17,3 +17,9 @@ def test_contact_column_li_covers_every_cut(layout, first, last):
     assert (shapes["mcon"] - shapes["li"]).is_empty()
     assert (shapes["licon"].sized(0, round(value("li.5") / dbu)) - shapes["li"]).is_empty()
     assert shapes["li"].count() == len(widths)
+
+
+@pytest.mark.parametrize("height, fits", [(0.37, False), (0.38, True)])
+def test_stack_fits_the_widest_cut_level(height, fits):
+    # met2 to met4: via3 of 0.2 um with 0.09 um of met3 on each side is the widest level
+    assert stack_fits(Box(0, 0, 5, height), "met2", "met4") is fits

@@ -18,7 +18,7 @@ import klayout.db as db
 
 from slant.keys import CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, TANK_MIM
 from slant.layout.dnw import dnw_nmos
-from slant.layout.draw import DBU, Box, Canvas, new_layout, via_stack
+from slant.layout.draw import DBU, Box, Canvas, new_layout, stack_fits, via_stack
 from slant.layout.guard_ring import guard_ring, ring_sides
 from slant.layout.mim import mim_capacitor
 from slant.layout.mirror import current_mirror
@@ -160,16 +160,22 @@ def vco_core(layout, name="slant_vco_core"):
         else:
             reach = Box(bus.x1 - 0.5, bus.y0, ring.x1 + 2.5, bus.y1)
             stack = Box(ring.x1 + 0.5, band_y0, strap_x + TANK_STRAP / 2, band_y1)
-        # the reach's cuts keep one via spacing clear of the band's
-        clear = value("via3.2") + 2 * value("via3.4")
         top.rect("met2", reach)
         via_stack(top, stack, "met2", "met4")
+
+        # the reach is stacked up to met4 where the drain bus is tall enough, its cuts one via spacing clear of
+        # the band's
+        clear = value("via3.2") + 2 * value("via3.4")
         if sign < 0:
-            via_stack(top, Box(stack.x1 + clear, reach.y0, reach.x1, reach.y1), "met2", "met4")
+            reach_cuts = Box(stack.x1 + clear, reach.y0, reach.x1, reach.y1)
         else:
-            via_stack(top, Box(reach.x0, reach.y0, stack.x0 - clear, reach.y1), "met2", "met4")
-        for metal in ("met3", "met4"):
-            top.rect(metal, reach)
+            reach_cuts = Box(reach.x0, reach.y0, stack.x0 - clear, reach.y1)
+        reach_metals = ["met2"]
+        if stack_fits(reach_cuts, "met2", "met4"):
+            via_stack(top, reach_cuts, "met2", "met4")
+            for metal in ("met3", "met4"):
+                top.rect(metal, reach)
+            reach_metals += ["met3", "met4"]
 
         strap = Box(strap_x - TANK_STRAP / 2, min(stack.y0, spine.y0), strap_x + TANK_STRAP / 2, tank_top.y1)
         top.rect("met4", strap)
@@ -179,7 +185,8 @@ def vco_core(layout, name="slant_vco_core"):
         top.rect("met4", Box(min(tank_top.x0, strap.x0), tank_top.y1 - TANK_STRAP, max(tank_top.x1, strap.x1),
                              tank_top.y1))
         plan.pins[net] = ("met4", Box(tank_top.cx - PIN, tank_top.cy - PIN, tank_top.cx + PIN, tank_top.cy + PIN))
-        plan.tank[net] = dict(plate=tank_top, strap=strap, spine=spine, stack=stack, reach=reach, bus=bus)
+        plan.tank[net] = dict(plate=tank_top, strap=strap, spine=spine, stack=stack, reach=reach, bus=bus,
+                              reach_metals=reach_metals)
 
         # bank wells down to the VTUNE rail on met3
         well = _moved(bank_plan.spines["C1"], *side["bank_at"], flip=flip)
@@ -220,7 +227,8 @@ def vco_core(layout, name="slant_vco_core"):
     # decoupling capacitor bottom plate to the OUTP bank ring
     frame = _moved(decoupling_plan.frame, *decoupling_at)
     bank_ring = sides["OUTP"]["bank_ring"]
-    link = Box(bank_ring.x1 - RING_WIDTH, frame.cy - RAIL / 2, frame.x0 + 0.4, frame.cy + RAIL / 2)
+    link_y = (max(frame.y0, bank_ring.y0) + min(frame.y1, bank_ring.y1)) / 2
+    link = Box(bank_ring.x1 - RING_WIDTH, snap(link_y - RAIL / 2), frame.x0 + 0.4, snap(link_y + RAIL / 2))
     top.rect("met2", link)
     _via1_column(top, Box(bank_ring.x1 - RING_WIDTH, link.y0, bank_ring.x1, link.y1))
 

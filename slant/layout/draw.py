@@ -140,6 +140,13 @@ VIA_LEVELS = [
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 
 
+def stack_fits(box, bottom, top):
+    """Whether every cut level of a stack from `bottom` to `top` holds at least one cut in box."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    return all(min(box.width, box.height) >= size + 2 * enclosure
+               for _, _, _, size, _, enclosure in VIA_LEVELS[low:high])
+
+
 def via_stack(canvas, box, bottom, top):
     """Metal on every level from `bottom` to `top` over box, joined by a cut array at each step."""
     low, high = METALS.index(bottom), METALS.index(top)
