@@ -38,12 +38,13 @@ Findings
      - The current source and its diode are pfet_01v8_lvt with L of at least
        1 um. The IREF pin is then at 0.47 V at tt and 0.25 V at the cold
        crossing.
-     - The core's mirror is pfet_01v8_lvt with L = 1 um. The osc bench
-       prints iref_v at every corner and VTUNE point of signoff/vco.toml,
-       and a goal on the stretch row iref_pin fails the run below 0.25 V.
-       The corner ss, -40 C, 1.14 V is not in that configuration yet, and
-       the crossings are not run. Pending rows slant:goal:iref_pin and
-       slant:study:crossings.
+     - The core's mirror is pfet_01v8_lvt with L = 1 um, and its diode is
+       120 um wide. The osc bench prints iref_v at every corner and VTUNE
+       point of signoff/vco.toml, and the pushing bench prints it again at
+       its lower supply. A goal on each of the stretch rows iref_pin and
+       iref_pin_low_supply fails the run below 0.25 V. The corner ss_cold
+       (ss, -40 C, 1.14 V) is part of signoff/vco.toml. The other crossings
+       are not run. Pending row slant:study:crossings.
    * - 2
      - The start-up figure passes an oscillator that never starts.
      - serious
@@ -57,10 +58,13 @@ Findings
        the last two windows of a run of at least 400 ns. Otherwise the run
        length is printed. A fixed-seed trrandom current into OUTP lasts for
        the whole run.
-     - Unit cases of the startup bench for a dead run, a still-growing run
-       and a healthy run, and the pair-width fault, which must fail
-       spec:startup. Not built yet. Pending rows vco:spec:startup* and
-       slant:fault:pair_width_cut.
+     - benches/startup.sp and slant/startup.py, which prints the run length
+       when the settled swing does not count. tests/test_startup.py holds
+       the figure on synthetic waveforms against a hand calculation: a dead
+       run, a still-growing run, a healthy run, a swing just under and just
+       over 0.6 Vpp, windows just over and just under 2 % apart, and missing
+       or garbled files. The fault pair_width_cut of signoff/vco.toml cuts
+       the pair's fingers to 0.6 um and must fail spec:startup.
    * - 3
      - The spiral Q at ss_hot prevents start-up and thins the swing.
      - serious
@@ -83,8 +87,8 @@ Findings
        and the quality row of the spiral configuration holds its Q at 6.8 or
        more at every corner. The swing row of signoff/vco.toml holds the
        extracted core at ss_hot and VTUNE = 0 V, on the spiral model at that
-       corner. The startup row is not built yet. Pending row
-       vco:spec:startup*.
+       corner, and the startup row holds it there from the IREF step. Both
+       benches run with the tank straps' resistance in the merged netlist.
    * - 4
      - A tool row on the assembly would keep the whole VCO open.
      - serious
@@ -98,9 +102,11 @@ Findings
        rows only after the ``extracted`` route has been tried. The project's
        own assembly check stands in, and the datasheet states that the
        assembly cannot be released while that row stands.
-     - ``signoff run`` on both configurations and the tests of the assembly
-       check. Not built yet. Pending rows slant:config:vco_top and
-       slant:check:top_assembly.
+     - signoff/vco.toml holds slant_vco_core alone, with every binding row
+       of the specification but the imbalance row closed on the extracted
+       core (``signoff run signoff/vco.toml``). The assembly, its
+       configuration and its check are not built yet. Pending rows
+       slant:config:vco_top, vco_top:* and slant:check:top_assembly.
    * - 5
      - CI cannot simulate the raw extraction.
      - serious
@@ -121,8 +127,9 @@ Findings
        spread of merged nfet fingers within 20 %. signoff counts only m and
        refuses vm, so the banks' mismatch spread is not kept. That test is a
        listed miss, and pending row slant:netlist:merged starts with
-       'tool:'. The whole run with every bench is not timed yet. Pending row
-       slant:budget:ci_time.
+       'tool:'. The startup bench runs 400 ns and the other benches 100 ns
+       from the bias point. The whole ``make test`` with every bench is timed
+       on 2 cores in pending row slant:budget:ci_time.
    * - 6
      - The mismatch runs get no VTUNE.
      - minor
@@ -147,7 +154,9 @@ Findings
      - The osc bench's measurements are run on ideal sine waves with both
        orders of the two amplitudes and both signs of the supply current
        (tests/test_osc_bench.py), and the core_current row holds. The
-       pushing figure stands under pending row vco:spec:pushing*.
+       pushing bench prints the magnitude, and its test runs it with the
+       upper supply giving the higher and the lower frequency
+       (tests/test_tuning_pushing_benches.py).
    * - 8
      - The spur figure depends on a VTUNE that is not stated.
      - minor
@@ -223,8 +232,10 @@ This could lower the swing at ss_hot from 0.84 Vpp to about 0.55 Vpp, which is
 below the 0.6 Vpp limit of the swing row.
 
 The resistance and inductance of the wiring and the leads are computed from
-the layout at each res corner and placed in series in the spiral include.
-Every row of the specification must hold with them in place.
+the layout and placed where their current flows. The leads belong to the
+spiral model. The tank straps belong to the core, in its own extraction or
+in its merged netlist, never in the coil model (finding 12 below). Every row
+of the specification must hold with them in place.
 
 Open and shorted turns
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -273,6 +284,43 @@ One run of the merged core is timed before the benches are written, with a
 target of 0.2 s/ns. The target is to be reached by combining the parasitic
 capacitors of each net pair and by reducing the number of device instances.
 
+Review after the core was drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A later review of the plan worked four cases on a schematic-level core. Two
+of them are covered now. Findings 10 and 11 belong to the band and imbalance
+repairs and are entered with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 40
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - 12
+     - Core wiring inside the coil model fails the coil's Q row and sends
+       the tank capacitor's current through a strap that it never crosses.
+     - The straps go into the core's own extraction, or into a netlist of
+       the core's own when Magic's resistance extraction fails.
+     - Magic's resistance extraction stops on every cap_var_lvt key, so
+       slant/wiring.py writes the straps' resistance from the drawn layout
+       into the merged netlist, with the banks and the pair at the far ends
+       of their straps and the tank capacitor at the pin. The coil model is
+       unchanged. tests/test_wiring.py holds one strap against the kit's
+       met4 resistor model at 27 C and 125 C. Pending row
+       slant:model:spiral gives the straps' inductance, which signoff
+       refuses in that netlist.
+   * - 13
+     - At the pushing bench's lower supply the IREF pin falls under 0.25 V
+       at ss, -40 C.
+     - The pushing bench prints iref_v at its lower supply under a goal,
+       and the diode is widened until that goal holds.
+     - The diode is 120 um (8 fingers of 15 um by 1 um) and the source
+       2400 um. The goal on iref_pin_low_supply holds at every corner of
+       signoff/vco.toml, ss_cold among them.
+
 Status
 ~~~~~~
 
@@ -283,8 +331,11 @@ Status
    * - Rule
      - Status
      - Pending row
-   * - Wiring and lead parasitics in the spiral include
-     - leads built, tank wiring not built yet
+   * - Wiring and lead parasitics
+     - leads in the spiral model; the tank straps' resistance in the merged
+       netlist of the core (slant/wiring.py), since Magic's resistance
+       extraction stops on the varactors; the straps' inductance is refused
+       by signoff in that netlist
      - slant:model:spiral
    * - Open and shorted turns in the assembly check
      - cases in the spiral key's own check, assembly check not built yet
@@ -293,10 +344,11 @@ Status
      - not built yet
      - slant:study:crossings
    * - IREF pin gate
-     - a goal fails the run below 0.25 V at the three corners; the cold
-       corner is not in signoff/vco.toml yet
-     - slant:goal:iref_pin
+     - two goals fail the run below 0.25 V, one on the osc bench and one at
+       the pushing bench's lower supply, at the four corners of
+       signoff/vco.toml, ss_cold among them
+     - none
    * - Simulation time
-     - one merged core run timed at about 0.03 s/ns; the whole run with
-       every bench not timed yet
+     - every bench of the core built and run in ``make test``; the whole run
+       timed on 2 cores
      - slant:budget:ci_time

@@ -32,7 +32,7 @@ The Makefile creates two Python environments from pinned requirements. `.venv` h
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
 
-signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance and keeps every extracted capacitor, into build/merged/slant_vco_core.spice.
+signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance, keeps every extracted capacitor and adds the resistance of the tank straps from `slant/wiring.py`, into build/merged/slant_vco_core.spice. The startup bench writes its waveform, and `slant/startup.py` reads the startup figure from it.
 
 ## Tools
 
@@ -56,8 +56,11 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | slant/schematic/ | the Hdl21 modules and the netlist writer |
 | slant/inductor.py | the lumped model of the spiral and its figures |
 | slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
+| slant/wiring.py | the resistance of the core's tank straps, from the drawn layout |
+| slant/startup.py | the startup figure, read from the startup bench's waveform |
 | slant/checks/ | the project's own checks, where signoff cannot judge a part |
 | cells/ | generated schematics |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks: osc, startup, tuning and pushing of the core, and the test keys' benches |
+| tests/faults/ | the patches that plant the faults of signoff/vco.toml |
 | signoff/ | signoff configurations, the locked specification and the list of open items |
 | doc/ | design notes and the design review |
