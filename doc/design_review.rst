@@ -64,7 +64,7 @@ Findings
        run, a still-growing run, a healthy run, a swing just under and just
        over 0.6 Vpp, windows just over and just under 2 % apart, and missing
        or garbled files. The fault pair_width_cut of signoff/vco.toml cuts
-       the pair's fingers to 0.6 um and must fail spec:startup.
+       the pair's fingers to 0.42 um and must fail spec:startup.
    * - 3
      - The spiral Q at ss_hot prevents start-up and thins the swing.
      - serious

@@ -66,10 +66,10 @@ Devices
      - 170 fingers of 2 um by 0.25 um per side, 10 rows
    * - mirror diode
      - pfet_01v8_lvt
-     - 8 fingers of 10 um by 1 um (80 um)
+     - 8 fingers of 15 um by 1 um (120 um)
    * - current source
      - pfet_01v8_lvt
-     - 160 fingers of 10 um by 1 um (1600 um), 4 rows with the diode in the
+     - 160 fingers of 15 um by 1 um (2400 um), 4 rows with the diode in the
        middle of each
    * - tank capacitors
      - cap_mim_m3_1
@@ -85,14 +85,16 @@ The centre column holds the pair in its deep n-well at the bottom, the
 decoupling capacitor above it and the mirror at the top. The left column
 holds the OUTP bank in its p+ ring and the OUTP tank capacitor, and the
 right column the same for OUTN, mirrored. A p+ guard ring at VSS encloses
-the whole core, and the core measures 128.1 um by 127.9 um over that ring
-(16,443 um2 with the ring's implant, slant_vco_core.area_um2 of the run
+the whole core, and the core measures 132.1 um by 147.9 um over that ring
+(19,602 um2 with the ring's implant, slant_vco_core.area_um2 of the run
 below).
 
-Each tank node runs on a 3 um met4 strap in the gap between the columns. The
-strap meets the pair's drain bus through a via stack just outside the n-well
-ring, the bank's gate spine through a via stack from met1, and the tank
-capacitor's top plate. The bank wells are joined on a met3 rail under the
+Each tank node runs on a 5 um met4 strap in the gap between the columns,
+from the tank capacitor's top plate down past the bank's gate spine to the
+pair. At the pair it turns into a 5 um band stacked from met2 to met4, which
+runs up to the n-well ring of the deep n-well, and a reach stacked the same
+way carries on into the pair's drain bus. The bank's gate spine is stacked
+from met1 to met4 over its whole length. The bank wells are joined on a met3 rail under the
 pair, which carries the VTUNE pin. The p-well tap, the bank rings and the
 capacitors' bottom plates reach the outer ring on met1 and met2 bridges. VDD
 runs from the n-well ring of the pair to the mirror's ring on a met1 strap
@@ -112,19 +114,115 @@ spiral model has its lowest Q (7.08 at 2.45 GHz) and the banks have theirs.
 A schematic-level core on the spiral model, run before the layout in a deck
 outside the repository, gave a differential swing of 1.09 Vpp with a 40 um
 pair, 1.13 Vpp with 48 um and 1.17 Vpp with 60 um at about 2.05 mA. The
-60 um pair was kept for start-up margin at that corner. With a 50 um by 1 um
-mirror diode the IREF pin of the same deck sat at 0.250 V at ss, -40 C,
-1.14 V, exactly on its goal, so the diode was widened to 80 um and the
-source to 1600 um. The merged core then gives 0.293 V there (an osc run
-outside signoff, at res and cap high).
+60 um pair was kept for start-up margin at that corner.
+
+The IREF pin sits lowest at ss, -40 C and the pushing bench's lower supply
+of 1.09 V. One pfet_01v8_lvt diode of L = 1 um at 100 uA, simulated alone at
+that point outside signoff, put the pin at 0.243 V with 80 um, 0.263 V with
+100 um, 0.279 V with 120 um and 0.301 V with 160 um. The diode is 120 um
+and the source 2400 um, and the merged core gives 0.279 V there (the
+iref_pin_low_supply row of the run below). The wider mirror adds gate
+capacitance that IREF must charge at power-up, and the startup row, which
+counts from the IREF step, holds with 135 ns to spare.
 
 The tank capacitors were trimmed on the extracted core. The extraction adds
 about 77 fF of wiring from each tank node to VSS and 85 fF to VTUNE. With
 22 um capacitors the osc bench, run outside signoff with the same deck and
 models, gave 2.228 GHz at VTUNE = 0 V and 2.469 GHz at 1.2 V at tt. With
-20 um it gives 2.309 GHz to 2.581 GHz (the run below), which leaves 41 MHz
-below the 2.35 GHz of tuning_low and 31 MHz above the 2.55 GHz of
-tuning_high. The tuning bench itself is not written yet.
+20 um the tuning bench gives 2.296 GHz to 2.571 GHz (the run below), which
+leaves 54 MHz below the 2.35 GHz of tuning_low and 21 MHz above the
+2.55 GHz of tuning_high.
+
+Tank straps
+-----------
+
+The spiral's leads land on the OUTP and OUTN pins, which sit on the top
+plates of the tank capacitors, so the capacitors' current crosses no strap.
+The bank's current runs down the strap to the gate spine, and the pair's
+current on down to the drain bus. Magic's resistance extraction stops on
+every cap_var_lvt cell (``signoff extract`` with ``parasitics = "rc"``
+printed 'magic exited with -11' on the core and on a single-finger bank).
+slant/wiring.py therefore takes the strap geometry from the layout
+generator, and ``python -m slant.netlist ... --tank-wiring`` writes the
+straps' resistance into the merged netlist. The bank's gates
+then sit at OUTP__bank, the pair's terminals at OUTP__pair, and the tank
+capacitor and every extracted capacitor stay at OUTP.
+
+Each value is at the kit's high sheet and via resistance with the kit's
+temperature coefficients and width narrowing, which costs the most swing.
+A resistor in the merged netlist has one value for every corner, so the
+typical and fast corners carry the high values too. At 27 C each side
+holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Path
+     - Resistance
+     - Made of
+   * - pin to the bank's junction
+     - 1.38 ohm
+     - the plate and 111 um of the 5 um met4 strap
+   * - junction to the bank
+     - 0.82 ohm
+     - the met1 to met4 stack on the spine, and the spine as a line loaded
+       along its 27 um
+   * - junction to the pair
+     - 0.42 ohm (OUTP), 0.40 ohm (OUTN)
+     - the strap's last run, the band's cuts, and the stacked band and reach
+
+The straps' inductance is in no bench, because signoff refuses an inductor
+in an extracted netlist. A 5 um strip of 111 um has about 0.092 nH. With
+that inductor added to each side's strap in series with the bank and the
+pair, the tuning bench at tt, run outside signoff, moved from 2.2962 GHz to
+2.2875 GHz at VTUNE = 0 V and from 2.5710 GHz to 2.5694 GHz at 1.2 V. Both
+still lie inside the tuning rows.
+
+Benches
+-------
+
+Every bench places the core and the spiral model with 20 fF on each output,
+and runs at a 5 ps maximum step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 42
+
+   * - Bench
+     - Stimulus
+     - Prints
+   * - osc
+     - bias from the start, a 50 uA pulse into OUTP at 1 ns, 100 ns
+     - core_ma, swing_vpp, imbalance_pct, f_ghz and iref_v over the last
+       20 ns; f from 40 rising zero crossings after 80 ns
+   * - startup
+     - supply up, IREF stepped from 0 to 100 uA at 1 ns, a fixed-seed
+       2 uA rms random current into OUTP for the whole 400 ns
+     - startup_ns, read by ``python3 -m slant.startup`` from the
+       differential output that the deck writes
+   * - tuning
+     - the osc run at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V
+     - f_min_ghz and f_max_ghz, the least and greatest of the five
+   * - pushing
+     - the osc run at VDD + 50 mV and VDD - 50 mV
+     - pushing_mhz_per_v, the magnitude of the frequency change over the
+       0.1 V, and iref_v at the lower supply
+
+slant/startup.py finds the rising zero crossings of the differential
+output, takes each period's peak-to-peak swing, and averages the last 20
+periods. That settled swing counts only when it is at least 0.6 Vpp and the
+two 10-period windows that make it agree within 2 %. startup_ns is then the
+end of the first period that reaches 90 % of it, less the 1 ns of the IREF
+step. Otherwise the run length, 400 ns, is printed, so a dead or still
+growing oscillator fails the startup row without voiding the run.
+
+The frequency read repeats. In tests/test_tuning_pushing_benches.py the
+pushing bench with both halves at the same supply, run with the kick at
+1.0, 1.37 and 1.71 ns, gave frequencies within 1.5 kHz of each other at tt,
+and the pushing figure read over 80 periods from 60 ns equals the one read
+over 40 periods from 80 ns to five digits (17.011 MHz/V at tt and
+VTUNE = 0.6 V).
 
 Simulation netlist
 ------------------
@@ -153,12 +251,13 @@ pessimistic.
 Figures
 -------
 
-From ``signoff run signoff/vco.toml`` in ``make test`` (osc bench, extracted
-and merged core, spiral model at the corner):
+From ``signoff run signoff/vco.toml`` within one ``taskset -c 0,1 make
+test`` of this design (extracted and merged core with its straps, spiral
+model at the corner). Frequency and IREF pin are the osc bench's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 15 15 16 15 15
+   :widths: 12 9 13 13 13 13 13 14
 
    * - Corner
      - VTUNE
@@ -166,88 +265,152 @@ and merged core, spiral model at the corner):
      - Swing
      - Frequency
      - IREF pin
-     - Imbalance
+     - Startup
+     - Pushing
    * - tt
      - 0 V
+     - 2.108 mA
+     - 1.683 Vpp
+     - 2.296 GHz
+     - 0.571 V
+     - 59.0 ns
+     - 1.5 MHz/V
+   * - tt
+     - 0.6 V
+     - 2.103 mA
+     - 2.080 Vpp
+     - 2.502 GHz
+     - 0.571 V
+     - 52.6 ns
+     - 17.0 MHz/V
+   * - tt
+     - 1.2 V
      - 2.097 mA
-     - 1.839 Vpp
-     - 2.309 GHz
-     - 0.528 V
-     - 0.02 %
-   * - tt
-     - 0.6 V
-     - 2.091 mA
-     - 2.142 Vpp
-     - 2.507 GHz
-     - 0.528 V
-     - 0.05 %
-   * - tt
-     - 1.2 V
-     - 2.085 mA
-     - 2.363 Vpp
-     - 2.581 GHz
-     - 0.528 V
-     - 0.06 %
+     - 2.318 Vpp
+     - 2.571 GHz
+     - 0.571 V
+     - 55.1 ns
+     - 1.7 MHz/V
    * - ss_hot
      - 0 V
-     - 2.072 mA
-     - 1.163 Vpp
-     - 2.292 GHz
-     - 0.525 V
-     - 0.02 %
+     - 2.079 mA
+     - 1.045 Vpp
+     - 2.274 GHz
+     - 0.575 V
+     - 65.0 ns
+     - 6.4 MHz/V
    * - ss_hot
      - 0.6 V
-     - 2.086 mA
-     - 1.698 Vpp
-     - 2.510 GHz
-     - 0.525 V
-     - 0.05 %
+     - 2.097 mA
+     - 1.646 Vpp
+     - 2.499 GHz
+     - 0.575 V
+     - 58.4 ns
+     - 7.8 MHz/V
    * - ss_hot
      - 1.2 V
-     - 2.086 mA
-     - 1.762 Vpp
-     - 2.526 GHz
-     - 0.525 V
-     - 0.05 %
+     - 2.097 mA
+     - 1.709 Vpp
+     - 2.515 GHz
+     - 0.575 V
+     - 59.9 ns
+     - 1.7 MHz/V
    * - ff_cold
      - 0 V
-     - 2.104 mA
-     - 2.315 Vpp
-     - 2.289 GHz
-     - 0.574 V
-     - 0.02 %
+     - 2.123 mA
+     - 2.175 Vpp
+     - 2.281 GHz
+     - 0.611 V
+     - 52.9 ns
+     - 3.6 MHz/V
    * - ff_cold
      - 0.6 V
-     - 2.098 mA
-     - 2.465 Vpp
-     - 2.469 GHz
-     - 0.574 V
-     - 0.05 %
+     - 2.112 mA
+     - 2.381 Vpp
+     - 2.465 GHz
+     - 0.611 V
+     - 50.7 ns
+     - 18.4 MHz/V
    * - ff_cold
      - 1.2 V
-     - 2.089 mA
-     - 2.708 Vpp
-     - 2.630 GHz
-     - 0.574 V
-     - 0.06 %
+     - 2.102 mA
+     - 2.698 Vpp
+     - 2.621 GHz
+     - 0.611 V
+     - 50.9 ns
+     - 6.8 MHz/V
+   * - ss_cold
+     - 0 V
+     - 2.019 mA
+     - 1.971 Vpp
+     - 2.320 GHz
+     - 0.329 V
+     - 57.9 ns
+     - 5.2 MHz/V
+   * - ss_cold
+     - 0.6 V
+     - 2.010 mA
+     - 2.306 Vpp
+     - 2.478 GHz
+     - 0.329 V
+     - 59.0 ns
+     - 18.4 MHz/V
+   * - ss_cold
+     - 1.2 V
+     - 2.004 mA
+     - 2.462 Vpp
+     - 2.525 GHz
+     - 0.329 V
+     - 60.9 ns
+     - 1.5 MHz/V
 
-The core_current row (at most 3 mA) and the swing row (at least 0.6 Vpp)
-hold at every corner and VTUNE point. The imbalance in the table is that of
-the nominal runs. signoff's 40 mismatch samples at tt give an imbalance of up
-to 3.88 % (sample 25), on the merged banks described above.
+Every binding row but the imbalance row holds at every corner and VTUNE
+point. The least swing is 1.045 Vpp at ss_hot and VTUNE = 0 V, the longest
+startup 65.0 ns at the same point, the largest core current 2.123 mA at
+ff_cold and VTUNE = 0 V, and the largest pushing 18.4 MHz/V at ff_cold and
+VTUNE = 0.6 V. The tuning bench at tt gives 2.296, 2.404, 2.502, 2.559 and
+2.571 GHz at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V. The IREF pin is lowest at
+ss_cold, 0.329 V in the osc bench and 0.279 V at the pushing bench's lower
+supply.
 
+signoff's 40 mismatch samples at tt give an imbalance of up to 2.82 %
+(sample 15, 9 samples over 2 %), on the merged banks described above.
 ``python -m slant.checks.imbalance`` (run by ``make check``) runs the osc
 bench on the same 40 seeds at tt with each bank given vm in place of m, and
 with the 0.15 fF terminal capacitors of the kit's model that vm leaves
-unscaled added for the other 169 fingers. It gives at most 0.34 % (sample
-25), against the 2 % of the imbalance row. A test holds that form of a
-20-finger bank to repeated fingers in Cs, Q and Cs spread.
+unscaled added for the other 169 fingers. In the same ``make test`` it gave
+at most 0.28 % (sample 15), against the 2 % of the imbalance row. A test
+holds that form of a 20-finger bank to repeated fingers in Cs, Q and Cs
+spread.
+
+Faults
+------
+
+Two faults of signoff/vco.toml are planted by patches in tests/faults/ on a
+copy of the project, whose schematics and merged netlist are then rebuilt.
+Both were caught in the run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - pair_width_cut
+     - the pair's fingers cut from 5 um to 0.42 um, the least that the kit
+       models
+     - spec:startup, 400 ns at tt and VTUNE = 0 V; 10 of the 12 points do
+       not start, while ff_cold still starts at VTUNE 0 and 1.2 V
+   * - varactor_fingers_halved
+     - both banks halved to 85 fingers
+     - spec:tuning_low, 2.543 GHz at tt against at most 2.35 GHz
 
 Open items
 ----------
 
-The startup, tuning and pushing benches are not written, and their rows are
-open. The tank wiring resistance is not in any simulation, because the
-extraction keeps capacitors only. The varactor gates carry Magic's licon.16
-markers, as on the bank's test key, and the own tap check stands in for
-them. signoff/pending gives each of these with its reason.
+The imbalance row stands on the merged banks' shared mismatch draw, and the
+own check stands in for it. The straps' inductance is in no bench. The
+varactor gates carry Magic's licon.16 markers, as on the bank's test key,
+and the own tap check stands in for them. signoff/pending gives each of
+these with its reason.

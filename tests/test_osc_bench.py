@@ -14,21 +14,25 @@ FREQUENCY = 2.4e9
 PIN_RESISTOR = 5000.0
 
 
-def synthetic(amplitude_p, amplitude_n, supply_ma, frequency=FREQUENCY):
-    """The osc deck with the core and the coil replaced by sources of known waveform."""
-    deck = (ROOT / "benches/osc.sp").read_text()
+def with_sources(name, sources):
+    """A bench deck with the core and the coil replaced by the given source lines."""
+    deck = (ROOT / f"benches/{name}.sp").read_text()
     for instance in ("xdut ", "xcoil "):
-        assert re.search(rf"^{instance}", deck, re.M), f"the osc deck has no {instance.strip()} line"
+        assert re.search(rf"^{instance}", deck, re.M), f"the {name} deck has no {instance.strip()} line"
         deck = re.sub(rf"^{instance}.*$", "", deck, flags=re.M)
     title, body = deck.split("\n", 1)
-    sources = [
+    return title + "\n" + "\n".join(sources) + "\n" + body
+
+
+def synthetic(amplitude_p, amplitude_n, supply_ma, frequency=FREQUENCY):
+    """The osc deck on sources of known waveform."""
+    return with_sources("osc", [
         ".param vdd=1.2",
         f"voutp outp vss sin(0.6 {amplitude_p} {frequency} 0 0 0)",
         f"voutn outn vss sin(0.6 {amplitude_n} {frequency} 0 0 180)",
         f"isupply vdd vss dc {supply_ma}m",
         f"rpin vdd iref {PIN_RESISTOR}",
-    ]
-    return title + "\n" + "\n".join(sources) + "\n" + body
+    ])
 
 
 def figures(log):

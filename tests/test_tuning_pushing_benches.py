@@ -1,12 +1,10 @@
 """The tuning and pushing benches, on ideal sine waves and on the merged core."""
 
-import re
-
 import pytest
 
 from conftest import ROOT
 from slant import kit
-from test_osc_bench import PIN_RESISTOR, figures
+from test_osc_bench import PIN_RESISTOR, figures, with_sources
 
 CORE = ROOT / "build/merged/slant_vco_core.spice"
 SPIRAL = ROOT / "cells/slant_spiral.spice"
@@ -26,20 +24,14 @@ def edited(deck, *changes):
 
 
 def synthetic(name, frequency, amplitude=0.5):
-    """A bench with the core and the coil replaced by sine sources whose frequency is a parameter expression."""
-    deck = bench(name)
-    for instance in ("xdut ", "xcoil "):
-        assert re.search(rf"^{instance}", deck, re.M), f"the {name} deck has no {instance.strip()} line"
-        deck = re.sub(rf"^{instance}.*$", "", deck, flags=re.M)
-    title, body = deck.split("\n", 1)
-    sources = [
+    """A bench on sine sources whose frequency is a parameter expression."""
+    return with_sources(name, [
         ".param vdd=1.2",
         f".param f_osc={{{frequency}}}",
         f"voutp outp vss sin(0.6 {amplitude} {{f_osc}} 0 0 0)",
         f"voutn outn vss sin(0.6 {amplitude} {{f_osc}} 0 0 180)",
         f"rpin vdd iref {PIN_RESISTOR}",
-    ]
-    return title + "\n" + "\n".join(sources) + "\n" + body
+    ])
 
 
 def on_core(deck):
