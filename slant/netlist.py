@@ -1,11 +1,12 @@
 """The merged simulation netlist of a cell, written from Magic's extraction.
 
-    python -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice
+    python -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice --tank-wiring
 
 Magic writes every finger of a device as its own instance. Fingers of one
 device, with the same model, nets, width and length, become one instance
 with m equal to their count, and every other line of the extraction (the
-parasitic capacitors) is kept as it stands.
+parasitic capacitors) is kept as it stands. With --tank-wiring the core's
+tank straps from slant/wiring.py are added.
 """
 
 import re

@@ -163,8 +163,8 @@ def vco_core(layout, name="slant_vco_core"):
         top.rect("met2", reach)
         via_stack(top, stack, "met2", "met4")
 
-        # the reach is stacked up to met4 where the drain bus is tall enough, its cuts one via spacing clear of
-        # the band's
+        # the reach is stacked up to met4 where the drain bus is tall enough, its cut arrays kept apart from
+        # the band's by a via spacing and two enclosures
         clear = value("via3.2") + 2 * value("via3.4")
         if sign < 0:
             reach_cuts = Box(stack.x1 + clear, reach.y0, reach.x1, reach.y1)
