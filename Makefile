@@ -6,10 +6,10 @@ HDL_PY := $(HDL_VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml
 KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pair_l1_tk.gds \
 	slant_varbank_tk.gds slant_varbank_min_tk.gds slant_varbank_w5p94_tk.gds slant_varbank_w5p04_tk.gds \
-	slant_vco_core.gds)
+	slant_varbank_hvt_tk.gds slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
-.PHONY: all layout netlists merged cells figures check signoff test clean
+.PHONY: all layout netlists merged extracted cells figures varactors check signoff test clean
 
 all: signoff
 
@@ -32,6 +32,10 @@ merged: layout
 	signoff extract signoff/vco.toml slant_vco_core -D merged=
 	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice --tank-wiring
 
+# the 170-finger bank's extraction, which tests/test_rc.py holds against the bank_range row
+extracted: layout
+	signoff extract signoff/primitives.toml slant_varbank_tk
+
 # schematics, the spiral model and its figures are built here and compared with the committed ones by signoff
 netlists: $(HDL_VENV)/ready $(VENV)/ready
 	$(HDL_PY) -m slant.schematic.write build/cells
@@ -44,6 +48,10 @@ cells: $(HDL_VENV)/ready $(VENV)/ready
 	$(PY) -m slant.inductor model cells
 	$(PY) -m slant.inductor figures doc
 
+# the varactor table and plots of doc/varactors.rst, from the last signoff run on the test keys
+varactors: $(VENV)/ready
+	$(PY) -m slant.analysis.varactor_figures build/signoff/primitives/spec doc
+
 check: layout merged
 	$(PY) -m slant.checks.taps $(KEYS)
 	$(PY) -m slant.checks.spiral $(SPIRAL_KEY)
@@ -54,7 +62,7 @@ signoff: layout netlists merged check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # pytest exits 5 when it collects nothing, which is a broken checkout here
-test: layout netlists merged check
+test: layout netlists merged extracted check
 	@$(PY) -m pytest tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; \
 	exit $$status

@@ -6,7 +6,8 @@ SPIRAL = dict(turns=3, width=36.0, spacing=2.0, inner_diameter=226.0, lead_lengt
 SHIELD = dict(layer="poly", strip_width=2.0, slot_width=0.5, rim_width=2.0)
 SHIELD_MARGIN = 5.0
 
-# every pair and bank test key: the smallest sizes that sizes.py accepts, a long channel, and wide fingers
+# every pair and bank test key: the smallest sizes that sizes.py accepts, a long channel, wide fingers,
+# and the default bank in the hvt flavour
 PAIR_KEYS = {
     "slant_pair_tk": PAIR,
     "slant_pair_min_tk": dict(finger_width=0.42, length=0.15, fingers=4, dummies=1),
@@ -17,6 +18,7 @@ BANK_KEYS = {
     "slant_varbank_min_tk": dict(finger_width=1.0, length=0.18, fingers=1, rows=1),
     "slant_varbank_w5p94_tk": dict(finger_width=5.94, length=0.78, fingers=10, rows=2),
     "slant_varbank_w5p04_tk": dict(finger_width=5.04, length=0.97, fingers=18, rows=3),
+    "slant_varbank_hvt_tk": dict(BANK, flavour="hvt"),
 }
 
 # the VCO core

@@ -40,6 +40,9 @@ PAIR_PATTERN = Rule("slant.pair.1", 4, "fingers per device must be a multiple of
 PAIR_DUMMIES = Rule("slant.pair.2", 1, "at least one shorted dummy finger at each end")
 BANK_FINGERS = Rule("slant.bank.1", 1, "at least one varactor finger")
 BANK_ROWS = Rule("slant.bank.2", 1, "at least one row, and the fingers must split evenly into the rows")
+BANK_FLAVOUR = Rule("slant.bank.3", 0.0, "the bank draws cap_var_lvt or cap_var_hvt only, since the 5 V thick-oxide "
+                    "cap_var needs hvi and thick-oxide rules that this generator does not draw")
+BANK_FLAVOURS = ("lvt", "hvt")
 RING_WIDTH = Rule("slant.ring.1", 0.29, "minimum guard-ring width for a contacted tap under met1")
 RING_KINDS = ("p", "n")
 SPIRAL_TURNS = Rule("slant.spiral.1", 1, "at least one turn")
@@ -79,6 +82,7 @@ class BankSizes:
     length: float
     fingers: int
     rows: int = 1
+    flavour: str = "lvt"
 
     def __post_init__(self):
         _length("finger_width", self.finger_width)
@@ -90,6 +94,8 @@ class BankSizes:
         _at_least("fingers", self.fingers, BANK_FINGERS)
         if self.rows < 1 or self.fingers % self.rows:
             raise RuleError(BANK_ROWS, "rows", self.rows)
+        if self.flavour not in BANK_FLAVOURS:
+            raise RuleError(BANK_FLAVOUR, "flavour", self.flavour)
 
     @property
     def per_row(self):

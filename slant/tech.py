@@ -110,6 +110,7 @@ RULES = _rules(
     ("psd.5b", 0.125, "minimum psdm enclosure of tap"),
     ("lvtn.1a", 0.38, "minimum lvtn width"),
     ("lvtn.4b", 0.18, "minimum lvtn enclosure of a gate"),
+    ("hvtp.1", 0.38, "minimum hvtp width"),
     ("npc.1", 0.27, "minimum npc width"),
 
     # poly
@@ -124,6 +125,9 @@ RULES = _rules(
     ("var.2", 1.0, "minimum varactor width"),
     ("var.4", 0.25, "minimum n+ tap extension beyond a varactor gate"),
     ("var.5", 0.15, "minimum n-well enclosure of varactor poly"),
+    # Magic writes hvtp 0.18 um around a cap_var_hvt channel and neither deck checks the enclosure,
+    # so the hvt bank draws to the larger value of the periphery rules
+    ("varac.8", 0.255, "minimum hvtp enclosure of a varactor channel"),
 
     # local interconnect contacts
     ("licon.1", 0.17, "licon size"),

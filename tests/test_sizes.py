@@ -29,6 +29,8 @@ def test_pair_limit(field, bad, good, rule):
     ("fingers", -10, 10, "slant.bank.1"),
     ("rows", 0, 1, "slant.bank.2"),
     ("rows", 2, 1, "slant.bank.2"),
+    ("flavour", "nokit", "hvt", "slant.bank.3"),
+    ("flavour", None, "lvt", "slant.bank.3"),
 ])
 def test_bank_limit(field, bad, good, rule):
     base = BANK | {"fingers": 5, "rows": 1}

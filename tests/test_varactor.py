@@ -5,7 +5,8 @@ from slant.layout.testkeys import bank_test_key
 from slant.layout.varactor import varactor_bank
 from slant.tech import RuleError, value
 
-from conftest import Shapes, closed_ring
+from conftest import ROOT, Shapes, closed_ring
+from test_netlists import cards
 
 
 @pytest.mark.parametrize("fingers, rows", [(170, 10), (12, 3), (1, 1)])
@@ -42,6 +43,35 @@ def test_refuses_before_drawing(layout):
     with pytest.raises(RuleError, match="var.1"):
         varactor_bank(layout, length=0.15)
     assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("name", ["slant_varbank_hvt_tk", "slant_varbank_min_tk"])
+def test_hvt_bank_covers_every_gate(layout, name):
+    canvas, plan = varactor_bank(layout, **(BANK_KEYS[name] | {"flavour": "hvt"}))
+    shapes = Shapes(canvas)
+    hvtp = shapes["hvtp"]
+    gates = shapes["poly"] & shapes["tap"] & shapes["nsdm"] & shapes["nwell"]
+    assert hvtp.count() == 1 and hvtp.is_box()
+    assert (gates.sized(round(value("varac.8") / layout.dbu)) - hvtp).is_empty()
+    assert (hvtp - shapes["nwell"]).is_empty()
+    assert min(hvtp.bbox().width(), hvtp.bbox().height()) >= round(value("hvtp.1") / layout.dbu)
+
+
+def test_lvt_bank_draws_no_hvtp(layout):
+    canvas, plan = varactor_bank(layout)
+    assert Shapes(canvas)["hvtp"].is_empty()
+
+
+def test_refuses_unknown_flavour_before_drawing(layout):
+    with pytest.raises(RuleError, match=r"slant\.bank\.3"):
+        varactor_bank(layout, flavour="nokit")
+    assert layout.cells() == 0
+
+
+def test_hvt_key_schematic_names_the_hvt_device():
+    devices = cards(ROOT / "cells/slant_varbank_hvt_tk.spice")[1]["slant_varbank_hvt_tk_bank"]["instances"]
+    assert {card[4] for card in devices} == {"sky130_fd_pr__cap_var_hvt"}
+    assert len(devices) == BANK_KEYS["slant_varbank_hvt_tk"]["fingers"]
 
 
 @pytest.mark.parametrize("name", ["slant_varbank_w5p94_tk", "slant_varbank_w5p04_tk"])

@@ -1,8 +1,9 @@
-"""Bank of cap_var_lvt fingers in one n-well.
+"""Bank of cap_var_lvt or cap_var_hvt fingers in one n-well.
 
 Each row is an n+ tap strip crossed by poly gates. The tap between gates is
 the well contact (C1) and every gate is strapped to C0 by poly bars above and
-below the row, which the neighbouring rows share.
+below the row, which the neighbouring rows share. The hvt bank differs only
+by one hvtp rectangle over every row.
 """
 
 from dataclasses import dataclass, field
@@ -54,9 +55,10 @@ def plan(sizes):
     return BankPlan(sizes, pitch, row_pitch, length, columns, gates, bus_reach)
 
 
-def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, name="slant_varbank"):
+def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, flavour="lvt",
+                  name="slant_varbank"):
     """Draw the bank; returns the canvas and its plan. Pins: C0 on met1, C1 on met2."""
-    sizes = BankSizes(finger_width, length, fingers, rows)
+    sizes = BankSizes(finger_width, length, fingers, rows, flavour)
     bank = plan(sizes)
     canvas = Canvas(layout, name)
     licon, mcon, via = value("licon.1"), value("ct.1"), value("via.1a")
@@ -112,6 +114,8 @@ def varactor_bank(layout, finger_width=2.0, length=0.25, fingers=170, rows=10, n
     poly = Box(bar_x0, bottom, bar_x1, top)
     canvas.rect("nsdm", taps.grow(value("nsd.5b")))
     canvas.rect("nwell", taps.union(poly).grow(0.3))
+    if sizes.flavour == "hvt":
+        canvas.rect("hvtp", taps.grow(value("varac.8")))
 
     canvas.pin("met1", Box(c0.x0, c0.cy - 0.25, c0.x1, c0.cy + 0.25), "C0")
     canvas.pin("met2", Box(c1.x0, c1.cy - 0.25, c1.x1, c1.cy + 0.25), "C1")

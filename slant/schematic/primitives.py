@@ -27,6 +27,8 @@ nfet_01v8_lvt = kit_device("nfet_01v8_lvt", ("d", "g", "s", "b"), "kit nfet_01v8
 pfet_01v8_lvt = kit_device("pfet_01v8_lvt", ("d", "g", "s", "b"), "kit pfet_01v8_lvt")
 cap_mim_m3_1 = kit_device("cap_mim_m3_1", ("c0", "c1"), "kit cap_mim_m3_1, top plate c0, met3 bottom plate c1")
 cap_var_lvt = kit_device("cap_var_lvt", ("c0", "c1", "b"), "kit cap_var_lvt, gate c0, well c1, substrate b")
+cap_var_hvt = kit_device("cap_var_hvt", ("c0", "c1", "b"), "kit cap_var_hvt, gate c0, well c1, substrate b")
+VARACTORS = {"lvt": cap_var_lvt, "hvt": cap_var_hvt}
 
 
 def cross_coupled_pair(sizes: PairSizes, name="slant_pair"):
@@ -51,7 +53,7 @@ def varactor_bank(sizes: BankSizes, name="slant_varbank"):
     module.C0 = h.Port()
     module.C1 = h.Port()
     module.VSS = h.Port()
-    finger = cap_var_lvt(DeviceSize(w=sizes.finger_width, l=sizes.length))
+    finger = VARACTORS[sizes.flavour](DeviceSize(w=sizes.finger_width, l=sizes.length))
     module.v = sizes.fingers * finger(c0=module.C0, c1=module.C1, b=module.VSS)
     return module
 

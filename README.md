@@ -5,7 +5,7 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | Primitive | Draws |
 |---|---|
 | cross_coupled_pair | two nfet_01v8_lvt devices interdigitated ABBA, with shorted dummy fingers at both ends and cross-wired gates |
-| varactor_bank | cap_var_lvt fingers in one n-well, gates strapped to C0 and the well to C1 |
+| varactor_bank | cap_var_lvt or cap_var_hvt fingers in one n-well, gates strapped to C0 and the well to C1 |
 | guard_ring | a closed p+ tap ring at VSS, or an n+ tap ring in n-well at VDD, contacted up to met1 all round |
 | octagonal_spiral | a differential octagon on met5 with met4 underpasses and a centre tap, under the inductor marker with a terminal layer on each lead |
 | ground_shield | strips on li or poly in four quadrants at right angles to the turns, joined to VSS at an open rim |
@@ -13,22 +13,23 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | current_mirror | a pfet_01v8_lvt diode and current source of L = 1 um or more in rows, in one n-well inside an n+ ring at VDD |
 | mim_capacitor | a cap_mim_m3_1 with its top plate on met4 and its met3 bottom plate contacted to a met2 frame all round |
 
-The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. doc/inductor.rst describes the coil, the shield, the model and its figures. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. The assembly of the core with the spiral is not drawn yet. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. The assembly of the core with the spiral is not drawn yet. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
-Two commands cover the project.
+Two commands cover the project, and a third renews the varactor figures.
 
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist into build/ and runs signoff on every configuration |
 | `make test` | builds the same, runs the unit tests, then `signoff run` whole on every configuration |
+| `make varactors` | writes the varactor tables and plots of doc/varactors.rst from the last signoff run on signoff/primitives.toml |
 
 The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`, and the spiral model and doc/inductor_figures.rst by `slant/inductor.py`. After a change, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | test keys of the cross-coupled pair and the varactor bank, each inside its p+ ring: the 8-finger pair and the 170-finger bank that its rows measure, the smallest of each that slant/sizes.py accepts, a pair of L = 1 um and two banks of wide fingers (sizes in slant/keys.py) |
+| signoff/primitives.toml | test keys of the cross-coupled pair and the varactor bank, each inside its p+ ring: the 8-finger pair and the 170-finger bank that its rows measure, the smallest of each that slant/sizes.py accepts, a pair of L = 1 um, two banks of wide fingers and the 170-finger bank in cap_var_hvt (sizes in slant/keys.py), with the series R-C bench on every bank |
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
 
@@ -58,6 +59,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
 | slant/wiring.py | the resistance of the core's tank straps, from the drawn layout |
 | slant/startup.py | the startup figure, read from the startup bench's waveform |
+| slant/analysis/ | the varactors' series R-C from two-port S-parameters, and its tables and plots |
 | slant/checks/ | the project's own checks, where signoff cannot judge a part |
 | cells/ | generated schematics |
 | benches/ | ngspice decks: osc, startup, tuning and pushing of the core, and the test keys' benches |
