@@ -62,7 +62,8 @@ def _format(value):
     return f"{value:.6g}"
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """(line number, line) of every non-empty line, with its continuations joined."""
     lines = []
     for number, raw in enumerate(text.split("\n"), 1):
         line = raw.strip()
@@ -96,7 +97,7 @@ def read(text):
     """Parse one flat subcircuit as `signoff extract` writes it."""
     extraction = None
     ended = False
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text):
         head = line.split()[0].lower()
         if line.startswith("*"):
             if extraction is None:

@@ -22,13 +22,7 @@ def header(tmp_path_factory):
 
 def chain(header, folder, dut, opened, biases=(0.0, 1.2)):
     """ngspice to Rs, Cs and Q through the same decks and reader as the bench, at two well biases."""
-    ports = rc.subcircuit_ports((CASES / dut).read_text(), "series_rc")
-    for name, netlist in (("dut", dut), ("open", opened)):
-        text = rc.deck(header, CASES / netlist, "series_rc", ports, name)
-        text = re.sub(r"(?m)^(alter vwell dc = (\S+)\n.*\n.*)$",
-                      lambda match: match[0] if float(match[2]) in biases else "", text)
-        kit.run(text, folder / name)
-    return rc.analyse(folder / "dut", folder / "open", biases)
+    return rc.measure(header, CASES / dut, "series_rc", folder, CASES / opened, biases)
 
 
 def test_known_series_rc(header, tmp_path):
@@ -160,6 +154,10 @@ def test_open_structure_of_a_netlist_without_varactors_fails():
 def test_a_key_without_the_three_ports_fails():
     with pytest.raises(rc.RcError, match="not C0, C1 and VSS"):
         rc.subcircuit_ports(".subckt key C0 C1\n.ends key\n", "key")
+    with pytest.raises(rc.RcError, match="not C0, C1 and VSS"):
+        rc.subcircuit_ports(".subckt key C0 C0 C1 VSS\n.ends key\n", "key")
+    with pytest.raises(rc.RcError, match="continuation"):
+        rc.subcircuit_ports("+ w=2\n.subckt key C0 C1 VSS\n.ends key\n", "key")
     with pytest.raises(rc.RcError, match="no subcircuit"):
         rc.subcircuit_ports(".subckt other C0 C1 VSS\n.ends other\n", "key")
 

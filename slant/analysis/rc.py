@@ -23,6 +23,7 @@ import numpy as np
 import skrf
 
 from slant import kit
+from slant.netlist import NetlistError, logical_lines
 
 Z0 = 50.0
 GATE = 0.75
@@ -50,38 +51,34 @@ class Point:
 
 # netlists and decks
 
-def logical_lines(text):
-    lines = []
-    for raw in text.split("\n"):
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
+def _lines(text):
+    try:
+        return [line for _, line in logical_lines(text)]
+    except NetlistError as error:
+        raise RcError(str(error)) from None
 
 
 def open_structure(text):
     """The netlist with every varactor instance removed; refuses one that holds none."""
-    lines = logical_lines(text)
-    kept = [line for line in lines if not VARACTOR.match(line.strip())]
+    lines = _lines(text)
+    kept = [line for line in lines if not VARACTOR.match(line)]
     if len(kept) == len(lines):
         raise RcError("the netlist holds no cap_var instance, so it has no open structure")
     return "\n".join(kept) + "\n"
 
 
 def subcircuit_ports(text, cell):
-    for line in logical_lines(text):
+    for line in _lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             ports = words[2:]
-            unknown = sorted(set(ports) - set(PORT_NODES))
-            if unknown or set(ports) != set(PORT_NODES):
+            if sorted(ports) != sorted(PORT_NODES):
                 raise RcError(f"{cell} has ports {' '.join(ports)}, not C0, C1 and VSS")
             return ports
     raise RcError(f"the netlist has no subcircuit {cell}")
 
 
-def deck(header, netlist, cell, ports, title):
+def deck(header, netlist, cell, ports, title, biases=BIASES):
     nodes = " ".join(PORT_NODES[port] for port in ports)
     start, stop, points = SWEEP
     lines = [f"* {cell}: {title}, gates on port 1 and well on port 2",
@@ -93,7 +90,7 @@ def deck(header, netlist, cell, ports, title):
              ".control",
              "set wr_singlescale",
              "set wr_vecnames"]
-    for bias in BIASES:
+    for bias in biases:
         lines += [f"alter vwell dc = {bias:g}",
                   f"sp lin {points} {start:g} {stop:g}",
                   f"wrdata {data_name(bias)} s_1_1 s_2_1 s_1_2 s_2_2"]
@@ -220,7 +217,7 @@ def analyse(dut_folder, open_folder, biases=BIASES):
     return points
 
 
-def measure(header, netlist, cell, folder, open_netlist=None):
+def measure(header, netlist, cell, folder, open_netlist=None, biases=BIASES):
     """Run the DUT and its open structure; header and netlist are files for .include."""
     folder = Path(folder).resolve()
     text = Path(netlist).read_text()
@@ -233,8 +230,8 @@ def measure(header, netlist, cell, folder, open_netlist=None):
     runs = {"dut": (Path(netlist).resolve(), "device under test"),
             "open": (Path(open_netlist).resolve(), "open structure")}
     for name, (path, title) in runs.items():
-        kit.run(deck(Path(header).resolve(), path, cell, ports, title), folder / name)
-    return analyse(folder / "dut", folder / "open")
+        kit.run(deck(Path(header).resolve(), path, cell, ports, title, biases), folder / name)
+    return analyse(folder / "dut", folder / "open", biases)
 
 
 def write_table(points, path):
