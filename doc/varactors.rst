@@ -70,7 +70,8 @@ signoff/primitives.toml runs DRC, LVS and PEX on each key. Magic's full
 rules flag the gate of every cap_var_lvt finger as a tap without a contact
 (licon.16), and these markers are listed in signoff/pending as 'tool:' rows,
 with slant/checks/taps.py standing in. The hvt key gives no such marker and
-passes DRC, LVS and PEX.
+passes DRC, LVS and PEX (``signoff run signoff/primitives.toml`` at commit
+3127513).
 
 Series R-C extraction
 ---------------------
@@ -93,7 +94,7 @@ subtracted. The de-embedded Y then gives
 every varactor instance removed, so that the subtraction takes off the
 wiring and ring capacitance as the pad open takes off the pads in the thesis.
 On slant_varbank_tk this is 81 fF between C0 and C1 (the gate bars over the
-n-well) and 5.7 fF from C0 to VSS. Note that the core sees this capacitance,
+n-well) and 5.7 fF from C0 to VSS (``make extracted`` at commit 3127513). Note that the core sees this capacitance,
 so the bank_range row, which measures the bank from its gates with the well
 held, includes it and the series R-C figures do not. Since the extraction
 holds no series resistance or inductance, nothing in series with the
@@ -160,7 +161,8 @@ and 1 pF, with 50 fF from the well side to VSS, goes through the same decks,
 ngspice run and reader, and gives Rs, Cs and Q within 0.5 % at every
 frequency. On the extraction of slant_varbank_tk at tt the Cs range at
 2.45 GHz (0.58541 pF) lies within 0.05 % of the bank_range bench's parallel
-values converted by Cs = Cp (1 + 1/Q^2) at both ends (0.58516 pF).
+values converted by Cs = Cp (1 + 1/Q^2) at both ends (0.58516 pF), in a
+run of test_cs_range_holds_against_the_bank_range_row at commit 3127513.
 
 Results
 -------
@@ -177,6 +179,7 @@ Results
    Q of the same banks at the same frequencies.
 
 The trends follow Table 2.1 of the thesis where the two can be compared.
+Every figure below comes from the run named above the tables.
 
 * The capacitance ratio rises with the channel length, as section 2.1.7
   predicts, because the fixed overlap and fringe capacitance weighs less
