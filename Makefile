@@ -9,7 +9,7 @@ KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pai
 	slant_varbank_hvt_tk.gds slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
-.PHONY: all layout netlists merged extracted cells figures varactors check signoff test clean
+.PHONY: all layout netlists merged extracted cells figures varactors imbalance-study check signoff test clean
 
 all: signoff
 
@@ -27,10 +27,16 @@ layout: $(VENV)/ready
 	$(PY) -m slant.layout.testkeys build/gds
 	$(PY) -m slant.layout.core build/gds
 
-# the core's extraction, with its fingers merged, is the netlist that signoff simulates
+# the core's extraction, with its fingers merged and each varactor bank in BANK_GROUPS instances, so that
+# a bank takes that many mismatch draws, is the netlist that signoff simulates; the own imbalance check
+# takes the one with each bank as one instance (doc/vco_core.rst, the imbalance study, gives the count)
+BANK_GROUPS := 5
+
 merged: layout
 	signoff extract signoff/vco.toml slant_vco_core -D merged=
-	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice --tank-wiring
+	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice --tank-wiring \
+		--bank-groups $(BANK_GROUPS)
+	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/one/slant_vco_core.spice --tank-wiring
 
 # the 170-finger bank's extraction, which tests/test_rc.py holds against the bank_range row
 extracted: layout
@@ -52,11 +58,17 @@ cells: $(HDL_VENV)/ready $(VENV)/ready
 varactors: $(VENV)/ready
 	$(PY) -m slant.analysis.varactor_figures build/signoff/primitives/spec doc
 
+# the imbalance study of doc/vco_core.rst: signoff's samples with 1, 5, 10 and 17 groups per bank, against the
+# own check; the runs are sequential and take about half an hour on 6 cores
+imbalance-study: layout merged check
+	$(PY) -m slant.analysis.imbalance_study run build/extracted/slant_vco_core.spice build/study/imbalance
+	$(PY) -m slant.analysis.imbalance_study figures build/study/imbalance build/checks/imbalance doc
+
 check: layout merged
 	$(PY) -m slant.checks.taps $(KEYS)
 	$(PY) -m slant.checks.spiral $(SPIRAL_KEY)
 	$(PY) -m slant.checks.coil signoff/spiral.toml cells/slant_spiral.spice
-	$(PY) -m slant.checks.imbalance signoff/vco.limits.toml build/merged/slant_vco_core.spice
+	$(PY) -m slant.checks.imbalance signoff/vco.limits.toml build/merged/one/slant_vco_core.spice
 
 signoff: layout netlists merged check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

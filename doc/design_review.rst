@@ -103,8 +103,8 @@ Findings
        own assembly check stands in, and the datasheet states that the
        assembly cannot be released while that row stands.
      - signoff/vco.toml holds slant_vco_core alone, with every binding row
-       of the specification but the imbalance row closed on the extracted
-       core (``signoff run signoff/vco.toml``). The assembly, its
+       of the specification closed on the extracted core (``signoff run
+       signoff/vco.toml``). The assembly, its
        configuration and its check are not built yet. Pending rows
        slant:config:vco_top, vco_top:* and slant:check:top_assembly.
    * - 5
@@ -125,9 +125,9 @@ Findings
        signoff accepts through the ``extracted`` key. Its tests hold Cs and
        Q of a merged bank to repeated instances within 0.5 % and the current
        spread of merged nfet fingers within 20 %. signoff counts only m and
-       refuses vm, so the banks' mismatch spread is not kept. That test is a
-       listed miss, and pending row slant:netlist:merged starts with
-       'tool:'. The startup bench runs 400 ns and the other benches 100 ns
+       refuses vm, so a bank's fingers share one mismatch draw. That test is
+       a listed miss. Each bank is therefore written as 5 instances of
+       m=34, which draw apart (finding 11). The startup bench runs 400 ns and the other benches 100 ns
        from the bias point. The whole ``make test`` with every bench is timed
        on 2 cores in pending row slant:budget:ci_time.
    * - 6
@@ -139,10 +139,9 @@ Findings
      - Every deck sets ``.param vtune=0.6`` before its first use.
      - The osc deck sets ``.param vtune=0.6`` before its first use, and a
        test holds that order. The 40 samples of spec:imbalance run in
-       ``signoff run signoff/vco.toml``. The figure stands under pending row
-       vco:spec:imbalance*, because of the merged banks' mismatch (finding
-       5), and the own check slant/checks/imbalance.py runs the same samples
-       with the banks' mismatch kept.
+       ``signoff run signoff/vco.toml`` on the split banks (finding 11), and
+       the own check slant/checks/imbalance.py runs the same seeds with the
+       banks' mismatch kept by vm at VTUNE 0, 0.6 and 1.2 V.
    * - 7
      - Signed figures are compared with a lone maximum.
      - minor
@@ -287,9 +286,9 @@ capacitors of each net pair and by reducing the number of device instances.
 Review after the core was drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A later review of the plan worked four cases on a schematic-level core. Two
-of them are covered now. Findings 10 and 11 belong to the band and imbalance
-repairs and are entered with them.
+A later review of the plan worked four cases on a schematic-level core.
+Three of them are covered now. Finding 10 belongs to the band repair and is
+entered with it.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +298,28 @@ repairs and are entered with them.
      - Finding
      - Fix
      - Coverage
+   * - 11
+     - The split netlist is every row's netlist, not only the mismatch
+       run's. signoff's imbalance row on the merged core reads a bank's
+       mismatch about sqrt(170) times too large: 3.88 % at VTUNE = 0.6 V
+       and 8.88 % at VTUNE = 0 V on the core of commit 6f653bf, and 2.82 %
+       (sample 15 of 40) and 6.15 % (sample 30) on this core, with each
+       bank one cap_var_lvt instance of m=170.
+     - slant/netlist.py writes each bank as 5 instances of m=34, so that
+       signoff draws each bank five times, for every bench of
+       signoff/vco.toml. The whole ``make test`` was timed on 2 cores with
+       10 groups and with 5, and 5 were chosen, since 10 took 44 min 27 s
+       of the 45-minute budget before the benches still to be written. The own check slant/checks/imbalance.py takes the
+       one-instance netlist explicitly and holds the row with vm at VTUNE
+       0, 0.6 and 1.2 V.
+     - tests/test_merged_netlist.py holds the split writer (a count that
+       divides the fingers and one that does not, a bank of one finger, a
+       garbled varactor line) and holds Cs and Q of the split bank to the
+       merged one within 0.5 % at VTUNE 0 and 1.2 V.
+       tests/test_imbalance_study.py holds that the study's split runs and
+       the own check agree on the worst VTUNE point. The row passes in
+       ``signoff run signoff/vco.toml``, and the time of the whole run is in
+       pending row slant:budget:ci_time (doc/vco_core.rst, Imbalance).
    * - 12
      - Core wiring inside the coil model fails the coil's Q row and sends
        the tank capacitor's current through a strap that it never crosses.
@@ -347,6 +368,12 @@ Status
      - two goals fail the run below 0.25 V, one on the osc bench and one at
        the pushing bench's lower supply, at the four corners of
        signoff/vco.toml, ss_cold among them
+     - none
+   * - Mismatch of the split banks
+     - each bank in 5 instances of m=34 in the netlist that signoff runs;
+       the own check with vm at VTUNE 0, 0.6 and 1.2 V; the listed miss
+       test_merged_bank_keeps_mismatch_spread stands, since m still shares
+       one draw within each group
      - none
    * - Simulation time
      - every bench of the core built and run in ``make test``; the whole run

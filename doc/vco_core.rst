@@ -241,12 +241,21 @@ simulated time after 12 minutes, when it was stopped.
 
 The merge keeps Cs and Q of a bank to the six digits that ngspice prints,
 and the drain current spread of
-merged nfet fingers within 20 % of the repeated fingers'. It does not keep
-the banks' mismatch. cap_var_lvt scales its mismatch by vm, but vm also
-scales the device, and signoff refuses vm as a multiplier. With m, every
-finger of a bank shares one mismatch draw, so the bank's Cs spread is
-about sqrt(170) times too large, and the imbalance figure below is
-pessimistic.
+merged nfet fingers within 20 % of the repeated fingers'. cap_var_lvt
+scales its mismatch by vm, but vm also scales the device, and signoff
+refuses vm as a multiplier. With m, every finger of an instance shares one
+mismatch draw. ``make merged`` therefore writes each bank as 5 instances of
+m=34 (``--bank-groups 5``, BANK_GROUPS in the Makefile), so that each bank
+draws five times. The bank's Cs spread is then about sqrt(34) times the
+true one, which errs on the safe side (Imbalance, below). A test holds Cs
+and Q of a 170-finger bank split this way to the merged bank within 0.5 %
+at VTUNE 0 and 1.2 V. The split is the netlist of every bench, since a
+cell has one ``extracted`` netlist, and its 19 instances make a run about
+2.6 times as long. One osc run at tt and sample 22, with the four forms
+run side by side, one to a core, took 4.4, 11.4, 18.8 and 32.6 s with 1,
+5, 10 and 17 groups per bank. ``make merged`` also writes the
+one-instance form, build/merged/one/slant_vco_core.spice, which the own
+imbalance check and the bench tests on the core read.
 
 Figures
 -------
@@ -273,7 +282,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 1.683 Vpp
      - 2.296 GHz
      - 0.571 V
-     - 59.0 ns
+     - 58.8 ns
      - 1.5 MHz/V
    * - tt
      - 0.6 V
@@ -281,7 +290,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 2.080 Vpp
      - 2.502 GHz
      - 0.571 V
-     - 52.6 ns
+     - 52.9 ns
      - 17.0 MHz/V
    * - tt
      - 1.2 V
@@ -297,7 +306,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 1.045 Vpp
      - 2.274 GHz
      - 0.575 V
-     - 65.0 ns
+     - 64.8 ns
      - 6.4 MHz/V
    * - ss_hot
      - 0.6 V
@@ -313,7 +322,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 1.709 Vpp
      - 2.515 GHz
      - 0.575 V
-     - 59.9 ns
+     - 59.5 ns
      - 1.7 MHz/V
    * - ff_cold
      - 0 V
@@ -321,7 +330,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 2.175 Vpp
      - 2.281 GHz
      - 0.611 V
-     - 52.9 ns
+     - 52.7 ns
      - 3.6 MHz/V
    * - ff_cold
      - 0.6 V
@@ -329,7 +338,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 2.381 Vpp
      - 2.465 GHz
      - 0.611 V
-     - 50.7 ns
+     - 50.6 ns
      - 18.4 MHz/V
    * - ff_cold
      - 1.2 V
@@ -337,7 +346,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 2.698 Vpp
      - 2.621 GHz
      - 0.611 V
-     - 50.9 ns
+     - 50.8 ns
      - 6.8 MHz/V
    * - ss_cold
      - 0 V
@@ -345,7 +354,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 1.971 Vpp
      - 2.320 GHz
      - 0.329 V
-     - 57.9 ns
+     - 58.2 ns
      - 5.2 MHz/V
    * - ss_cold
      - 0.6 V
@@ -353,7 +362,7 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 2.306 Vpp
      - 2.478 GHz
      - 0.329 V
-     - 59.0 ns
+     - 58.6 ns
      - 18.4 MHz/V
    * - ss_cold
      - 1.2 V
@@ -361,27 +370,100 @@ model at the corner). Frequency and IREF pin are the osc bench's.
      - 2.462 Vpp
      - 2.525 GHz
      - 0.329 V
-     - 60.9 ns
+     - 60.5 ns
      - 1.5 MHz/V
 
-Every binding row but the imbalance row holds at every corner and VTUNE
-point. The least swing is 1.045 Vpp at ss_hot and VTUNE = 0 V, the longest
-startup 65.0 ns at the same point, the largest core current 2.123 mA at
+Every binding row holds at every corner and VTUNE point, and the
+imbalance row in signoff's mismatch run (Imbalance, below). The least swing is 1.045 Vpp at ss_hot and VTUNE = 0 V, the longest
+startup 64.8 ns at the same point, the largest core current 2.123 mA at
 ff_cold and VTUNE = 0 V, and the largest pushing 18.4 MHz/V at ff_cold and
 VTUNE = 0.6 V. The tuning bench at tt gives 2.296, 2.404, 2.502, 2.559 and
 2.571 GHz at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V. The IREF pin is lowest at
 ss_cold, 0.329 V in the osc bench and 0.279 V at the pushing bench's lower
 supply.
 
-signoff's 40 mismatch samples at tt give an imbalance of up to 2.82 %
-(sample 15, 9 samples over 2 %), on the merged banks described above.
+Imbalance
+---------
+
+The imbalance row is judged by signoff on its 40 mismatch samples at tt,
+at the osc bench's VTUNE of 0.6 V, on the split banks. In the run above,
+with 5 groups per bank, it gave at most 1.506 % (sample 32), against the
+2 % of the row.
+
 ``python -m slant.checks.imbalance`` (run by ``make check``) runs the osc
-bench on the same 40 seeds at tt with each bank given vm in place of m, and
-with the 0.15 fF terminal capacitors of the kit's model that vm leaves
-unscaled added for the other 169 fingers. In the same ``make test`` it gave
-at most 0.28 % (sample 15), against the 2 % of the imbalance row. A test
-holds that form of a 20-finger bank to repeated fingers in Cs, Q and Cs
-spread.
+bench on the same 40 seeds at tt on the one-instance netlist with each bank
+given vm in place of m, and with the 0.15 fF terminal capacitors of the
+kit's model that vm leaves unscaled added for the other 169 fingers. vm
+scales the mismatch as 170 fingers do, so this is the figure that the split
+banks approach from above. It holds the row at VTUNE 0, 0.6 and 1.2 V,
+since the row's own samples are taken at 0.6 V only and the imbalance is
+largest where the varactor's curve is steepest. In the same ``make test``
+it gave at most 0.439 % (sample 22) at 0 V, 0.276 % (sample 15) at 0.6 V
+and 0.176 % (sample 15) at 1.2 V. A test holds the vm form of a 20-finger
+bank to repeated fingers in Cs, Q and Cs spread.
+
+The study below runs signoff's samples with each bank in 1, 5, 10 and 17
+groups (``make imbalance-study``: ``signoff sim signoff/vco.toml osc
+--corner tt --at vtune=0,0.6,1.2`` on each split). It was run on commit
+207c2aa with this change's slant/netlist.py not yet committed, which its
+table names as 207c2aa-dirty; the core's extraction is that of 207c2aa,
+whose layout this change leaves as it is.
+
+- **One group**, the merged netlist of the earlier runs, fails the row:
+  2.82 % at 0.6 V (sample 15, 9 samples over 2 %) and 6.15 % at 0 V.
+- **The worst sample falls roughly as one over the square root of the group
+  count.** At 0.6 V, 2.82 % over sqrt(5), sqrt(10) and sqrt(17) is 1.26,
+  0.89 and 0.68 %, and the runs gave 1.51, 0.87 and 0.60 %.
+- **The rms** at 0 and 0.6 V falls faster than the expected rms, to 0.72 to
+  0.88 of it, and at 1.2 V lies at 1.0 to 1.19 of it. With 40 samples the
+  rms itself is uncertain by about 11 %.
+- **The worst VTUNE point** is 0 V, and the least 1.2 V, in every split and
+  in the vm check. tests/test_imbalance_study.py holds that the own check
+  of each build agrees with the study on the worst point.
+- **At VTUNE = 0 V**, where signoff takes no samples, the split banks
+  overstate the imbalance: 3.16 % with 5 groups and 2.22 % with 10, against
+  0.439 % from the vm check, which keeps the banks' true spread.
+
+The count was chosen by the row and by the time of one whole ``taskset -c
+0,1 make test``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 30 32
+
+   * - Groups per bank
+     - signoff's worst at 0.6 V
+     - Whole ``make test`` on 2 cores
+     - spec and faults of signoff/vco.toml
+   * - 1
+     - 2.82 % (sample 15), fails
+     - 13 min 13 s
+     - 228 s and 164 s
+   * - 5
+     - 1.506 % (sample 32)
+     - 25 min 55 s
+     - 693 s and 470 s
+   * - 10
+     - 0.867 % (sample 1)
+     - 44 min 27 s
+     - 1325 s and 934 s
+
+The run with one group was made in a clone on cores 2 and 3 beside the run
+with 10 groups on cores 0 and 1; the run with 5 groups ran alone. Ten
+groups fit the 45-minute budget by 33 s, which leaves no room for the
+leeson, spur and crossing benches still to be written, so the netlist has 5
+groups. The figures of the osc, startup, tuning and pushing benches without
+mismatch are those of one instance per bank: the runs with 1 and 10 groups
+agree within 0.61 % (the startup time at tt and VTUNE = 0.6 V) and
+elsewhere closer.
+
+.. include:: imbalance_study.rst
+
+.. figure:: imbalance_study.png
+
+   Imbalance against mismatch draws per bank, rms and worst of signoff's 40
+   samples at tt, with the own check's vm figure at 170 draws. Dotted: the
+   expected rms.
 
 Faults
 ------
@@ -409,8 +491,7 @@ Both were caught in the run above.
 Open items
 ----------
 
-The imbalance row stands on the merged banks' shared mismatch draw, and the
-own check stands in for it. The straps' inductance is in no bench. The
+The straps' inductance is in no bench. The
 varactor gates carry Magic's licon.16 markers, as on the bank's test key,
 and the own tap check stands in for them. signoff/pending gives each of
 these with its reason.

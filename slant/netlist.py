@@ -1,12 +1,20 @@
 """The merged simulation netlist of a cell, written from Magic's extraction.
 
-    python -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice --tank-wiring
+    python -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice \
+        --tank-wiring --bank-groups 5
 
 Magic writes every finger of a device as its own instance. Fingers of one
 device, with the same model, nets, width and length, become one instance
 with m equal to their count, and every other line of the extraction (the
 parasitic capacitors) is kept as it stands. With --tank-wiring the core's
 tank straps from slant/wiring.py are added.
+
+The kit's varactor takes its mismatch draw once for each instance, and m
+repeats that one draw for every finger. With --bank-groups N each varactor
+bank is written as N instances whose m add up to its fingers (the first
+groups one finger larger where N does not divide them), so that the bank
+draws N times. The MOS devices and MIM capacitors take mult, which the kit
+reads for their mismatch, and stay one instance.
 """
 
 import re
@@ -19,6 +27,7 @@ from slant import wiring
 # the kit scales mismatch by 1/sqrt(mult) in these models, and mult changes nothing else
 MULT_MODELS = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim)")
 MOS_MODELS = re.compile(r"^sky130_fd_pr__[np]fet")
+VARACTOR_MODELS = re.compile(r"^sky130_fd_pr__cap_var")
 SWAPPED_WITH_DRAIN = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 NUMBER = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(meg|mil|[tgkmunpfa])?$", re.I)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -174,6 +183,35 @@ def merge(extraction):
     return merged
 
 
+def groups(count, number):
+    """The sizes of `number` groups that add up to `count`, larger ones first, none of them empty."""
+    if count < 1 or number < 1:
+        raise NetlistError(f"{count} fingers can't be split into {number} groups")
+    number = min(number, count)
+    size, larger = divmod(count, number)
+    return [size + 1] * larger + [size] * (number - larger)
+
+
+def split_banks(merged, number):
+    """Each merged varactor bank as `number` instances whose m add up to its fingers."""
+    written = []
+    for instance in merged:
+        if not VARACTOR_MODELS.match(instance.model) or number == 1:
+            written.append(instance)
+            continue
+        fingers = instance.params.get("m", 1)
+        if fingers != int(fingers):
+            raise NetlistError(f"{instance.name}: m={_format(fingers)} is no whole number of fingers")
+        sizes = groups(int(fingers), number)
+        for index, size in enumerate(sizes, 1):
+            params = {key: value for key, value in instance.params.items() if key != "m"}
+            if size > 1:
+                params["m"] = size
+            name = instance.name if len(sizes) == 1 else f"{instance.name}_{index}"
+            written.append(Instance(name, instance.nets, instance.model, params))
+    return written
+
+
 def write(extraction, merged, resistors=()):
     counts = f"{len(extraction.instances)} instances merged into {len(merged)}"
     lines = [f"* {extraction.name}: merged by slant/netlist.py from Magic's extraction (signoff extract); {counts}"]
@@ -187,9 +225,9 @@ def write(extraction, merged, resistors=()):
     return "\n".join(lines) + "\n"
 
 
-def convert(source, target, tank_wiring=False):
+def convert(source, target, tank_wiring=False, bank_groups=1):
     extraction = read(Path(source).read_text())
-    merged = merge(extraction)
+    merged = split_banks(merge(extraction), bank_groups)
     resistors = []
     if tank_wiring:
         resistors = wiring.tank_resistors()
@@ -199,14 +237,26 @@ def convert(source, target, tank_wiring=False):
     return extraction, merged
 
 
+USAGE = "usage: python -m slant.netlist EXTRACTED MERGED [--tank-wiring] [--bank-groups N]"
+
+
 def main(arguments):
     tank_wiring = "--tank-wiring" in arguments
     arguments = [argument for argument in arguments if argument != "--tank-wiring"]
+    bank_groups = 1
+    if "--bank-groups" in arguments:
+        index = arguments.index("--bank-groups")
+        value = arguments[index + 1] if index + 1 < len(arguments) else ""
+        if not value.isdigit() or int(value) < 1:
+            print(f"slant.netlist: --bank-groups needs a whole number of at least 1, not {value!r}", file=sys.stderr)
+            return 2
+        bank_groups = int(value)
+        del arguments[index:index + 2]
     if len(arguments) != 2:
-        print("usage: python -m slant.netlist EXTRACTED MERGED [--tank-wiring]", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
-        extraction, merged = convert(*arguments, tank_wiring=tank_wiring)
+        extraction, merged = convert(*arguments, tank_wiring=tank_wiring, bank_groups=bank_groups)
     except (OSError, NetlistError, wiring.WiringError) as error:
         print(f"slant.netlist: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 from slant import kit
-from slant.netlist import NetlistError, convert, main, merge, number, read, write
+from slant.netlist import NetlistError, convert, groups, main, merge, number, read, split_banks, write
 
 FREQUENCY = 2.45e9
 
@@ -123,6 +123,65 @@ def test_command_writes_merged_netlist(tmp_path):
     assert "4 instances merged into 1" in text and "Cw0 C0 VSS 2e-15" in text
 
 
+# banks split into groups
+
+@pytest.mark.parametrize("count, number, sizes", [
+    (170, 10, [17] * 10), (170, 7, [25, 25] + [24] * 5), (170, 1, [170]), (1, 10, [1]), (3, 5, [1, 1, 1])])
+def test_groups_add_up_to_the_fingers(count, number, sizes):
+    assert groups(count, number) == sizes
+    assert sum(sizes) == count
+
+
+@pytest.mark.parametrize("count, number", [(0, 10), (170, 0)])
+def test_no_groups_fails(count, number):
+    with pytest.raises(NetlistError):
+        groups(count, number)
+
+
+def split_lines(text, number):
+    return [instance.line() for instance in split_banks(merge(read(text)), number)]
+
+
+@pytest.mark.parametrize("number, sizes", [(10, [17] * 10), (7, [25, 25, 24, 24, 24, 24, 24])])
+def test_bank_split_into_instances_whose_m_add_up(number, sizes):
+    body = varactors(170) + "\nX900 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n" \
+        "X901 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15"
+    lines = split_lines(extraction(body, "C0 C1 D G VSS"), number)
+    banks = [line for line in lines if "cap_var_lvt" in line]
+    assert [int(re.search(r"\bm=(\d+)", line)[1]) for line in banks] == sizes
+    assert all(line.split()[1:4] == ["C0", "C1", "VSS"] for line in banks)
+    assert len({line.split()[0] for line in banks}) == number
+    # the MOS fingers stay one instance with mult
+    assert [line for line in lines if "nfet" in line][0].endswith("m=2 mult=2")
+
+
+def test_bank_of_one_finger_stays_one_instance():
+    assert split_lines(extraction(varactors(1)), 10) == ["X0 C0 C1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25"]
+
+
+def test_one_group_keeps_the_merged_bank():
+    assert split_lines(extraction(varactors(170)), 1) == ["X0 C0 C1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=170"]
+
+
+def test_garbled_varactor_fails_in_a_split(tmp_path, capsys):
+    source = tmp_path / "key.spice"
+    source.write_text(extraction(varactors(3) + "\nX9 C0 C1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.2.5"))
+    assert main([str(source), str(tmp_path / "split.spice"), "--bank-groups", "2"]) == 1
+    assert "no numeric parameter" in capsys.readouterr().err
+    assert not (tmp_path / "split.spice").exists()
+
+
+@pytest.mark.parametrize("value", ["0", "ten", "-3"])
+def test_group_count_must_be_a_whole_number(tmp_path, value):
+    source = tmp_path / "key.spice"
+    source.write_text(extraction(varactors(4)))
+    assert main([str(source), str(tmp_path / "split.spice"), "--bank-groups", value]) == 2
+
+
+def test_group_count_missing_fails(tmp_path):
+    assert main([str(tmp_path / "key.spice"), str(tmp_path / "split.spice"), "--bank-groups"]) == 2
+
+
 # simulation against repeated instances
 
 def bank_deck(body, copies, vtune, mismatch=False, seed=1):
@@ -159,6 +218,21 @@ def test_merged_bank_keeps_cs_and_q(tmp_path, vtune):
     assert cs_repeated > 0.2e-12 and q_repeated > 3
     assert cs_merged == pytest.approx(cs_repeated, rel=0.005)
     assert q_merged == pytest.approx(q_repeated, rel=0.005)
+
+
+@pytest.mark.parametrize("number", [5, 10])
+@pytest.mark.parametrize("vtune", [0.0, 1.2])
+def test_split_bank_keeps_cs_and_q(tmp_path, vtune, number):
+    merged = merged_body(extraction(varactors(170)))
+    split = "\n".join(split_lines(extraction(varactors(170)), number))
+    assert split.count(f"m={170 // number}") == number
+    runs = {}
+    for form, body in (("merged", merged), ("split", split)):
+        log = kit.run(bank_deck(body, 1, vtune), tmp_path / form)
+        runs[form] = (figures(log, "cs")[0], figures(log, "q")[0])
+    assert runs["merged"][0] > 0.2e-12
+    assert runs["split"][0] == pytest.approx(runs["merged"][0], rel=0.005)
+    assert runs["split"][1] == pytest.approx(runs["merged"][1], rel=0.005)
 
 
 def spread(values):

@@ -6,7 +6,9 @@ from conftest import ROOT
 from slant import kit
 from test_osc_bench import PIN_RESISTOR, figures, with_sources
 
-CORE = ROOT / "build/merged/slant_vco_core.spice"
+# the netlist with each bank as one instance: the same circuit as the split one without mismatch, at a
+# fraction of its run time
+CORE = ROOT / "build/merged/one/slant_vco_core.spice"
 SPIRAL = ROOT / "cells/slant_spiral.spice"
 TUNING = [0.0, 0.3, 0.6, 0.9, 1.2]
 KICK = "ikick vss outp pwl(0 0 1n 0 1.1n 50u 1.2n 0)"
