@@ -261,8 +261,8 @@ Figures
 -------
 
 From ``signoff run signoff/vco.toml`` within one ``taskset -c 0,1 make
-test`` of this design (extracted and merged core with its straps, spiral
-model at the corner). Frequency and IREF pin are the osc bench's.
+test`` on the tree that became commit 8d190b6, with 5 groups per bank
+(extracted and merged core with its straps, spiral model at the corner). Frequency and IREF pin are the osc bench's.
 
 .. list-table::
    :header-rows: 1
@@ -448,8 +448,10 @@ The count was chosen by the row and by the time of one whole ``taskset -c
      - 44 min 27 s
      - 1325 s and 934 s
 
-The run with one group was made in a clone on cores 2 and 3 beside the run
-with 10 groups on cores 0 and 1; the run with 5 groups ran alone. Ten
+All three runs were made on the tree that became commit 8d190b6, with
+BANK_GROUPS at 10 and 5 in the Makefile and, in a clone, with ``make test
+BANK_GROUPS=1``. The run with one group was made on cores 2 and 3 beside
+the run with 10 groups on cores 0 and 1; the run with 5 groups ran alone. Ten
 groups fit the 45-minute budget by 33 s, which leaves no room for the
 leeson, spur and crossing benches still to be written, so the netlist has 5
 groups. The figures of the osc, startup, tuning and pushing benches without
