@@ -303,8 +303,9 @@ entered with it.
        run's. signoff's imbalance row on the merged core reads a bank's
        mismatch about sqrt(170) times too large: 3.88 % at VTUNE = 0.6 V
        and 8.88 % at VTUNE = 0 V on the core of commit 6f653bf, and 2.82 %
-       (sample 15 of 40) and 6.15 % (sample 30) on this core, with each
-       bank one cap_var_lvt instance of m=170.
+       (sample 15 of 40) and 6.15 % (sample 30) on the core of commit
+       207c2aa in the imbalance study (doc/vco_core.rst, Imbalance), with
+       each bank one cap_var_lvt instance of m=170.
      - slant/netlist.py writes each bank as 5 instances of m=34, so that
        signoff draws each bank five times, for every bench of
        signoff/vco.toml. The whole ``make test`` was timed on 2 cores with

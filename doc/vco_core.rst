@@ -251,9 +251,10 @@ true one, which errs on the safe side (Imbalance, below). A test holds Cs
 and Q of a 170-finger bank split this way to the merged bank within 0.5 %
 at VTUNE 0 and 1.2 V. The split is the netlist of every bench, since a
 cell has one ``extracted`` netlist, and its 19 instances make a run about
-2.6 times as long. One osc run at tt and sample 22, with the four forms
-run side by side, one to a core, took 4.4, 11.4, 18.8 and 32.6 s with 1,
-5, 10 and 17 groups per bank. ``make merged`` also writes the
+2.6 times as long. signoff's osc deck of tt and sample 22, run by
+ngspice on the extraction of commit 207c2aa with the four forms side by
+side, one to a core, took 4.4, 11.4, 18.8 and 32.6 s with 1, 5, 10 and 17
+groups per bank. ``make merged`` also writes the
 one-instance form, build/merged/one/slant_vco_core.spice, which the own
 imbalance check and the bench tests on the core read.
 

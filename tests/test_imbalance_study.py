@@ -34,8 +34,9 @@ def test_values_read_as_magnitudes(tmp_path):
     lambda lines: lines[:-1],
     lambda lines: lines + ["imbalance,tt vtune=0.6,0.3,%,layout\n"],
     lambda lines: lines[:-1] + ["imbalance,tt vtune=1.2 sample 2,n/a,%,layout\n"],
+    lambda lines: lines[:-1] + ["imbalance,tt vtune=1.2 sample 2,nan,%,layout\n"],
     lambda lines: lines[:-1] + ["imbalance,tt vtune=1.2 sample 3,0.1,%,layout\n"],
-], ids=["sample_missing", "nominal_point", "garbled_value", "wrong_sample"])
+], ids=["sample_missing", "nominal_point", "garbled_value", "not_finite", "wrong_sample"])
 def test_incomplete_or_garbled_values_fail(tmp_path, change):
     with pytest.raises(CheckError):
         read_values(values_file(tmp_path, change(complete(2))), 2)

@@ -32,22 +32,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from slant.checks.inputs import CheckError, read_config  # noqa: E402
+from slant.analysis import commit  # noqa: E402
+from slant.checks.imbalance import VTUNES, CheckError, row as imbalance_row  # noqa: E402
+from slant.keys import BANK  # noqa: E402
 from slant.netlist import NetlistError, convert  # noqa: E402
 
 GROUPS = (1, 5, 10, 17)
-VTUNES = (0.0, 0.6, 1.2)
-FINGERS = 170
+FINGERS = BANK["fingers"]
 WHERE = re.compile(r"^tt vtune=([-+\d.eE]+) sample (\d+)$")
 CONFIG = "signoff/vco.toml"
 LIMITS = "signoff/vco.limits.toml"
-
-
-def samples_of_row(limits=LIMITS):
-    rows = [spec for spec in read_config(limits).get("spec", []) if spec.get("name") == "imbalance"]
-    if len(rows) != 1 or "samples" not in rows[0]:
-        raise CheckError(f"{limits}: no imbalance row with samples")
-    return rows[0]["samples"]
 
 
 def existing(path, what):
@@ -72,6 +66,8 @@ def read_values(path, count):
                 value = float(row["value"])
             except (TypeError, ValueError):
                 raise CheckError(f"{path}: {row.get('value')!r} is no number") from None
+            if not math.isfinite(value):
+                raise CheckError(f"{path}: {row['value']!r} is no finite figure")
             found[float(match[1]), int(match[2])] = abs(value)
     expected = {(vtune, sample) for vtune in VTUNES for sample in range(1, count + 1)}
     if set(found) != expected:
@@ -80,7 +76,7 @@ def read_values(path, count):
 
 
 def run(extracted, folder, limits=LIMITS):
-    count = samples_of_row(limits)
+    count = imbalance_row(limits)[0]["samples"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "commit.txt").write_text(commit() + "\n")
@@ -211,14 +207,6 @@ def plot(results, path, run):
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
-
-
-def commit():
-    try:
-        return subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
 
 
 def describe_run(folder, checks):

@@ -9,7 +9,6 @@ doc/varactor_q.png.
 
 import argparse
 import csv
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -20,6 +19,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from slant.analysis import commit  # noqa: E402
 from slant.analysis.rc import FREQUENCIES, REPORT, RcError  # noqa: E402
 from slant.keys import BANK_KEYS  # noqa: E402
 from slant.tech import LAYERS  # noqa: E402
@@ -130,12 +130,7 @@ def plot(tables, column, label, path, run, logarithmic=False):
 
 
 def describe_run(folder):
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "an unknown commit"
-    return f"`signoff run signoff/primitives.toml` at commit {commit} (run folders {folder})"
+    return f"`signoff run signoff/primitives.toml` at commit {commit()} (run folders {folder})"
 
 
 def main(argv=None):
