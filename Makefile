@@ -30,7 +30,7 @@ layout: $(VENV)/ready
 # the core's extraction, with its fingers merged and each varactor bank in BANK_GROUPS instances, so that
 # a bank takes that many mismatch draws, is the netlist that signoff simulates; the own imbalance check
 # takes the one with each bank as one instance (doc/vco_core.rst, the imbalance study, gives the count)
-BANK_GROUPS := 5
+BANK_GROUPS := 7
 
 merged: layout
 	signoff extract signoff/vco.toml slant_vco_core -D merged=

@@ -126,8 +126,8 @@ Findings
        Q of a merged bank to repeated instances within 0.5 % and the current
        spread of merged nfet fingers within 20 %. signoff counts only m and
        refuses vm, so a bank's fingers share one mismatch draw. That test is
-       a listed miss. Each bank is therefore written as 5 instances of
-       m=34, which draw apart (finding 11). The startup bench runs 400 ns and the other benches 100 ns
+       a listed miss. Each bank is therefore written as 7 instances of
+       m=39 or 38, which draw apart (finding 11). The startup bench runs 400 ns and the other benches 100 ns
        from the bias point. The whole ``make test`` with every bench is timed
        on 2 cores in pending row slant:budget:ci_time.
    * - 6
@@ -286,9 +286,10 @@ capacitors of each net pair and by reducing the number of device instances.
 Review after the core was drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A later review of the plan worked four cases on a schematic-level core.
-Three of them are covered now. Finding 10 belongs to the band repair and is
-entered with it.
+A later review of the plan worked four cases on a schematic-level core,
+and all four are covered now. The band repair that finding 10 belongs to
+answers a case of the project's own, the spread of the coil model, which is
+entered first as B.
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +299,38 @@ entered with it.
      - Finding
      - Fix
      - Coverage
+   * - B
+     - The band leaves 1.7 % and 1.2 % to the tuning rows, while the coil
+       model's segment sum lies 3.0 %, 4.4 % and 8.5 % above the kit's
+       models of its own coils. With every inductor of the model at 0.915
+       times its value the band was 2.412 to 2.698 GHz, and at 1.05 times
+       2.254 to 2.519 GHz, each missing one tuning row.
+     - The model takes lscale, and two rows of signoff/vco.toml,
+       tuning_low_lmodel and tuning_high_lmodel, hold the tuning rows'
+       limits at tt with lscale at 0.92 and 1.08. The banks go from 170 to
+       270 fingers and the tank capacitors from 20 um to 14.4 um.
+     - Both rows pass in ``signoff run signoff/vco.toml`` (2.319 GHz and
+       2.586 GHz, doc/vco_core.rst, Band). tests/test_inductor.py holds
+       the model's inductance at lscale 0.92 and 1.08 to 0.92 and 1.08
+       times that at 1 within 0.5 %. tests/test_tuning_pushing_benches.py
+       holds the frequency ratio between 1 and one over the square root of
+       lscale at each row's VTUNE point, and lists the case at 1.2 V and
+       the one at 0.6 V as misses, since the swing moves with the coil.
+   * - 10
+     - The wider band and the tank wiring together take the swing below
+       0.6 Vpp at ss_hot and at the crossing ff, 125 C, 1.14 V, with a 3 um
+       met4 strap of 2.16 ohm per side.
+     - The pair and the current are re-sized with the straps in place at
+       ss_hot and at that crossing, and the straps are widened.
+     - The mirror goes from 20:1 to 24:1 and the tank straps from 5 um to
+       8 um (1.63 ohm from the pin to the bank and 1.20 ohm to the pair at
+       27 C, at the kit's high sheet). The swing at VTUNE = 0 V is
+       1.053 Vpp at ss_hot in ``signoff run signoff/vco.toml`` and
+       0.848 Vpp at the crossing in ``signoff sim`` on a copy of the
+       configuration with that corner added, and every row of the
+       specification holds at every corner of signoff/vco.toml. The crossing
+       is not a corner of signoff/vco.toml. Pending row
+       slant:study:crossings.
    * - 11
      - The split netlist is every row's netlist, not only the mismatch
        run's. signoff's imbalance row on the merged core reads a bank's
@@ -306,13 +339,15 @@ entered with it.
        (sample 15 of 40) and 6.15 % (sample 30) on the core of commit
        207c2aa in the imbalance study (doc/vco_core.rst, Imbalance), with
        each bank one cap_var_lvt instance of m=170.
-     - slant/netlist.py writes each bank as 5 instances of m=34, so that
-       signoff draws each bank five times, for every bench of
-       signoff/vco.toml. The whole ``make test`` was timed on 2 cores with
+     - slant/netlist.py writes each bank in groups, so that signoff draws
+       each bank once for each group, for every bench of signoff/vco.toml.
+       On the first core the whole ``make test`` was timed on 2 cores with
        10 groups and with 5, and 5 were chosen, since 10 took 44 min 27 s
-       of the 45-minute budget before the benches still to be written. The own check slant/checks/imbalance.py takes the
-       one-instance netlist explicitly and holds the row with vm at VTUNE
-       0, 0.6 and 1.2 V.
+       of the 45-minute budget before the benches still to be written. The
+       270-finger banks of the band repair failed the row with 5 groups
+       (2.199 %), and the netlist now has 7 (1.355 %). The own check
+       slant/checks/imbalance.py takes the one-instance netlist explicitly
+       and holds the row with vm at VTUNE 0, 0.6 and 1.2 V.
      - tests/test_merged_netlist.py holds the split writer (a count that
        divides the fingers and one that does not, a bank of one finger, a
        garbled varactor line) and holds Cs and Q of the split bank to the
@@ -330,17 +365,21 @@ entered with it.
        slant/wiring.py writes the straps' resistance from the drawn layout
        into the merged netlist, with the banks and the pair at the far ends
        of their straps and the tank capacitor at the pin. The coil model is
-       unchanged. tests/test_wiring.py holds one strap against the kit's
-       met4 resistor model at 27 C and 125 C. Pending row
-       slant:model:spiral gives the straps' inductance, which signoff
-       refuses in that netlist.
+       unchanged. signoff takes only a number for a resistor there, so every
+       strap keeps the kit's high sheet and via resistance at every corner.
+       ``signoff extract`` with ``parasitics = "rc"`` was tried again on the
+       band repair's core and stopped the same way. tests/test_wiring.py
+       holds one strap against the kit's met4 resistor model at 27 C and
+       125 C, and each side's path against a hand sum. Pending row
+       slant:model:spiral gives what signoff printed and the straps'
+       inductance, which signoff refuses in that netlist.
    * - 13
      - At the pushing bench's lower supply the IREF pin falls under 0.25 V
        at ss, -40 C.
      - The pushing bench prints iref_v at its lower supply under a goal,
        and the diode is widened until that goal holds.
      - The diode is 120 um (8 fingers of 15 um by 1 um) and the source
-       2400 um. The goal on iref_pin_low_supply holds at every corner of
+       2880 um. The goal on iref_pin_low_supply holds at every corner of
        signoff/vco.toml, ss_cold among them.
 
 Status
@@ -371,10 +410,15 @@ Status
        signoff/vco.toml, ss_cold among them
      - none
    * - Mismatch of the split banks
-     - each bank in 5 instances of m=34 in the netlist that signoff runs;
+     - each bank in 7 instances of m=39 or 38 in the netlist that signoff
+       runs;
        the own check with vm at VTUNE 0, 0.6 and 1.2 V; the listed miss
        test_merged_bank_keeps_mismatch_spread stands, since m still shares
        one draw within each group
+     - none
+   * - Spread of the coil model
+     - the band held at lscale 0.92 and 1.08 by two rows of
+       signoff/vco.toml
      - none
    * - Simulation time
      - every bench of the core built and run in ``make test``; the whole run

@@ -102,6 +102,13 @@ inductor, every pair of the five inductors is coupled, and the capacitance of
 each section to the shield is split between its two ends. The shield reaches
 sub through one kit resistor.
 
+The subcircuit's parameter lscale (default 1) multiplies all five
+inductors and leaves the couplings as they are. The coil's own rows and
+check run at 1. The VCO's benches pass it on, and two rows of
+signoff/vco.toml hold the band at 0.92 and 1.08, since the model's segment
+sum lies 3.0 % to 8.5 % above the kit's models of its own coils
+(doc/vco_core.rst, Band).
+
 Inductance
 ~~~~~~~~~~
 

@@ -360,7 +360,8 @@ def netlist(model):
         lines.append(f"*   {section.name}      {section.start:4} {section.end:4} {section.length:9.2f} "
                      f"{lengths.get('met5', 0):8.2f} {lengths.get('met4', 0):8.2f} {lengths.get('met3', 0):8.2f} "
                      f"{model.inductance[index][index]:6.4f} {model.shield_cap[index]:8.3f}")
-    lines += [".subckt slant_spiral p n ct sub"]
+    # lscale scales every inductor of the coil and its leads, for the band's rows at the model's spread
+    lines += [".subckt slant_spiral p n ct sub lscale=1"]
     for index, section in enumerate(sections):
         node = f"r{section.name}"
         resistors = [(layer, length) for layer, length in section.lengths().items() if length > 0]
@@ -374,7 +375,7 @@ def netlist(model):
             following = f"{node}{via}"
             lines.append(f"r{section.name}{via} {previous} {following} {VIA_RESISTOR[via]} m={count}")
             previous = following
-        lines.append(f"l{section.name} {previous} {section.end} {_format(model.inductance[index][index] * 1e-9)}")
+        lines.append(f"l{section.name} {previous} {section.end} {{{_format(model.inductance[index][index] * 1e-9)}*lscale}}")
     for i in range(len(sections)):
         for j in range(i + 1, len(sections)):
             coupling = model.inductance[i][j] / sqrt(model.inductance[i][i] * model.inductance[j][j])
@@ -397,12 +398,12 @@ def netlist(model):
     return "\n".join(lines) + "\n"
 
 
-def _deck(model_path, header):
+def _deck(model_path, header, lscale=1.0):
     return "\n".join([
         "* slant_spiral between OUTP and OUTN with CT open",
         header,
         f".include {Path(model_path).resolve()}",
-        "xcoil p n ct 0 slant_spiral",
+        f"xcoil p n ct 0 slant_spiral lscale={lscale:g}",
         "idrive n p dc 1m ac 1",
         ".control",
         "op",
@@ -434,11 +435,11 @@ def _figure(log, name):
     return float(match[1])
 
 
-def characterise(model_path, header, folder):
+def characterise(model_path, header, folder, lscale=1.0):
     """Figures of OUTP to OUTN from ngspice: L at 245 MHz, and L, R and Q at 2.45 GHz, the self-resonance, the DC resistance."""
     if not Path(model_path).is_file():
         raise kit.KitError(f"no model at {model_path}")
-    log = kit.run(_deck(model_path, header), folder)
+    log = kit.run(_deck(model_path, header, lscale), folder)
     real, imaginary = _figure(log, "zr"), _figure(log, "zi")
     omega = 2 * pi * FREQUENCY
     return {"l_low_nh": _figure(log, "zlow") / (2 * pi * LOW_FREQUENCY) * 1e9, "l_nh": imaginary / omega * 1e9,

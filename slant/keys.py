@@ -23,7 +23,7 @@ BANK_KEYS = {
 
 # the VCO core
 CORE_PAIR = dict(finger_width=5.0, length=0.15, fingers=12, dummies=1)
-CORE_BANK = BANK
-CORE_MIRROR = dict(finger_width=15.0, length=1.0, diode_fingers=8, ratio=20, rows=4, dummies=1)
-TANK_MIM = dict(width=20.0, length=20.0)
+CORE_BANK = dict(BANK, fingers=270, rows=10)
+CORE_MIRROR = dict(finger_width=15.0, length=1.0, diode_fingers=8, ratio=24, rows=4, dummies=1)
+TANK_MIM = dict(width=14.4, length=14.4)
 CT_MIM = dict(width=40.0, length=40.0)

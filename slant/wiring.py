@@ -187,3 +187,39 @@ def placed(instances, resistors):
             raise WiringError(f"{instance.name}: no strap ends at {', '.join(missing)}")
         moved.append(replace(instance, nets=tuple(nets)))
     return moved
+
+
+def path_ohms(resistors, start, end, temperature=27.0):
+    """Series resistance from node start to node end along the chain, at temperature in C (ngspice's 27 C base)."""
+    following = {resistor.start: [] for resistor in resistors}
+    for resistor in resistors:
+        following[resistor.start].append(resistor)
+    step = temperature - 27.0
+
+    def walk(node):
+        if node == end:
+            return 0.0
+        for resistor in following.get(node, []):
+            rest = walk(resistor.end)
+            if rest is not None:
+                return resistor.ohms * (1 + resistor.tc1 * step + resistor.tc2 * step ** 2) + rest
+        return None
+
+    found = walk(start)
+    if found is None:
+        raise WiringError(f"no strap runs from {start} to {end}")
+    return found
+
+
+def main():
+    resistors = tank_resistors()
+    print("net   path         27 C     125 C   (ohm, at the kit's high sheet and via resistance)")
+    for net in TANK_NETS:
+        for kind in ("bank", "pair"):
+            cold, hot = (path_ohms(resistors, net, f"{net}__{kind}", temperature) for temperature in (27, 125))
+            print(f"{net}  pin to {kind}  {cold:7.3f}  {hot:7.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

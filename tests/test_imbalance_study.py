@@ -5,8 +5,8 @@ import re
 import pytest
 
 from conftest import ROOT
-from slant.analysis.imbalance_study import (CheckError, VTUNES, main, predicted, read_samples, read_values, summary,
-                                            worst_vtune)
+from slant.analysis.imbalance_study import (FINGERS, GROUPS, CheckError, VTUNES, main, predicted, read_samples,
+                                            read_values, summary, worst_vtune)
 
 HEADER = "row,where,value,unit,netlist\n"
 SAMPLE_FIELDS = ["vtune_v", "sample", "imbalance_pct"]
@@ -92,9 +92,10 @@ def test_worst_vtune_in_either_order(order):
 def test_expected_rms_by_hand():
     results = {1: {0.6: (0, 0, 2.0)}, "vm": {0.6: (0, 0, 0.3)}}
     assert predicted(results, 1, 0.6) == pytest.approx(2.0)
-    assert predicted(results, 170, 0.6) == pytest.approx(0.3)
-    # banks' part 2**2 - 0.3**2 = 3.91 over 1 - 1/170, times 1/10 - 1/170, plus 0.09
-    assert predicted(results, 10, 0.6) == pytest.approx(math.sqrt(0.09 + 3.91 / (169 / 170) * (0.1 - 1 / 170)))
+    assert FINGERS == 270
+    assert predicted(results, 270, 0.6) == pytest.approx(0.3)
+    # banks' part 2**2 - 0.3**2 = 3.91 over 1 - 1/270, times 1/10 - 1/270, plus 0.09
+    assert predicted(results, 10, 0.6) == pytest.approx(math.sqrt(0.09 + 3.91 / (269 / 270) * (0.1 - 1 / 270)))
 
 
 def bank_groups():
@@ -131,7 +132,7 @@ def test_worst_falls_about_as_one_over_root_groups():
     rows = study_rows()
     for vtune in VTUNES:
         one = rows["1", vtune][0]
-        for groups in (5, 10, 17):
+        for groups in GROUPS[1:]:
             ratio = rows[str(groups), vtune][0] / (one / math.sqrt(groups))
             assert 1 / 1.6 < ratio < 1.6, (groups, vtune, ratio)
         assert rows["vm", vtune][0] < rows["17", vtune][0]

@@ -105,3 +105,33 @@ def test_pushing_read_over_longer_window_on_core(tmp_path):
         print(f"\npushing over {window}: {found[-1]:.4f} MHz/V")
     assert min(found) > 1
     assert found[0] == pytest.approx(found[1], rel=0.25)
+
+
+# a larger coil raises the swing and a smaller one lowers it, and the banks' large-signal capacitance moves
+# with the swing, so where the varactor's curve is not flat the frequency moves a little more than the coil
+@pytest.mark.parametrize("vtune, scale", [
+    (0.0, 0.92),
+    pytest.param(1.2, 1.08, marks=pytest.mark.xfail(strict=True, reason=(
+        "the larger coil raises the swing (2.692 against 2.605 Vpp at tt), and f fell 3.792 % against the "
+        "3.775 % that the coil alone gives"))),
+    pytest.param(0.6, 0.92, marks=pytest.mark.xfail(strict=True, reason=(
+        "the smaller coil lowers the swing (2.058 against 2.132 Vpp at tt) at the steep middle of the "
+        "varactor's curve, and f rose 4.77 % against the 4.26 % that the coil alone gives"))),
+], ids=["tuning_low_lmodel", "tuning_high_lmodel", "mid_band"])
+def test_coil_spread_moves_frequency_less_than_the_coil(tmp_path, vtune, scale):
+    """A second calculation for the lmodel rows, at the VTUNE point where each row's figure falls.
+
+    The capacitance of the core and of the coil does not scale with lscale, so the frequency ratio lies
+    between 1 and the inverse square root of lscale, on the side that lscale sets.
+    """
+    found = {}
+    for value in (1.0, scale):
+        deck = edited(bench("osc"), (".param lscale=1", f".param lscale={value}"),
+                      (".param vtune=0.6", f".param vtune={vtune}"))
+        found[value] = figures(kit.run(on_core(deck), tmp_path / str(value)))["f_ghz"]
+    ratio = found[scale] / found[1.0]
+    print(f"\nVTUNE {vtune} V, tt: {found[1.0]:.5f} GHz at lscale 1, {found[scale]:.5f} GHz at {scale}, ratio {ratio:.5f}")
+    low, high = sorted((1.0, scale ** -0.5))
+    assert low < ratio < high, ratio
+    # most of the tank's inductance is the coil's, so the shift is more than half the coil's alone
+    assert abs(ratio - 1) > 0.5 * abs(scale ** -0.5 - 1), ratio

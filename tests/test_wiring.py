@@ -3,12 +3,12 @@ import re
 import pytest
 
 from slant import kit
-from slant.layout.core import vco_core
+from slant.layout.core import TANK_STRAP, vco_core
 from slant.netlist import Instance, main
-from slant.wiring import WiringError, materials, placed, tank_resistors
+from slant.wiring import Resistor, WiringError, materials, path_ohms, placed, tank_resistors
 
 # the kit takes 2 x 0.045 um off a drawn met4 width at its high corner
-MET4_WIDTH = 5 - 0.09
+MET4_WIDTH = TANK_STRAP - 0.09
 
 
 @pytest.fixture(scope="module")
@@ -46,8 +46,8 @@ def test_garbled_kit_value_fails(tmp_path):
 def test_trunk_against_hand_calculation(layout, resistors):
     _, plan = vco_core(layout)
     plate, strap, spine = (plan.tank["OUTP"][name] for name in ("plate", "strap", "spine"))
-    # 5 um strap from the middle of its top band to the middle of the band at the bank's spine
-    length = (plate.y1 - 2.5) - (spine.y0 + 2.5)
+    # the strap from the middle of its top band to the middle of the band at the bank's spine
+    length = (plate.y1 - TANK_STRAP / 2) - (spine.y0 + TANK_STRAP / 2)
     assert 100 < length < 120
     assert by_name(resistors)["Rwoutp_strap3"].ohms == pytest.approx(0.053 * length / MET4_WIDTH, rel=1e-4)
 
@@ -68,7 +68,7 @@ def test_strap_against_the_kit_resistor(tmp_path, resistors):
     for temperature in (27, 125):
         deck = "\n".join([
             "* strap", kit.header("tt", "high", temperature),
-            f"r1 a 0 sky130_fd_pr__res_generic_m4 w=5 l={length:.4f}",
+            f"r1 a 0 sky130_fd_pr__res_generic_m4 w={TANK_STRAP:g} l={length:.4f}",
             f"r2 b 0 {strap.ohms:.6g} tc1={strap.tc1} tc2={strap.tc2}",
             "ia 0 a 1", "ib 0 b 1", ".control", "op", "print v(a) v(b)", ".endc", ".end"])
         log = kit.run(deck, tmp_path / str(temperature))
@@ -108,3 +108,21 @@ def test_command_places_the_straps(tmp_path):
     text = (tmp_path / "merged.spice").read_text()
     assert "X0 OUTP__bank VTUNE VSS" in text and "X2 VSS OUTN__pair OUTP__pair VSS" in text
     assert "Rwoutp_strap1 OUTP OUTP__strap1" in text and "Cw0 OUTP VSS 1e-15" in text
+
+
+def test_path_against_hand_sum():
+    chain = [Resistor("R1", "A", "A1", 1.0, 4e-3, 0.0), Resistor("R2", "A1", "A__bank", 2.0, 0.0, -1e-5),
+             Resistor("R3", "A1", "A__pair", 0.5, 0.0, 0.0)]
+    assert path_ohms(chain, "A", "A__bank") == pytest.approx(3.0)
+    # 98 C above ngspice's 27 C: 1 x (1 + 0.392) + 2 x (1 - 0.09604)
+    assert path_ohms(chain, "A", "A__bank", 125) == pytest.approx(1.392 + 2 * (1 - 1e-5 * 98 ** 2))
+    assert path_ohms(list(reversed(chain)), "A", "A__pair") == pytest.approx(1.5)
+    with pytest.raises(WiringError, match="no strap runs from A to A__nowhere"):
+        path_ohms(chain, "A", "A__nowhere")
+
+
+def test_each_side_at_27_and_125_c(resistors):
+    for net in ("OUTP", "OUTN"):
+        for kind in ("bank", "pair"):
+            cold, hot = (path_ohms(resistors, net, f"{net}__{kind}", temperature) for temperature in (27, 125))
+            assert 1 < cold < hot < 1.5 * cold

@@ -3,18 +3,18 @@
     python -m slant.analysis.imbalance_study run build/extracted/slant_vco_core.spice build/study/imbalance
     python -m slant.analysis.imbalance_study figures build/study/imbalance build/checks/imbalance doc
 
-`run` writes the core's merged netlist with each varactor bank in 1, 5, 10
-and 17 groups (slant/netlist.py), runs `signoff sim signoff/vco.toml osc
+`run` writes the core's merged netlist with each varactor bank in 1, 5, 7,
+10 and 17 groups (slant/netlist.py), runs `signoff sim signoff/vco.toml osc
 --corner tt` on each at VTUNE 0, 0.6 and 1.2 V with the imbalance row's
 samples, and gathers every sample's imbalance into samples.csv. The runs
 are sequential, since signoff empties its sim folder each time.
 
 `figures` reads samples.csv and the own check's imbalance.csv (the same
 osc bench with the kit's multiplier vm on each bank, which scales the
-mismatch as the bank's 170 fingers do) and writes doc/imbalance_study.rst,
+mismatch as the bank's 270 fingers do) and writes doc/imbalance_study.rst,
 doc/imbalance_study.csv and doc/imbalance_study.png. A bank of N groups
 draws N times, so its part of the imbalance falls as one over the square
-root of N, toward the vm figure, which is that of 170 groups.
+root of N, toward the vm figure, which is that of one group for each finger.
 """
 
 import argparse
@@ -34,11 +34,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from slant.analysis import commit  # noqa: E402
 from slant.checks.imbalance import VTUNES, CheckError, row as imbalance_row  # noqa: E402
-from slant.keys import BANK  # noqa: E402
+from slant.keys import CORE_BANK  # noqa: E402
 from slant.netlist import NetlistError, convert  # noqa: E402
 
-GROUPS = (1, 5, 10, 17)
-FINGERS = BANK["fingers"]
+GROUPS = (1, 5, 7, 10, 17)
+FINGERS = CORE_BANK["fingers"]
 WHERE = re.compile(r"^tt vtune=([-+\d.eE]+) sample (\d+)$")
 CONFIG = "signoff/vco.toml"
 LIMITS = "signoff/vco.limits.toml"

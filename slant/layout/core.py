@@ -29,11 +29,11 @@ from slant.tech import LAYERS, snap, snap_down, value
 RING_WIDTH = 0.5
 BANK_MARGIN = 1.0
 OUTER_MARGIN = 3.0
-COLUMN_GAP = 9.0      # centre column to side column, room for the tank strap
+COLUMN_GAP = 12.0     # centre column to side column, room for the tank strap
 ROW_GAP = 6.0
 MIRROR_GAP = 8.0     # room for the centre-tap junction, and capm.2b to the mirror's met3
 STRAP = 3.0           # met4 centre-tap junction
-TANK_STRAP = 5.0      # met4 tank straps
+TANK_STRAP = 8.0      # met4 tank straps
 PAIR_BAND = 5.0       # met2 to met4 stack from the tank strap to the pair's drain bus
 RAIL = 1.0            # met3 VTUNE and met1/met2 bridges
 PIN = 1.0
