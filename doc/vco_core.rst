@@ -6,7 +6,7 @@ nfet_01v8_lvt pair sits in a p-well isolated by deep n-well, and its drains
 are the tank nodes OUTP and OUTN. Each tank node carries a bank of
 cap_var_lvt fingers, with the gates on the node and the n-well on VTUNE, and
 a MIM capacitor to VSS that sets the band. A pfet_01v8_lvt current source
-mirrors IREF 20:1 and feeds the spiral's centre tap CT from VDD, and a second
+mirrors IREF 24:1 and feeds the spiral's centre tap CT from VDD, and a second
 MIM capacitor decouples CT to VSS. The spiral is not part of the core. In
 every testbench its lumped model (doc/inductor.rst) is placed between OUTP,
 OUTN, CT and VSS.
@@ -63,17 +63,17 @@ Devices
        dummy at each end
    * - banks
      - cap_var_lvt
-     - 170 fingers of 2 um by 0.25 um per side, 10 rows
+     - 270 fingers of 2 um by 0.25 um per side, 10 rows
    * - mirror diode
      - pfet_01v8_lvt
      - 8 fingers of 15 um by 1 um (120 um)
    * - current source
      - pfet_01v8_lvt
-     - 160 fingers of 15 um by 1 um (2400 um), 4 rows with the diode in the
+     - 192 fingers of 15 um by 1 um (2880 um), 4 rows with the diode in the
        middle of each
    * - tank capacitors
      - cap_mim_m3_1
-     - 20 um by 20 um per side
+     - 14.4 um by 14.4 um per side
    * - decoupling capacitor
      - cap_mim_m3_1
      - 40 um by 40 um
@@ -85,11 +85,11 @@ The centre column holds the pair in its deep n-well at the bottom, the
 decoupling capacitor above it and the mirror at the top. The left column
 holds the OUTP bank in its p+ ring and the OUTP tank capacitor, and the
 right column the same for OUTN, mirrored. A p+ guard ring at VSS encloses
-the whole core, and the core measures 132.1 um by 147.9 um over that ring
-(19,602 um2 with the ring's implant, slant_vco_core.area_um2 of the run
+the whole core, and the core measures 167.7 um by 147.9 um over that ring
+(24,876 um2 with the ring's implant, slant_vco_core.area_um2 of the run
 below).
 
-Each tank node runs on a 5 um met4 strap in the gap between the columns,
+Each tank node runs on an 8 um met4 strap in the gap between the columns,
 from the tank capacitor's top plate down past the bank's gate spine to the
 pair. At the pair it turns into a 5 um band stacked from met2 to met4, which
 runs up to the n-well ring of the deep n-well, and a reach stacked the same
@@ -109,29 +109,120 @@ the banks and the mirror.
 Sizing
 ------
 
-The pair and the current were sized at ss_hot with VTUNE = 0 V, where the
-spiral model has its lowest Q (7.08 at 2.45 GHz) and the banks have theirs.
-A schematic-level core on the spiral model, run before the layout in a deck
-outside the repository, gave a differential swing of 1.09 Vpp with a 40 um
-pair, 1.13 Vpp with 48 um and 1.17 Vpp with 60 um at about 2.05 mA. The
-60 um pair was kept for start-up margin at that corner.
+The pair and the current were first sized at ss_hot with VTUNE = 0 V, where
+the spiral model has its lowest Q (7.08 at 2.45 GHz) and the banks have
+theirs. A schematic-level core on the spiral model, run before the layout in
+a deck outside the repository, gave a differential swing of 1.09 Vpp with a
+40 um pair, 1.13 Vpp with 48 um and 1.17 Vpp with 60 um at about 2.05 mA.
+The 60 um pair was kept for start-up margin at that corner. The current was
+raised later with the band (Band, below).
 
 The IREF pin sits lowest at ss, -40 C and the pushing bench's lower supply
 of 1.09 V. One pfet_01v8_lvt diode of L = 1 um at 100 uA, simulated alone at
 that point outside signoff, put the pin at 0.243 V with 80 um, 0.263 V with
 100 um, 0.279 V with 120 um and 0.301 V with 160 um. The diode is 120 um
-and the source 2400 um, and the merged core gives 0.279 V there (the
-iref_pin_low_supply row of the run below). The wider mirror adds gate
+and the source 2880 um, and the merged core gives 0.279 V there (the
+iref_pin_low_supply row of the run below). The wide mirror adds gate
 capacitance that IREF must charge at power-up, and the startup row, which
-counts from the IREF step, holds with 135 ns to spare.
+counts from the IREF step, holds with 122 ns to spare.
 
-The tank capacitors were trimmed on the extracted core. The extraction adds
-about 77 fF of wiring from each tank node to VSS and 85 fF to VTUNE. With
-22 um capacitors the osc bench, run outside signoff with the same deck and
-models, gave 2.228 GHz at VTUNE = 0 V and 2.469 GHz at 1.2 V at tt. With
-20 um the tuning bench gives 2.296 GHz to 2.571 GHz (the run below), which
-leaves 54 MHz below the 2.35 GHz of tuning_low and 21 MHz above the
-2.55 GHz of tuning_high.
+Band
+----
+
+No field solver checks the coil model, and its segment sum lies 3.0 %,
+4.4 % and 8.5 % above the kit's models of ind_03_90, ind_05_125 and
+ind_05_220 drawn at their own geometries (slant.inductor.build_model on
+each kit coil's turns, width, spacing and inner diameter, on commit
+6f653bf; not run again for this change). The band must therefore hold with
+the coil's inductance 8 % away from the model's either way. The model's
+subcircuit takes a parameter lscale (default 1) that multiplies every
+inductor of the coil and its leads, and every bench passes its own lscale
+on. The rows tuning_low_lmodel and tuning_high_lmodel of signoff/vco.toml
+hold the limits of the tuning rows at tt with lscale at 0.92 and 1.08. The
+coil rows of signoff/spiral.toml and the own coil check stay at lscale = 1.
+
+The first core, with 170 fingers per side and 20 um tank capacitors,
+covered 2.296 to 2.571 GHz at tt and missed both new rows: 2.389 GHz at
+lscale = 0.92 and 2.474 GHz at 1.08 (``signoff sim signoff/vco.toml tuning
+--corner tt --at lscale=0.92,1,1.08`` on commit 8fec61b with lscale added to
+the model). At lscale = 1 the two rows ask for a band from 2.259 GHz or less
+to 2.650 GHz or more, 17 % wide against the first core's 12 %. The banks
+were widened to 270 fingers, which leaves about 3 % for margin, and the
+tank capacitors were cut to 14.4 um, which places the band midway between
+the two limits. The extraction adds about 77 fF of wiring from each tank
+node to VSS and 85 fF to VTUNE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - lscale
+     - Lowest frequency at tt
+     - Highest frequency at tt
+   * - 0.92
+     - 2.319 GHz (row: at most 2.35)
+     - 2.803 GHz
+   * - 1
+     - 2.232 GHz (row: at most 2.35)
+     - 2.688 GHz (row: at least 2.55)
+   * - 1.08
+     - 2.153 GHz
+     - 2.586 GHz (row: at least 2.55)
+
+All six are from the tuning bench's logs of the run below, which prints
+both figures at each lscale. The tuning gain rose with the band. It was read from the osc bench at
+tt, 0.2 V apart around each point (0 and 0.2 V at the lower end, 1.0 and
+1.2 V at the upper), on commit 8fec61b and on the tree of the run below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Core
+     - At VTUNE = 0 V
+     - At 0.6 V
+     - At 1.2 V
+   * - first, 170 fingers, 20 um
+     - 343 MHz/V
+     - 258 MHz/V
+     - 21 MHz/V
+   * - now, 270 fingers, 14.4 um
+     - 502 MHz/V
+     - 387 MHz/V
+     - 104 MHz/V
+
+The wider bank lowers the tank's Q at VTUNE = 0 V, where the varactors are
+in accumulation, so the swing there was watched at ss_hot and at the
+crossing ff, 125 C, 1.14 V with res and cap high, where the architecture's
+planning runs found it lowest. That crossing is not a corner of
+signoff/vco.toml, and it was run with ``signoff sim`` on a copy of the
+configuration that adds it as ff_hot. The pair stayed at 60 um. The mirror
+went from 20:1 to 24:1 and the tank straps from 5 um to 8 um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Core at VTUNE = 0 V
+     - Swing at ss_hot
+     - Swing at ff_hot
+   * - 260 fingers, 15 um capacitors, 20:1, 5 um straps
+     - 0.804 Vpp
+     - 0.619 Vpp
+   * - the same at 24:1
+     - 1.023 Vpp
+     - 0.816 Vpp
+   * - 270 fingers, 14.4 um capacitors, 24:1, 5 um straps
+     - 0.995 Vpp
+     - 0.788 Vpp
+   * - 270 fingers, 14.4 um capacitors, 24:1, 8 um straps
+     - 1.053 Vpp
+     - 0.848 Vpp
+
+On the last core at ff_hot the osc bench gave 0.848, 1.455 and 1.932 Vpp at
+VTUNE 0, 0.6 and 1.2 V with 2.559 to 2.576 mA, the startup bench 71.0, 56.7
+and 59.9 ns and the pushing bench 1.6, 20.0 and 3.3 MHz/V. The other
+crossings are not run yet.
 
 Tank straps
 -----------
@@ -151,8 +242,8 @@ capacitor and every extracted capacitor stay at OUTP.
 Each value is at the kit's high sheet and via resistance with the kit's
 temperature coefficients and width narrowing, which costs the most swing.
 A resistor in the merged netlist has one value for every corner, so the
-typical and fast corners carry the high values too. At 27 C each side
-holds:
+typical and fast corners carry the high values too (signoff takes only a
+number there, signoff/pending gives its words). At 27 C each side holds:
 
 .. list-table::
    :header-rows: 1
@@ -162,22 +253,29 @@ holds:
      - Resistance
      - Made of
    * - pin to the bank's junction
-     - 1.38 ohm
-     - the plate and 111 um of the 5 um met4 strap
-   * - junction to the bank
      - 0.82 ohm
+     - the plate and 108 um of the 8 um met4 strap
+   * - junction to the bank
+     - 0.81 ohm
      - the met1 to met4 stack on the spine, and the spine as a line loaded
        along its 27 um
    * - junction to the pair
-     - 0.42 ohm (OUTP), 0.40 ohm (OUTN)
+     - 0.38 ohm (OUTP), 0.37 ohm (OUTN)
      - the strap's last run, the band's cuts, and the stacked band and reach
 
+From the pin, ``python -m slant.wiring`` gives 1.63 ohm to the bank and
+1.20 ohm (OUTP) or 1.19 ohm (OUTN) to the pair at 27 C, the temperature of
+tt, and 2.09 ohm and 1.59 or 1.58 ohm at 125 C, that of ss_hot. The 5 um
+straps of the first core had 2.16 and 1.78 ohm at 27 C.
+
 The straps' inductance is in no bench, because signoff refuses an inductor
-in an extracted netlist. A 5 um strip of 111 um has about 0.092 nH. With
-that inductor added to each side's strap in series with the bank and the
-pair, the tuning bench at tt, run outside signoff, moved from 2.2962 GHz to
-2.2875 GHz at VTUNE = 0 V and from 2.5710 GHz to 2.5694 GHz at 1.2 V. Both
-still lie inside the tuning rows.
+in an extracted netlist. The 8 um trunk of 108 um has about 0.081 nH. With
+that inductor added to each side's trunk in series with the bank and the
+pair, the tuning bench at tt, run by ngspice outside signoff on the
+one-instance netlist, moved from 2.2322 GHz to 2.2177 GHz at VTUNE = 0 V and
+from 2.6884 GHz to 2.6828 GHz at 1.2 V. Both still lie inside the tuning
+rows. The same shift of 0.2 % at 1.2 V would take the 2.586 GHz of
+tuning_high_lmodel to about 2.581 GHz.
 
 Benches
 -------
@@ -219,24 +317,37 @@ growing oscillator fails the startup row without voiding the run.
 
 The frequency read repeats. In tests/test_tuning_pushing_benches.py the
 pushing bench with both halves at the same supply, run with the kick at
-1.0, 1.37 and 1.71 ns, gave frequencies within 1.5 kHz of each other at tt,
-and the pushing figure read over 80 periods from 60 ns equals the one read
-over 40 periods from 80 ns to five digits (17.011 MHz/V at tt and
-VTUNE = 0.6 V).
+1.0, 1.37 and 1.71 ns, gave frequencies within 1.6 kHz of each other at tt,
+and the pushing figure read over 80 periods from 60 ns lies within 0.1 % of
+the one read over 40 periods from 80 ns (28.326 and 28.302 MHz/V at tt and
+VTUNE = 0.6 V), in a run of those tests on the tree of the run below.
+
+The coil-spread rows run the tuning bench with lscale set, which every
+bench takes as a parameter of the spiral model. As a second calculation
+the same test file runs the osc bench at lscale 1 and at each row's lscale,
+at the VTUNE point where that row's figure falls. The capacitance does not
+scale with lscale, so the frequency ratio should lie between 1 and one
+over the square root of lscale. At VTUNE = 0 V and 0.92 it is 1.0391
+against a bound of 1.0426. At 1.2 V and 1.08 it is 0.9621 against 0.9623,
+0.02 % past the bound, and at 0.6 V and 0.92 it is 1.0477 against 1.0426.
+The swing moves with the coil (2.692 against 2.605 Vpp at 1.2 V and 1.08,
+2.058 against 2.132 Vpp at 0.6 V and 0.92), and the banks' large-signal
+capacitance with it, so both cases stand in the test file as listed
+misses.
 
 Simulation netlist
 ------------------
 
 ``signoff extract signoff/vco.toml slant_vco_core -D merged=`` writes
-Magic's extraction, which holds 545 device instances and 19 wiring
+Magic's extraction, which holds 777 device instances and 19 wiring
 capacitors. ``python -m slant.netlist`` merges the fingers of each device
 into one instance with m equal to their count, and adds mult for the MOS
 devices and MIM capacitors, whose kit models scale their mismatch by it and
 by nothing else. The merged netlist holds 11 instances and keeps every
-capacitor, and signoff reads it through the cell's ``extracted`` key. One
-run of the osc bench (100 ns at a 5 ps step) takes 2.2 s to 3.0 s on one
-thread here, about 0.03 s per simulated ns. A schematic-level core with its
-340 varactor fingers as separate instances had not finished 100 ns of
+capacitor, and signoff reads it through the cell's ``extracted`` key. On
+the first core one run of the osc bench (100 ns at a 5 ps step) took 2.2 s
+to 3.0 s on one thread here, about 0.03 s per simulated ns. A
+schematic-level core with its 340 varactor fingers as separate instances had not finished 100 ns of
 simulated time after 12 minutes, when it was stopped.
 
 The merge keeps Cs and Q of a bank to the six digits that ngspice prints,
@@ -244,26 +355,26 @@ and the drain current spread of
 merged nfet fingers within 20 % of the repeated fingers'. cap_var_lvt
 scales its mismatch by vm, but vm also scales the device, and signoff
 refuses vm as a multiplier. With m, every finger of an instance shares one
-mismatch draw. ``make merged`` therefore writes each bank as 5 instances of
-m=34 (``--bank-groups 5``, BANK_GROUPS in the Makefile), so that each bank
-draws five times. The bank's Cs spread is then about sqrt(34) times the
-true one, which errs on the safe side (Imbalance, below). A test holds Cs
-and Q of a 170-finger bank split this way to the merged bank within 0.5 %
-at VTUNE 0 and 1.2 V. The split is the netlist of every bench, since a
-cell has one ``extracted`` netlist, and its 19 instances make a run about
-2.6 times as long. signoff's osc deck of tt and sample 22, run by
-ngspice on the extraction of commit 207c2aa with the four forms side by
-side, one to a core, took 4.4, 11.4, 18.8 and 32.6 s with 1, 5, 10 and 17
-groups per bank. ``make merged`` also writes the
+mismatch draw. ``make merged`` therefore writes each bank as 7 instances,
+four of m=39 and three of m=38 (``--bank-groups 7``, BANK_GROUPS in the
+Makefile), so that each bank draws seven times. The bank's Cs spread is
+then about sqrt(39) times the true one, which errs on the safe side
+(Imbalance, below). A test holds Cs and Q of a 170-finger bank split into
+5 and 10 groups to the merged bank within 0.5 % at VTUNE 0 and 1.2 V. The
+split is the netlist of every bench, since a cell has one ``extracted``
+netlist, and its 23 instances make each run longer. On the first core
+signoff's osc deck of tt and sample 22, run by ngspice on the extraction
+of commit 207c2aa with four forms side by side, one to a core, took 4.4,
+11.4, 18.8 and 32.6 s with 1, 5, 10 and 17 groups per bank. ``make merged`` also writes the
 one-instance form, build/merged/one/slant_vco_core.spice, which the own
 imbalance check and the bench tests on the core read.
 
 Figures
 -------
 
-From ``signoff run signoff/vco.toml`` within one ``taskset -c 0,1 make
-test`` on the tree that became commit 8d190b6, with 5 groups per bank
-(extracted and merged core with its straps, spiral model at the corner). Frequency and IREF pin are the osc bench's.
+From ``signoff run signoff/vco.toml`` on the tree that became commit
+87f094a, with 7 groups per bank (extracted and merged core with its straps,
+spiral model at the corner). Frequency and IREF pin are the osc bench's.
 
 .. list-table::
    :header-rows: 1
@@ -279,107 +390,110 @@ test`` on the tree that became commit 8d190b6, with 5 groups per bank
      - Pushing
    * - tt
      - 0 V
-     - 2.108 mA
-     - 1.683 Vpp
-     - 2.296 GHz
+     - 2.501 mA
+     - 1.660 Vpp
+     - 2.232 GHz
      - 0.571 V
-     - 58.8 ns
-     - 1.5 MHz/V
+     - 70.6 ns
+     - 4.7 MHz/V
    * - tt
      - 0.6 V
-     - 2.103 mA
-     - 2.080 Vpp
-     - 2.502 GHz
+     - 2.497 mA
+     - 2.132 Vpp
+     - 2.550 GHz
      - 0.571 V
-     - 52.9 ns
-     - 17.0 MHz/V
+     - 60.4 ns
+     - 28.3 MHz/V
    * - tt
      - 1.2 V
-     - 2.097 mA
-     - 2.318 Vpp
-     - 2.571 GHz
+     - 2.478 mA
+     - 2.605 Vpp
+     - 2.688 GHz
      - 0.571 V
-     - 55.1 ns
-     - 1.7 MHz/V
+     - 64.7 ns
+     - 4.2 MHz/V
    * - ss_hot
      - 0 V
-     - 2.079 mA
-     - 1.045 Vpp
-     - 2.274 GHz
+     - 2.466 mA
+     - 1.053 Vpp
+     - 2.254 GHz
      - 0.575 V
-     - 64.8 ns
-     - 6.4 MHz/V
+     - 77.4 ns
+     - 8.4 MHz/V
    * - ss_hot
      - 0.6 V
-     - 2.097 mA
-     - 1.646 Vpp
-     - 2.499 GHz
+     - 2.489 mA
+     - 1.866 Vpp
+     - 2.624 GHz
      - 0.575 V
-     - 58.4 ns
-     - 7.8 MHz/V
+     - 64.9 ns
+     - 19.3 MHz/V
    * - ss_hot
      - 1.2 V
-     - 2.097 mA
-     - 1.709 Vpp
-     - 2.515 GHz
+     - 2.487 mA
+     - 2.065 Vpp
+     - 2.673 GHz
      - 0.575 V
-     - 59.5 ns
-     - 1.7 MHz/V
+     - 68.8 ns
+     - 2.9 MHz/V
    * - ff_cold
      - 0 V
-     - 2.123 mA
-     - 2.175 Vpp
-     - 2.281 GHz
+     - 2.523 mA
+     - 2.163 Vpp
+     - 2.174 GHz
      - 0.611 V
-     - 52.7 ns
+     - 63.5 ns
      - 3.6 MHz/V
    * - ff_cold
      - 0.6 V
-     - 2.112 mA
-     - 2.381 Vpp
-     - 2.465 GHz
+     - 2.516 mA
+     - 2.369 Vpp
+     - 2.436 GHz
      - 0.611 V
-     - 50.6 ns
-     - 18.4 MHz/V
+     - 59.9 ns
+     - 29.4 MHz/V
    * - ff_cold
      - 1.2 V
-     - 2.102 mA
-     - 2.698 Vpp
-     - 2.621 GHz
+     - 2.486 mA
+     - 2.913 Vpp
+     - 2.675 GHz
      - 0.611 V
-     - 50.8 ns
-     - 6.8 MHz/V
+     - 59.4 ns
+     - 22.2 MHz/V
    * - ss_cold
      - 0 V
-     - 2.019 mA
-     - 1.971 Vpp
-     - 2.320 GHz
+     - 2.392 mA
+     - 1.981 Vpp
+     - 2.319 GHz
      - 0.329 V
-     - 58.2 ns
-     - 5.2 MHz/V
+     - 74.5 ns
+     - 5.7 MHz/V
    * - ss_cold
      - 0.6 V
-     - 2.010 mA
-     - 2.306 Vpp
-     - 2.478 GHz
+     - 2.380 mA
+     - 2.421 Vpp
+     - 2.569 GHz
      - 0.329 V
-     - 58.6 ns
-     - 18.4 MHz/V
+     - 68.6 ns
+     - 33.7 MHz/V
    * - ss_cold
      - 1.2 V
-     - 2.004 mA
-     - 2.462 Vpp
-     - 2.525 GHz
+     - 2.363 mA
+     - 2.796 Vpp
+     - 2.684 GHz
      - 0.329 V
-     - 60.5 ns
-     - 1.5 MHz/V
+     - 72.1 ns
+     - 2.7 MHz/V
 
 Every binding row holds at every corner and VTUNE point, and the
-imbalance row in signoff's mismatch run (Imbalance, below). The least swing is 1.045 Vpp at ss_hot and VTUNE = 0 V, the longest
-startup 64.8 ns at the same point, the largest core current 2.123 mA at
-ff_cold and VTUNE = 0 V, and the largest pushing 18.4 MHz/V at ff_cold and
-VTUNE = 0.6 V. The tuning bench at tt gives 2.296, 2.404, 2.502, 2.559 and
-2.571 GHz at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V. The IREF pin is lowest at
+imbalance row in signoff's mismatch run (Imbalance, below). The least
+swing is 1.053 Vpp at ss_hot and VTUNE = 0 V, the longest startup 77.4 ns
+at the same point, the largest core current 2.523 mA at ff_cold and
+VTUNE = 0 V, and the largest pushing 33.7 MHz/V at ss_cold and VTUNE =
+0.6 V, where the tuning gain is steepest. The tuning bench at tt gives
+2.232, 2.397, 2.550, 2.646 and 2.688 GHz at VTUNE 0, 0.3, 0.6, 0.9 and
+1.2 V, and the coil-spread rows 2.319 GHz (at most 2.35) and 2.586 GHz (at
+least 2.55). The IREF pin is lowest at
 ss_cold, 0.329 V in the osc bench and 0.279 V at the pushing bench's lower
 supply.
 
@@ -388,45 +502,45 @@ Imbalance
 
 The imbalance row is judged by signoff on its 40 mismatch samples at tt,
 at the osc bench's VTUNE of 0.6 V, on the split banks. In the run above,
-with 5 groups per bank, it gave at most 1.506 % (sample 32), against the
+with 7 groups per bank, it gave at most 1.355 % (sample 8), against the
 2 % of the row.
 
 ``python -m slant.checks.imbalance`` (run by ``make check``) runs the osc
 bench on the same 40 seeds at tt on the one-instance netlist with each bank
 given vm in place of m, and with the 0.15 fF terminal capacitors of the
-kit's model that vm leaves unscaled added for the other 169 fingers. vm
-scales the mismatch as 170 fingers do, so this is the figure that the split
+kit's model that vm leaves unscaled added for the other 269 fingers. vm
+scales the mismatch as 270 fingers do, so this is the figure that the split
 banks approach from above. It holds the row at VTUNE 0, 0.6 and 1.2 V,
 since the row's own samples are taken at 0.6 V only and the imbalance is
-largest where the varactor's curve is steepest. In the same ``make test``
-it gave at most 0.439 % (sample 22) at 0 V, 0.276 % (sample 15) at 0.6 V
-and 0.176 % (sample 15) at 1.2 V. A test holds the vm form of a 20-finger
-bank to repeated fingers in Cs, Q and Cs spread.
+largest where the varactor's curve is steepest. In the ``make check`` of the
+run above it gave at most 0.599 % (sample 22) at 0 V, 0.318 % (sample 15) at
+0.6 V and 0.207 % (sample 15) at 1.2 V. A test holds the vm form of a
+20-finger bank to repeated fingers in Cs, Q and Cs spread.
 
-The study below runs signoff's samples with each bank in 1, 5, 10 and 17
+The study below runs signoff's samples with each bank in 1, 5, 7, 10 and 17
 groups (``make imbalance-study``: ``signoff sim signoff/vco.toml osc
---corner tt --at vtune=0,0.6,1.2`` on each split). It was run on commit
-207c2aa with this change's slant/netlist.py not yet committed, which its
-table names as 207c2aa-dirty; the core's extraction is that of 207c2aa,
-whose layout this change leaves as it is.
+--corner tt --at vtune=0,0.6,1.2`` on each split), on the tree of the run
+above before it was committed, which its table names as 8fec61b-dirty.
 
-- **One group**, the merged netlist of the earlier runs, fails the row:
-  2.82 % at 0.6 V (sample 15, 9 samples over 2 %) and 6.15 % at 0 V.
+- **One group** fails the row: 4.31 % at 0.6 V (sample 28) and 10.24 % at
+  0 V. The wider banks carry a larger share of the tank's capacitance than
+  those of the first core, which gave 2.82 % and 6.15 %.
 - **The worst sample falls roughly as one over the square root of the group
-  count.** At 0.6 V, 2.82 % over sqrt(5), sqrt(10) and sqrt(17) is 1.26,
-  0.89 and 0.68 %, and the runs gave 1.51, 0.87 and 0.60 %.
-- **The rms** at 0 and 0.6 V falls faster than the expected rms, to 0.72 to
-  0.88 of it, and at 1.2 V lies at 1.0 to 1.19 of it. With 40 samples the
+  count**, with the scatter of a worst of 40. At 0.6 V, 4.31 % over
+  sqrt(5), sqrt(7), sqrt(10) and sqrt(17) is 1.93, 1.63, 1.36 and 1.05 %,
+  and the runs gave 2.28, 1.36, 1.23 and 0.96 %.
+- **The rms** at 0 and 0.6 V falls faster than the expected rms, to 0.71 to
+  0.89 of it, and at 1.2 V lies at 0.88 to 1.17 of it. With 40 samples the
   rms itself is uncertain by about 11 %.
 - **The worst VTUNE point** is 0 V, and the least 1.2 V, in every split and
   in the vm check. tests/test_imbalance_study.py holds that the own check
   of each build agrees with the study on the worst point.
 - **At VTUNE = 0 V**, where signoff takes no samples, the split banks
-  overstate the imbalance: 3.16 % with 5 groups and 2.22 % with 10, against
-  0.439 % from the vm check, which keeps the banks' true spread.
+  overstate the imbalance: 3.48 % with 7 groups against 0.599 % from the vm
+  check, which keeps the banks' true spread.
 
-The count was chosen by the row and by the time of one whole ``taskset -c
-0,1 make test``:
+On the first core the count was chosen by the row and by the time of one
+whole ``taskset -c 0,1 make test``:
 
 .. list-table::
    :header-rows: 1
@@ -452,20 +566,26 @@ The count was chosen by the row and by the time of one whole ``taskset -c
 All three runs were made on the tree that became commit 8d190b6, with
 BANK_GROUPS at 10 and 5 in the Makefile and, in a clone, with ``make test
 BANK_GROUPS=1``. The run with one group was made on cores 2 and 3 beside
-the run with 10 groups on cores 0 and 1; the run with 5 groups ran alone. Ten
-groups fit the 45-minute budget by 33 s, which leaves no room for the
-leeson, spur and crossing benches still to be written, so the netlist has 5
-groups. The figures of the osc, startup, tuning and pushing benches without
+the run with 10 groups on cores 0 and 1; the run with 5 groups ran alone.
+The figures of the osc, startup, tuning and pushing benches without
 mismatch are those of one instance per bank: the runs with 1 and 10 groups
 agree within 0.61 % (the startup time at tt and VTUNE = 0.6 V) and
 elsewhere closer.
+
+The wider banks of the present core took signoff's worst at 0.6 V to
+2.199 % (sample 32) with 5 groups, so the row failed. ``signoff sim
+signoff/vco.toml osc --corner tt --samples 40`` on the same tree gave
+1.925 % with 6 groups, 1.303 % with 7 and 1.283 % with 8, and the netlist
+has 7 groups. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
+87f094a took 32 min 53 s in all, with 946 s for the spec of
+signoff/vco.toml and 603 s for its faults, within the 45-minute budget.
 
 .. include:: imbalance_study.rst
 
 .. figure:: imbalance_study.png
 
    Imbalance against mismatch draws per bank, rms and worst of signoff's 40
-   samples at tt, with the own check's vm figure at 170 draws. Dotted: the
+   samples at tt, with the own check's vm figure at 270 draws. Dotted: the
    expected rms.
 
 Faults
@@ -485,11 +605,11 @@ Both were caught in the run above.
    * - pair_width_cut
      - the pair's fingers cut from 5 um to 0.42 um, the least that the kit
        models
-     - spec:startup, 400 ns at tt and VTUNE = 0 V; 10 of the 12 points do
-       not start, while ff_cold still starts at VTUNE 0 and 1.2 V
+     - spec:startup, 400 ns at tt and VTUNE = 0 V; 11 of the 12 points do
+       not start
    * - varactor_fingers_halved
-     - both banks halved to 85 fingers
-     - spec:tuning_low, 2.543 GHz at tt against at most 2.35 GHz
+     - both banks halved to 135 fingers
+     - spec:tuning_low, 2.631 GHz at tt against at most 2.35 GHz
 
 Open items
 ----------
