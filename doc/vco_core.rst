@@ -170,8 +170,8 @@ node to VSS and 85 fF to VTUNE.
      - 2.586 GHz (row: at least 2.55)
 
 All six are from the tuning bench's logs of the run below, which prints
-both figures at each lscale. The tuning gain rose with the band. It was read from the osc bench at
-tt, 0.2 V apart around each point (0 and 0.2 V at the lower end, 1.0 and
+both figures at each lscale. The tuning gain rose with the band. It was
+read from the osc bench at tt, 0.2 V apart around each point (0 and 0.2 V at the lower end, 1.0 and
 1.2 V at the upper), on commit 8fec61b and on the tree of the run below:
 
 .. list-table::
@@ -197,7 +197,9 @@ crossing ff, 125 C, 1.14 V with res and cap high, where the architecture's
 planning runs found it lowest. That crossing is not a corner of
 signoff/vco.toml, and it was run with ``signoff sim`` on a copy of the
 configuration that adds it as ff_hot. The pair stayed at 60 um. The mirror
-went from 20:1 to 24:1 and the tank straps from 5 um to 8 um:
+went from 20:1 to 24:1 and the tank straps from 5 um to 8 um. Each step
+below was run with ``signoff sim`` on the working tree of this change as it
+then stood, and only the last was committed:
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +267,9 @@ number there, signoff/pending gives its words). At 27 C each side holds:
 
 From the pin, ``python -m slant.wiring`` gives 1.63 ohm to the bank and
 1.20 ohm (OUTP) or 1.19 ohm (OUTN) to the pair at 27 C, the temperature of
-tt, and 2.09 ohm and 1.59 or 1.58 ohm at 125 C, that of ss_hot. The 5 um
-straps of the first core had 2.16 and 1.78 ohm at 27 C.
+tt, and 2.09 ohm and 1.59 or 1.58 ohm at 125 C, that of ss_hot. The same
+command gave 2.16 and 1.78 ohm at 27 C with 5 um straps on the same core,
+before they were widened.
 
 The straps' inductance is in no bench, because signoff refuses an inductor
 in an extracted netlist. The 8 um trunk of 108 um has about 0.081 nH. With
