@@ -174,14 +174,16 @@ def test_missing_model_and_garbled_deck_fail(tmp_path):
 
 
 def test_lscale_reaches_every_inductor(figures, tmp_path):
-    model = tmp_path / "slant_spiral.spice"
-    model.write_text(netlist(build_model()))
+    model = build_model()
+    text = netlist(model)
+    path = tmp_path / "slant_spiral.spice"
+    path.write_text(text)
     for scale in (0.92, 1.08):
-        found = characterise(model, corner_header("tt"), tmp_path / f"{scale}", lscale=scale)
+        found = characterise(path, corner_header("tt"), tmp_path / f"{scale}", lscale=scale)
         assert found["l_low_nh"] / figures["tt"]["l_low_nh"] == pytest.approx(scale, rel=0.005)
-    lines = [line for line in netlist(build_model()).splitlines() if line.startswith("l")]
-    assert len(lines) == len(build_model().sections)
-    assert all(line.endswith("*lscale}") for line in lines)
+    inductors = [line for line in text.splitlines() if line.startswith("l")]
+    assert len(inductors) == len(model.sections)
+    assert all(line.endswith("*lscale}") for line in inductors)
 
 
 def test_self_resonance_against_the_rise_of_inductance(figures):
