@@ -3,13 +3,13 @@ VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL_PY := $(HDL_VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml
+CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml signoff/vco_top.toml
 KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pair_l1_tk.gds \
 	slant_varbank_tk.gds slant_varbank_min_tk.gds slant_varbank_w5p94_tk.gds slant_varbank_w5p04_tk.gds \
 	slant_varbank_hvt_tk.gds slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
-.PHONY: all layout netlists merged extracted cells figures varactors imbalance-study check signoff test clean
+.PHONY: all layout netlists merged extracted cells figures varactors floorplan imbalance-study check signoff test clean
 
 all: signoff
 
@@ -26,10 +26,12 @@ $(HDL_VENV)/ready: requirements-hdl21.txt
 layout: $(VENV)/ready
 	$(PY) -m slant.layout.testkeys build/gds
 	$(PY) -m slant.layout.core build/gds
+	$(PY) -m slant.layout.vco build/gds
 
 # the core's extraction, with its fingers merged and each varactor bank in BANK_GROUPS instances, so that
 # a bank takes that many mismatch draws, is the netlist that signoff simulates; the own imbalance check
-# takes the one with each bank as one instance (doc/vco_core.rst, the imbalance study, gives the count)
+# takes the one with each bank as one instance (doc/vco_core.rst, the imbalance study, gives the count);
+# the assembly's netlist for signoff/vco_top.toml is the merged core with the coil's model and the leads
 BANK_GROUPS := 7
 
 merged: layout
@@ -37,6 +39,10 @@ merged: layout
 	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/slant_vco_core.spice --tank-wiring \
 		--bank-groups $(BANK_GROUPS)
 	$(PY) -m slant.netlist build/extracted/slant_vco_core.spice build/merged/one/slant_vco_core.spice --tank-wiring
+	{ cat build/merged/slant_vco_core.spice; sed -n '/^\* slant_vco_coil:/,/^\.ends slant_vco_coil/p' cells/slant_spiral.spice; \
+		printf '%s\n' '.subckt slant_vco VDD VSS VTUNE IREF OUTP OUTN' \
+		'xcore VDD VSS VTUNE IREF OUTP OUTN CT slant_vco_core' 'xcoil OUTP OUTN CT VSS slant_vco_coil' \
+		'.ends slant_vco'; } > build/merged/slant_vco.spice
 
 # the 170-finger bank's extraction, which tests/test_rc.py holds against the bank_range row
 extracted: layout
@@ -44,19 +50,23 @@ extracted: layout
 
 # schematics, the spiral model and its figures are built here and compared with the committed ones by signoff
 netlists: $(HDL_VENV)/ready $(VENV)/ready
-	$(HDL_PY) -m slant.schematic.write build/cells
 	$(PY) -m slant.inductor model build/cells
+	$(HDL_PY) -m slant.schematic.write build/cells
 	$(PY) -m slant.inductor figures build/doc
 
 # renews the committed schematics, the spiral model and its figures after a change
 cells: $(HDL_VENV)/ready $(VENV)/ready
-	$(HDL_PY) -m slant.schematic.write cells
 	$(PY) -m slant.inductor model cells
+	$(HDL_PY) -m slant.schematic.write cells
 	$(PY) -m slant.inductor figures doc
 
 # the varactor table and plots of doc/varactors.rst, from the last signoff run on the test keys
 varactors: $(VENV)/ready
 	$(PY) -m slant.analysis.varactor_figures build/signoff/primitives/spec doc
+
+# the floorplan picture of doc/vco.rst, drawn from the assembly's GDS
+floorplan: layout
+	$(PY) -m slant.analysis.floorplan build/gds/slant_vco.gds doc/vco_floorplan.png
 
 # the imbalance study of doc/vco_core.rst: signoff's samples with 1, 5, 10 and 17 groups per bank, against the
 # own check; the runs are sequential and take about half an hour on 6 cores
@@ -67,6 +77,7 @@ imbalance-study: layout merged check
 check: layout merged
 	$(PY) -m slant.checks.taps $(KEYS)
 	$(PY) -m slant.checks.spiral $(SPIRAL_KEY)
+	$(PY) -m slant.checks.assembly build/gds/slant_vco.gds
 	$(PY) -m slant.checks.coil signoff/spiral.toml cells/slant_spiral.spice
 	$(PY) -m slant.checks.imbalance signoff/vco.limits.toml build/merged/one/slant_vco_core.spice
 

@@ -1,4 +1,4 @@
-* osc: steady oscillation of the core on the spiral model
+* osc: steady oscillation of the core on the coil model with its leads
 * The core starts from its bias point, and a short current pulse into OUTP
 * at 1 ns starts the growth. Everything is read over the last 20 ns of a
 * 100 ns run, where the swing has settled at every corner.
@@ -7,7 +7,7 @@
 .param iref=100u
 .param lscale=1
 xdut vdd vss vtune iref outp outn ct slant_vco_core
-xcoil outp outn ct vss slant_spiral lscale={lscale}
+xcoil outp outn ct vss slant_vco_coil lscale={lscale}
 vdd vdd 0 {vdd}
 vss vss 0 0
 vt vtune 0 {vtune}

@@ -8,7 +8,7 @@
 .param lscale=1
 .param push=0
 xdut vdd vss vtune iref outp outn ct slant_vco_core
-xcoil outp outn ct vss slant_spiral lscale={lscale}
+xcoil outp outn ct vss slant_vco_coil lscale={lscale}
 vdd vdd 0 {vdd + push}
 vss vss 0 0
 vt vtune 0 {vtune}

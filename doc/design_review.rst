@@ -236,6 +236,12 @@ spiral model. The tank straps belong to the core, in its own extraction or
 in its merged netlist, never in the coil model (finding 12 below). Every row
 of the specification must hold with them in place.
 
+The leads are now sections lp, ln and lt of slant_vco_coil, the coil's
+model with the leads of slant_vco, written from the assembly's plan with the
+kit's resistor models at each res corner (doc/vco.rst, Lead model). Every
+bench of signoff/vco.toml places it between the core's pins, and every row
+holds with it in ``signoff run signoff/vco.toml``.
+
 Open and shorted turns
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -247,6 +253,14 @@ Before the shapes are removed, the check requires OUTP, CT and OUTN to be
 joined through the spiral. The deletion of any single turn segment or
 underpass must separate OUTP from OUTN. An open turn and a shorted turn are
 test cases of the check.
+
+Covered by slant/checks/assembly.py, which ``make check`` runs on
+slant_vco (doc/vco.rst, Sign-off and own check). It cuts each segment of the
+coil's centre line and removes each met4 underpass in turn, and requires
+OUTP and OUTN to part every time. tests/test_assembly_check.py fails an open
+turn (one via4 array of an underpass removed), a shorted turn (a met5 bridge
+between two turns), crossed leads, the shield joined to OUTP and a GDS
+without the inductor marker.
 
 Benches at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~

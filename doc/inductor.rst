@@ -69,9 +69,12 @@ Chosen coil
 
 slant_vco uses 3 turns of 36 um at 2 um spacing around an inner diameter of
 226 um, with 10 um leads, over a poly shield of 2 um strips and 0.5 um slots
-that reaches 5 um past the outer turn. The outer diameter is 450 um, and the
-centre-tap lead is a 4 um met3 strip that leaves at the top. The test key
-slant_spiral_tk, coil and shield together, covers 216,200 um2 (figure
+that reaches 5 um past the outer turn. The outer diameter is 450 um. The
+centre tap sits on top of the inner turn, and its lead is an 8 um met3 strip
+that runs down the axis through the middle of the coil and leaves at the
+bottom between the OUTP and OUTN leads, so that all three terminals face the
+core. The test key
+slant_spiral_tk, coil and shield together, covers 213,900 um2 (figure
 slant_spiral_tk.area_um2 of ``signoff run signoff/spiral.toml``).
 
 The coil was chosen at ss_hot, where its Q is lowest, from the candidates in
@@ -85,17 +88,20 @@ a lower Q and a lower self-resonance, because the poly's 0.53 um of extra
 depth lowers the capacitance more than its higher sheet resistance adds
 loss.
 
-The met3 centre-tap lead passes under the crossover at the top, where the
-met4 path belongs to the OUTN half and the met5 path to the OUTP half. The
-lead is kept to 4 um so that the unequal capacitance it adds to the two
-halves stays near 13 fF (the capacitors from ct and m to the two halves in
-cells/slant_spiral.spice), and the model carries it.
+The met3 centre-tap lead passes under the crossover at the bottom and under
+the inner 3 um of each of the OUTP and OUTN leads. It adds 15.8 fF to the
+OUTP half and 6.9 fF to the OUTN half (the capacitors from ct to p and pm,
+and to nm and n, in cells/slant_spiral.spice), and the model carries both.
+At 8 um the strip has 3.4 ohm at tt over its 366 um, which the mirror's
+current crosses on its way into the coil.
 
 Model
 -----
 
 The model is the subcircuit slant_spiral (ports p, n, ct, sub) in
-cells/slant_spiral.spice. The centre line of each half of the coil is cut
+cells/slant_spiral.spice. The same file holds slant_vco_coil, the coil with
+the leads that join it to the core in slant_vco (doc/vco.rst), which the
+VCO's benches place between the core's pins. The centre line of each half of the coil is cut
 into two sections of equal length, and the centre-tap lead is a fifth
 section. Each section is a chain of kit resistors in series with an
 inductor, every pair of the five inductors is coupled, and the capacitance of

@@ -1,6 +1,6 @@
 """Lumped model of the octagonal spiral over its ground shield, from the drawn geometry.
 
-    python -m slant.inductor model cells      cells/slant_spiral.spice
+    python -m slant.inductor model cells      cells/slant_spiral.spice, the coil alone and with the assembly's leads
     python -m slant.inductor figures doc      doc/inductor_figures.rst, from ngspice at tt and ss_hot
     python -m slant.inductor bench            the coil bench of signoff/spiral.toml
 """
@@ -18,9 +18,10 @@ import klayout.db as db
 from slant import kit
 from slant.keys import SHIELD, SHIELD_MARGIN, SPIRAL
 from slant.layout.shield import under
+from slant.layout.draw import Box
 from slant.layout.spiral import Segment, box_region, crossover_shapes, plan as spiral_plan, via_count
 from slant.sizes import ShieldSizes, SpiralSizes
-from slant.tech import EPSILON_0, MET4_UNDER_MET5, MET5_SIDEWALL, OVERLAP_CAP, OXIDE_PERMITTIVITY, STACK
+from slant.tech import EPSILON_0, MET4_UNDER_MET5, MET5_FIELD, MET5_SIDEWALL, OVERLAP_CAP, OXIDE_PERMITTIVITY, STACK
 
 MU0_4PI = 1e-4           # mu0 / 4 pi in nH/um
 FREQUENCY = 2.45e9
@@ -71,7 +72,8 @@ def _mean_distance(distance, width, thickness):
 def _parallel(a, b):
     u = _direction(a)
     offset = (b.start[0] - a.start[0], b.start[1] - a.start[1])
-    distance = _mean_distance(abs(_cross(offset, u)), (a.width + b.width) / 2, STACK[a.layer][1])
+    thickness = (STACK[a.layer][1] + STACK[b.layer][1]) / 2
+    distance = _mean_distance(abs(_cross(offset, u)), (a.width + b.width) / 2, thickness)
     first = offset[0] * u[0] + offset[1] * u[1]
     last = (b.end[0] - a.start[0]) * u[0] + (b.end[1] - a.start[1]) * u[1]
     sign = 1.0 if last > first else -1.0
@@ -174,20 +176,28 @@ class Model:
     coil_sheet: float
     coil_sum: float
     skin: float           # one-dimensional skin factor of met5 at 2.45 GHz and tt
+    name: str = "slant_spiral"
+    sub_cap: list = None  # fF of each section to the substrate, for the assembly's leads outside the shield
 
     @property
     def differential(self):
-        """Inductance in nH from OUTP to OUTN, the sum over the four coil sections."""
-        return sum(self.inductance[i][j] for i in range(4) for j in range(4))
+        """Inductance in nH from OUTP to OUTN, the sum over the sections in series between them."""
+        path = [index for index, section in enumerate(self.sections) if section.name not in ("t", "lt")]
+        return sum(self.inductance[i][j] for i in path for j in path)
+
+    @property
+    def lead_sections(self):
+        return [index for index, section in enumerate(self.sections) if section.name.startswith("l")]
 
 
-def _sections(built):
+def _sections(built, ends=("p", "n", "ct")):
     halves = built.halves
     p_first, p_second = split(halves["p"], sum(s.length for s in halves["p"]) / 2)
     n_first, n_second = split(halves["n"], sum(s.length for s in halves["n"]) / 2)
-    sections = [Section("a", "p", "pm", p_first), Section("b", "pm", "m", p_second),
-                Section("c", "m", "nm", n_first), Section("d", "nm", "n", n_second),
-                Section("t", "m", "ct", list(built.ct_lead))]
+    p, n, ct = ends
+    sections = [Section("a", p, "pm", p_first), Section("b", "pm", "m", p_second),
+                Section("c", "m", "nm", n_first), Section("d", "nm", n, n_second),
+                Section("t", "m", ct, list(built.ct_lead))]
 
     # every underpass end is drawn alike, so each change of layer along the coil is one such via array
     ends = built.underpass_ends()
@@ -268,6 +278,16 @@ def _crossings(built, sections):
             if area:
                 area_cap, fringe = OVERLAP_CAP[(layer, "met3")]
                 add((holders[layer], 4), (area_cap * area + fringe * 2 * built.ct_width * sqrt(2)) * 1e-3)
+
+    # the strip under the inner edges of the OUTP and OUTN leads, where it leaves between them
+    if strip:
+        area_cap, fringe = OVERLAP_CAP[("met5", "met3")]
+        for index, sign in ((0, -1), (3, 1)):
+            x0, x1 = sorted((sign * (built.lead_x - width / 2), sign * (built.lead_x + width / 2)))
+            overlap = box_region(Box(x0, -built.lead_end, x1, -built.rings[0].inner)) & tap
+            if not overlap.is_empty():
+                height = overlap.bbox().height() * 1e-3
+                add((index, 4), (area_cap * overlap.area() * 1e-6 + fringe * 2 * height) * 1e-3)
     return found
 
 
@@ -300,11 +320,59 @@ def _shield_resistor(shield, sections):
     return round(weighted / total, 3), round(fill * total, 3)
 
 
-def build_model(spiral=None, shield=None):
+def _reversed(segments):
+    return [Segment(segment.end, segment.start, segment.layer, segment.width) for segment in reversed(segments)]
+
+
+def _lead_sections(assembly):
+    """The assembly's leads in coil coordinates, each run in the sense of its section: core pin to coil for OUTP."""
+    cx, cy = assembly.centre
+    moved = {net: [Segment((s.start[0] - cx, s.start[1] - cy), (s.end[0] - cx, s.end[1] - cy), s.layer, s.width)
+                   for s in segments] for net, segments in assembly.leads.items()}
+    sections = [Section("lp", "p", "tp", _reversed(moved["OUTP"]), dict(assembly.lead_vias["OUTP"])),
+                Section("ln", "tn", "n", moved["OUTN"], dict(assembly.lead_vias["OUTN"])),
+                Section("lt", "tct", "ct", moved["CT"], dict(assembly.lead_vias["CT"]))]
+    return sections
+
+
+def _lead_caps(assembly, sections):
+    """fF of each lead to the substrate, and between the OUTP and OUTN sheets and the centre-tap lead under them.
+
+    The met5 sheets are taken over field oxide at the kit's own area and
+    perimeter capacitance, and the plate over their own tank capacitor is
+    left out. The centre-tap lead lies in parallel with the centre-tap
+    capacitor, so its own capacitance is left out too.
+    """
+    index = {section.name: position for position, section in enumerate(sections)}
+    tap = db.Region()
+    for layer, box in assembly.lead_shapes["CT"]:
+        if layer == "met4":
+            tap += box_region(box)
+    tap.merge()
+    sub, couplings = {}, {}
+    area_cap, perimeter_cap = MET5_FIELD
+    overlap_cap, fringe = OVERLAP_CAP[("met5", "met4")]
+    for net, name in (("OUTP", "lp"), ("OUTN", "ln")):
+        sheet = box_region(assembly.lead_shapes[net][0][1])
+        over = sheet & tap
+        height = over.bbox().height() * 1e-3 if not over.is_empty() else 0.0
+        joints = assembly.sheet_joints[net]
+        free = sheet - over
+        sub[index[name]] = (area_cap * free.area() * 1e-6 + perimeter_cap * (sheet.perimeter() * 1e-3 - joints)) * 1e-3
+        if height:
+            couplings[(index[name], index["lt"])] = (overlap_cap * over.area() * 1e-6 +
+                                                     (fringe + MET4_UNDER_MET5) * height) * 1e-3
+    return sub, couplings
+
+
+def build_model(spiral=None, shield=None, assembly=None):
+    """The coil over its shield; with an assembly plan, its leads to the core too, as the cell slant_vco_coil."""
     spiral = spiral or SpiralSizes(**SPIRAL)
     shield = shield or under(spiral, SHIELD_MARGIN, **SHIELD)
     built = spiral_plan(spiral)
-    sections = _sections(built)
+    sections = _sections(built, ("tp", "tn", "tct") if assembly else ("p", "n", "ct"))
+    if assembly:
+        sections += _lead_sections(assembly)
     width = spiral.width
     matrix = [[partial_inductance(a.segments, b.segments) for b in sections] for a in sections]
 
@@ -314,10 +382,12 @@ def build_model(spiral=None, shield=None):
     coil_sum = partial_inductance(coil, coil)
     coil_sheet = current_sheet(spiral.turns, 2 * built.outer, 2 * built.rings[-1].inner)
 
-    shield_cap = [sum(_shield_cap(segment, shield.layer) for segment in section.segments) for section in sections]
+    shield_cap = [sum(_shield_cap(segment, shield.layer) for segment in section.segments) for section in sections[:5]]
+    shield_cap += [0.0] * (len(sections) - 5)
+    sub_cap, lead_couplings = _lead_caps(assembly, sections) if assembly else ({}, {})
     couplings = {}
     for (i, j), capacitance in list(_neighbours(sections, width, spiral.pitch).items()) + \
-            list(_crossings(built, sections).items()):
+            list(_crossings(built, sections).items()) + list(lead_couplings.items()):
         a, b = sections[i], sections[j]
         pairs = [(a.start, a.end)] if i == j else [(x, y) for x in (a.start, a.end) for y in (b.start, b.end)]
         pairs = [tuple(sorted(pair)) for pair in pairs if pair[0] != pair[1]]
@@ -325,7 +395,9 @@ def build_model(spiral=None, shield=None):
             couplings[pair] = couplings.get(pair, 0.0) + capacitance / len(pairs)
 
     return Model(spiral, shield, sections, matrix, shield_cap, couplings,
-                 _shield_resistor(shield, sections), coil_sheet, coil_sum, skin_depth_factor())
+                 _shield_resistor(shield, sections[:5]), coil_sheet, coil_sum, skin_depth_factor(),
+                 "slant_vco_coil" if assembly else "slant_spiral",
+                 [sub_cap.get(index, 0.0) for index in range(len(sections))])
 
 
 def skin_depth_factor(frequency=FREQUENCY, sheet=MET5_SHEET, thickness=STACK["met5"][1]):
@@ -339,9 +411,37 @@ def _format(x, digits=6):
     return f"{x:.{digits}g}"
 
 
+def _runs(section):
+    """Drawn length of a section by layer and width, in the order met along it."""
+    found = {}
+    for segment in section.segments:
+        key = (segment.layer, segment.width)
+        found[key] = found.get(key, 0.0) + segment.length
+    return found
+
+
+def _series(section):
+    """Kit resistor lines of one section from its start, and the node they end on."""
+    node, lines = f"r{section.name}", []
+    runs = [(layer, width, length) for (layer, width), length in _runs(section).items() if length > 0]
+    several = len({layer for layer, _, _ in runs}) < len(runs)
+    previous = section.start
+    for count, (layer, width, length) in enumerate(runs):
+        following = f"{node}{count}"
+        name = f"r{section.name}{layer}{count if several else ''}"
+        lines.append(f"{name} {previous} {following} {RESISTOR[layer]} w={_format(width)} "
+                     f"l={_format(length)} scale={SKIN_FACTOR}")
+        previous = following
+    for via, count in section.vias.items():
+        following = f"{node}{via}"
+        lines.append(f"r{section.name}{via} {previous} {following} {VIA_RESISTOR[via]} m={count}")
+        previous = following
+    return lines, previous
+
+
 def netlist(model):
     spiral, shield, sections = model.spiral, model.shield, model.sections
-    lines = [HEADER.rstrip("\n")]
+    lines = [HEADER.rstrip("\n")] if model.name == "slant_spiral" else [f"* {model.name}: slant_spiral with the leads of slant_vco"]
     built = spiral_plan(spiral)
     lines += [
         f"* coil: {spiral.turns} turns of {spiral.width:g} um met5 at {spiral.spacing:g} um spacing, inner diameter "
@@ -357,36 +457,35 @@ def netlist(model):
     ]
     for index, section in enumerate(sections):
         lengths = section.lengths()
-        lines.append(f"*   {section.name}      {section.start:4} {section.end:4} {section.length:9.2f} "
+        lines.append(f"*   {section.name:6} {section.start:4} {section.end:4} {section.length:9.2f} "
                      f"{lengths.get('met5', 0):8.2f} {lengths.get('met4', 0):8.2f} {lengths.get('met3', 0):8.2f} "
                      f"{model.inductance[index][index]:6.4f} {model.shield_cap[index]:8.3f}")
+    if model.lead_sections:
+        lines.append("* the leads lp, ln and lt run from the coil's terminals to the core's pins in slant_vco; "
+                     "C to substrate fF: " + ", ".join(f"{sections[index].name} {model.sub_cap[index]:.3f}"
+                                                     for index in model.lead_sections))
     # lscale scales every inductor of the coil and its leads, for the band's rows at the model's spread
-    lines += [".subckt slant_spiral p n ct sub lscale=1"]
+    lines += [f".subckt {model.name} p n ct sub lscale=1"]
     for index, section in enumerate(sections):
-        node = f"r{section.name}"
-        resistors = [(layer, length) for layer, length in section.lengths().items() if length > 0]
-        previous = section.start
-        for count, (layer, length) in enumerate(resistors):
-            following = f"{node}{count}"
-            lines.append(f"r{section.name}{layer} {previous} {following} {RESISTOR[layer]} w={_format(section.segments[0].width)} "
-                         f"l={_format(length)} scale={SKIN_FACTOR}")
-            previous = following
-        for via, count in section.vias.items():
-            following = f"{node}{via}"
-            lines.append(f"r{section.name}{via} {previous} {following} {VIA_RESISTOR[via]} m={count}")
-            previous = following
-        lines.append(f"l{section.name} {previous} {section.end} {{{_format(model.inductance[index][index] * 1e-9)}*lscale}}")
+        resistors, last = _series(section)
+        lines += resistors
+        lines.append(f"l{section.name} {last} {section.end} {{{_format(model.inductance[index][index] * 1e-9)}*lscale}}")
     for i in range(len(sections)):
         for j in range(i + 1, len(sections)):
             coupling = model.inductance[i][j] / sqrt(model.inductance[i][i] * model.inductance[j][j])
             lines.append(f"k{sections[i].name}{sections[j].name} l{sections[i].name} l{sections[j].name} {coupling:.6f}")
 
-    to_shield = {}
+    to_shield, to_sub = {}, {}
     for index, section in enumerate(sections):
         for node in (section.start, section.end):
-            to_shield[node] = to_shield.get(node, 0.0) + model.shield_cap[index] / 2
+            if model.shield_cap[index]:
+                to_shield[node] = to_shield.get(node, 0.0) + model.shield_cap[index] / 2
+            if model.sub_cap and model.sub_cap[index]:
+                to_sub[node] = to_sub.get(node, 0.0) + model.sub_cap[index] / 2
     for node, capacitance in to_shield.items():
         lines.append(f"c{node}_shield {node} shield {_format(capacitance * 1e-15)}")
+    for node, capacitance in to_sub.items():
+        lines.append(f"c{node}_sub {node} sub {_format(capacitance * 1e-15)}")
     for (first, second), capacitance in sorted(model.couplings.items()):
         lines.append(f"c{first}_{second} {first} {second} {_format(capacitance * 1e-15)}")
     length, width = model.shield_resistor
@@ -394,16 +493,16 @@ def netlist(model):
         lines.append(f"rshield shield sub sky130_fd_pr__res_generic_l1 w={_format(width)} l={_format(length)}")
     else:
         lines.append(f"xrshield shield sub sky130_fd_pr__res_generic_po w={_format(width)} l={_format(length)}")
-    lines.append(".ends slant_spiral")
+    lines.append(f".ends {model.name}")
     return "\n".join(lines) + "\n"
 
 
-def _deck(model_path, header, lscale=1.0):
+def _deck(model_path, header, lscale=1.0, cell="slant_spiral"):
     return "\n".join([
-        "* slant_spiral between OUTP and OUTN with CT open",
+        f"* {cell} between OUTP and OUTN with CT open",
         header,
         f".include {Path(model_path).resolve()}",
-        f"xcoil p n ct 0 slant_spiral lscale={lscale:g}",
+        f"xcoil p n ct 0 {cell} lscale={lscale:g}",
         "idrive n p dc 1m ac 1",
         ".control",
         "op",
@@ -435,15 +534,31 @@ def _figure(log, name):
     return float(match[1])
 
 
-def characterise(model_path, header, folder, lscale=1.0):
+def characterise(model_path, header, folder, lscale=1.0, cell="slant_spiral"):
     """Figures of OUTP to OUTN from ngspice: L at 245 MHz, and L, R and Q at 2.45 GHz, the self-resonance, the DC resistance."""
     if not Path(model_path).is_file():
         raise kit.KitError(f"no model at {model_path}")
-    log = kit.run(_deck(model_path, header, lscale), folder)
+    log = kit.run(_deck(model_path, header, lscale, cell), folder)
     real, imaginary = _figure(log, "zr"), _figure(log, "zi")
     omega = 2 * pi * FREQUENCY
     return {"l_low_nh": _figure(log, "zlow") / (2 * pi * LOW_FREQUENCY) * 1e9, "l_nh": imaginary / omega * 1e9,
             "r_ohm": real, "q": imaginary / real, "srf_ghz": _figure(log, "srf") / 1e9, "rdc_ohm": _figure(log, "rdc")}
+
+
+def lead_resistance(model, header, folder):
+    """DC resistance in ohm of each lead section of an assembled model, from ngspice."""
+    deck = [f"* the leads of {model.name}, each alone", header]
+    probes = []
+    for index in model.lead_sections:
+        section = model.sections[index]
+        resistors, last = _series(section)
+        deck += [line.replace(f" {section.start} ", f" {section.name}_start ", 1) for line in resistors[:1]] + resistors[1:]
+        deck += [f"i{section.name} 0 {section.name}_start dc 1m", f"v{section.name} {last} 0 dc 0"]
+        probes.append(section.name)
+    deck += [".control", "op"] + [f"let r{name} = v({name}_start) / 1m" for name in probes] + \
+        [f"print r{name}" for name in probes] + [".endc", ".end"]
+    log = kit.run("\n".join(deck) + "\n", folder)
+    return {name: _figure(log, f"r{name}") for name in probes}
 
 
 KIT_COIL = (3, 90.0, 2 * 0.7605)    # turns, inner diameter in um, inductance in nH of ind_03_90
@@ -467,7 +582,9 @@ CANDIDATES = [(2, 30.0, 460.0, "poly"), (3, 30.0, 230.0, "poly"), (3, 34.0, 228.
 
 def figures(model_path, folder):
     """The figures of the model, the coils weighed against it and the kit comparison, as reStructuredText."""
+    from slant.layout.vco import assembly_plan
     model = build_model()
+    assembled = build_model(assembly=assembly_plan())
     lines = [".. generated by python -m slant.inductor figures doc; do not edit", "",
              "Model of the drawn coil, from ngspice at 2.45 GHz between OUTP and OUTN with CT open:", "",
              ".. list-table::", "   :header-rows: 1", "",
@@ -477,6 +594,33 @@ def figures(model_path, folder):
         found = characterise(model_path, corner_header(corner), Path(folder) / corner)
         lines += [f"   * - {corner}", f"     - {found['l_nh']:.3f}", f"     - {found['r_ohm']:.3f}",
                   f"     - {found['q']:.2f}", f"     - {found['srf_ghz']:.2f}", f"     - {found['rdc_ohm']:.3f}"]
+    lines += ["", "The coil with the leads of slant_vco (the cell slant_vco_coil), from ngspice at 2.45 GHz between the "
+              "core's OUTP and OUTN pins with CT open:", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Corner", "     - L (nH)", "     - R (ohm)", "     - Q", "     - Self-resonance (GHz)",
+              "     - DC resistance (ohm)"]
+    for corner in CORNERS:
+        found = characterise(model_path, corner_header(corner), Path(folder) / f"assembled_{corner}",
+                             cell="slant_vco_coil")
+        lines += [f"   * - {corner}", f"     - {found['l_nh']:.3f}", f"     - {found['r_ohm']:.3f}",
+                  f"     - {found['q']:.2f}", f"     - {found['srf_ghz']:.2f}", f"     - {found['rdc_ohm']:.3f}"]
+    resistance = {corner: lead_resistance(assembled, corner_header(corner), Path(folder) / f"leads_{corner}")
+                  for corner in CORNERS}
+    lines += ["", "The leads of slant_vco, each from its coil terminal to its core pin: the drawn length, the DC "
+              "resistance from ngspice with the skin factor, the via arrays included, and the self-inductance "
+              "of the lead section:", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Lead", "     - Length (um)", "     - R at tt (ohm)", "     - R at ss_hot (ohm)", "     - L (nH)"]
+    for index in assembled.lead_sections:
+        section = assembled.sections[index]
+        lines += [f"   * - {section.name}", f"     - {section.length:.1f}", f"     - {resistance['tt'][section.name]:.3f}",
+                  f"     - {resistance['ss_hot'][section.name]:.3f}", f"     - {assembled.inductance[index][index]:.4f}"]
+    lp, ln = (assembled.lead_sections[0], assembled.lead_sections[1])
+    own = assembled.inductance[lp][lp] + assembled.inductance[ln][ln] + 2 * assembled.inductance[lp][ln]
+    lines += ["", f"The OUTP and OUTN leads add {own:.4f} nH of their own in series, and their coupling to the coil "
+              f"takes {own - (assembled.differential - model.differential):.4f} nH off again, so the segment sum "
+              f"from pin to pin is {assembled.differential:.4f} nH against {model.differential:.4f} nH at the "
+              "coil's terminals."]
     difference = 100 * (model.coil_sum / model.coil_sheet - 1)
     lines += ["", "Inductance of the coil without its leads, and from OUTP to OUTN with them:", "",
               ".. list-table::", "   :header-rows: 1", "",
@@ -525,6 +669,12 @@ def bench():
     return 0
 
 
+def model_text():
+    """The committed model: the coil alone, as the test key holds it, and with the leads that join it to the core."""
+    from slant.layout.vco import assembly_plan
+    return netlist(build_model()) + netlist(build_model(assembly=assembly_plan()))
+
+
 def main(arguments):
     if arguments == ["bench"]:
         return bench()
@@ -533,7 +683,7 @@ def main(arguments):
         return 2
     command, folder = arguments[0], Path(arguments[1])
     folder.mkdir(parents=True, exist_ok=True)
-    text = netlist(build_model())
+    text = model_text()
     if command == "model":
         (folder / "slant_spiral.spice").write_text(text)
         print(f"wrote {folder / 'slant_spiral.spice'}")

@@ -237,6 +237,9 @@ OVERLAP_CAP = {
     ("met4", "met3"): (84.03, 70.52),
 }
 
+# met5 over field oxide, aF/um2 of area and aF/um of perimeter
+MET5_FIELD = (6.32, 38.85)
+
 # fringe from a met4 edge up to met5 over it, aF/um
 MET4_UNDER_MET5 = 46.98
 

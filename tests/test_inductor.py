@@ -9,11 +9,13 @@ import pytest
 from conftest import ROOT
 from slant import kit
 from slant.inductor import (CORNERS, FREQUENCY, SKIN_FACTOR, _shield_cap, build_model, characterise, corner_header,
-                            current_sheet, main, mutual, netlist, partial_inductance, self_inductance, split)
+                            current_sheet, lead_resistance, main, model_text, mutual, netlist, partial_inductance,
+                            self_inductance, split)
+from slant.layout.vco import assembly_plan
 from slant.layout.shield import under
 from slant.layout.spiral import Segment
 from slant.sizes import SpiralSizes
-from slant.tech import OVERLAP_CAP, STACK
+from slant.tech import MET5_FIELD, OVERLAP_CAP, STACK
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech")
 
@@ -94,7 +96,52 @@ def test_model_matrix_is_passive_and_has_no_multiplier_on_a_subcircuit():
 
 
 def test_committed_model_is_the_generated_one():
-    assert (ROOT / "cells/slant_spiral.spice").read_text() == netlist(build_model())
+    assert (ROOT / "cells/slant_spiral.spice").read_text() == model_text()
+
+
+@pytest.fixture(scope="module")
+def assembled():
+    return build_model(assembly=assembly_plan())
+
+
+def test_assembled_model_holds_the_leads_and_stays_passive(assembled):
+    matrix = np.array(assembled.inductance)
+    assert np.allclose(matrix, matrix.T)
+    assert np.linalg.eigvalsh(matrix).min() > 0
+    assert [assembled.sections[index].name for index in assembled.lead_sections] == ["lp", "ln", "lt"]
+    text = netlist(assembled)
+    assert ".subckt slant_vco_coil p n ct sub lscale=1" in text
+    assert not re.search(r"^x\S*\s.*\bm\s*=", text, re.M)
+    # every lead ends on a core pin, and the coil's own terminals are inside
+    ends = {(section.start, section.end) for section in assembled.sections}
+    assert {("p", "tp"), ("tn", "n"), ("tct", "ct")} <= ends
+
+
+def test_lead_resistance_by_hand(assembled, tmp_path):
+    # the kit's met5 at tt: 0.0275 ohm/sq on a width narrowed by 0.09 um, times the skin factor; 0.38 ohm per via4 cut
+    lead = assembled.sections[assembled.lead_sections[0]]
+    squares = sum(segment.length / (segment.width - 0.09) for segment in lead.segments)
+    expected = 0.0275 * squares * SKIN_FACTOR + 0.38 / lead.vias["via4"]
+    assert expected == pytest.approx(0.1604, rel=2e-3)
+    found = lead_resistance(assembled, corner_header("tt"), tmp_path)
+    assert found["lp"] == pytest.approx(expected, rel=5e-3)
+    assert found["ln"] == pytest.approx(found["lp"], rel=1e-9)
+
+
+def test_lead_capacitance_to_the_substrate_by_hand(assembled):
+    # the OUTP sheet is 61.035 um by 16.105 um, 3 um of its width over the centre-tap strap on met4:
+    # 6.32 aF/um2 x (982.969 - 48.315) um2 + 38.85 aF/um x (154.28 - 36 - 14.25) um = 5.907 + 4.042 fF
+    index = assembled.lead_sections[0]
+    assert assembled.sub_cap[index] == pytest.approx(9.949, rel=1e-3)
+
+
+def test_lead_inductance_against_filaments(assembled):
+    # the lead's own inductance: each bar's self-inductance and the filament mutuals between its bars
+    lead = assembled.sections[assembled.lead_sections[0]].segments
+    selfs = sum(self_inductance(segment.length, segment.width, STACK["met5"][1]) for segment in lead)
+    mutuals = sum(neumann(a, b) for i, a in enumerate(lead) for j, b in enumerate(lead) if i != j)
+    index = assembled.lead_sections[0]
+    assert assembled.inductance[index][index] == pytest.approx(selfs + mutuals, rel=0.03)
 
 
 def test_shield_capacitance_by_hand():
@@ -123,6 +170,9 @@ def test_stack_and_capacitances_are_the_kits():
     for (upper, lower), (area, fringe) in OVERLAP_CAP.items():
         assert re.search(rf"defaultoverlap\s+{names[upper]}\s+{names[lower]}\s+{area}\b", style), (upper, lower)
         assert re.search(rf"defaultsideoverlap\s+{names[upper]}\s+{names[lower]}\s+{fringe}\b", style), (upper, lower)
+    area, perimeter = MET5_FIELD
+    assert re.search(rf"defaultareacap\s+allm5 metal5\s+{area}\b", style)
+    assert re.search(rf"defaultperimeter\s+allm5 metal5\s+{perimeter}\b", style)
 
 
 def kit_value(path, pattern):
@@ -154,7 +204,7 @@ def test_dc_resistance_and_low_frequency_inductance_by_hand(figures):
     sheet = {"met5": 0.0275, "met4": 0.046, "met3": 0.046}
     narrowing = {"met5": 0.09, "met4": 0.025, "met3": 0.025}
     width = model.spiral.width
-    metal = sum(sheet[layer] * length / (width + narrowing[layer]) * SKIN_FACTOR
+    metal = sum(sheet[layer] * length / (width - narrowing[layer]) * SKIN_FACTOR
                 for section in model.sections[:4] for layer, length in section.lengths().items())
     vias = sum(0.38 / count for section in model.sections[:4] for count in section.vias.values())
     assert figures["tt"]["rdc_ohm"] == pytest.approx(metal + vias, rel=0.01)

@@ -75,5 +75,13 @@ def test_dead_oscillator_fails(tmp_path):
 def test_deck_places_core_and_coil_and_sets_vtune_first():
     deck = (ROOT / "benches/osc.sp").read_text()
     assert "xdut vdd vss vtune iref outp outn ct slant_vco_core" in deck
-    assert "xcoil outp outn ct vss slant_spiral" in deck
+    assert "xcoil outp outn ct vss slant_vco_coil" in deck
     assert re.search(r"^\.param vtune=", deck, re.M).start() < deck.index("{vtune}")
+
+
+def test_assembly_deck_measures_as_the_core_deck():
+    core = (ROOT / "benches/osc.sp").read_text()
+    top = (ROOT / "benches/osc_top.sp").read_text()
+    assert "xdut vdd vss vtune iref outp outn slant_vco\n" in top
+    assert "xcoil" not in top
+    assert top[top.index("vdd vdd 0"):] == core[core.index("vdd vdd 0"):]

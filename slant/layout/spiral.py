@@ -4,10 +4,12 @@ The turns are concentric octagons, numbered from the outside. Each turn is
 split on the vertical axis, and neighbouring turns swap sides at a crossover
 on the axis, one path on met5 and the other on met4 under it. The OUTP and
 OUTN leads leave the outer turn at the bottom. The centre tap sits on the
-axis of the inner turn and leaves on met5 for one or two turns, and on a
-met3 strip under the crossovers for more. With an even number of turns it
-leaves at the bottom between the OUTP and OUTN leads, and with an odd
-number at the top.
+axis of the inner turn, at the bottom with an even number of turns and at
+the top with an odd number, and always leaves at the bottom between the
+OUTP and OUTN leads, so that all three terminals face one block. It leaves
+on met5 for two turns, and on a met3 strip for more, which runs under the
+crossovers and, with an odd number of turns, down the axis through the
+middle of the coil and under the inner edges of the two leads.
 
 Octagon edges are kept at exactly 45 degrees on the grid by drawing every
 boundary from its flat half-size H and its diagonal constant c (the line
@@ -26,7 +28,7 @@ from slant.tech import GRID, RuleError, snap, value
 
 TAN = tan(pi / 8)
 VIA_RUN = 4.0         # length of each underpass end that carries the via4 array
-CT_STRIP = 4.0        # width of a met3 centre-tap lead, kept narrow because it passes under the crossovers
+CT_STRIP = 8.0        # width of a met3 centre-tap lead: 3.4 ohm at tt along the 366 um of the 3-turn coil
 TERMINALS = {"OUTP": "inductor.term1", "OUTN": "inductor.term2", "CT": "inductor.term3"}
 
 
@@ -101,12 +103,11 @@ class SpiralPlan:
         return Box(-half, y0, half, y1)
 
     def ct_strip(self):
-        """The met3 centre-tap lead from the inner turn to its pin, or None where the tap leaves on met5."""
+        """The met3 centre-tap lead from under its pad to its pin, or None where the tap leaves on met5."""
         if self.ct_layer == "met5":
             return None
-        half = self.ct_width / 2
-        y0, y1 = sorted((self.ct_side * self.rings[-1].inner, self.ct_side * self.lead_end))
-        return Box(-half, y0, half, y1)
+        pad = self.ct_pad()
+        return Box(pad.x0, -self.lead_end, pad.x1, pad.y1)
 
     @property
     def outer(self):
@@ -168,7 +169,7 @@ def minimum_inner_diameter(turns, width, spacing):
 def plan(sizes):
     rings = _rings(sizes)
     width, space, turns = sizes.width, sizes.spacing, sizes.turns
-    ct_layer = "met5" if turns <= 2 else "met3"
+    ct_layer = "met5" if turns == 2 else "met3"
     ct_width = width if ct_layer == "met5" else min(width, CT_STRIP)
     gap = width + 2 * space if turns % 2 == 0 else 2 * ceil_grid(space / 2)
     window = crossover_window(sizes)
@@ -243,7 +244,7 @@ def _centre_line(built):
         return [Segment(points[index - 1][0], point, layer, built.sizes.width)
                 for index, (point, layer) in enumerate(points) if index]
 
-    ct = [Segment(middle, (0.0, built.ct_side * lead), built.ct_layer, built.ct_width)]
+    ct = [Segment(middle, (0.0, -lead), built.ct_layer, built.ct_width)]
     return {"p": segments(p_points), "n": segments(n_points)}, ct
 
 
@@ -326,12 +327,10 @@ def octagonal_spiral(layout, turns=2, width=20.0, spacing=2.0, inner_diameter=20
         leads[net] = Box(x0, -lead, x1, -rings[0].outer)
         met5 += box_region(Box(x0, -lead, x1, -rings[0].inner))
 
-    side, half = built.ct_side, built.ct_width / 2
-    ct_outer = sorted((side * rings[0].outer, side * lead))
-    leads["CT"] = Box(-half, ct_outer[0], half, ct_outer[1])
+    half = built.ct_width / 2
+    leads["CT"] = Box(-half, -lead, half, -rings[0].outer)
     if built.ct_layer == "met5":
-        ct_y0, ct_y1 = sorted((side * rings[-1].outer, side * lead))
-        met5 += box_region(Box(-half, ct_y0, half, ct_y1))
+        met5 += box_region(Box(-half, -lead, half, -rings[-1].outer))
     else:
         pad = built.ct_pad()
         met4 += box_region(pad)

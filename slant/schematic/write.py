@@ -2,7 +2,8 @@
 
     python -m slant.schematic.write cells
 
-Runs in the Hdl21 environment.
+Runs in the Hdl21 environment. slant_vco takes the coil's model from
+slant_spiral.spice in the same folder, so slant.inductor writes that first.
 """
 
 import io
@@ -63,22 +64,53 @@ def vco_core():
     return module
 
 
+def vco():
+    """The core and the coil, the coil as its lumped model with the assembly's leads: the circuit every bench simulates.
+
+    The drawn coil is plain metal that joins OUTP, OUTN and CT, so no
+    extraction can give this circuit; netlist() appends slant_vco_coil.
+    """
+    module = h.Module(name="slant_vco")
+    for port in ("VDD", "VSS", "VTUNE", "IREF", "OUTP", "OUTN"):
+        setattr(module, port, h.Port())
+    module.CT = h.Signal()
+    coil = h.ExternalModule(name="slant_vco_coil", port_list=[h.Port(name=name) for name in ("p", "n", "ct", "sub")],
+                            paramtype=h.HasNoParams)
+    module.core = vco_core()(VDD=module.VDD, VSS=module.VSS, VTUNE=module.VTUNE, IREF=module.IREF,
+                             OUTP=module.OUTP, OUTN=module.OUTN, CT=module.CT)
+    module.coil = coil()(p=module.OUTP, n=module.OUTN, ct=module.CT, sub=module.VSS)
+    return module
+
+
 CELLS = {name: partial(pair_test_key, name) for name in PAIR_KEYS}
 CELLS |= {name: partial(bank_test_key, name) for name in BANK_KEYS}
-CELLS |= {"slant_spiral_tk": spiral_test_key, "slant_vco_core": vco_core}
+CELLS |= {"slant_spiral_tk": spiral_test_key, "slant_vco_core": vco_core, "slant_vco": vco}
 
 
-def netlist(cell):
+def coil_model(path):
+    """The subcircuit slant_vco_coil, with its comment lines, from the model file that slant.inductor writes."""
+    text = Path(path).read_text()
+    start, end = text.find("* slant_vco_coil:"), text.find(".ends slant_vco_coil")
+    if start < 0 or end < 0:
+        raise ValueError(f"{path} holds no slant_vco_coil")
+    return text[start:end] + ".ends slant_vco_coil\n"
+
+
+def netlist(cell, model=None):
     text = io.StringIO()
     h.netlist(CELLS[cell](), text, fmt="spice")
-    return HEADER.format(cell=cell) + text.getvalue()
+    found = HEADER.format(cell=cell) + text.getvalue()
+    if cell == "slant_vco":
+        found += "\n" + coil_model(model)
+    return found
 
 
 def write(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    model = folder / "slant_spiral.spice"
     for cell in CELLS:
-        (folder / f"{cell}.spice").write_text(netlist(cell))
+        (folder / f"{cell}.spice").write_text(netlist(cell, model))
         print(f"wrote {folder / cell}.spice")
 
 

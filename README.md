@@ -13,17 +13,18 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | current_mirror | a pfet_01v8_lvt diode and current source of L = 1 um or more in rows, in one n-well inside an n+ ring at VDD |
 | mim_capacitor | a cap_mim_m3_1 with its top plate on met4 and its met3 bottom plate contacted to a met2 frame all round |
 
-The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. The assembly of the core with the spiral is not drawn yet. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
-Two commands cover the project, and a third renews the varactor figures.
+Two commands cover the project, and two more renew the varactor figures and the assembly's picture.
 
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist into build/ and runs signoff on every configuration |
 | `make test` | builds the same, runs the unit tests, then `signoff run` whole on every configuration |
 | `make varactors` | writes the varactor tables and plots of doc/varactors.rst from the last signoff run on signoff/primitives.toml |
+| `make floorplan` | draws the floorplan picture of doc/vco.rst from the assembly's GDS |
 
 The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`, and the spiral model and doc/inductor_figures.rst by `slant/inductor.py`. After a change, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
 
@@ -32,6 +33,7 @@ The Makefile creates two Python environments from pinned requirements. `.venv` h
 | signoff/primitives.toml | test keys of the cross-coupled pair and the varactor bank, each inside its p+ ring: the 8-finger pair and the 170-finger bank that its rows measure, the smallest of each that slant/sizes.py accepts, a pair of L = 1 um, two banks of wide fingers and the 170-finger bank in cap_var_hvt (sizes in slant/keys.py), with the series R-C bench on every bank |
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
+| signoff/vco_top.toml | slant_vco, the whole assembly, in DRC, LVS and PEX and against its area row; the coil's LVS and PEX stand as 'tool:' rows, with the own assembly check in their place |
 
 signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance, writes each varactor bank as 7 instances of m=39 or 38 so that signoff's mismatch samples draw each bank seven times, keeps every extracted capacitor and adds the resistance of the tank straps from `slant/wiring.py`, into build/merged/slant_vco_core.spice. The same netlist with each bank as one instance, build/merged/one/slant_vco_core.spice, is what the own imbalance check (`slant/checks/imbalance.py`) reads. `python -m slant.analysis.imbalance_study` runs the imbalance row's samples with 1, 5, 7, 10 and 17 groups per bank and writes doc/imbalance_study.rst, .csv and .png. The startup bench writes its waveform, and `slant/startup.py` reads the startup figure from it.
 
@@ -53,13 +55,13 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 |---|---|
 | slant/tech.py | SKY130 layers and the rule values, each named after its rule |
 | slant/sizes.py | the sizes of each primitive, refused when they break a rule |
-| slant/layout/ | the primitives, the test keys and the VCO core |
+| slant/layout/ | the primitives, the test keys, the VCO core and the assembly slant_vco |
 | slant/schematic/ | the Hdl21 modules and the netlist writer |
 | slant/inductor.py | the lumped model of the spiral and its figures |
 | slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
 | slant/wiring.py | the resistance of the core's tank straps, from the drawn layout (`python -m slant.wiring` prints each side's at 27 C and 125 C) |
 | slant/startup.py | the startup figure, read from the startup bench's waveform |
-| slant/analysis/ | the varactors' series R-C from two-port S-parameters, and its tables and plots |
+| slant/analysis/ | the varactors' series R-C from two-port S-parameters, and its tables and plots, and the floorplan picture of slant_vco |
 | slant/checks/ | the project's own checks, where signoff cannot judge a part |
 | cells/ | generated schematics |
 | benches/ | ngspice decks: osc, startup, tuning and pushing of the core, and the test keys' benches |
