@@ -217,5 +217,7 @@ terminals, a shorted turn, an open turn and leads joined outside the coil.
 the lumped model at the three corners of that file and judges each figure
 against the inductance, quality and resonance rows of the same file.
 
-The tank wiring inside slant_vco_core is not in the model yet, since the core
-is not drawn.
+The tank wiring inside slant_vco_core is not part of the coil model. Its
+straps are resistors of the core's merged netlist (doc/vco_core.rst, Tank
+straps), and the leads between the coil and the core are part of
+slant_vco_coil (doc/vco.rst, Lead model).

@@ -42,6 +42,9 @@ Every pin is labelled in the top cell, on the core's own pin shape.
 CT is internal to slant_vco. It joins the coil's centre tap to the mirror's
 output and the decoupling capacitor.
 
+Note that the centre-tap strap runs over the IREF pin on met4, so IREF is
+reached on met3 from the side, along the core's top edge.
+
 Floorplan
 ---------
 
@@ -226,7 +229,11 @@ check``, stands in for LVS of the coil. On the top cell's own shapes it
 requires OUTP, CT and OUTN to be joined through the coil without a closed
 path, and OUTP and OUTN to be parted when any one segment of the coil's
 centre line is cut across or any one met4 underpass is removed, so the
-drawn metal is the one series path that the model assumes. With every
+drawn metal is the one series path that the model assumes. Each cut takes
+the whole cross-section of the metal at the segment's middle, 1 um long;
+for the two segments of the coil's own leads, whose middles lie in the
+outer turn's bottom side, the cut runs along that side and parts the lead
+from the coil. With every
 conductor under the inductor marker removed it extracts the whole assembly,
 core included, with KLayout, and requires the core's seven pins on seven
 nets, each top-level label on the core pin of its name, every top-level

@@ -8,8 +8,11 @@ cap_var_lvt fingers, with the gates on the node and the n-well on VTUNE, and
 a MIM capacitor to VSS that sets the band. A pfet_01v8_lvt current source
 mirrors IREF 24:1 and feeds the spiral's centre tap CT from VDD, and a second
 MIM capacitor decouples CT to VSS. The spiral is not part of the core. In
-every testbench its lumped model (doc/inductor.rst) is placed between OUTP,
-OUTN, CT and VSS.
+every testbench its lumped model with the leads of the assembly slant_vco
+(slant_vco_coil, doc/inductor.rst and doc/vco.rst) is placed between OUTP,
+OUTN, CT and VSS. The figures below that name an earlier commit were made
+with the coil alone, before the leads were drawn; doc/vco.rst gives the band
+and the swing with them.
 
 The layout is written by ``python -m slant.layout.core build/gds`` and the
 schematic by ``slant/schematic/write.py`` (cells/slant_vco_core.spice). Both
@@ -506,7 +509,9 @@ Imbalance
 The imbalance row is judged by signoff on its 40 mismatch samples at tt,
 at the osc bench's VTUNE of 0.6 V, on the split banks. In the run above,
 with 7 groups per bank, it gave at most 1.355 % (sample 8), against the
-2 % of the row.
+2 % of the row. With the leads of slant_vco in every bench, ``signoff run
+signoff/vco.toml`` on the tree that became commit 26fe16e gave 1.133 %
+(sample 32).
 
 ``python -m slant.checks.imbalance`` (run by ``make check``) runs the osc
 bench on the same 40 seeds at tt on the one-instance netlist with each bank
@@ -517,29 +522,34 @@ banks approach from above. It holds the row at VTUNE 0, 0.6 and 1.2 V,
 since the row's own samples are taken at 0.6 V only and the imbalance is
 largest where the varactor's curve is steepest. In the ``make check`` of the
 run above it gave at most 0.599 % (sample 22) at 0 V, 0.318 % (sample 15) at
-0.6 V and 0.207 % (sample 15) at 1.2 V. A test holds the vm form of a
+0.6 V and 0.207 % (sample 15) at 1.2 V, and with the leads in place, in the
+``make check`` of the study below, 0.636 % (sample 22), 0.278 % (sample 28)
+and 0.184 % (sample 2). A test holds the vm form of a
 20-finger bank to repeated fingers in Cs, Q and Cs spread.
 
 The study below runs signoff's samples with each bank in 1, 5, 7, 10 and 17
 groups (``make imbalance-study``: ``signoff sim signoff/vco.toml osc
---corner tt --at vtune=0,0.6,1.2`` on each split), on the tree of the run
-above before it was committed, which its table names as 8fec61b-dirty.
+--corner tt --at vtune=0,0.6,1.2`` on each split), with the leads of
+slant_vco in the osc bench, on commit 26fe16e with only documents changed,
+which its table names as 26fe16e-dirty. The study before the leads, on the
+tree that became commit 87f094a, gave 4.31 % and 10.24 % with one group and
+1.355 % and 3.484 % with 7 at 0.6 V and 0 V.
 
-- **One group** fails the row: 4.31 % at 0.6 V (sample 28) and 10.24 % at
+- **One group** fails the row: 3.46 % at 0.6 V (sample 28) and 10.29 % at
   0 V. The wider banks carry a larger share of the tank's capacitance than
   those of the first core, which gave 2.82 % and 6.15 %.
 - **The worst sample falls roughly as one over the square root of the group
-  count**, with the scatter of a worst of 40. At 0.6 V, 4.31 % over
-  sqrt(5), sqrt(7), sqrt(10) and sqrt(17) is 1.93, 1.63, 1.36 and 1.05 %,
-  and the runs gave 2.28, 1.36, 1.23 and 0.96 %.
-- **The rms** at 0 and 0.6 V falls faster than the expected rms, to 0.71 to
-  0.89 of it, and at 1.2 V lies at 0.88 to 1.17 of it. With 40 samples the
+  count**, with the scatter of a worst of 40. At 0.6 V, 3.46 % over
+  sqrt(5), sqrt(7), sqrt(10) and sqrt(17) is 1.55, 1.31, 1.09 and 0.84 %,
+  and the runs gave 1.79, 1.13, 0.87 and 0.88 %.
+- **The rms** at 0 and 0.6 V falls faster than the expected rms, to 0.75 to
+  0.89 of it, and at 1.2 V lies at 1.04 to 1.17 of it. With 40 samples the
   rms itself is uncertain by about 11 %.
 - **The worst VTUNE point** is 0 V, and the least 1.2 V, in every split and
   in the vm check. tests/test_imbalance_study.py holds that the own check
   of each build agrees with the study on the worst point.
 - **At VTUNE = 0 V**, where signoff takes no samples, the split banks
-  overstate the imbalance: 3.48 % with 7 groups against 0.599 % from the vm
+  overstate the imbalance: 3.50 % with 7 groups against 0.636 % from the vm
   check, which keeps the banks' true spread.
 
 On the first core the count was chosen by the row and by the time of one
