@@ -190,11 +190,11 @@ class Model:
         return [index for index, section in enumerate(self.sections) if section.name.startswith("l")]
 
 
-def _sections(built, ends=("p", "n", "ct")):
+def _sections(built, terminals=("p", "n", "ct")):
     halves = built.halves
     p_first, p_second = split(halves["p"], sum(s.length for s in halves["p"]) / 2)
     n_first, n_second = split(halves["n"], sum(s.length for s in halves["n"]) / 2)
-    p, n, ct = ends
+    p, n, ct = terminals
     sections = [Section("a", p, "pm", p_first), Section("b", "pm", "m", p_second),
                 Section("c", "m", "nm", n_first), Section("d", "nm", n, n_second),
                 Section("t", "m", ct, list(built.ct_lead))]
