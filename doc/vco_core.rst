@@ -591,7 +591,10 @@ signoff/vco.toml osc --corner tt --samples 40`` on the same tree gave
 1.925 % with 6 groups, 1.303 % with 7 and 1.283 % with 8, and the netlist
 has 7 groups. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
 87f094a took 32 min 53 s in all, with 946 s for the spec of
-signoff/vco.toml and 603 s for its faults, within the 45-minute budget.
+signoff/vco.toml and 603 s for its faults, within the 45-minute budget. With
+the assembly slant_vco, its check and signoff/vco_top.toml added, the same
+command on a clean clone of commit a1f9ae0 took 37 min 43 s, with 975 s and
+731 s.
 
 .. include:: imbalance_study.rst
 
