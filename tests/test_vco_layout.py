@@ -45,3 +45,17 @@ def test_top_cell_labels_the_pins_and_nothing_else(drawn, shapes):
         for shape in top.cell.shapes(top.layer(name)).each():
             found.append(shape.text_string)
     assert sorted(found) == sorted(PINS)
+
+
+def test_via_counts_of_the_model_are_the_drawn_ones(drawn):
+    import klayout.db as db
+    top, placed = drawn
+    for net, via in (("OUTP", "via4"), ("OUTN", "via4")):
+        plate = placed.core.tank[net]["plate"]
+        box = db.DBox(plate.x0, plate.y0, plate.x1, plate.y1)
+        cuts = [shape for shape in top.cell.shapes(top.layer(via)).each_overlapping(box)]
+        assert len(cuts) == placed.lead_vias[net][via]
+    pad = placed.lead_shapes["CT"][0][1]
+    box = db.DBox(pad.x0, pad.y0, pad.x1, pad.y1)
+    cuts = [shape for shape in top.cell.shapes(top.layer("via3")).each_overlapping(box)]
+    assert len(cuts) == placed.lead_vias["CT"]["via3"]

@@ -17,7 +17,7 @@ from math import hypot
 
 import klayout.db as db
 
-from slant.checks.gds import CheckError, read_top
+from slant.checks.gds import CheckError, read_top, run
 from slant.checks.spiral import CONNECTIONS, METALS, TERMINALS, Conductors
 from slant.keys import SPIRAL
 from slant.layout.spiral import plan
@@ -27,6 +27,9 @@ from slant.tech import LAYERS
 CORE_PINS = ("VDD", "VSS", "VTUNE", "IREF", "OUTP", "OUTN", "CT")
 TOP_PINS = ("VDD", "VSS", "VTUNE", "IREF", "OUTP", "OUTN")
 SHIELD_NET = "VSS"
+PASSED = ("OUTP, CT and OUTN are joined through a coil without loops whose every segment carries the current in "
+          "series, and with the coil taken away the leads, the shield and the top-level pins each land on their "
+          "own pin of the core")
 MARKER_TOLERANCE = 0.01
 SLICE = 1.0           # length of a cut along a segment, um
 GRID_STEP = 5         # dbu
@@ -401,25 +404,7 @@ def findings(path):
 
 
 def main(paths):
-    if not paths:
-        print("assembly: no layout given")
-        return 2
-    failed = False
-    for path in paths:
-        try:
-            cell, wrong = findings(path)
-        except CheckError as error:
-            print(f"assembly: ERROR {error}")
-            failed = True
-            continue
-        if wrong:
-            failed = True
-            print(f"assembly: FAIL {cell}: " + "; ".join(wrong))
-        else:
-            print(f"assembly: PASS {cell}: OUTP, CT and OUTN are joined through a coil without loops whose "
-                  "every segment carries the current in series, and with the coil taken away the leads, "
-                  "the shield and the top-level pins each land on their own pin of the core")
-    return 1 if failed else 0
+    return run("assembly", findings, paths, PASSED)
 
 
 if __name__ == "__main__":

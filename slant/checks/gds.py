@@ -21,3 +21,24 @@ def read_top(path):
     if len(tops) != 1:
         raise CheckError(f"{path}: expected one top cell, found {len(tops)}")
     return layout, tops[0]
+
+
+def run(check, findings, paths, passed):
+    """Judge each layout with findings(path) -> (cell, what is wrong); print a line each and return the exit code."""
+    if not paths:
+        print(f"{check}: no layout given")
+        return 2
+    failed = False
+    for path in paths:
+        try:
+            cell, wrong = findings(path)
+        except CheckError as error:
+            print(f"{check}: ERROR {error}")
+            failed = True
+            continue
+        if wrong:
+            failed = True
+            print(f"{check}: FAIL {cell}: " + "; ".join(wrong))
+        else:
+            print(f"{check}: PASS {cell}: {passed}")
+    return 1 if failed else 0

@@ -12,13 +12,15 @@ import sys
 
 import klayout.db as db
 
-from slant.checks.gds import CheckError, read_top
+from slant.checks.gds import CheckError, read_top, run
 from slant.tech import LAYERS
 
 CONNECTIONS = ["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 METALS = CONNECTIONS[0::2]
 TERMINALS = {"OUTP": "inductor.term1", "OUTN": "inductor.term2", "CT": "inductor.term3"}
 SHIELD_NET = "VSS"
+PASSED = ("OUTP, OUTN and CT are joined only through a coil without loops, each terminal is on its own lead, "
+          "and the shield is on VSS alone with no closed loop")
 
 
 class Conductors:
@@ -182,24 +184,7 @@ def findings(path):
 
 
 def main(paths):
-    if not paths:
-        print("spiral: no layout given")
-        return 2
-    failed = False
-    for path in paths:
-        try:
-            cell, wrong = findings(path)
-        except CheckError as error:
-            print(f"spiral: ERROR {error}")
-            failed = True
-            continue
-        if wrong:
-            failed = True
-            print(f"spiral: FAIL {cell}: " + "; ".join(wrong))
-        else:
-            print(f"spiral: PASS {cell}: OUTP, OUTN and CT are joined only through a coil without loops, "
-                  "each terminal is on its own lead, and the shield is on VSS alone with no closed loop")
-    return 1 if failed else 0
+    return run("spiral", findings, paths, PASSED)
 
 
 if __name__ == "__main__":

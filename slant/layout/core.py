@@ -24,7 +24,7 @@ from slant.layout.mim import mim_capacitor
 from slant.layout.mirror import current_mirror
 from slant.layout.pair import cross_coupled_pair
 from slant.layout.varactor import varactor_bank
-from slant.tech import LAYERS, snap, snap_down, value
+from slant.tech import snap, snap_down, value
 
 RING_WIDTH = 0.5
 BANK_MARGIN = 1.0
@@ -84,12 +84,6 @@ def _pair_in_dnw(layout, name):
     for side in (left, right):
         _via1_column(block, Box(side.x0, source.y0, side.x1, source.y1))
     return block, block_plan, pair_plan
-
-
-def _strip_labels(canvas):
-    for name in LAYERS:
-        if name.endswith((".label", ".pin")):
-            canvas.cell.shapes(canvas.layer(name)).clear()
 
 
 def vco_core(layout, name="slant_vco_core"):
@@ -264,7 +258,7 @@ def vco_core(layout, name="slant_vco_core"):
     plan.pins["IREF"] = ("met3", iref)
 
     top.cell.flatten(True)
-    _strip_labels(top)
+    top.strip_labels()
     for net, (metal, box) in plan.pins.items():
         top.pin(metal, box, net)
     return top, plan

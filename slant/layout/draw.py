@@ -112,6 +112,12 @@ class Canvas:
         trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, to_dbu(dx), to_dbu(dy))
         self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
 
+    def strip_labels(self):
+        """Remove every label and pin shape of this cell, before the cell's own pins are drawn."""
+        for name in LAYERS:
+            if name.endswith((".label", ".pin")):
+                self.cell.shapes(self.layer(name)).clear()
+
     def bbox(self, layer=None):
         box = self.cell.bbox() if layer is None else self.cell.bbox(self.layer(layer))
         return Box(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
@@ -145,6 +151,15 @@ def stack_fits(box, bottom, top):
     low, high = METALS.index(bottom), METALS.index(top)
     return all(min(box.width, box.height) >= size + 2 * enclosure
                for _, _, _, size, _, enclosure in VIA_LEVELS[low:high])
+
+
+def stack_cut_count(box, cut):
+    """Cuts that via_stack draws over box at one level."""
+    for _, _, name, size, space, enclosure in VIA_LEVELS:
+        if name == cut or (name == "via" and cut == "via1"):
+            inside = box.grow(-enclosure)
+            return len(centred_run(inside.x0, inside.x1, size, space)) * len(centred_run(inside.y0, inside.y1, size, space))
+    raise ValueError(f"no via level {cut}")
 
 
 def via_stack(canvas, box, bottom, top):

@@ -22,11 +22,11 @@ from pathlib import Path
 
 from slant.keys import SHIELD, SHIELD_MARGIN, SPIRAL
 from slant.layout.core import RING_WIDTH, vco_core
-from slant.layout.draw import VIA_LEVELS, Box, Canvas, centred_run, new_layout, via_stack
+from slant.layout.draw import Box, Canvas, new_layout, stack_cut_count, via_stack
 from slant.layout.shield import ground_shield, under
 from slant.layout.spiral import Segment, octagonal_spiral
 from slant.sizes import SpiralSizes
-from slant.tech import LAYERS, snap
+from slant.tech import snap
 
 CORE_GAP = 10.0       # core's top edge to the foot of the coil's leads
 CT_PAD = 8.0          # met3 to met4 step of the centre-tap lead, above the core
@@ -77,12 +77,6 @@ def _flatten_into(top, canvases):
         top.layout.delete_cell(index)
 
 
-def _clear_labels(canvas):
-    for name in LAYERS:
-        if name.endswith((".label", ".pin")):
-            canvas.cell.shapes(canvas.layer(name)).clear()
-
-
 def vco(layout, name="slant_vco"):
     """Draw the assembly; returns the canvas and its plan."""
     top = Canvas(layout, name)
@@ -96,7 +90,7 @@ def vco(layout, name="slant_vco"):
     top.place(shield, *centre)
     top.place(spiral, *centre)
     _flatten_into(top, [spiral, shield])
-    _clear_labels(top)
+    top.strip_labels()
 
     half = shield_sizes.outer_size / 2
     plan = VcoPlan(core_plan, built, centre, core_box, Box(-half, centre[1] - half, half, centre[1] + half),
@@ -115,7 +109,7 @@ def vco(layout, name="slant_vco"):
         plan.leads[net] = [Segment((lead_x, foot), (lead_x, middle), "met5", width),
                            Segment((lead_x, middle), (plate.cx, middle), "met5", round(foot - plate.y1, 6)),
                            Segment((plate.cx, middle), (plate.cx, plate.cy), "met5", plate.width)]
-        plan.lead_vias[net] = {"via4": _cut_count(plate, "via4")}
+        plan.lead_vias[net] = {"via4": stack_cut_count(plate, "via4")}
         plan.lead_shapes[net] = [("met5", sheet), ("met5", plate)]
         plan.sheet_joints[net] = width + plate.width
 
@@ -128,7 +122,7 @@ def vco(layout, name="slant_vco"):
     top.rect("met4", strap)
     plan.leads["CT"] = [Segment((0.0, foot), (0.0, pad.cy), "met3", built.ct_width),
                         Segment((0.0, pad.cy), (0.0, junction.cy), "met4", built.ct_width)]
-    plan.lead_vias["CT"] = {"via3": _cut_count(pad, "via3")}
+    plan.lead_vias["CT"] = {"via3": stack_cut_count(pad, "via3")}
     plan.lead_shapes["CT"] = [("met3", pad), ("met4", strap)]
 
     # VSS: the shield's bottom rim down to the core's outer ring
@@ -143,15 +137,6 @@ def vco(layout, name="slant_vco"):
         top.rect(metal, box)
         top.pin(metal, box, net)
     return top, plan
-
-
-def _cut_count(box, via):
-    """Cuts that via_stack draws at one level over box."""
-    for _, _, cut, size, space, enclosure in VIA_LEVELS:
-        if cut == via:
-            inside = box.grow(-enclosure)
-            return len(centred_run(inside.x0, inside.x1, size, space)) * len(centred_run(inside.y0, inside.y1, size, space))
-    raise ValueError(f"no via level {via}")
 
 
 def assembly_plan():
