@@ -114,9 +114,10 @@ and mutual inductances of its bars, coupled to every section of the coil and
 to the other leads in the same way as the coil's own sections
 (doc/inductor.rst, Inductance). Each met5 sheet has the capacitance of met5
 over field oxide (6.32 aF/um2 and 38.85 aF/um, the default extraction style
-of the kit's Magic technology file) to sub, 9.95 fF per side, and the 3 um of
-each sheet over the centre-tap strap couple it to the centre-tap lead by
-5.39 fF. The
+of the kit's Magic technology file) to sub, 9.95 fF per side (the header
+of slant_vco_coil), and the 3 um of each sheet over the centre-tap strap
+couple it to the centre-tap lead by 5.39 fF (the sum of its four capacitors
+to ct and tct in slant_vco_coil). The
 capacitance of the centre-tap lead itself is left out, since it lies in
 parallel with the decoupling capacitor, and so is the sheets' extra
 capacitance where they pass over the core's outer ring.
@@ -146,17 +147,17 @@ capacitance to sub against the hand figure above and its inductance within
 3 % of the bars' self inductances and their filament mutuals by quadrature.
 
 Together the OUTP and OUTN leads add 0.0465 nH in series, and their
-horizontal bars run under the coil's bottom turns against the current there,
-which takes 0.0729 nH off the coil. The segment sum from pin to pin is
-3.934 nH against 3.960 nH at the coil's terminals, and the lead's
+horizontal bars run just below the coil's bottom turns against the current
+there, which takes 0.0729 nH off the coil. The segment sum from pin to pin
+is 3.934 nH against 3.960 nH at the coil's terminals, and the leads'
 capacitance to sub lowers the self-resonance from 5.20 GHz to 5.14 GHz at
-tt.
+tt (doc/inductor_figures.rst).
 
 Band and swing with the leads
 -----------------------------
 
 Every row of the specification holds with the leads in place, in
-``signoff run signoff/vco.toml`` on the tree of this change (the core's
+``signoff run signoff/vco.toml`` on the tree that became commit 26fe16e (the core's
 merged extraction with slant_vco_coil between its pins). The tuning bench at
 tt gives:
 
@@ -208,7 +209,7 @@ hold the core open. It runs DRC on the whole assembly in the kit's KLayout
 deck and in Magic's full rules, LVS, PEX and two rows: the assembly's area
 (0.3 mm2 at most) and the swing row of the specification, which
 benches/osc_top.sp measures at the assembly's own pins. In ``signoff run
-signoff/vco_top.toml`` DRC finds nothing but the 540 licon.16 markers on
+signoff/vco_top.toml`` on commit 04c3e12, run by .ci/run, DRC finds nothing but the 540 licon.16 markers on
 the varactor gates that the core carries alone (doc/vco_core.rst, Open
 items), and the area row passes.
 
