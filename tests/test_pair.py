@@ -68,7 +68,7 @@ def test_equal_area_and_mirrored(layout):
 
 
 def test_pair_test_key_pins_and_ring(layout):
-    top = pair_test_key(layout)
+    top, _ = pair_test_key(layout)
     shapes = Shapes(top)
     assert sorted(set(shapes.labels())) == ["OUTN", "OUTP", "VSS"]
     for layer in ("tap", "li", "met1"):

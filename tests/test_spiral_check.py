@@ -15,7 +15,7 @@ OUTER, SECOND = BUILT.rings[0], BUILT.rings[1]
 
 def key(tmp_path, change=None):
     layout = new_layout()
-    top = spiral_test_key(layout)
+    top, _ = spiral_test_key(layout)
     if change:
         change(top)
     path = tmp_path / "key.gds"

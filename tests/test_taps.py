@@ -52,7 +52,7 @@ def test_gate_splits_tap_and_each_side_needs_a_licon(tmp_path):
 
 def test_bank_test_key_passes(tmp_path):
     layout = new_layout()
-    top = bank_test_key(layout)
+    top, _ = bank_test_key(layout)
     path = tmp_path / "bank.gds"
     layout.write(str(path))
     cell, count, missing = uncontacted_taps(path)

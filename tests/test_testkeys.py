@@ -14,7 +14,7 @@ MAKERS = dict(makers())
 @pytest.mark.parametrize("name", PAIR_KEYS)
 def test_pair_key(layout, name):
     sizes = PAIR_KEYS[name]
-    shapes = Shapes(MAKERS[name](layout))
+    shapes = Shapes(MAKERS[name](layout)[0])
     assert layout.top_cell().name == name
     gates = (shapes["poly"] & shapes["diff"]).merged()
     assert gates.count() == 2 * sizes["fingers"] + 2 * sizes["dummies"]
@@ -30,7 +30,7 @@ def test_pair_key(layout, name):
 @pytest.mark.parametrize("name", BANK_KEYS)
 def test_bank_key(layout, name):
     sizes = BANK_KEYS[name]
-    shapes = Shapes(MAKERS[name](layout))
+    shapes = Shapes(MAKERS[name](layout)[0])
     assert layout.top_cell().name == name
     gates = (shapes["poly"] & shapes["tap"] & shapes["nwell"]).merged()
     assert gates.count() == sizes["fingers"]

@@ -31,7 +31,7 @@ def test_gates_joined_and_every_well_piece_contacted(layout):
 
 
 def test_bank_test_key_pins_and_ring(layout):
-    top = bank_test_key(layout)
+    top, _ = bank_test_key(layout)
     shapes = Shapes(top)
     assert shapes.labels() == ["C0", "C1", "VSS"]
     ring = shapes["tap"].not_interacting(shapes["nwell"])

@@ -17,9 +17,9 @@ from pathlib import Path
 import klayout.db as db
 
 from slant.keys import CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, TANK_MIM
-from slant.layout.dnw import dnw_nmos
+from slant.layout.dnw import pair_in_dnw
 from slant.layout.draw import DBU, Box, Canvas, new_layout, stack_fits, via_stack
-from slant.layout.guard_ring import guard_ring, ring_sides
+from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
 from slant.layout.mim import mim_capacitor
 from slant.layout.mirror import current_mirror
 from slant.layout.pair import cross_coupled_pair
@@ -45,6 +45,8 @@ class CorePlan:
     pins: dict = field(default_factory=dict)      # net -> (metal, box)
     tank: dict = field(default_factory=dict)      # net -> the boxes that carry its current, by name
     outer: Box = None
+    rings: list = field(default_factory=list)     # every guard ring, as placed
+    dnw: object = None                            # the pair's deep n-well block, as placed
 
 
 def _moved(box, dx, dy, flip=False):
@@ -73,25 +75,12 @@ def _bank_in_ring(layout, name):
     return cell, bank_plan, inner
 
 
-def _pair_in_dnw(layout, name):
-    pair, pair_plan = cross_coupled_pair(layout, name=f"{name}_pair", **CORE_PAIR)
-    block, block_plan = dnw_nmos(layout, [(pair, 0.0, 0.0)], name=name)
-
-    # sources out to both sides of the p-well tap ring
-    source = pair_plan.buses["VSS"]
-    left, right = ring_sides(block_plan.tap_inner, block_plan.sizes.tap_width)[2:]
-    block.rect("met2", Box(left.x0, source.y0, right.x1, source.y1))
-    for side in (left, right):
-        _via1_column(block, Box(side.x0, source.y0, side.x1, source.y1))
-    return block, block_plan, pair_plan
-
-
 def vco_core(layout, name="slant_vco_core"):
     """Draw the core; returns the canvas and its plan."""
     top = Canvas(layout, name)
     plan = CorePlan()
 
-    dnw, dnw_plan, pair_plan = _pair_in_dnw(layout, f"{name}_dnw")
+    dnw, dnw_plan, pair_plan = pair_in_dnw(layout, f"{name}_dnw", **CORE_PAIR)
     decoupling, decoupling_plan = mim_capacitor(layout, name=f"{name}_decoupling", **CT_MIM)
     mirror, mirror_plan = current_mirror(layout, name=f"{name}_mirror", **CORE_MIRROR)
     tank, tank_plan = mim_capacitor(layout, name=f"{name}_tank", **TANK_MIM)
@@ -131,6 +120,11 @@ def vco_core(layout, name="slant_vco_core"):
         _place(top, tank, *side["tank_at"])
 
     plan.blocks.update(dnw=dnw_placed, decoupling=decoupling_placed, mirror=mirror_placed)
+    plan.dnw = dnw_plan.moved(*dnw_at)
+    plan.rings += plan.dnw.rings + [ring.moved(*mirror_at) for ring in mirror_plan.rings]
+    bank_ring = ring_record("bank", "p", bank_inner, RING_WIDTH, bank_inner.grow(-BANK_MARGIN))
+    for net, side in sides.items():
+        plan.rings.append(bank_ring.moved(*side["bank_at"], flip=side["flip"]).renamed(f"bank_{net.lower()}"))
 
     # outer p+ guard ring
     contents = top.bbox()
@@ -138,6 +132,7 @@ def vco_core(layout, name="slant_vco_core"):
     top.place(guard_ring(layout, outer_inner, "p", RING_WIDTH, "VSS", name=f"{name}_ring"))
     outer_sides = dict(zip(("top", "bottom", "left", "right"), ring_sides(outer_inner, RING_WIDTH)))
     plan.outer = outer_inner.grow(RING_WIDTH)
+    plan.rings.insert(0, ring_record("outer", "p", outer_inner, RING_WIDTH, contents))
 
     # tank nodes on met4: pair drain bus, bank gate spine, tank top plate
     for net, side in sides.items():

@@ -5,11 +5,14 @@ n-well reaches dnw_margin beyond that ring, and an n-well ring over its edge
 carries an n+ tap ring at VDD.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from functools import reduce
 
+import klayout.db as db
+
 from slant.layout.draw import Box, Canvas
-from slant.layout.guard_ring import guard_ring, ring_sides
+from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
+from slant.layout.pair import cross_coupled_pair
 from slant.sizes import DnwSizes
 from slant.tech import snap, snap_down, value
 
@@ -25,6 +28,20 @@ class DnwPlan:
     ring_inner: Box     # n-well ring
     ring_outer: Box
     pins: dict          # net -> met1 pin box
+    ntap_inner: Box = None   # n+ tap ring along the middle of the n-well ring
+    gates: int = 0           # nfet gates placed in the p-well
+    rings: list = field(default_factory=list)
+
+    def moved(self, dx, dy, flip=False):
+        """The plan of the block placed at (dx, dy), mirrored left to right first if flip."""
+        def move(box):
+            if flip:
+                box = Box(-box.x1, box.y0, -box.x0, box.y1)
+            return Box(snap(box.x0 + dx), snap(box.y0 + dy), snap(box.x1 + dx), snap(box.y1 + dy))
+        return replace(self, devices=move(self.devices), tap_inner=move(self.tap_inner), dnwell=move(self.dnwell),
+                       ring_inner=move(self.ring_inner), ring_outer=move(self.ring_outer),
+                       ntap_inner=move(self.ntap_inner), pins={net: move(box) for net, box in self.pins.items()},
+                       rings=[ring.moved(dx, dy, flip) for ring in self.rings])
 
 
 def _snapped(box):
@@ -38,6 +55,12 @@ def _draw_ring(canvas, inner, kind, width, net):
     pin = ring.bbox("met1.pin")
     canvas.layout.delete_cell(ring.cell.cell_index())
     return pin
+
+
+def _gates(device):
+    """Gate regions (poly over diffusion) of a device cell."""
+    region = lambda name: db.Region(device.cell.begin_shapes_rec(device.layer(name)))
+    return (region("poly") & region("diff")).merged().count()
 
 
 def dnw_nmos(layout, devices, dnw_margin=1.16, ring_width=1.43, tap_width=0.5, name="slant_dnw"):
@@ -68,4 +91,27 @@ def dnw_nmos(layout, devices, dnw_margin=1.16, ring_width=1.43, tap_width=0.5, n
     for side in ring_sides(ring_inner, sizes.ring_width):
         canvas.rect("nwell", side)
     pins["VDD"] = _draw_ring(canvas, ntap_inner, "n", sizes.tap_width, "VDD")
-    return canvas, DnwPlan(sizes, devices_box, tap_inner, dnwell, ring_inner, ring_outer, pins)
+
+    # the p-well tap keeps the n-well ring and the deep n-well outside it, and the n+ tap sits inside both
+    rings = [ring_record("pwell_tap", "p", tap_inner, sizes.tap_width, devices_box,
+                         block_layers=("diff", "poly", "nwell", "capm")),
+             ring_record("dnw_ntap", "n", ntap_inner, sizes.tap_width, tap_inner.grow(sizes.tap_width),
+                         block_layers=("diff", "poly", "capm"))]
+    gates = sum(_gates(device) for device, _, _ in devices)
+    return canvas, DnwPlan(sizes, devices_box, tap_inner, dnwell, ring_inner, ring_outer, pins, ntap_inner, gates,
+                           rings)
+
+
+def pair_in_dnw(layout, name="slant_pair_dnw", dnw_margin=1.16, ring_width=1.43, tap_width=0.5, **pair_sizes):
+    """The cross-coupled pair in deep n-well, its sources carried on met2 out to both sides of the p-well tap
+    ring and down onto it; returns the canvas, the block's plan and the pair's plan."""
+    pair, pair_plan = cross_coupled_pair(layout, name=f"{name}_pair", **pair_sizes)
+    block, block_plan = dnw_nmos(layout, [(pair, 0.0, 0.0)], dnw_margin, ring_width, tap_width, name=name)
+
+    source = pair_plan.buses["VSS"]
+    left, right = ring_sides(block_plan.tap_inner, block_plan.sizes.tap_width)[2:]
+    block.rect("met2", Box(left.x0, source.y0, right.x1, source.y1))
+    via = value("via.1a")
+    for side in (left, right):
+        block.cuts("via1", Box(side.x0, source.y0, side.x1, source.y1).grow(-value("via.5a")), via, value("via.2"))
+    return block, block_plan, pair_plan

@@ -1,8 +1,53 @@
 """Closed tap rings: p+ tap at VSS, or n+ tap in n-well at VDD."""
 
+from dataclasses import dataclass, replace
+
 from slant.layout.draw import Box, Canvas
 from slant.sizes import RingSizes
-from slant.tech import value
+from slant.tech import snap, value
+
+# layers of a ring's block that must stay inside its hole; an n ring carries its own n-well
+BLOCK_LAYERS = ("diff", "poly", "nwell", "dnwell", "capm")
+SIDES = ("top", "bottom", "left", "right")
+
+
+@dataclass(frozen=True)
+class Ring:
+    """A guard ring as the generator placed it: the clear box inside it, its width and net, and its block."""
+    name: str
+    kind: str                 # p: p+ tap at VSS; n: n+ tap in n-well at VDD
+    inner: Box
+    width: float
+    net: str
+    block: Box                # what the ring surrounds
+    block_layers: tuple = BLOCK_LAYERS
+
+    @property
+    def outer(self):
+        return self.inner.grow(self.width)
+
+    def sides(self):
+        return dict(zip(SIDES, ring_sides(self.inner, self.width)))
+
+    def moved(self, dx, dy, flip=False):
+        """The ring of a cell placed at (dx, dy), mirrored left to right first if flip."""
+        def move(box):
+            if flip:
+                box = Box(-box.x1, box.y0, -box.x0, box.y1)
+            return Box(snap(box.x0 + dx), snap(box.y0 + dy), snap(box.x1 + dx), snap(box.y1 + dy))
+        return replace(self, inner=move(self.inner), block=move(self.block))
+
+    def renamed(self, name):
+        return replace(self, name=name)
+
+
+def ring_record(name, kind, inner, width, block, net=None, block_layers=None):
+    """The Ring that guard_ring draws with these arguments."""
+    if block_layers is None:
+        block_layers = tuple(layer for layer in BLOCK_LAYERS if not (kind == "n" and layer == "nwell"))
+    snapped = lambda box: Box(snap(box.x0), snap(box.y0), snap(box.x1), snap(box.y1))
+    return Ring(name, kind, snapped(inner), width, net or ("VSS" if kind == "p" else "VDD"), snapped(block),
+                block_layers)
 
 
 def ring_sides(inner, width):

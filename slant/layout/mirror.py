@@ -8,7 +8,7 @@ and the diode's drain columns run up into that strap.
 from dataclasses import dataclass, field
 
 from slant.layout.draw import Box, Canvas, contact_column
-from slant.layout.guard_ring import guard_ring, ring_sides
+from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
 from slant.layout.pair import COLUMN_METAL, GAP, column_centres, vertical_levels
 from slant.sizes import MirrorSizes
 from slant.tech import snap, value
@@ -48,6 +48,7 @@ class MirrorPlan:
     ring_inner: Box = None
     ring_outer: Box = None
     pins: dict = field(default_factory=dict)     # net -> pin box
+    rings: list = field(default_factory=list)
 
 
 def _snapped(box):
@@ -196,6 +197,7 @@ def current_mirror(layout, finger_width=10.0, length=1.0, diode_fingers=8, ratio
     ring = guard_ring(layout, inner, "n", RING_WIDTH, "VDD", name=f"{name}_ring")
     canvas.place(ring)
     mirror.ring_inner, mirror.ring_outer = inner, _snapped(inner.grow(RING_WIDTH))
+    mirror.rings.append(ring_record("mirror", "n", inner, RING_WIDTH, inner.grow(-RING_MARGIN)))
 
     # Magic wants every p+ diffusion within 15 um of an n+ tap (LU.3), which the ring alone
     # misses in the middle rows, so a well tie runs between each pair of rows, joined to the ring on met1

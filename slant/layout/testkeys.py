@@ -4,12 +4,13 @@
 """
 
 import sys
+from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
 
 from slant.keys import BANK, BANK_KEYS, PAIR, PAIR_KEYS, SHIELD, SHIELD_MARGIN, SPIRAL
 from slant.layout.draw import Box, Canvas, new_layout
-from slant.layout.guard_ring import guard_ring, ring_sides
+from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
 from slant.layout.pair import cross_coupled_pair
 from slant.layout.shield import ground_shield, under
 from slant.layout.spiral import octagonal_spiral
@@ -21,10 +22,20 @@ RING_WIDTH = 0.5
 RING_MARGIN = 1.0
 
 
-def _ring_around(layout, top, contents, margin=RING_MARGIN):
-    inner = contents.bbox().grow(margin)
+@dataclass
+class KeyPlan:
+    rings: list = field(default_factory=list)    # every guard ring, as placed
+    dnw: object = None                           # a deep n-well block, as placed
+
+
+def _ring_around(layout, top, contents, margin=RING_MARGIN, plan=None):
+    """The outer p+ ring around what the key holds so far; records it in plan."""
+    block = contents.bbox()
+    inner = block.grow(margin)
     ring = guard_ring(layout, inner, "p", RING_WIDTH, "VSS", name=f"{top.name}_ring")
     top.place(ring)
+    if plan is not None:
+        plan.rings.insert(0, ring_record("outer", "p", inner, RING_WIDTH, block))
     return inner
 
 
@@ -39,23 +50,23 @@ def _tie_to_ring(top, inner, y0, y1):
 
 
 def pair_test_key(layout, name="slant_pair_tk", **sizes):
-    top = Canvas(layout, name)
+    top, plan = Canvas(layout, name), KeyPlan()
     pair, layout_plan = cross_coupled_pair(layout, name=f"{name}_pair", **(PAIR | sizes))
     top.place(pair)
-    inner = _ring_around(layout, top, pair)
+    inner = _ring_around(layout, top, pair, plan=plan)
     source = layout_plan.buses["VSS"]
     _tie_to_ring(top, inner, source.y0, source.y1)
     top.cell.flatten(True)
-    return top
+    return top, plan
 
 
 def bank_test_key(layout, name="slant_varbank_tk", **sizes):
-    top = Canvas(layout, name)
+    top, plan = Canvas(layout, name), KeyPlan()
     bank, _ = varactor_bank(layout, name=f"{name}_bank", **(BANK | sizes))
     top.place(bank)
-    _ring_around(layout, top, bank)
+    _ring_around(layout, top, bank, plan=plan)
     top.cell.flatten(True)
-    return top
+    return top, plan
 
 
 def spiral_test_key(layout, name="slant_spiral_tk", **sizes):
@@ -68,11 +79,11 @@ def spiral_test_key(layout, name="slant_spiral_tk", **sizes):
     top.place(shield)
     top.place(spiral)
     top.cell.flatten(True)
-    return top
+    return top, KeyPlan()
 
 
 def makers():
-    """Every test key: (cell name, function drawing it on a layout)."""
+    """Every test key: (cell name, function drawing it on a layout and returning its canvas and KeyPlan)."""
     keys = [(name, partial(pair_test_key, name=name, **sizes)) for name, sizes in PAIR_KEYS.items()]
     keys += [(name, partial(bank_test_key, name=name, **sizes)) for name, sizes in BANK_KEYS.items()]
     return keys + [("slant_spiral_tk", spiral_test_key)]
