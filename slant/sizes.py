@@ -235,6 +235,9 @@ DNW_RING = Rule("slant.dnw.1", round(rule("nwell.5a").value + rule("nwell.6").va
 DNW_MARGIN = Rule("slant.dnw.2", round(rule("nwell.6").value + rule("difftap.11").value, 6),
                   "deep n-well margin beyond the p+ tap ring at least nwell.6 plus difftap.11, "
                   "so that the n-well ring inside the edge clears the tap")
+DNW_TIE = Rule("slant.dnw.3", round(rule("via.1a").value + 2 * rule("via.5a").value, 6),
+               "p-well tap ring at least one via.1a cut with via.5a of met1 on both sides, "
+               "since the source tie and the bridge to the outer ring land on it through via1")
 
 
 @dataclass(frozen=True)
@@ -247,6 +250,7 @@ class DnwSizes:
         for name in ("dnw_margin", "ring_width", "tap_width"):
             _length(name, getattr(self, name))
         _at_least("tap_width", self.tap_width, RING_WIDTH)
+        _at_least("tap_width", self.tap_width, DNW_TIE)
         _at_least("dnw_margin", self.dnw_margin, DNW_MARGIN)
         _at_least("ring_width", self.ring_width, DNW_RING)
         if self.ring_width < self.tap_width + 2 * rule("difftap.10").value - 1e-9:

@@ -3,10 +3,11 @@ import inspect
 import klayout.db as db
 import pytest
 
-from slant.layout.dnw import dnw_nmos
+from slant.layout.dnw import dnw_nmos, pair_in_dnw
 from slant.layout.draw import Box, Canvas
+from slant.layout.guard_ring import ring_sides
 from slant.layout.pair import cross_coupled_pair
-from slant.sizes import DNW_MARGIN, DNW_RING, SizeError
+from slant.sizes import DNW_MARGIN, DNW_RING, DNW_TIE, DnwSizes, SizeError
 from slant.tech import RuleError, value
 
 from conftest import Shapes, closed_ring
@@ -88,6 +89,7 @@ def test_defaults_are_the_least_clean_values():
     (dict(dnw_margin=1.155), r"slant\.dnw\.2"),
     (dict(tap_width=1.2), r"difftap\.10"),
     (dict(tap_width=0.28), r"slant\.ring\.1"),
+    (dict(tap_width=0.315), r"slant\.dnw\.3"),
 ])
 def test_refused(layout, sizes, rule):
     pair, _ = cross_coupled_pair(layout, finger_width=1.0, fingers=4)
@@ -95,6 +97,24 @@ def test_refused(layout, sizes, rule):
     with pytest.raises(RuleError, match=rule):
         dnw_nmos(layout, [(pair, 0.0, 0.0)], **sizes)
     assert layout.cells() == cells
+
+
+def test_source_tie_at_the_least_tap_width(layout):
+    assert DNW_TIE.value == pytest.approx(value("via.1a") + 2 * value("via.5a"))
+    with pytest.raises(RuleError, match=r"slant\.dnw\.3") as refused:
+        DnwSizes(DNW_MARGIN.value, DNW_RING.value, 0.315)
+    assert "via.1a" in str(refused.value) and "via.5a" in str(refused.value)
+    with pytest.raises(RuleError, match=r"slant\.dnw\.3"):
+        pair_in_dnw(layout, name="narrow", finger_width=1.0, fingers=4, tap_width=0.31)
+
+    canvas, plan, _ = pair_in_dnw(layout, finger_width=1.0, fingers=4, tap_width=0.32)
+    shapes = Shapes(canvas)
+    enclosure = um(layout, value("via.5a"))
+    for side in ring_sides(plan.tap_inner, plan.sizes.tap_width)[2:]:
+        cuts = shapes["via1"] & region(layout, side)
+        assert not cuts.is_empty()
+        assert (cuts.sized(enclosure) - shapes["met1"]).is_empty()
+        assert (cuts.sized(enclosure) - shapes["met2"]).is_empty()
 
 
 def test_garbled_and_wrong_devices(layout):
