@@ -6,7 +6,8 @@ HDL_PY := $(HDL_VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml signoff/vco_top.toml
 KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pair_l1_tk.gds \
 	slant_varbank_tk.gds slant_varbank_min_tk.gds slant_varbank_w5p94_tk.gds slant_varbank_w5p04_tk.gds \
-	slant_varbank_hvt_tk.gds slant_vco_core.gds)
+	slant_varbank_hvt_tk.gds slant_ring_n_tk.gds slant_mirror_tk.gds slant_dnw_tk.gds slant_mim_tk.gds \
+	slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
 .PHONY: all layout netlists merged extracted cells figures varactors floorplan imbalance-study check signoff test clean

@@ -21,6 +21,14 @@ BANK_KEYS = {
     "slant_varbank_hvt_tk": dict(BANK, flavour="hvt"),
 }
 
+# the n-type guard ring and the deep n-well block round the smallest pair; the block, the mirror and the MIM
+# capacitor at sizes that the core does not use
+RING_N_PAIR = PAIR_KEYS["slant_pair_min_tk"]
+DNW_PAIR = PAIR_KEYS["slant_pair_min_tk"]
+DNW_KEY = dict(dnw_margin=2.0, ring_width=2.0, tap_width=0.32)
+MIRROR_KEY = dict(finger_width=5.0, length=1.5, diode_fingers=4, ratio=8, rows=2, dummies=1)
+MIM_KEY = dict(width=10.0, length=20.0)
+
 # the VCO core
 CORE_PAIR = dict(finger_width=5.0, length=0.15, fingers=12, dummies=1)
 CORE_BANK = dict(BANK, fingers=270, rows=10)

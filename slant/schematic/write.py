@@ -13,7 +13,8 @@ from pathlib import Path
 
 import hdl21 as h
 
-from slant.keys import BANK_KEYS, CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, PAIR_KEYS, TANK_MIM
+from slant.keys import (BANK_KEYS, CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, DNW_PAIR, MIM_KEY, MIRROR_KEY,
+                        PAIR_KEYS, RING_N_PAIR, TANK_MIM)
 from slant.schematic.primitives import cross_coupled_pair, current_mirror, mim_capacitor, varactor_bank
 from slant.sizes import BankSizes, MimSizes, MirrorSizes, PairSizes
 
@@ -33,6 +34,31 @@ def bank_test_key(name):
     module.C0, module.C1, module.VSS = h.Port(), h.Port(), h.Port()
     bank = varactor_bank(BankSizes(**BANK_KEYS[name]), name=f"{name}_bank")
     module.bank = bank(C0=module.C0, C1=module.C1, VSS=module.VSS)
+    return module
+
+
+def supplied_pair_key(name, sizes):
+    """The pair with a VDD port for the n-well ring round it, which carries no device."""
+    module = h.Module(name=name)
+    module.OUTP, module.OUTN, module.VSS, module.VDD = h.Port(), h.Port(), h.Port(), h.Port()
+    pair = cross_coupled_pair(PairSizes(**sizes), name=f"{name}_pair")
+    module.pair = pair(OUTP=module.OUTP, OUTN=module.OUTN, VSS=module.VSS)
+    return module
+
+
+def mirror_test_key():
+    module = h.Module(name="slant_mirror_tk")
+    module.VDD, module.IREF, module.OUT, module.VSS = h.Port(), h.Port(), h.Port(), h.Port()
+    mirror = current_mirror(MirrorSizes(**MIRROR_KEY), name="slant_mirror_tk_mirror")
+    module.mirror = mirror(VDD=module.VDD, IREF=module.IREF, OUT=module.OUT)
+    return module
+
+
+def mim_test_key():
+    module = h.Module(name="slant_mim_tk")
+    module.TOP, module.BOT, module.VSS = h.Port(), h.Port(), h.Port()
+    capacitor = mim_capacitor(MimSizes(**MIM_KEY), name="slant_mim_tk_cap")
+    module.cap = capacitor(TOP=module.TOP, BOT=module.BOT)
     return module
 
 
@@ -84,6 +110,10 @@ def vco():
 
 CELLS = {name: partial(pair_test_key, name) for name in PAIR_KEYS}
 CELLS |= {name: partial(bank_test_key, name) for name in BANK_KEYS}
+CELLS |= {"slant_ring_n_tk": partial(supplied_pair_key, "slant_ring_n_tk", RING_N_PAIR),
+          "slant_mirror_tk": mirror_test_key,
+          "slant_dnw_tk": partial(supplied_pair_key, "slant_dnw_tk", DNW_PAIR),
+          "slant_mim_tk": mim_test_key}
 CELLS |= {"slant_spiral_tk": spiral_test_key, "slant_vco_core": vco_core, "slant_vco": vco}
 
 
