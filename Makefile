@@ -77,6 +77,7 @@ imbalance-study: layout merged check
 
 check: layout merged
 	$(PY) -m slant.checks.taps $(KEYS)
+	$(PY) -m slant.checks.rings $(KEYS) build/gds/slant_vco.gds
 	$(PY) -m slant.checks.spiral $(SPIRAL_KEY)
 	$(PY) -m slant.checks.assembly build/gds/slant_vco.gds
 	$(PY) -m slant.checks.coil signoff/spiral.toml cells/slant_spiral.spice
