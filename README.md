@@ -13,11 +13,11 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | current_mirror | a pfet_01v8_lvt diode and current source of L = 1 um or more in rows, in one n-well inside an n+ ring at VDD |
 | mim_capacitor | a cap_mim_m3_1 with its top plate on met4 and its met3 bottom plate contacted to a met2 frame all round |
 
-The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The guard rings and the deep n-well, and the check that holds them on the layout, are described in doc/isolation.rst. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
-Two commands cover the project, and two more renew the varactor figures and the assembly's picture.
+Two commands cover the project, and three more renew the varactor figures, the assembly's picture and the ring table.
 
 | Command | Does |
 |---|---|
@@ -25,12 +25,13 @@ Two commands cover the project, and two more renew the varactor figures and the 
 | `make test` | builds the same, runs the unit tests, then `signoff run` whole on every configuration |
 | `make varactors` | writes the varactor tables and plots of doc/varactors.rst from the last signoff run on signoff/primitives.toml |
 | `make floorplan` | draws the floorplan picture of doc/vco.rst from the assembly's GDS |
+| `make rings-table` | writes the ring and deep n-well table of doc/isolation.rst from the ring check on the core and the assembly |
 
 The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`, and the spiral model and doc/inductor_figures.rst by `slant/inductor.py`. After a change, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | test keys of the cross-coupled pair and the varactor bank, each inside its p+ ring: the 8-finger pair and the 170-finger bank that its rows measure, the smallest of each that slant/sizes.py accepts, a pair of L = 1 um, two banks of wide fingers and the 170-finger bank in cap_var_hvt (sizes in slant/keys.py), with the series R-C bench on every bank |
+| signoff/primitives.toml | test keys of the primitives, each inside an outer p+ ring: the 8-finger pair and the 170-finger bank that its rows measure, the smallest of each that slant/sizes.py accepts, a pair of L = 1 um, two banks of wide fingers, the 170-finger bank in cap_var_hvt, the pair inside a p+ and an n+ ring, the current mirror, the pair in deep n-well and a MIM capacitor, the last three at sizes other than the core's (sizes in slant/keys.py), with the series R-C bench on every bank |
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
 | signoff/vco_top.toml | slant_vco, the whole assembly, in DRC, LVS and PEX and against its area row; the coil's LVS and PEX stand as 'tool:' rows, with the own assembly check in their place |
@@ -62,9 +63,9 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | slant/wiring.py | the resistance of the core's tank straps, from the drawn layout (`python -m slant.wiring` prints each side's at 27 C and 125 C) |
 | slant/startup.py | the startup figure, read from the startup bench's waveform |
 | slant/analysis/ | the varactors' series R-C from two-port S-parameters, and its tables and plots, and the floorplan picture of slant_vco |
-| slant/checks/ | the project's own checks, where signoff cannot judge a part |
+| slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the spiral, the assembly, the coil's rows and the imbalance |
 | cells/ | generated schematics |
 | benches/ | ngspice decks: osc, startup, tuning and pushing of the core, and the test keys' benches |
-| tests/faults/ | the patches that plant the faults of signoff/vco.toml |
+| tests/faults/ | the patches and scripts that plant the faults of signoff/vco.toml |
 | signoff/ | signoff configurations, the locked specification and the list of open items |
 | doc/ | design notes and the design review |
