@@ -18,11 +18,10 @@ import klayout.db as db
 
 from slant.keys import CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, TANK_MIM
 from slant.layout.dnw import pair_in_dnw
-from slant.layout.draw import DBU, Box, Canvas, new_layout, stack_fits, via_stack
+from slant.layout.draw import DBU, Box, Canvas, new_layout, stack_fits, via1_column, via_stack
 from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
 from slant.layout.mim import mim_capacitor
 from slant.layout.mirror import current_mirror
-from slant.layout.pair import cross_coupled_pair
 from slant.layout.varactor import varactor_bank
 from slant.tech import snap, snap_down, value
 
@@ -59,11 +58,6 @@ def _moved(box, dx, dy, flip=False):
 def _place(top, canvas, dx, dy, flip=False):
     trans = db.Trans(db.Trans.M90 if flip else db.Trans.R0, round(dx / DBU), round(dy / DBU))
     top.cell.insert(db.CellInstArray(canvas.cell.cell_index(), trans))
-
-
-def _via1_column(canvas, box):
-    via = value("via.1a")
-    canvas.cuts("via1", box.grow(-value("via.5a")), via, value("via.2"))
 
 
 def _bank_in_ring(layout, name):
@@ -189,11 +183,11 @@ def vco_core(layout, name="slant_vco_core"):
         if sign < 0:
             top.rect("met2", Box(outer.x0, frame.cy - RAIL / 2, frame.x0 + 0.4, frame.cy + RAIL / 2))
             top.rect("met1", Box(outer.x0, bank_ring.cy - RAIL / 2, bank_ring.x0 + RING_WIDTH, bank_ring.cy + RAIL / 2))
-            _via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
+            via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
         else:
             top.rect("met2", Box(frame.x1 - 0.4, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
             top.rect("met1", Box(bank_ring.x1 - RING_WIDTH, bank_ring.cy - RAIL / 2, outer.x1, bank_ring.cy + RAIL / 2))
-            _via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
+            via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
         side["bank_ring"] = bank_ring
 
     # VTUNE rail under the pair
@@ -209,8 +203,8 @@ def vco_core(layout, name="slant_vco_core"):
     bottom = outer_sides["bottom"]
     bridge = Box(-RAIL / 2, bottom.y0, RAIL / 2, tap_bottom.y1)
     top.rect("met2", bridge)
-    _via1_column(top, Box(bridge.x0, tap_bottom.y0, bridge.x1, tap_bottom.y1))
-    _via1_column(top, Box(bridge.x0, bottom.y0, bridge.x1, bottom.y1))
+    via1_column(top, Box(bridge.x0, tap_bottom.y0, bridge.x1, tap_bottom.y1))
+    via1_column(top, Box(bridge.x0, bottom.y0, bridge.x1, bottom.y1))
     plan.pins["VSS"] = ("met1", Box(bottom.x0 + 2, bottom.y0, bottom.x0 + 2 + PIN, bottom.y1))
 
     # decoupling capacitor bottom plate to the OUTP bank ring
@@ -219,7 +213,7 @@ def vco_core(layout, name="slant_vco_core"):
     link_y = (max(frame.y0, bank_ring.y0) + min(frame.y1, bank_ring.y1)) / 2
     link = Box(bank_ring.x1 - RING_WIDTH, snap(link_y - RAIL / 2), frame.x0 + 0.4, snap(link_y + RAIL / 2))
     top.rect("met2", link)
-    _via1_column(top, Box(bank_ring.x1 - RING_WIDTH, link.y0, bank_ring.x1, link.y1))
+    via1_column(top, Box(bank_ring.x1 - RING_WIDTH, link.y0, bank_ring.x1, link.y1))
 
     # VDD: the n-well ring of the pair up to the mirror's ring, on met1 under the decoupling capacitor
     # the n+ tap and its met1 run along the middle of the n-well ring

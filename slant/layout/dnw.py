@@ -10,7 +10,7 @@ from functools import reduce
 
 import klayout.db as db
 
-from slant.layout.draw import Box, Canvas
+from slant.layout.draw import Box, Canvas, via1_column
 from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
 from slant.layout.pair import cross_coupled_pair
 from slant.sizes import DnwSizes
@@ -111,7 +111,6 @@ def pair_in_dnw(layout, name="slant_pair_dnw", dnw_margin=1.16, ring_width=1.43,
     source = pair_plan.buses["VSS"]
     left, right = ring_sides(block_plan.tap_inner, block_plan.sizes.tap_width)[2:]
     block.rect("met2", Box(left.x0, source.y0, right.x1, source.y1))
-    via = value("via.1a")
     for side in (left, right):
-        block.cuts("via1", Box(side.x0, source.y0, side.x1, source.y1).grow(-value("via.5a")), via, value("via.2"))
+        via1_column(block, Box(side.x0, source.y0, side.x1, source.y1))
     return block, block_plan, pair_plan

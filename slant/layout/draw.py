@@ -136,6 +136,11 @@ def contact_column(canvas, x, y0, y1, metal_y0, metal_y1, metal_width):
     canvas.rect("met1", Box(x - metal_width / 2, metal_y0, x + metal_width / 2, metal_y1))
 
 
+def via1_column(canvas, box):
+    """via1 cuts over box, kept via.5a inside it on every side, where met1 and met2 both cover box."""
+    return canvas.cuts("via1", box.grow(-value("via.5a")), value("via.1a"), value("via.2"))
+
+
 # cut, size, spacing and the enclosure that both metals keep on every side
 VIA_LEVELS = [
     ("met1", "met2", "via", value("via.1a"), value("via.2"), max(value("via.5a"), value("m2.5"))),

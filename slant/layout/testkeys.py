@@ -11,7 +11,7 @@ from pathlib import Path
 from slant.keys import (BANK, BANK_KEYS, DNW_KEY, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR, PAIR_KEYS, RING_N_PAIR, SHIELD,
                         SHIELD_MARGIN, SPIRAL)
 from slant.layout.dnw import pair_in_dnw
-from slant.layout.draw import Box, Canvas, new_layout
+from slant.layout.draw import Box, Canvas, new_layout, via1_column
 from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
 from slant.layout.mim import mim_capacitor
 from slant.layout.mirror import current_mirror
@@ -55,17 +55,13 @@ def _tie_to_ring(top, inner, y0, y1):
                  via, value("via.2"))
 
 
-def _via1_column(top, box):
-    top.cuts("via1", box.grow(-value("via.5a")), value("via.1a"), value("via.2"))
-
-
 def _bridge(top, inner, width, outer_inner):
     """A met2 bridge from the bottom side of an inner p+ ring down to the outer ring, with via1 on both."""
     tap = ring_sides(inner, width)[1]
     bottom = ring_sides(outer_inner, RING_WIDTH)[1]
     bridge = top.rect("met2", Box(snap(tap.cx - BRIDGE / 2), bottom.y0, snap(tap.cx + BRIDGE / 2), tap.y1))
     for side in (tap, bottom):
-        _via1_column(top, Box(bridge.x0, side.y0, bridge.x1, side.y1))
+        via1_column(top, Box(bridge.x0, side.y0, bridge.x1, side.y1))
 
 
 def _place_at_origin(top, canvas):
