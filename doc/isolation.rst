@@ -172,9 +172,9 @@ as a negative overlap. A check that cannot read its layout, or a cell that
 no generator of the project draws, is an error and fails ``make check``.
 
 The tables below were written by ``make rings-table``, which runs the check
-on build/gds/slant_vco_core.gds and build/gds/slant_vco.gds, on commit
-3fc1881 (the layouts have not changed since 4ae2ad2). The assembly's
-figures equal the core's, since it places the core unchanged.
+on build/gds/slant_vco_core.gds and build/gds/slant_vco.gds, with the code
+of commit 7217624 (the layouts have not changed since 4ae2ad2). The
+assembly's figures equal the core's, since it places the core unchanged.
 
 .. include:: isolation_rings.rst
 
