@@ -1,65 +1,22 @@
 import tomllib
 
-import klayout.db as db
 import pytest
 
 from conftest import ROOT, Shapes, closed_ring
+from slant.checks.rings import findings
 from slant.keys import BANK_KEYS, DNW_KEY, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR_KEYS, RING_N_PAIR
 from slant.layout.testkeys import bank_test_key, makers, pair_test_key
-from slant.tech import LAYERS, RuleError, value
+from slant.tech import RuleError, value
 from test_netlists import cards
 
 MAKERS = dict(makers())
-CONNECTED = ["tap", "licon", "li", "mcon", "met1", "via1", "met2"]
 
 
-def box_region(layout, box):
-    return db.Region(db.Box(*(round(x / layout.dbu) for x in (box.x0, box.y0, box.x1, box.y1))))
-
-
-def check_rings(canvas, plan):
-    """Each recorded ring drawn closed in tap and met1, of its kind, with its block inside the hole."""
-    layout, shapes = canvas.layout, Shapes(canvas)
-    for ring in plan.rings:
-        inner = box_region(layout, ring.inner)
-        frame = box_region(layout, ring.outer) - inner
-        tap = shapes["tap"] & frame
-        assert closed_ring(tap) and (frame - tap).is_empty(), ring.name
-        assert closed_ring(shapes["met1"] & frame), ring.name
-        if ring.kind == "n":
-            assert (tap - shapes["nwell"]).is_empty(), ring.name
-        else:
-            assert (tap & shapes["nwell"]).is_empty(), ring.name
-        block = box_region(layout, ring.block)
-        assert (block - inner).is_empty(), ring.name
-        for layer in ring.block_layers:
-            assert (shapes[layer].interacting(block) - inner).is_empty(), (ring.name, layer)
-
-
-def nets(canvas):
-    """Net of a point on met1, through the taps, contacts and metals up to met2."""
-    layout = canvas.layout
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, canvas.cell, []))
-    layers = [l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in CONNECTED]
-    for below, above in zip(layers, layers[1:]):
-        l2n.connect(below)
-        l2n.connect(below, above)
-    l2n.connect(layers[-1])
-    l2n.extract_netlist()
-    met1 = layers[CONNECTED.index("met1")]
-    return lambda x, y: l2n.probe_net(met1, db.DPoint(x, y)).cluster_id
-
-
-def ring_net(probe, ring):
-    left = ring.sides()["left"]
-    return probe(left.cx, left.cy)
-
-
-def met1_labels(canvas):
-    index = canvas.layout.layer(*LAYERS["met1.label"])
-    dbu = canvas.layout.dbu
-    return [(shape.text_string, shape.text_pos.x * dbu, shape.text_pos.y * dbu)
-            for shape in canvas.cell.shapes(index).each() if shape.is_text()]
+def rings_judged(canvas, tmp_path):
+    """What the ring check finds wrong with the key, written as its own GDS."""
+    path = tmp_path / f"{canvas.name}.gds"
+    canvas.layout.write(str(path))
+    return findings(path)[3]
 
 
 def drawn(layout, name):
@@ -102,45 +59,35 @@ def test_bank_key(layout, name):
         assert f"w='{sizes['finger_width']}'" in card and f"l='{sizes['length']}'" in card
 
 
-def test_ring_n_key(layout):
+def test_ring_n_key(layout, tmp_path):
     canvas, plan, shapes = drawn(layout, "slant_ring_n_tk")
     assert [ring.name for ring in plan.rings] == ["outer", "n_ring", "pair_ring"]
     assert [ring.kind for ring in plan.rings] == ["p", "n", "p"]
-    check_rings(canvas, plan)
+    assert rings_judged(canvas, tmp_path) == []
     gates = (shapes["poly"] & shapes["diff"]).merged()
     assert gates.count() == 2 * RING_N_PAIR["fingers"] + 2 * RING_N_PAIR["dummies"]
     assert sorted(set(shapes.labels())) == ["OUTN", "OUTP", "VDD", "VSS"]
 
-    # p+ taps clear of the n-well, and both p+ rings on one net apart from the n ring
+    # p+ taps clear of the n-well
     ptap = shapes["tap"] - shapes["nwell"]
     assert ptap.separation_check(shapes["nwell"], round(value("difftap.11") / layout.dbu)).is_empty()
-    probe = nets(canvas)
-    outer, n_ring, pair_ring = (ring_net(probe, ring) for ring in plan.rings)
-    assert outer == pair_ring != n_ring
-    for net, x, y in met1_labels(canvas):
-        assert probe(x, y) == (n_ring if net == "VDD" else outer), net
 
 
-def test_mirror_key(layout):
+def test_mirror_key(layout, tmp_path):
     canvas, plan, shapes = drawn(layout, "slant_mirror_tk")
     assert [(ring.name, ring.kind) for ring in plan.rings] == [("outer", "p"), ("mirror", "n")]
-    check_rings(canvas, plan)
+    assert rings_judged(canvas, tmp_path) == []
     pmos = (shapes["poly"] & shapes["diff"] & shapes["psdm"]).merged()
     per_row = MIRROR_KEY["diode_fingers"] // MIRROR_KEY["rows"] * (1 + MIRROR_KEY["ratio"]) + 2 * MIRROR_KEY["dummies"]
     assert pmos.count() == per_row * MIRROR_KEY["rows"]
     assert {gate.bbox().width() for gate in pmos.each()} == {round(MIRROR_KEY["length"] / layout.dbu)}
     assert sorted(set(shapes.labels())) == ["IREF", "OUT", "VDD", "VSS"]
-    probe = nets(canvas)
-    outer, mirror = (ring_net(probe, ring) for ring in plan.rings)
-    assert outer != mirror
-    for net, x, y in met1_labels(canvas):
-        assert probe(x, y) == (mirror if net == "VDD" else outer), net
 
 
-def test_dnw_key(layout):
+def test_dnw_key(layout, tmp_path):
     canvas, plan, shapes = drawn(layout, "slant_dnw_tk")
     assert [(ring.name, ring.kind) for ring in plan.rings] == [("outer", "p"), ("pwell_tap", "p"), ("dnw_ntap", "n")]
-    check_rings(canvas, plan)
+    assert rings_judged(canvas, tmp_path) == []
     assert vars(plan.dnw.sizes) == DNW_KEY
     assert shapes.um(shapes["dnwell"].bbox()) == pytest.approx(
         (plan.dnw.dnwell.x0, plan.dnw.dnwell.y0, plan.dnw.dnwell.x1, plan.dnw.dnwell.y1))
@@ -149,17 +96,11 @@ def test_dnw_key(layout):
     assert (nmos - shapes["dnwell"]).is_empty()
     assert sorted(set(shapes.labels())) == ["OUTN", "OUTP", "VDD", "VSS"]
 
-    probe = nets(canvas)
-    outer, pwell_tap, dnw_ntap = (ring_net(probe, ring) for ring in plan.rings)
-    assert outer == pwell_tap != dnw_ntap
-    for net, x, y in met1_labels(canvas):
-        assert probe(x, y) == (dnw_ntap if net == "VDD" else outer), net
 
-
-def test_mim_key(layout):
+def test_mim_key(layout, tmp_path):
     canvas, plan, shapes = drawn(layout, "slant_mim_tk")
     assert [ring.name for ring in plan.rings] == ["outer"]
-    check_rings(canvas, plan)
+    assert rings_judged(canvas, tmp_path) == []
     (capm,) = shapes["capm"].each()
     assert (capm.bbox().width() * layout.dbu, capm.bbox().height() * layout.dbu) == pytest.approx(
         (MIM_KEY["width"], MIM_KEY["length"]))
