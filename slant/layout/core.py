@@ -12,13 +12,12 @@ met2 bridges between the rings.
 
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from slant.keys import CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, TANK_MIM
 from slant.layout.dnw import pair_in_dnw
-from slant.layout.draw import DBU, Box, Canvas, new_layout, stack_fits, via1_column, via_stack
+from slant.layout.draw import DBU, Box, Canvas, stack_fits, via1_column, via_stack, write_cells
 from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
 from slant.layout.mim import mim_capacitor
 from slant.layout.mirror import current_mirror
@@ -253,14 +252,5 @@ def vco_core(layout, name="slant_vco_core"):
     return top, plan
 
 
-def build(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = new_layout()
-    top, _ = vco_core(layout)
-    layout.write(str(folder / f"{top.name}.gds"))
-    print(f"wrote {folder / top.name}.gds")
-
-
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    write_cells(sys.argv[1] if len(sys.argv) > 1 else "build/gds", [("slant_vco_core", vco_core)])

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 from math import floor
+from pathlib import Path
 
 import klayout.db as db
 
@@ -14,6 +15,17 @@ def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
     return layout
+
+
+def write_cells(folder, makers):
+    """Draw each (name, maker) on a layout of its own and write it to folder/NAME.gds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, maker in makers:
+        layout = new_layout()
+        maker(layout)
+        layout.write(str(folder / f"{name}.gds"))
+        print(f"wrote {folder / name}.gds")
 
 
 @dataclass(frozen=True)

@@ -6,12 +6,11 @@
 import sys
 from dataclasses import dataclass, field
 from functools import partial
-from pathlib import Path
 
 from slant.keys import (BANK, BANK_KEYS, DNW_KEY, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR, PAIR_KEYS, RING_N_PAIR, SHIELD,
                         SHIELD_MARGIN, SPIRAL)
 from slant.layout.dnw import pair_in_dnw
-from slant.layout.draw import Box, Canvas, new_layout, via1_column
+from slant.layout.draw import Box, Canvas, via1_column, write_cells
 from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
 from slant.layout.mim import mim_capacitor
 from slant.layout.mirror import current_mirror
@@ -169,15 +168,5 @@ def makers():
     return keys + [("slant_spiral_tk", spiral_test_key)]
 
 
-def build(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, maker in makers():
-        layout = new_layout()
-        maker(layout)
-        layout.write(str(folder / f"{name}.gds"))
-        print(f"wrote {folder / name}.gds")
-
-
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    write_cells(sys.argv[1] if len(sys.argv) > 1 else "build/gds", makers())

@@ -17,12 +17,10 @@ and the leads are drawn in the top cell.
 
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
-
 
 from slant.keys import SHIELD, SHIELD_MARGIN, SPIRAL
 from slant.layout.core import RING_WIDTH, vco_core
-from slant.layout.draw import Box, Canvas, new_layout, stack_cut_count, via_stack
+from slant.layout.draw import Box, Canvas, new_layout, stack_cut_count, via_stack, write_cells
 from slant.layout.shield import ground_shield, under
 from slant.layout.spiral import Segment, octagonal_spiral
 from slant.sizes import SpiralSizes
@@ -143,14 +141,5 @@ def assembly_plan():
     return vco(new_layout())[1]
 
 
-def build(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = new_layout()
-    top, _ = vco(layout)
-    layout.write(str(folder / f"{top.name}.gds"))
-    print(f"wrote {folder / top.name}.gds")
-
-
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    write_cells(sys.argv[1] if len(sys.argv) > 1 else "build/gds", [("slant_vco", vco)])
