@@ -2,6 +2,8 @@
 * The core starts from its bias point, and a short current pulse into OUTP
 * at 1 ns starts the growth. Everything is read over the last 20 ns of a
 * 100 ns run, where the swing has settled at every corner.
+* The voltages across the devices are read from 1 ns on, from the waveform
+* of every node that the deck writes.
 
 .param vtune=0.6
 .param iref=100u
@@ -18,6 +20,11 @@ ikick vss outp pwl(0 0 1n 0 1.1n 50u 1.2n 0)
 
 .control
 tran 5p 100n 0 5p
+
+* every node, for the device voltages that slant/device_voltages.py reads
+set filetype=binary
+write osc.raw
+
 let vd = v(outp) - v(outn)
 meas tran vd_max max vd from=80n to=100n
 meas tran vd_min min vd from=80n to=100n

@@ -396,6 +396,143 @@ entered first as B.
        2880 um. The goal on iref_pin_low_supply holds at every corner of
        signoff/vco.toml, ss_cold among them.
 
+Review of the study plans
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan gained the isolation test keys and the topology comparison once the
+core met its rows. One review of those plans drew a small isolation key and
+ran short ngspice decks on the kit's models. None of the studies is built
+yet, so each coverage below names the run or test that is to cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 40
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - 14
+     - The isolation keys' source window is shorted to the outer ring
+       through the substrate, and a key with no device cannot pass LVS.
+     - The source window is drawn under 81/53 with parasitics "c", the keys
+       are signed off in signoff/isolation.toml, and an own check finds the
+       windows, wells and rings on distinct labelled nets in place of LVS.
+     - Not built yet. ``signoff run signoff/isolation.toml`` and the own
+       check's tests, pending row slant:study:isolation.
+   * - 15
+     - The bench's bias network sets the isolation trends. A 50 ohm port to
+       0 V leaves the n-well at 0.600 V of an applied 1.2 V, and a 100 nH
+       feed grounds the deep n-well at 0.1 GHz and resonates near 1.3 GHz.
+     - Each port's DC value equals its node's bias or the port is
+       AC-coupled, bias comes through an ideal choke in the bench, and the
+       deep n-well is run floating and decoupled, each figure naming its
+       case.
+     - Not built yet. A test of the well's operating point against the
+       applied bias, and the isolation table, pending row
+       slant:study:isolation.
+   * - 16
+     - A complementary core under a 20:1 pfet source cannot bias at
+       1.14 V. The source is in triode at tt and ss_hot, and at ss, -40 C
+       the stack carries 0.048 mA and does not start.
+     - The study adds ss_cold and the crossing ff, 125 C, 1.14 V, prints
+       each current source's voltage against its saturation voltage, and
+       runs the complementary core without a top source or with a stated
+       other bias.
+     - Not built yet. The topology table at those corners, pending row
+       slant:study:topology.
+   * - 17
+     - The PMOS-only core's varactors sit on the flat side of their curve,
+       since its tank common mode is 0 V, which gives a band of 2.54 to
+       2.61 GHz and about zero tuning gain at mid band.
+     - The varactor gates are AC-coupled through MIM capacitors and biased
+       at the NMOS-only core's common mode through large resistors, and
+       each core's MIM is trimmed to cover 2.35 to 2.55 GHz at tt.
+     - Not built yet. The band column of the topology table, pending row
+       slant:study:topology.
+   * - 18
+     - One noise factor for every core ranks the cores by signal power
+       alone and cannot test the phase-noise claim.
+     - Each core's noise factor comes from its own devices, with the
+       expression and its source stated, and the flicker claim is printed
+       as not tested by the estimate.
+     - Not built yet. The topology table and its manual, pending rows
+       slant:study:topology and slant:stretch:phase_noise.
+   * - 19
+     - ps2nw is not in the continuous model library, and pfet_01v8_lvt has
+       no model below L = 0.35 um.
+     - The isolation deck includes the parasitic model and the corner's
+       nonfet file, checked against 82.1 fF at 0 V and 55.8 fF at 1.2 V for
+       a 20 um by 20 um well at tt, and the PMOS pair refuses L under
+       0.35 um by rule.
+     - Not built yet. A junction test against that hand figure and the
+       PMOS pair's size tests, pending rows slant:study:isolation and
+       slant:study:topology.
+
+Review of the second release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan gained the second release, the complementary core at 1.8 V with a
+switched capacitor bank and an output buffer, and device-voltage rows on
+both cores. One review read the plan, the specification and the design
+basis and worked its cases by hand. No block of the second release is built
+yet, so each coverage below names the rows, fault or run that is to cover
+it, under the locked pending rows vco_cmos:* and vco_cmos_top:*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 40
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - 20
+     - No size of a DC-coupled open-drain buffer meets both output power
+       and buffer current. The swing per side runs from 0.24 V at ss_hot to
+       0.665 V at ff_cold, so a stage sized for -10 dBm at ss_hot draws 11 to
+       15 mA at ff_cold against 6 mA, and without a cascode a load step
+       from 50 to 100 ohm pulls the frequency about 10 MHz.
+     - The buffer is a differential pair with AC-coupled, fixed-biased
+       gates, a tail of about 5 mA mirrored from IREF and a cascode on each
+       drain. The quarter-buffer fault cuts the tail with the pair.
+     - Not built yet. The output_power, buffer_current and load_pull rows
+       of signoff/vco_cmos.toml at every corner, and the quarter-buffer
+       fault.
+   * - 21
+     - The second core's time budget is missed about four times over when
+       each row has a bench of its own, about 100 core-minutes against 30.
+     - The binding rows are held at the two end codes, one osc run at each
+       corner, code and VTUNE point gives start-up, the osc figures and the
+       pushing steps, one VTUNE ramp for each code gives band and gain,
+       each mismatch sample runs both end codes, and the second core's
+       banks stay one instance each.
+     - Not built yet. The whole run timed on 2 cores and recorded under
+       slant:budget:ci_time by the issue that adds the bank.
+   * - 22
+     - The switched bank's off nodes have no valid bias at VDD or VSS. At
+       ff_cold they swing about 0.58 V either way, so VDD takes them to
+       2.47 V and VSS to -0.58 V.
+     - The off level is VMID, a decoupled rail of about 0.9 V inside the
+       core, and on units are pulled to VSS.
+     - Not built yet. The device_v and forward_v rows of
+       signoff/vco_cmos.toml at every corner, codes 0 and 7.
+   * - 23
+     - Five static VTUNE points under-read the tuning gain, reading 0.7 to
+       0.85 of the greatest slope at ss_hot, code 0.
+     - The gain is the greatest slope over 0.1 V windows of a VTUNE ramp,
+       one run for each code and corner, checked once against two static
+       points 50 mV apart.
+     - Not built yet. The tuning_gain row of signoff/vco_cmos.toml and that
+       check.
+   * - 24
+     - A stuck-bit fault on one unit of the top bit may not fail, since
+       f_min at code 7 rises by only about 1.7 %.
+     - The patch ties the top bit's gate net for all four units at the
+       bank's input, so codes 4 to 7 equal codes 0 to 3.
+     - Not built yet. The stuck-bit fault of signoff/vco_cmos.toml, which
+       must fail spec:band_low.
+
 Status
 ~~~~~~
 
@@ -413,8 +550,11 @@ Status
        by signoff in that netlist
      - slant:model:spiral
    * - Open and shorted turns in the assembly check
-     - cases in the spiral key's own check, assembly check not built yet
-     - slant:check:top_assembly
+     - slant/checks/assembly.py, run by ``make check`` on slant_vco, cuts
+       each segment of the coil and each underpass in turn, and
+       tests/test_assembly_check.py fails an open turn, a shorted turn and
+       crossed leads
+     - none
    * - Benches at the crossings
      - not built yet
      - slant:study:crossings

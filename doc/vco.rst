@@ -182,8 +182,12 @@ Against the coil alone (doc/vco_core.rst, Band) the lower edge stays where
 it was and the upper edge falls by 0.5 % to 0.7 %, where the varactors'
 capacitance is least and the leads' share of the tank capacitance is
 largest. tuning_high_lmodel keeps 0.7 % to its limit. The straps'
-inductance, which no bench holds (doc/vco_core.rst, Tank straps), moved the
-upper edge by about 0.2 % on the coil alone, and would leave 2.564 GHz.
+inductance is held by no bench (doc/vco_core.rst, Tank straps). With
+0.0807 nH in series with each trunk, the tuning bench at tt with the leads
+gave 2.5620 GHz at lscale = 1.08 against 2.5689 GHz without it, and 2.6670
+against 2.6746 GHz at lscale = 1. These were ngspice runs outside signoff on
+the one-instance netlist of the tree of commit cff05fc, so the straps'
+inductance leaves 0.5 % to tuning_high_lmodel.
 
 The tuning rows are held at tt only. At ss_hot the same bench gives 2.253
 to 2.674 GHz at lscale = 1, 2.339 to 2.788 GHz at 0.92 and 2.177 to
@@ -218,7 +222,12 @@ signoff refuses the schematic because the coil's model holds inductors,
 which it counts as ideal elements. Through the ``extracted`` route, given
 the merged core and the coil's model as the assembly's netlist (written by
 ``make merged``), it refuses the netlist because an inductor is no kit
-device, and through Magic's own extraction it finds OUTP and OUTN shorted.
+device. With the coil's subcircuit left to the configuration's ``[spice]
+include`` and only its instance in the extracted netlist, the route that
+signoff's help names for inductors, it printed 'xcoil has 4 nodes, and
+slant_vco_coil is not defined' (``signoff run --only pex`` on a copy of
+signoff/vco_top.toml in build/, on the tree of commit cff05fc). Through
+Magic's own extraction it finds OUTP and OUTN shorted.
 A bench runs only on an extracted cell, so the swing row
 gets no value either. These items stand in signoff/pending under 'tool:'
 rows that quote what signoff printed, and the cell cannot be released while

@@ -299,7 +299,9 @@ and runs at a 5 ps maximum step.
    * - osc
      - bias from the start, a 50 uA pulse into OUTP at 1 ns, 100 ns
      - core_ma, swing_vpp, imbalance_pct, f_ghz and iref_v over the last
-       20 ns; f from 40 rising zero crossings after 80 ns
+       20 ns; f from 40 rising zero crossings after 80 ns; device_v and
+       forward_v from 1 ns on, read by ``.venv/bin/python -m
+       slant.device_voltages`` (Device voltages, below)
    * - startup
      - supply up, IREF stepped from 0 to 100 uA at 1 ns, a fixed-seed
        2 uA rms random current into OUTP for the whole 400 ns
@@ -340,6 +342,138 @@ The swing moves with the coil (2.692 against 2.605 Vpp at 1.2 V and 1.08,
 2.058 against 2.132 Vpp at 0.6 V and 0.92), and the banks' large-signal
 capacitance with it, so both cases stand in the test file as listed
 misses.
+
+Device voltages
+---------------
+
+signoff does not check the voltages across devices, so the osc bench prints
+them for the rows device_v and forward_v. The kit's 1.8 V devices have valid
+models for VDS and VGS from 0 to 1.95 V and VBS from +0.3 V to -1.95 V
+(SkyWater SKY130 device details, 1.8V NMOS FET and 1.8V PMOS FET). The deck
+writes the waveform of every node after its run, and the bench's post script
+``.venv/bin/python -m slant.device_voltages`` reads the deck that ran, with
+every netlist it includes outside the kit. It walks the subcircuits down from
+the deck's own instances to each kit transistor and varactor, and names each
+terminal's net as ngspice does (xdut.outp__pair). From 1 ns on, device_v is
+the greatest magnitude of the voltage between any two of a transistor's
+drain, gate, source and body, or between a varactor's gate (c0) and well
+(c1). forward_v is the greatest forward bias of a source or drain junction,
+the body less the terminal for an nfet and the terminal less the body for a
+pfet. A junction whose terminal is on its body's net counts at 0 V. Each
+figure is printed with the device, the terminal pair, their nets and the
+time at which it was found, and the waveform (about 20 MB) is removed once
+read. A device added to the core is covered without an edit, and a net that
+has no waveform, a netlist line that cannot be read or a missing waveform
+fails the run.
+
+The table gives the run of ``signoff run signoff/vco.toml`` on the tree that
+became commit DEVCOMMIT. The pair's nets are its terminals behind the tank
+straps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 14 31 12 22
+
+   * - Corner
+     - VTUNE
+     - device_v
+     - Where
+     - forward_v
+     - Where
+   * - tt
+     - 0 V
+     - 0.977 V
+     - pair drain to source, at 6.2 ns
+     - 0 V
+     - sources on their bodies
+   * - tt
+     - 0.6 V
+     - 1.067 V
+     - pair drain to source, at 7.0 ns
+     - 0 V
+     - sources on their bodies
+   * - tt
+     - 1.2 V
+     - 1.283 V
+     - pair drain to gate, at 9.9 ns
+     - 0.008 V
+     - pair drain under VSS
+   * - ss_hot
+     - 0 V
+     - 0.913 V
+     - pair drain to source, at 8.8 ns
+     - 0 V
+     - sources on their bodies
+   * - ss_hot
+     - 0.6 V
+     - 1.052 V
+     - pair drain to source, at 5.0 ns
+     - 0 V
+     - sources on their bodies
+   * - ss_hot
+     - 1.2 V
+     - 1.120 V
+     - OUTP bank, gate to well, at 5.5 ns
+     - 0 V
+     - sources on their bodies
+   * - ff_cold
+     - 0 V
+     - 1.073 V
+     - pair drain to source, at 9.1 ns
+     - 0 V
+     - sources on their bodies
+   * - ff_cold
+     - 0.6 V
+     - 1.101 V
+     - pair drain to gate, at 9.0 ns
+     - 0.030 V
+     - pair drain under VSS
+   * - ff_cold
+     - 1.2 V
+     - 1.452 V
+     - pair drain to gate, at 11.9 ns
+     - 0.035 V
+     - pair drain under VSS
+   * - ss_cold
+     - 0 V
+     - 1.085 V
+     - pair drain to source, at 5.2 ns
+     - 0 V
+     - sources on their bodies
+   * - ss_cold
+     - 0.6 V
+     - 1.196 V
+     - pair drain to gate, at 6.1 ns
+     - 0.013 V
+     - pair drain under VSS
+   * - ss_cold
+     - 1.2 V
+     - 1.382 V
+     - pair drain to gate, at 9.2 ns
+     - 0.019 V
+     - pair drain under VSS
+
+The worst device voltage is 1.452 V, 0.50 V under the row, between the
+pair's drain and gate at ff_cold with VTUNE = 1.2 V. It falls in the growth
+of the oscillation, 11.9 ns into the run, where the swing overshoots its
+settled value by about 2 mV (that run's deck rerun by ngspice and read from
+80 ns on). The worst forward bias is 0.035 V, 0.27 V under the row, on the pair's
+drain at the same point, where the output dips 38 mV under VSS. Where the
+outputs stay above VSS, the greatest forward bias is the 0 V of the sources
+tied to their bodies.
+
+tests/test_device_voltages.py holds the reader on a case of known voltages
+in tests/cases/device_voltages (written by write_raw.py there): a drain
+1 mV past 1.95 V and a drain 1 mV past 0.3 V of forward bias, the greater of
+two devices named in either order, the sense of an nfet's and a pfet's
+junction, a varactor between its gate and well, the 1 ns start, and a
+missing waveform, a net with no waveform, garbled netlist lines and garbled
+waveforms, which must fail. As a second calculation it runs the osc bench on
+the one-instance core at tt and VTUNE = 1.2 V. Over the bench's window, the
+pair's figure equals ngspice's own measure of the largest drain-to-gate
+difference within 0.1 mV, and the bench's p_max and n_min taken on the
+pair's nets within 1 mV. The mirror's diode and source equal VDD less the
+bench's iref_v within 1 mV.
 
 Simulation netlist
 ------------------

@@ -108,7 +108,11 @@ def figure(log):
 
 def _sample(arguments):
     text, folder = arguments
-    return figure(kit.run(text, folder))
+    log = kit.run(text, folder)
+
+    # the osc bench writes every node for the device voltages, about 20 MB that this check does not read
+    Path(folder, "osc.raw").unlink(missing_ok=True)
+    return figure(log)
 
 
 def judge(values, limit, vtune):

@@ -36,7 +36,7 @@ The Makefile creates two Python environments from pinned requirements. `.venv` h
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
 | signoff/vco_top.toml | slant_vco, the whole assembly, in DRC, LVS and PEX and against its area row; the coil's LVS and PEX stand as 'tool:' rows, with the own assembly check in their place |
 
-signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance, writes each varactor bank as 7 instances of m=39 or 38 so that signoff's mismatch samples draw each bank seven times, keeps every extracted capacitor and adds the resistance of the tank straps from `slant/wiring.py`, into build/merged/slant_vco_core.spice. The same netlist with each bank as one instance, build/merged/one/slant_vco_core.spice, is what the own imbalance check (`slant/checks/imbalance.py`) reads. `python -m slant.analysis.imbalance_study` runs the imbalance row's samples with 1, 5, 7, 10 and 17 groups per bank and writes doc/imbalance_study.rst, .csv and .png. The startup bench writes its waveform, and `slant/startup.py` reads the startup figure from it.
+signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance, writes each varactor bank as 7 instances of m=39 or 38 so that signoff's mismatch samples draw each bank seven times, keeps every extracted capacitor and adds the resistance of the tank straps from `slant/wiring.py`, into build/merged/slant_vco_core.spice. The same netlist with each bank as one instance, build/merged/one/slant_vco_core.spice, is what the own imbalance check (`slant/checks/imbalance.py`) reads. `python -m slant.analysis.imbalance_study` runs the imbalance row's samples with 1, 5, 7, 10 and 17 groups per bank and writes doc/imbalance_study.rst, .csv and .png. The startup bench writes its waveform, and `slant/startup.py` reads the startup figure from it. The osc bench writes the waveform of every node, and `slant/device_voltages.py` reads from it and from the deck's netlist the greatest voltage across any transistor or varactor and the greatest forward bias of any source or drain junction.
 
 ## Tools
 
@@ -62,6 +62,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
 | slant/wiring.py | the resistance of the core's tank straps, from the drawn layout (`python -m slant.wiring` prints each side's at 27 C and 125 C) |
 | slant/startup.py | the startup figure, read from the startup bench's waveform |
+| slant/device_voltages.py | the osc bench's device_v and forward_v, read from the netlist it simulated and the waveform of every node that it writes |
 | slant/analysis/ | the varactors' series R-C from two-port S-parameters, and its tables and plots, and the floorplan picture of slant_vco |
 | slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the spiral, the assembly, the coil's rows and the imbalance |
 | cells/ | generated schematics |
