@@ -366,8 +366,9 @@ read. A device added to the core is covered without an edit, and a net that
 has no waveform, a netlist line that cannot be read or a missing waveform
 fails the run.
 
-The table gives the run of ``signoff run signoff/vco.toml`` on the tree that
-became commit DEVCOMMIT. The pair's nets are its terminals behind the tank
+The table gives the spec of ``signoff run signoff/vco.toml`` in the
+two-core run of .ci/run that signoff/pending records under
+slant:budget:ci_time. The pair's nets are its terminals behind the tank
 straps.
 
 .. list-table::
