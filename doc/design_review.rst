@@ -475,7 +475,7 @@ Review of the second release
 The plan gained the second release, the complementary core at 1.8 V with a
 switched capacitor bank and an output buffer, and device-voltage rows on
 both cores. One review read the plan, the specification and the design
-basis and worked its cases by hand. No block of the second release is built
+basis, and its cases were worked from them without simulation. No block of the second release is built
 yet, so each coverage below names the rows, fault or run that is to cover
 it, under the locked pending rows vco_cmos:* and vco_cmos_top:*.
 

@@ -95,11 +95,21 @@ def _element(words, where):
     return None
 
 
+def _contents(subcircuit):
+    return subcircuit.ports, [(element.name, element.nets, element.model) for element in subcircuit.elements]
+
+
 def read_netlist(deck):
     """The top-level elements and the subcircuits of a deck and of every file it includes outside the kit."""
     deck = Path(deck)
     top, subcircuits = [], {}
     kit = kit_root()
+
+    # a cell may come both from a configuration's include and from the cells signoff writes
+    def defined(subcircuit, where):
+        known = subcircuits.setdefault(subcircuit.name, subcircuit)
+        if _contents(known) != _contents(subcircuit):
+            raise VoltageError(f"{where}: subcircuit {subcircuit.name} is defined twice, differently")
 
     def read(path, seen):
         path = path.resolve()
@@ -134,12 +144,10 @@ def read_netlist(deck):
                     raise VoltageError(f"{where}: a subcircuit with no name")
                 ports = tuple(word.lower() for word in words[2:] if "=" not in word)
                 current = Subcircuit(words[1].lower(), ports, [])
-                if current.name in subcircuits:
-                    raise VoltageError(f"{where}: subcircuit {current.name} is defined twice")
-                subcircuits[current.name] = current
             elif head == ".ends":
                 if current is None:
                     raise VoltageError(f"{where}: .ends outside a subcircuit")
+                defined(current, where)
                 current = None
             elif head.startswith("."):
                 continue

@@ -258,3 +258,20 @@ def test_pair_and_mirror_against_the_benchs_own_measures(tmp_path):
     assert diode.value == pytest.approx(1.2 - found["iref_v"], abs=1e-3)
     source = dv.device_voltage([devices["xdut.x10"]], waveforms)
     assert source.value == pytest.approx(1.2 - found["iref_v"], abs=1e-3)
+
+
+def test_cell_defined_twice_alike_is_read_once(tmp_path):
+    folder = case(tmp_path)
+    run = folder / "run.sp"
+    run.write_text(run.read_text().replace(".include cells.spice\n", ".include cells.spice\n.include cells.spice\n"))
+    assert [device.name for device in dv.devices(*dv.read_netlist(run))] == [
+        "xdut.xn1", "xdut.xn2", "xdut.xp1", "xdut.xv1"]
+
+
+def test_cell_defined_twice_differently_fails(tmp_path):
+    folder = case(tmp_path)
+    (folder / "other.spice").write_text((folder / "cells.spice").read_text().replace("XN2 B G2", "XN2 C G2"))
+    run = folder / "run.sp"
+    run.write_text(run.read_text().replace(".include cells.spice\n", ".include cells.spice\n.include other.spice\n"))
+    with pytest.raises(dv.VoltageError, match="defined twice, differently"):
+        dv.read_netlist(run)
