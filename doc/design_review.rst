@@ -575,6 +575,7 @@ Status
        signoff/vco.toml
      - none
    * - Simulation time
-     - every bench of the core built and run in ``make test``; the whole run
-       timed on 2 cores
+     - every bench of the core built and run in ``make test``; the whole
+       .ci/run took 20 min 45 s on 2 cores on commit f9a53b7, before the
+       leeson and spur benches and the crossings are built
      - slant:budget:ci_time

@@ -729,7 +729,10 @@ has 7 groups. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
 signoff/vco.toml and 603 s for its faults, within the 45-minute budget. With
 the assembly slant_vco, its check and signoff/vco_top.toml added, the same
 command on a clean clone of commit a1f9ae0 took 37 min 43 s, with 975 s and
-731 s.
+731 s. With the ring check, its two faults and the device voltages added, it
+took 20 min 45 s on a clean clone of commit f9a53b7, with 542 s and 306 s,
+on a machine of 8 cores of which it was given two. The earlier runs do not
+record their machine, and the cause of the drop was not measured.
 
 .. include:: imbalance_study.rst
 
