@@ -21,8 +21,10 @@ from slant.startup import step
 TRANSISTOR = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_\w+$")
 VARACTOR = re.compile(r"^sky130_fd_pr__cap_var_\w+$")
 KIT_DEVICE = re.compile(r"^sky130_fd_pr__\w+$")
-TERMINALS = {"n": ("d", "g", "s", "b"), "p": ("d", "g", "s", "b"), "varactor": ("c0", "c1")}
-NETS = {"n": 4, "p": 4, "varactor": 3}
+PORTS = {"n": ("d", "g", "s", "b"), "p": ("d", "g", "s", "b"), "varactor": ("c0", "c1", "b")}
+
+# a varactor is judged between its gate and well; its b is the substrate
+TERMINALS = {"n": PORTS["n"], "p": PORTS["p"], "varactor": ("c0", "c1")}
 JUNCTIONS = ("d", "s")
 GROUND = "0"
 FROM_NS = 1.0
@@ -186,11 +188,10 @@ def devices(top, subcircuits):
                     continue
                 raise VoltageError(f"{element.where}: {element.name} is an instance of {element.model}, "
                                    f"which is neither a subcircuit of the deck nor a kit device")
-            if len(nets) != NETS[kind]:
+            if len(nets) != len(PORTS[kind]):
                 raise VoltageError(f"{element.where}: {element.name} has {len(nets)} nets, and "
-                                   f"{element.model} has {NETS[kind]}")
-            terminals = dict(zip(("d", "g", "s", "b") if kind in "np" else ("c0", "c1", "b"), nets))
-            found.append(Device(prefix + element.name, element.model, kind, terminals))
+                                   f"{element.model} has {len(PORTS[kind])}")
+            found.append(Device(prefix + element.name, element.model, kind, dict(zip(PORTS[kind], nets))))
 
     walk(top, "", {})
     if not found:

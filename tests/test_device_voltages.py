@@ -176,6 +176,20 @@ def test_garbled_netlist_line_fails(tmp_path, line):
         measure(folder)
 
 
+def test_deck_without_a_device_fails(tmp_path):
+    folder = case(tmp_path)
+    cells = folder / "cells.spice"
+    kept = [line for line in cells.read_text().split("\n") if not line.startswith(("XN", "XP", "XV"))]
+    cells.write_text("\n".join(kept))
+    with pytest.raises(dv.VoltageError, match="no transistor or varactor"):
+        measure(folder)
+
+
+def test_window_after_the_run_fails(tmp_path):
+    with pytest.raises(dv.VoltageError, match="fewer than two points"):
+        measure(case(tmp_path), from_ns=3.5)
+
+
 def test_subcircuit_without_ends_fails(tmp_path):
     with pytest.raises(dv.VoltageError, match="has no .ends"):
         measure(case(tmp_path, [(".ends dvcell\n", "")]))
