@@ -10,7 +10,7 @@ KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pai
 	slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
-.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study check signoff test clean
+.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings check signoff test clean
 
 all: signoff
 
@@ -72,6 +72,13 @@ floorplan: layout
 # the ring table of doc/isolation.rst, from the ring check on the core and the assembly
 rings-table: layout
 	$(PY) -m slant.checks.rings --table doc/isolation_rings.rst build/gds/slant_vco_core.gds build/gds/slant_vco.gds
+
+# the crossings run of doc/crossings.rst: the osc, startup, tuning and pushing benches of the core at every corner
+# of signoff/vco.toml and at the crossings that the specification's ranges allow, outside make test; the
+# table fails when a point gives no value
+crossings: layout merged
+	$(PY) -m slant.analysis.crossings run build/crossings
+	$(PY) -m slant.analysis.crossings table build/crossings doc/crossings_table.rst
 
 # the imbalance study of doc/vco_core.rst: signoff's samples with 1, 5, 10 and 17 groups per bank, against the
 # own check; the runs are sequential and take about half an hour on 6 cores

@@ -1,7 +1,11 @@
 * pushing: frequency change of the core with the supply, at VTUNE = {vtune}
 * Two osc runs, at {vdd} + 50 mV and {vdd} - 50 mV, each read over the same
 * 40 periods after 80 ns at the same step. The IREF pin is read at the
-* lower supply, where it sits lowest.
+* lower supply, where it sits lowest, and so is the headroom of the current
+* source, which feeds CT from VDD: vsd_v is its least source-drain voltage
+* over the same window, and the show table at the run's last step gives
+* each transistor's saturation voltage, from which slant/headroom.py prints
+* vdsat_v and headroom_v.
 
 .param vtune=0.6
 .param iref=100u
@@ -37,6 +41,8 @@ let vd = v(outp) - v(outn)
 meas tran first when vd=0 rise=1 td=80n
 meas tran last when vd=0 rise=41 td=80n
 meas tran pin avg v(iref) from=80n to=100n
+let vsd = v(vdd) - v(ct)
+meas tran vsd_least min vsd from=80n to=100n
 let f_supply[1] = 40 / (last - first)
 
 * magnitude over the supply step
@@ -44,6 +50,8 @@ let pushing_mhz_per_v = abs(f_supply[0] - f_supply[1]) / (2 * $step) / 1e6
 let f_high_ghz = f_supply[0] / 1e9
 let f_low_ghz = f_supply[1] / 1e9
 let iref_v = pin
-print pushing_mhz_per_v f_high_ghz f_low_ghz iref_v
+let vsd_v = vsd_least
+print pushing_mhz_per_v f_high_ghz f_low_ghz iref_v vsd_v
+show m : vdsat vgs vth vds id
 .endc
 .end

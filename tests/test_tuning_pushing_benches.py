@@ -12,6 +12,8 @@ CORE = ROOT / "build/merged/one/slant_vco_core.spice"
 SPIRAL = ROOT / "cells/slant_spiral.spice"
 TUNING = [0.0, 0.3, 0.6, 0.9, 1.2]
 KICK = "ikick vss outp pwl(0 0 1n 0 1.1n 50u 1.2n 0)"
+# the centre tap of the sine benches, with a ripple of 10 mV at twice the frequency
+CT_VOLTAGE = 0.75
 
 
 def bench(name):
@@ -33,6 +35,7 @@ def synthetic(name, frequency, amplitude=0.5):
         f"voutp outp vss sin(0.6 {amplitude} {{f_osc}} 0 0 0)",
         f"voutn outn vss sin(0.6 {amplitude} {{f_osc}} 0 0 180)",
         f"rpin vdd iref {PIN_RESISTOR}",
+        f"vct ct vss sin({CT_VOLTAGE} 0.01 {{2 * f_osc}})",
     ])
 
 
@@ -71,6 +74,8 @@ def test_pushing_magnitude_and_low_supply_pin(tmp_path, slope):
     assert found["pushing_mhz_per_v"] > 0
     # 100 uA through the pin resistor from the lower supply, 1.2 V - 50 mV
     assert found["iref_v"] == pytest.approx(1.15 - 100e-6 * PIN_RESISTOR, abs=1e-4)
+    # the current source's least source-drain voltage: the lower supply less the crest of the ripple on CT
+    assert found["vsd_v"] == pytest.approx(1.15 - CT_VOLTAGE - 0.01, abs=2e-4)
 
 
 @pytest.mark.parametrize("name", ["tuning", "pushing"])
