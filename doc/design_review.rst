@@ -43,8 +43,9 @@ Findings
        point of signoff/vco.toml, and the pushing bench prints it again at
        its lower supply. A goal on each of the stretch rows iref_pin and
        iref_pin_low_supply fails the run below 0.25 V. The corner ss_cold
-       (ss, -40 C, 1.14 V) is part of signoff/vco.toml. The other crossings
-       are not run. Pending row slant:study:crossings.
+       (ss, -40 C, 1.14 V) is part of signoff/vco.toml. ``make crossings``
+       on commit e896736 runs every bench at the other crossings, where the
+       pin's least is 0.279 V at ss_cold's lower supply (Crossings).
    * - 2
      - The start-up figure passes an oscillator that never starts.
      - serious
@@ -273,6 +274,15 @@ follow VDD.
 At every crossing the osc, startup and pushing benches are run at VTUNE 0,
 0.6 and 1.2 V, and each figure is compared with its row.
 
+This case is covered. ``make crossings`` runs the osc, startup and pushing
+benches at VTUNE 0, 0.6 and 1.2 V and the tuning bench at the four corners
+of signoff/vco.toml, at five crossings and at three corners with the coil's
+spread, and writes every figure against its row. The pushing bench prints
+the current source's source-drain voltage against its saturation voltage at
+its lower supply. On commit e896736 every row holds at every crossing, and
+the source keeps 0.298 to 0.325 V of headroom at ss, -40 C and 1.09 V, and
+at least 0.190 V anywhere (Crossings).
+
 IREF pin gate
 ~~~~~~~~~~~~~
 
@@ -343,8 +353,9 @@ entered first as B.
        0.848 Vpp at the crossing in ``signoff sim`` on a copy of the
        configuration with that corner added, and every row of the
        specification holds at every corner of signoff/vco.toml. The crossing
-       is not a corner of signoff/vco.toml. Pending row
-       slant:study:crossings.
+       is not a corner of signoff/vco.toml. ``make crossings`` on commit
+       e896736, with the coil's leads in place, gives 0.791 Vpp there, the
+       least swing of every crossing (Crossings).
    * - 11
      - The split netlist is every row's netlist, not only the mismatch
        run's. signoff's imbalance row on the merged core reads a bank's
@@ -556,8 +567,10 @@ Status
        crossed leads
      - none
    * - Benches at the crossings
-     - not built yet
-     - slant:study:crossings
+     - ``make crossings``, outside CI, with the current source's headroom
+       from the pushing bench; every row holds at every crossing on commit
+       e896736
+     - none
    * - IREF pin gate
      - two goals fail the run below 0.25 V, one on the osc bench and one at
        the pushing bench's lower supply, at the four corners of
@@ -577,5 +590,6 @@ Status
    * - Simulation time
      - every bench of the core built and run in ``make test``; the whole
        .ci/run took 20 min 45 s on 2 cores on commit f9a53b7, before the
-       leeson and spur benches and the crossings are built
+       leeson and spur benches are built; the crossings run outside CI and
+       add no corner
      - slant:budget:ci_time

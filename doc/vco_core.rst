@@ -226,8 +226,8 @@ then stood, and only the last was committed:
 
 On the last core at ff_hot the osc bench gave 0.848, 1.455 and 1.932 Vpp at
 VTUNE 0, 0.6 and 1.2 V with 2.559 to 2.576 mA, the startup bench 71.0, 56.7
-and 59.9 ns and the pushing bench 1.6, 20.0 and 3.3 MHz/V. The other
-crossings are not run yet.
+and 59.9 ns and the pushing bench 1.6, 20.0 and 3.3 MHz/V. Every bench at
+every crossing is given in Crossings.
 
 Tank straps
 -----------
@@ -313,7 +313,8 @@ and runs at a 5 ps maximum step.
    * - pushing
      - the osc run at VDD + 50 mV and VDD - 50 mV
      - pushing_mhz_per_v, the magnitude of the frequency change over the
-       0.1 V, and iref_v at the lower supply
+       0.1 V, and at the lower supply iref_v and the current source's
+       headroom, read by ``.venv/bin/python -m slant.headroom`` (Crossings)
 
 slant/startup.py finds the rising zero crossings of the differential
 output, takes each period's peak-to-peak swing, and averages the last 20
