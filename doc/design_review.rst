@@ -589,7 +589,7 @@ Status
      - none
    * - Simulation time
      - every bench of the core built and run in ``make test``; the whole
-       .ci/run took 20 min 45 s on 2 cores on commit f9a53b7, before the
+       .ci/run took 20 min 22 s on 2 cores on commit 80893ab, before the
        leeson and spur benches are built; the crossings run outside CI and
        add no corner
      - slant:budget:ci_time

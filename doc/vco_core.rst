@@ -733,7 +733,9 @@ command on a clean clone of commit a1f9ae0 took 37 min 43 s, with 975 s and
 731 s. With the ring check, its two faults and the device voltages added, it
 took 20 min 45 s on a clean clone of commit f9a53b7, with 542 s and 306 s,
 on a machine of 8 cores of which it was given two. The earlier runs do not
-record their machine, and the cause of the drop was not measured.
+record their machine, and the cause of the drop was not measured. With the
+current source's headroom in the pushing bench it took 20 min 22 s on a
+clean clone of commit 80893ab, with 510 s and 329 s, on the same machine.
 
 .. include:: imbalance_study.rst
 
