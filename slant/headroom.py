@@ -50,7 +50,7 @@ def printed(log, name):
 
 def show_tables(log):
     """The columns of every `show` table in the log: each device's name to its parameters."""
-    columns, current, number = {}, None, 0
+    columns, current = {}, None
     for number, line in enumerate(log.split("\n"), 1):
         words = line.split()
         if not words:

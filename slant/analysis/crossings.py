@@ -21,13 +21,14 @@ import argparse
 import csv
 import math
 import os
-import re
 import subprocess
 import sys
 import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from slant.headroom import PRINTED
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/vco.toml"
@@ -187,7 +188,6 @@ COLUMNS = (
 )
 HEADROOM = ("pushing.vsd_v", "pushing.vdsat_v", "pushing.headroom_v")
 UNROWED = {"pushing.vsd_v": "min", "pushing.vdsat_v": "max", "pushing.headroom_v": "min"}
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class TableError(ValueError):
@@ -341,8 +341,6 @@ def judged(figure, point, value, rows):
     """A cell: the value, with a miss marked, or in brackets where no row judges it."""
     judges = [row for row in rows if row.figure == figure and row.applies(point)]
     text = f"{value:.4g}"
-    if figure == "pushing.headroom_v":
-        return text
     if not judges:
         return f"({text})"
     if all(row.meets(value) for row in judges):
@@ -381,7 +379,7 @@ def rst_table(header, lines, widths=None):
 
 
 def write_table(pairs, rows, note):
-    """The text of the table file, and the count of (figure, point) with no value."""
+    """The text of the table file, and each (figure, point) that gave no value."""
     values, missing = collect(pairs, rows)
     gone = set(missing)
     header = ["Crossing", "VTUNE (V)"] + [title for _, title in COLUMNS]
