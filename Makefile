@@ -10,7 +10,7 @@ KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pai
 	slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 
-.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings check signoff test clean
+.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings spur-spectrum check signoff test clean
 
 all: signoff
 
@@ -79,6 +79,11 @@ rings-table: layout
 crossings: layout merged
 	$(PY) -m slant.analysis.crossings run build/crossings
 	$(PY) -m slant.analysis.crossings table build/crossings doc/crossings_table.rst
+
+# the spectrum of doc/vco_core.rst (section Noise): the spur bench at tt, drawn within 60 MHz of the carrier
+spur-spectrum: layout merged
+	signoff sim signoff/vco.toml spur --corner tt --samples 0 -j 1 --out build/spur
+	$(PY) -m slant.analysis.spur --plot doc/spur_spectrum.png build/spur/spec/spur/tt
 
 # the imbalance study of doc/vco_core.rst: signoff's samples with 1, 5, 10 and 17 groups per bank, against the
 # own check; the runs are sequential and take about half an hour on 6 cores

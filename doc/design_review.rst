@@ -165,9 +165,12 @@ Findings
        -40 dBc, while the flat region above 0.6 V passes without meaning.
      - The spur bench runs at VTUNE = 0.3 V. The stretch row is expected to
        print as unmet, gates nothing and keeps its limit.
-     - The spur bench and its comparison with the narrow-band FM sideband
-       ("CMOS RF VCO Design with Substrate Noise Consideration", equation
-       4.13). Not built yet. Pending row slant:stretch:spur.
+     - The spur bench at VTUNE = 0.3 V and its comparison with the
+       narrow-band FM sideband ("CMOS RF VCO Design with Substrate Noise
+       Consideration", equation 4.13) in tests/test_spur.py. The row prints
+       as unmet at -28.78 dBc, against -28.94 dBc from the tuning gain of
+       714.6 MHz/V that the tuning bench reads between 0.25 and 0.35 V
+       (VCO core, section Noise).
    * - 9
      - The assembly check cannot tell one lead from another.
      - minor
@@ -467,8 +470,10 @@ yet, so each coverage below names the run or test that is to cover it.
      - Each core's noise factor comes from its own devices, with the
        expression and its source stated, and the flicker claim is printed
        as not tested by the estimate.
-     - Not built yet. The topology table and its manual, pending rows
-       slant:study:topology and slant:stretch:phase_noise.
+     - The leeson bench of the NMOS-only core states one noise factor,
+       F = 1 + gamma, with its derivation (VCO core, section Noise). The
+       noise factor of each core from its own devices is not built yet: the
+       topology table and its manual, pending row slant:study:topology.
    * - 19
      - ps2nw is not in the continuous model library, and pfet_01v8_lvt has
        no model below L = 0.35 um.

@@ -315,6 +315,15 @@ and runs at a 5 ps maximum step.
      - pushing_mhz_per_v, the magnitude of the frequency change over the
        0.1 V, and at the lower supply iref_v and the current source's
        headroom, read by ``.venv/bin/python -m slant.headroom`` (Crossings)
+   * - leeson
+     - the bias point and an AC current between the pair's drain nodes,
+       then the osc run
+     - q_loaded, rp_ohm, ps_dbm, pn_1mhz_dbchz, fom_db and f_tank_ghz, read
+       by ``.venv/bin/python -m slant.analysis.leeson`` (Noise, below)
+   * - spur
+     - a tone of 1 mV at 10 MHz on VTUNE = 0.3 V, 900 ns
+     - spur_dbc and each first sideband, read by ``.venv/bin/python -m
+       slant.analysis.spur`` from an FFT over eight tone periods (Noise)
 
 slant/startup.py finds the rising zero crossings of the differential
 output, takes each period's peak-to-peak swing, and averages the last 20
@@ -745,6 +754,222 @@ clean clone of commit 80893ab, with 510 s and 329 s, on the same machine.
    samples at tt, with the own check's vm figure at 270 draws. Dotted: the
    expected rms.
 
+Noise
+-----
+
+Two benches give the stretch rows phase_noise and spur. Neither gates the
+sign-off.
+
+The leeson bench (benches/leeson.sp) first takes the bias point and the
+differential impedance between the pair's drain nodes for 1 A of AC current,
+from 1.8 to 3.2 GHz in 1 MHz steps. That is the tank as the core loads it:
+the coil model with its leads, both banks at the bias point's VTUNE, the
+pair's capacitance and output conductance, the straps and the bench's 20 fF
+per side. The impedance also holds the pair's transconductance. A
+transistor with its gate on one output and its channel on the other draws
+-gm v/4 of the differential current, so slant/analysis/leeson.py adds the
+sum of the pair's gm over 4, from the show table at the bias point, to the
+admittance. Its conductance G and susceptance B at the osc run's frequency
+f0 give the loaded Q, f0/(2G) dB/df, and the parallel resistance Rp = 1/G.
+The osc run of the same deck gives the swing, and the signal power is
+(swing/2)^2/(2 Rp). The phase noise at 1 MHz is the Leeson expression of
+the thesis ("CMOS RF VCO Design with Substrate Noise Consideration",
+section 4.2.3, equation 4.14), 10 log10(2 F k T/Ps (1 + (f0/(2 Q df))^2)),
+with T at the corner's temperature. The 1/f^3 corner is not estimated and
+is taken as 0. The figure of merit is -L + 20 log10(f0/df) - 10 log10(P/1 mW),
+with P the supply power of the osc run, the reference branch included.
+
+The deck states the noise factor, F = 1 + gamma with gamma = 2/3, and its
+derivation. In the linear picture of the Leeson model the pair's average
+negative conductance equals the tank's loss 1/Rp once the swing has
+settled, so the two transistors' channel noise, 4 k T gamma gm/2 across the
+tank, adds gamma times the tank's own 4 k T/Rp. gamma = 2/3 is the
+channel-noise factor of a long-channel transistor in saturation. The pair's
+0.15 um devices have more, and neither the current source's noise nor the
+1/f^3 region is in the estimate, so the figure is a lower bound of the phase
+noise. At 1 MHz the thesis measured its VCO1 33.5 dB and its VCO3 17.8 dB
+above its own simulated figures (Tables 5.1 and 5.3), so the estimate ranks
+corners and sizes, and does not predict a measurement.
+
+From ``signoff sim signoff/vco.toml leeson -j 5`` on the working tree that
+became the commit after d868e42, with 7 groups per bank. The phase_noise
+row runs at the deck's VTUNE of 0.6 V, and the row phase_noise_band_ends of
+signoff/vco.toml holds the same limit at 0 V and 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 11 11 8 10 11 16 15
+
+   * - Corner
+     - VTUNE
+     - Frequency
+     - Swing
+     - Q
+     - Rp
+     - Signal power
+     - Phase noise at 1 MHz
+     - Figure of merit
+   * - tt
+     - 0 V
+     - 2.232 GHz
+     - 1.581 Vpp
+     - 6.17
+     - 341 ohm
+     - -0.39 dBm
+     - -123.1 dBc/Hz
+     - 185.3 dB
+   * - tt
+     - 0.6 V
+     - 2.570 GHz
+     - 2.083 Vpp
+     - 7.75
+     - 507 ohm
+     - 0.29 dBm
+     - -124.5 dBc/Hz
+     - 187.9 dB
+   * - tt
+     - 1.2 V
+     - 2.675 GHz
+     - 2.549 Vpp
+     - 8.59
+     - 578 ohm
+     - 1.48 dBm
+     - -126.2 dBc/Hz
+     - 190.0 dB
+   * - ss_hot
+     - 0 V
+     - 2.253 GHz
+     - 0.990 Vpp
+     - 4.54
+     - 265 ohm
+     - -3.35 dBm
+     - -116.1 dBc/Hz
+     - 178.7 dB
+   * - ss_hot
+     - 0.6 V
+     - 2.634 GHz
+     - 1.832 Vpp
+     - 6.63
+     - 449 ohm
+     - -0.29 dBm
+     - -121.1 dBc/Hz
+     - 185.0 dB
+   * - ss_hot
+     - 1.2 V
+     - 2.674 GHz
+     - 2.009 Vpp
+     - 6.83
+     - 466 ohm
+     - 0.34 dBm
+     - -121.9 dBc/Hz
+     - 185.9 dB
+   * - ff_cold
+     - 0 V
+     - 2.168 GHz
+     - 2.077 Vpp
+     - 7.86
+     - 419 ohm
+     - 1.10 dBm
+     - -128.0 dBc/Hz
+     - 189.7 dB
+   * - ff_cold
+     - 0.6 V
+     - 2.453 GHz
+     - 2.190 Vpp
+     - 7.83
+     - 486 ohm
+     - 0.91 dBm
+     - -126.7 dBc/Hz
+     - 189.5 dB
+   * - ff_cold
+     - 1.2 V
+     - 2.631 GHz
+     - 2.907 Vpp
+     - 9.73
+     - 652 ohm
+     - 2.10 dBm
+     - -129.2 dBc/Hz
+     - 192.6 dB
+   * - ss_cold
+     - 0 V
+     - 2.324 GHz
+     - 1.910 Vpp
+     - 7.22
+     - 405 ohm
+     - 0.52 dBm
+     - -126.1 dBc/Hz
+     - 189.1 dB
+   * - ss_cold
+     - 0.6 V
+     - 2.587 GHz
+     - 2.366 Vpp
+     - 9.00
+     - 593 ohm
+     - 0.72 dBm
+     - -127.3 dBc/Hz
+     - 191.2 dB
+   * - ss_cold
+     - 1.2 V
+     - 2.666 GHz
+     - 2.737 Vpp
+     - 9.48
+     - 634 ohm
+     - 1.70 dBm
+     - -128.4 dBc/Hz
+     - 192.6 dB
+
+Every point meets the limit of -115 dBc/Hz. The worst is ss_hot at VTUNE
+0 V, -116.1 dBc/Hz, where the banks at their greatest capacitance give the
+lowest Q (4.54) and the swing is least (0.990 Vpp). The figure of merit at
+tt and VTUNE 0.6 V is 187.9 dB.
+
+Two second calculations run in tests/test_leeson.py. At tt and VTUNE 0.6 V
+on the netlist with each bank as one instance, the tank's transconductance
+is also taken out inside ngspice, with a controlled current source across
+each pair transistor at its gm that senses the gate at AC only. The Q from
+the -3 dB bandwidth of that tank's impedance is 8.021 against 7.950 from
+the script at the same frequency, 2.623 GHz, and the peak of its impedance
+is 518.8 ohm against an Rp of 520.1 ohm (a run of those tests on the tree
+of the run above). The one-instance netlist reads a Q a little above that
+of the 7-group netlist, 7.75 at f0 in the table. The phase noise of the
+signoff run at tt is also evaluated by hand in the test from the printed Q,
+Rp, swing, frequency and noise factor. A noise factor of 2 against 1 moves
+the figure by 3.01 dB, as the expression gives.
+
+The spur bench (benches/spur.sp) holds VTUNE at 0.3 V, in the steep part of
+the tuning curve, with a tone of 1 mV at 10 MHz on it from 0 ns. VTUNE is
+the well node of both banks. The differential output is resampled on a
+uniform 5 ps grid, and slant/analysis/spur.py takes the FFT of the 800 ns
+from 100 ns to 900 ns, eight tone periods in 1.25 MHz bins, under a
+four-term Blackman-Harris window. Each line's power is the sum of the bins
+within three of its centre, which does not depend on where the carrier
+falls between bins. The window's leakage from a bare carrier into a first
+sideband's line is at most -89.3 dBc, and a sideband that does not stand
+10 dB above that leakage or above the noise floor is not read.
+
+From ``signoff sim signoff/vco.toml spur --corner tt --samples 0 -j 1``
+(``make spur-spectrum``) on the same tree, the larger first sideband is the
+upper one at -28.78 dBc, and the lower one is -28.94 dBc, against the row's
+-40 dBc. The narrow-band FM sideband of the thesis (section 4.2.2.2,
+equation 4.13) is K_VCO A_m/(2 f_m). The tuning bench read between VTUNE
+0.25 and 0.35 V gives 714.6 MHz/V at tt, so the sideband is -28.94 dBc,
+and the spur bench at 2 mV reads 6.04 dB above 1 mV. Both come from a run
+of tests/test_spur.py on the tree of the run above, on the netlist with
+each bank as one instance, where the spur bench reads the same -28.78 dBc.
+
+The row is unmet, as the SLANT architecture expects (section Testbenches).
+Its estimate of about -33 dBc took 428 to 453 MHz/V near 0.3 V. Since then
+the band was widened for the coil model's spread (section Band), and the
+gain at 0.3 V is 714.6 MHz/V. A sideband of -40 dBc needs at most
+200 MHz/V, which the switched capacitor bank of the second release gives
+by letting the varactors cover one step of the band.
+
+.. figure:: spur_spectrum.png
+
+   The spectrum of the spur bench at tt within 60 MHz of the carrier, each
+   bin against the carrier's bin, drawn by ``make spur-spectrum``
+   (``python -m slant.analysis.spur --plot``) from the run above.
+
 Faults
 ------
 
@@ -773,5 +998,5 @@ Open items
 
 The straps' inductance is in no bench. The
 varactor gates carry Magic's licon.16 markers, as on the bank's test key,
-and the own tap check stands in for them. signoff/pending gives each of
-these with its reason.
+and the own tap check stands in for them. The spur stretch row is unmet
+(Noise). signoff/pending gives each of these with its reason.

@@ -17,6 +17,7 @@ import numpy as np
 
 from slant.netlist import NetlistError, logical_lines
 from slant.startup import step
+from slant.post import parse
 
 TRANSISTOR = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_\w+$")
 VARACTOR = re.compile(r"^sky130_fd_pr__cap_var_\w+$")
@@ -326,17 +327,11 @@ def measure(deck, waveform, from_ns=FROM_NS):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m slant.device_voltages")
-    parser.add_argument("folder", nargs="?")
     parser.add_argument("--from-ns", type=step, default=FROM_NS)
     parser.add_argument("--keep", action="store_true", help="keep the waveform once it is read")
-    try:
-        options = parser.parse_args(arguments)
-    except SystemExit as exit:
-        return exit.code
-    folder = options.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("device_voltages: give a folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
+    options, folder = parse(parser, "device_voltages", arguments)
+    if options is None:
+        return folder
     waveform = Path(folder, WAVEFORM)
     try:
         device, forward = measure(Path(folder, DECK), waveform, options.from_ns)

@@ -20,12 +20,12 @@ to a current source and to another transistor fails.
 """
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 from slant.device_voltages import DECK, VoltageError, devices, read_netlist
+from slant.post import parse
 
 LOG = "run.log"
 FIGURE = "vsd_v"
@@ -85,10 +85,10 @@ def source_devices(found, drain, gate, source):
     return picked
 
 
-def saturation(found, picked, columns):
-    """The greatest vdsat among the picked devices, and the device that has it."""
+def shown(found, picked, columns, parameter):
+    """Each picked device's value of one parameter in the show table, by the device's name."""
     names = {device.name for device in picked}
-    values = []
+    values = {}
     for column, parameters in columns.items():
         owners = [device for device in found if device.kind in ("n", "p") and _belongs(column, device)]
         if not any(owner.name in names for owner in owners):
@@ -96,14 +96,19 @@ def saturation(found, picked, columns):
         if len(owners) > 1:
             raise HeadroomError(f"the show column {column} may belong to any of "
                                 f"{', '.join(owner.name for owner in owners)}")
-        if "vdsat" not in parameters:
-            raise HeadroomError(f"the show table gives no vdsat for {column}")
-        values.append((parameters["vdsat"], owners[0]))
-    shown = {device.name for _, device in values}
-    missing = sorted(names - shown)
+        if parameter not in parameters:
+            raise HeadroomError(f"the show table gives no {parameter} for {column}")
+        values[owners[0].name] = parameters[parameter]
+    missing = sorted(names - set(values))
     if missing:
         raise HeadroomError(f"the show table has no column for {', '.join(missing)}")
-    return max(values, key=lambda value: value[0])
+    return values
+
+
+def saturation(found, picked, columns):
+    """The greatest vdsat among the picked devices, and the device that has it."""
+    values = shown(found, picked, columns, "vdsat")
+    return max(((values[device.name], device) for device in picked), key=lambda value: value[0])
 
 
 def measure(folder, drain, gate, source):
@@ -125,18 +130,12 @@ def measure(folder, drain, gate, source):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m slant.headroom")
-    parser.add_argument("folder", nargs="?")
     parser.add_argument("--drain", required=True)
     parser.add_argument("--gate", required=True)
     parser.add_argument("--source", required=True)
-    try:
-        options = parser.parse_args(arguments)
-    except SystemExit as exit:
-        return exit.code
-    folder = options.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("headroom: give a folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
+    options, folder = parse(parser, "headroom", arguments)
+    if options is None:
+        return folder
     nets = [net.lower() for net in (options.drain, options.gate, options.source)]
     try:
         vsd, vdsat, device, count = measure(folder, *nets)

@@ -65,10 +65,10 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | slant/startup.py | the startup figure, read from the startup bench's waveform |
 | slant/device_voltages.py | the osc bench's device_v and forward_v, read from the netlist it simulated and the waveform of every node that it writes |
 | slant/headroom.py | the pushing bench's headroom of the current source at the lower supply: its least source-drain voltage against its saturation voltage |
-| slant/analysis/ | the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, and the crossings run and its table |
+| slant/analysis/ | the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, the crossings run and its table, the loaded tank's Q with the Leeson estimate, and the spur's FFT reader |
 | slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the spiral, the assembly, the coil's rows and the imbalance |
 | cells/ | generated schematics |
-| benches/ | ngspice decks: osc, startup, tuning and pushing of the core, and the test keys' benches |
+| benches/ | ngspice decks: osc, startup, tuning, pushing, leeson and spur of the core, and the test keys' benches |
 | tests/faults/ | the patches and scripts that plant the faults of signoff/vco.toml |
 | signoff/ | signoff configurations, the locked specification and the list of open items |
 | doc/ | design notes and the design review |
