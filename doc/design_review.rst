@@ -594,7 +594,7 @@ Status
      - none
    * - Simulation time
      - every bench of the core built and run in ``make test``; the whole
-       .ci/run took 20 min 22 s on 2 cores on commit 80893ab, before the
-       leeson and spur benches are built; the crossings run outside CI and
-       add no corner
+       .ci/run took 22 min 6 s on 2 cores on commit 46835ec, with the
+       leeson and spur benches; the crossings run outside CI and add no
+       corner
      - slant:budget:ci_time

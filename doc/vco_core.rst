@@ -745,6 +745,8 @@ on a machine of 8 cores of which it was given two. The earlier runs do not
 record their machine, and the cause of the drop was not measured. With the
 current source's headroom in the pushing bench it took 20 min 22 s on a
 clean clone of commit 80893ab, with 510 s and 329 s, on the same machine.
+With the leeson and spur benches it took 22 min 6 s on a clean clone of
+commit 46835ec, with 592 s and 315 s, on the same machine.
 
 .. include:: imbalance_study.rst
 
@@ -791,8 +793,9 @@ noise. At 1 MHz the thesis measured its VCO1 33.5 dB and its VCO3 17.8 dB
 above its own simulated figures (Tables 5.1 and 5.3), so the estimate ranks
 corners and sizes, and does not predict a measurement.
 
-From ``signoff sim signoff/vco.toml leeson -j 5`` on the working tree that
-became the commit after d868e42, with 7 groups per bank. The phase_noise
+From ``signoff sim signoff/vco.toml leeson -j 5`` on the working tree of
+commit 46835ec, with 7 groups per bank, and the same figures in the
+``signoff run signoff/vco.toml`` of its .ci/run. The phase_noise
 row runs at the deck's VTUNE of 0.6 V, and the row phase_noise_band_ends of
 signoff/vco.toml holds the same limit at 0 V and 1.2 V.
 
@@ -932,7 +935,7 @@ the script at the same frequency, 2.623 GHz, and the peak of its impedance
 is 518.8 ohm against an Rp of 520.1 ohm (a run of those tests on the tree
 of the run above). The one-instance netlist reads a Q a little above that
 of the 7-group netlist, 7.75 at f0 in the table. The phase noise of the
-signoff run at tt is also evaluated by hand in the test from the printed Q,
+signoff run at tt is also evaluated in the test from the printed Q,
 Rp, swing, frequency and noise factor. A noise factor of 2 against 1 moves
 the figure by 3.01 dB, as the expression gives.
 

@@ -144,7 +144,8 @@ def test_case_by_hand():
     assert 10 * math.log10(power * 1e3) == pytest.approx(found["ps_dbm"], abs=0.01)
     hand = 10 * math.log10(2 * factor * 1.380649e-23 * 300.15 / power *
                            (1 + (frequency * 1e9 / (2 * found["q_loaded"] * 1e6)) ** 2))
-    print(f"\nleeson at tt, VTUNE 0.6 V: {found['pn_1mhz_dbchz']:.3f} printed, {hand:.3f} dBc/Hz by hand")
+    print(f"\nleeson at tt, VTUNE 0.6 V: {found['pn_1mhz_dbchz']:.3f} printed, {hand:.3f} dBc/Hz from the "
+          "expression written out in the test")
     assert found["pn_1mhz_dbchz"] == pytest.approx(hand, abs=0.5)
     assert found["fom_db"] == pytest.approx(-hand + 20 * math.log10(frequency * 1e3) - 10 * math.log10(dc_mw),
                                             abs=0.5)

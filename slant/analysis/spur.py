@@ -170,7 +170,8 @@ def plot(folder, out, span=60e6):
     axes.set_ylabel("bin power against the carrier's bin (dB)")
     axes.set_ylim(max(-160, float(np.min(relative))), 5)
     axes.grid(True, linewidth=0.3)
-    axes.set_title(f"tone of {tone / 1e6:g} MHz on VTUNE: larger first sideband {figures['spur_dbc']:.1f} dBc", fontsize=9)
+    axes.set_title(f"tone of {tone / 1e6:g} MHz on VTUNE: larger first sideband {figures['spur_dbc']:.1f} dBc",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     return figures
