@@ -9,9 +9,10 @@
 * eight tone periods, 1.25 MHz bins, so the first sidebands fall eight bins
 * either side of the carrier. The window is a four-term Blackman-Harris
 * window, whose main lobe spans four bins either side and whose side lobes
-* lie 92 dB down, so no lobe of the carrier reaches a sideband. Each line's
-* power is the sum over its main lobe, which does not depend on where the
-* carrier falls between bins.
+* lie 92 dB down. Each line's power is the sum of the seven bins around its
+* centre, which does not depend on where the carrier falls between bins, and
+* the carrier leaks up to -89.3 dBc into a sideband's line, the worst of the
+* fractions 0 to 0.9 of a bin that tests/test_spur.py tries.
 
 .param vtune=0.3
 .param tone=1m

@@ -947,7 +947,8 @@ from 100 ns to 900 ns, eight tone periods in 1.25 MHz bins, under a
 four-term Blackman-Harris window. Each line's power is the sum of the bins
 within three of its centre, which does not depend on where the carrier
 falls between bins. The window's leakage from a bare carrier into a first
-sideband's line is at most -89.3 dBc, and a sideband that does not stand
+sideband's line is -89.3 dBc at worst of the carrier's places from 0 to 0.9
+of a bin that tests/test_spur.py tries, and a sideband that does not stand
 10 dB above that leakage or above the noise floor is not read.
 
 From ``signoff sim signoff/vco.toml spur --corner tt --samples 0 -j 1``

@@ -16,8 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from slant.netlist import NetlistError, logical_lines
-from slant.startup import step
 from slant.post import parse
+from slant.startup import step
 
 TRANSISTOR = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_\w+$")
 VARACTOR = re.compile(r"^sky130_fd_pr__cap_var_\w+$")

@@ -109,24 +109,27 @@ def lines(frequencies, power, tone_hz):
 
 def sidebands(times, values, start, stop, tone_hz):
     """spur_dbc and the figures beside it, from a waveform and its window."""
-    signal, step = samples(times, values, start, stop)
-    frequencies, power = spectrum(signal, step)
+    return read(*spectrum(*samples(times, values, start, stop)), tone_hz)
+
+
+def read(frequencies, power, tone_hz):
+    """spur_dbc and the figures beside it, from a spectrum."""
     carrier, low, high, floor, frequency = lines(frequencies, power, tone_hz)
     if carrier <= 0:
         raise SpurError("the output has no carrier")
     limit = max(floor, carrier * 10 ** (LEAKAGE_DBC / 10))
-    read = {side: value for side, value in (("low", low), ("high", high))
-            if value > limit * 10 ** (ABOVE_FLOOR_DB / 10)}
-    if not read:
+    above = {side: value for side, value in (("low", low), ("high", high))
+             if value > limit * 10 ** (ABOVE_FLOOR_DB / 10)}
+    if not above:
         raise SpurError(f"neither first sideband stands {ABOVE_FLOOR_DB:g} dB above the floor, "
                         f"{10 * math.log10(floor / carrier):.1f} dBc, or the window's leakage, {LEAKAGE_DBC:g} dBc")
 
     def dbc(value):
         return 10 * math.log10(value / carrier)
 
-    figures = {"spur_dbc": dbc(max(read.values()))}
+    figures = {"spur_dbc": dbc(max(above.values()))}
     for side, value in (("low", low), ("high", high)):
-        if side in read:
+        if side in above:
             figures[f"spur_{side}_dbc"] = dbc(value)
     figures["floor_dbc"] = dbc(floor)
     figures["carrier_ghz"] = frequency / 1e9
@@ -158,9 +161,8 @@ def plot(folder, out, span=60e6):
     import matplotlib.pyplot as plt
 
     times, values, start, stop, tone = measure(folder)
-    figures = sidebands(times, values, start, stop, tone)
-    signal, step = samples(times, values, start, stop)
-    frequencies, power = spectrum(signal, step)
+    frequencies, power = spectrum(*samples(times, values, start, stop))
+    figures = read(frequencies, power, tone)
     carrier = int(np.argmax(power[1:])) + 1
     near = np.abs(frequencies - frequencies[carrier]) <= span
     relative = 10 * np.log10(np.maximum(power[near], 1e-300) / power[carrier])
