@@ -73,9 +73,9 @@ floorplan: layout
 rings-table: layout
 	$(PY) -m slant.checks.rings --table doc/isolation_rings.rst build/gds/slant_vco_core.gds build/gds/slant_vco.gds
 
-# the crossings run of doc/crossings.rst: the osc, startup, tuning and pushing benches of the core at every corner
-# of signoff/vco.toml and at the crossings that the specification's ranges allow, outside make test; the
-# table fails when a point gives no value
+# the crossings run of doc/crossings.rst: the osc, startup, tuning, pushing and leeson benches of the core at
+# every corner of signoff/vco.toml and at the crossings that the specification's ranges allow, outside make test;
+# the table fails when a point gives no value
 crossings: layout merged
 	$(PY) -m slant.analysis.crossings run build/crossings
 	$(PY) -m slant.analysis.crossings table build/crossings doc/crossings_table.rst
@@ -83,7 +83,7 @@ crossings: layout merged
 # the spectrum of doc/vco_core.rst (section Noise): the spur bench at tt, drawn within 60 MHz of the carrier
 spur-spectrum: layout merged
 	signoff sim signoff/vco.toml spur --corner tt --samples 0 -j 1 --out build/spur
-	$(PY) -m slant.analysis.spur --plot doc/spur_spectrum.png build/spur/spec/spur/tt
+	$(PY) -m slant.measure.spur --plot doc/spur_spectrum.png build/spur/spec/spur/tt
 
 # the imbalance study of doc/vco_core.rst: signoff's samples with 1, 5, 10 and 17 groups per bank, against the
 # own check; the runs are sequential and take about half an hour on 6 cores

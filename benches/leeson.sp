@@ -5,7 +5,7 @@
 * and output conductance, the straps and the bench's 20 fF per side. The
 * pair's drain nodes are the pieces of OUTP and OUTN that the merged netlist
 * names outp__pair and outn__pair. The impedance also holds the pair's
-* transconductance, which slant/analysis/leeson.py takes out with each pair
+* transconductance, which slant/measure/leeson.py takes out with each pair
 * transistor's gm from the show table at the bias point. An osc run, read as
 * the osc bench reads it, then gives the swing, the frequency and the supply
 * power, and the script prints the Q, the parallel resistance, the signal

@@ -17,7 +17,7 @@ ikick vss outp pwl(0 0 1n 0 1.1n 50u 1.2n 0)
 .control
 tran 5p 100n 0 5p
 
-* every node, for the device voltages that slant/device_voltages.py reads
+* every node, for the device voltages that slant/measure/device_voltages.py reads
 set filetype=binary
 write osc.raw
 

@@ -4,7 +4,7 @@
 * lower supply, where it sits lowest, and so is the headroom of the current
 * source, which feeds CT from VDD: vsd_v is its least source-drain voltage
 * over the same window, and the show table at the run's last step gives
-* each transistor's saturation voltage, from which slant/headroom.py prints
+* each transistor's saturation voltage, from which slant/measure/headroom.py prints
 * vdsat_v and headroom_v.
 
 .param vtune=0.6

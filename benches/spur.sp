@@ -5,7 +5,7 @@
 * The core starts from its bias point and the kick at 1 ns, as in the osc
 * bench, and has settled by 100 ns. The differential output is resampled on
 * a uniform 5 ps grid and written from 0 ns to 900 ns, and
-* slant/analysis/spur.py takes the FFT of the 800 ns from 100 ns to 900 ns:
+* slant/measure/spur.py takes the FFT of the 800 ns from 100 ns to 900 ns:
 * eight tone periods, 1.25 MHz bins, so the first sidebands fall eight bins
 * either side of the carrier. The window is a four-term Blackman-Harris
 * window, whose main lobe spans four bins either side and whose side lobes

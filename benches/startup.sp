@@ -1,7 +1,7 @@
 * startup: growth of the oscillation from the bias step, at VTUNE = {vtune}
 * The supply is up from the start and IREF steps from 0 to 100 uA at 1 ns.
 * A fixed-seed random current of 2 uA rms into OUTP for the whole run sets
-* a known level for the growth to start from. slant/startup.py reads the
+* a known level for the growth to start from. slant/measure/startup.py reads the
 * differential output that this deck writes.
 
 .param vtune=0.6

@@ -68,21 +68,22 @@ build/crossings/vco.toml, a copy of signoff/vco.toml with the crossings
 added as corners, and runs four ``signoff sim`` commands on it, each with
 ``--samples 0`` and its own folder:
 
-- corners runs the osc, startup and pushing benches at the nine corners and
-  VTUNE 0, 0.6 and 1.2 V.
+- corners runs the osc, startup, pushing and leeson benches at the nine
+  corners and VTUNE 0, 0.6 and 1.2 V.
 - corners_tuning runs the tuning bench, which sweeps VTUNE itself, at the
   nine corners, with ``--at lscale=1`` so that the coil-spread rows keep
   the model's own coil there.
-- lscale runs the osc, startup and pushing benches at tt, ss_hot and
-  ff_cold, lscale 0.92 and 1.08 and the three VTUNE points.
+- lscale runs the osc, startup, pushing and leeson benches at tt, ss_hot
+  and ff_cold, lscale 0.92 and 1.08 and the three VTUNE points.
 - lscale_tuning runs the tuning bench at tt, ss_hot and ff_cold, lscale
   0.92 and 1.08.
 
 ``python -m slant.analysis.crossings table build/crossings
 doc/crossings_table.rst`` then writes the tables below from each run's
 spec/values.csv, which holds signoff's reading of every figure that a row
-judges, and from the pushing runs' logs, which hold the headroom. It exits
-non-zero when a point gives no value. signoff sim itself exits non-zero
+judges, and from the logs of the pushing runs, which hold the headroom, and
+of the leeson runs, which hold the loaded Q. It exits non-zero when a point
+gives no value. signoff sim itself exits non-zero
 when a row misses. It does so in both tuning runs, because it holds the
 tuning rows at every corner it is given, while they are specified at tt
 only. The table shows those frequencies in brackets and does not judge
@@ -98,7 +99,7 @@ pushing row would break while current and swing still pass. The pushing
 bench therefore prints, at its lower supply (VDD - 50 mV), vsd_v, the least
 of VDD - V(CT) over its 80 to 100 ns window, and ends with ngspice's
 ``show m : vdsat vgs vth vds id`` table of every transistor at the last
-step. ``python -m slant.headroom --drain ct --gate iref --source vdd``, the
+step. ``python -m slant.measure.headroom --drain ct --gate iref --source vdd``, the
 bench's post script, finds the source in the deck that ran as the
 transistors with their gate on IREF and their drain and source on CT and
 VDD, and prints vdsat_v, its saturation voltage from the table, and

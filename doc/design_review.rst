@@ -59,7 +59,7 @@ Findings
        the last two windows of a run of at least 400 ns. Otherwise the run
        length is printed. A fixed-seed trrandom current into OUTP lasts for
        the whole run.
-     - benches/startup.sp and slant/startup.py, which prints the run length
+     - benches/startup.sp and slant/measure/startup.py, which prints the run length
        when the settled swing does not count. tests/test_startup.py holds
        the figure on synthetic waveforms against a hand calculation: a dead
        run, a still-growing run, a healthy run, a swing just under and just

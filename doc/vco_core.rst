@@ -301,11 +301,11 @@ and runs at a 5 ps maximum step.
      - core_ma, swing_vpp, imbalance_pct, f_ghz and iref_v over the last
        20 ns; f from 40 rising zero crossings after 80 ns; device_v and
        forward_v from 1 ns on, read by ``.venv/bin/python -m
-       slant.device_voltages`` (Device voltages, below)
+       slant.measure.device_voltages`` (Device voltages, below)
    * - startup
      - supply up, IREF stepped from 0 to 100 uA at 1 ns, a fixed-seed
        2 uA rms random current into OUTP for the whole 400 ns
-     - startup_ns, read by ``python3 -m slant.startup`` from the
+     - startup_ns, read by ``python3 -m slant.measure.startup`` from the
        differential output that the deck writes
    * - tuning
      - the osc run at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V
@@ -314,18 +314,18 @@ and runs at a 5 ps maximum step.
      - the osc run at VDD + 50 mV and VDD - 50 mV
      - pushing_mhz_per_v, the magnitude of the frequency change over the
        0.1 V, and at the lower supply iref_v and the current source's
-       headroom, read by ``.venv/bin/python -m slant.headroom`` (Crossings)
+       headroom, read by ``.venv/bin/python -m slant.measure.headroom`` (Crossings)
    * - leeson
      - the bias point and an AC current between the pair's drain nodes,
        then the osc run
      - q_loaded, rp_ohm, ps_dbm, pn_1mhz_dbchz, fom_db and f_tank_ghz, read
-       by ``.venv/bin/python -m slant.analysis.leeson`` (Noise, below)
+       by ``.venv/bin/python -m slant.measure.leeson`` (Noise, below)
    * - spur
      - a tone of 1 mV at 10 MHz on VTUNE = 0.3 V, 900 ns
      - spur_dbc and each first sideband, read by ``.venv/bin/python -m
-       slant.analysis.spur`` from an FFT over eight tone periods (Noise)
+       slant.measure.spur`` from an FFT over eight tone periods (Noise)
 
-slant/startup.py finds the rising zero crossings of the differential
+slant/measure/startup.py finds the rising zero crossings of the differential
 output, takes each period's peak-to-peak swing, and averages the last 20
 periods. That settled swing counts only when it is at least 0.6 Vpp and the
 two 10-period windows that make it agree within 2 %. startup_ns is then the
@@ -361,7 +361,7 @@ them for the rows device_v and forward_v. The kit's 1.8 V devices have valid
 models for VDS and VGS from 0 to 1.95 V and VBS from +0.3 V to -1.95 V
 (SkyWater SKY130 device details, 1.8V NMOS FET and 1.8V PMOS FET). The deck
 writes the waveform of every node after its run, and the bench's post script
-``.venv/bin/python -m slant.device_voltages`` reads the deck that ran, with
+``.venv/bin/python -m slant.measure.device_voltages`` reads the deck that ran, with
 every netlist it includes outside the kit. It walks the subcircuits down from
 the deck's own instances to each kit transistor and varactor, and names each
 terminal's net as ngspice does (xdut.outp__pair). From 1 ns on, device_v is
@@ -769,7 +769,7 @@ the coil model with its leads, both banks at the bias point's VTUNE, the
 pair's capacitance and output conductance, the straps and the bench's 20 fF
 per side. The impedance also holds the pair's transconductance. A
 transistor with its gate on one output and its channel on the other draws
--gm v/4 of the differential current, so slant/analysis/leeson.py adds the
+-gm v/4 of the differential current, so slant/measure/leeson.py adds the
 sum of the pair's gm over 4, from the show table at the bias point, to the
 admittance. Its conductance G and susceptance B at the osc run's frequency
 f0 give the loaded Q, f0/(2G) dB/df, and the parallel resistance Rp = 1/G.
@@ -942,7 +942,7 @@ the figure by 3.01 dB, as the expression gives.
 The spur bench (benches/spur.sp) holds VTUNE at 0.3 V, in the steep part of
 the tuning curve, with a tone of 1 mV at 10 MHz on it from 0 ns. VTUNE is
 the well node of both banks. The differential output is resampled on a
-uniform 5 ps grid, and slant/analysis/spur.py takes the FFT of the 800 ns
+uniform 5 ps grid, and slant/measure/spur.py takes the FFT of the 800 ns
 from 100 ns to 900 ns, eight tone periods in 1.25 MHz bins, under a
 four-term Blackman-Harris window. Each line's power is the sum of the bins
 within three of its centre, which does not depend on where the carrier
@@ -972,7 +972,7 @@ by letting the varactors cover one step of the band.
 
    The spectrum of the spur bench at tt within 60 MHz of the carrier, each
    bin against the carrier's bin, drawn by ``make spur-spectrum``
-   (``python -m slant.analysis.spur --plot``) from the run above.
+   (``python -m slant.measure.spur --plot``) from the run above.
 
 Faults
 ------

@@ -8,16 +8,17 @@ import pytest
 from slant.analysis import crossings as cx
 
 ROWS = cx.read_rows()
-STEADY = ("osc", "startup", "pushing")
+STEADY = ("osc", "startup", "pushing", "leeson")
 # a figure well inside its row at every point, for the figures that a case does not set
 INSIDE = {"osc.core_ma": 2.5, "osc.swing_vpp": 1.0, "startup.startup_ns": 80, "pushing.pushing_mhz_per_v": 30,
           "osc.iref_v": 0.4, "pushing.iref_v": 0.35, "osc.device_v": 1.4, "osc.forward_v": 0.05,
-          "tuning.f_min_ghz": 2.25, "tuning.f_max_ghz": 2.65}
+          "tuning.f_min_ghz": 2.25, "tuning.f_max_ghz": 2.65, "leeson.pn_1mhz_dbchz": -124}
 HEADROOM = {"vsd_v": 0.45, "vdsat_v": 0.13, "headroom_v": 0.32}
+Q_LOADED = 7.75
 
 
-def write_run(folder, run, values=None, headroom=None, drop=()):
-    """A run folder as signoff sim leaves it: spec/values.csv, and the pushing runs' logs."""
+def write_run(folder, run, values=None, headroom=None, drop=(), q_loaded=Q_LOADED):
+    """A run folder as signoff sim leaves it: spec/values.csv, and the pushing and leeson runs' logs."""
     values = values or {}
     spec = folder / "spec"
     spec.mkdir(parents=True)
@@ -40,6 +41,12 @@ def write_run(folder, run, values=None, headroom=None, drop=()):
             if "headroom" not in drop:
                 (where / "run.log").write_text(f"pushing_mhz_per_v = 3.0e+01\nvsd_v = {given['vsd_v']:.6e}\n")
                 (where / "post.log").write_text(f"vdsat_v = {given['vdsat_v']}\nheadroom_v = {given['headroom_v']}\n")
+    if "leeson" in run.benches:
+        for point in run.points():
+            where = spec / "leeson" / cx.folder_of(point)
+            where.mkdir(parents=True)
+            if "q_loaded" not in drop:
+                (where / "post.log").write_text(f"q_loaded = {q_loaded}\nrp_ohm = 507\n")
     return folder
 
 
@@ -93,7 +100,8 @@ def test_headroom_below_zero_is_marked_triode(tmp_path):
 
 # a point with no value
 
-@pytest.mark.parametrize("drop", [("swing",), ("tuning_low",), ("headroom",)], ids=["swing", "band", "headroom"])
+@pytest.mark.parametrize("drop", [("swing",), ("tuning_low",), ("headroom",), ("q_loaded",)],
+                         ids=["swing", "band", "headroom", "loaded_q"])
 def test_point_with_no_value_is_listed(tmp_path, drop):
     text, missing = cx.write_table(one_crossing(tmp_path, drop=drop), ROWS, "a case")
     assert missing and "**no value**" in text and "No value" in text
@@ -164,6 +172,81 @@ def test_two_runs_of_one_crossing_keep_the_worse(tmp_path, first):
     assert values[("pushing.vdsat_v", point)] == 0.15
 
 
+# the phase noise: a point just past its limit, and the worst of two crossings in both orders
+
+def phase_noise_table(text):
+    lines = text.split("\n")
+    start = lines.index("Phase noise at the worst corner and the worst crossing")
+    return "\n".join(lines[start:])
+
+
+def test_phase_noise_just_past_its_limit_is_marked(tmp_path):
+    # -115 dBc/Hz is the limit of the phase_noise row and of the band-ends row
+    pairs = one_crossing(tmp_path, "ff_hot", values={"leeson.pn_1mhz_dbchz": -114.999})
+    text, missing = cx.write_table(pairs, ROWS, "a case", ("tt", "ss_hot", "ff_cold", "ss_cold"))
+    assert not missing
+    assert text.count("**-115 miss**") == 3
+    assert worst_status(text, "phase_noise (stretch)") == "**missed**"
+    assert worst_status(text, "phase_noise_band_ends (stretch)") == "**missed**"
+    assert "ff_hot vtune=0" in phase_noise_table(text)
+
+
+def test_phase_noise_just_inside_its_limit_is_met(tmp_path):
+    pairs = one_crossing(tmp_path, "ff_hot", values={"leeson.pn_1mhz_dbchz": -115.001})
+    text, _ = cx.write_table(pairs, ROWS, "a case", ("tt",))
+    assert "miss**" not in text and worst_status(text, "phase_noise (stretch)") == "met"
+
+
+def two_crossings(tmp_path, first):
+    """ff_hot at -118 dBc/Hz with Q 5, and sf at -121 dBc/Hz with Q 6, in the order given."""
+    made = {}
+    for corner, noise, q in (("ff_hot", -118.0, 5.0), ("sf", -121.0, 6.0)):
+        run = cx.Run(corner, STEADY, (corner,), (("vtune", (0.0, 0.6, 1.2)),))
+        made[corner] = (run, write_run(tmp_path / corner, run, {"leeson.pn_1mhz_dbchz": noise}, q_loaded=q))
+    order = ("ff_hot", "sf") if first == "ff_hot" else ("sf", "ff_hot")
+    return [made[corner] for corner in order]
+
+
+@pytest.mark.parametrize("first", ["ff_hot", "sf"])
+def test_worse_of_two_crossings_is_picked_in_either_order(tmp_path, first):
+    text, missing = cx.write_table(two_crossings(tmp_path, first), ROWS, "a case", ("tt",))
+    assert not missing
+    values, _ = cx.collect(two_crossings(tmp_path / "again", first), ROWS)
+    corner_side, crossing_side = cx.phase_noise_split(values, ROWS, ("tt",))
+    assert corner_side is None
+    assert crossing_side[0][0] == "ff_hot" and crossing_side[1:] == (-118.0, 5.0)
+    table = phase_noise_table(text)
+    assert "ff_hot vtune=0" in table and "-118" in table and "- 5" in table and "sf" not in table
+    assert "ff_hot vtune=0" in text.split("   * - phase_noise (stretch)")[1].split("* -")[0]
+
+
+@pytest.mark.parametrize("first", ["tt", "ff_hot"])
+def test_corner_and_crossing_are_kept_apart(tmp_path, first):
+    made = {}
+    for corner, noise in (("tt", -124.0), ("ff_hot", -120.0)):
+        run = cx.Run(corner, STEADY, (corner,), (("vtune", (0.6,)),))
+        made[corner] = (run, write_run(tmp_path / corner, run, {"leeson.pn_1mhz_dbchz": noise}))
+    pairs = [made[first], made["ff_hot" if first == "tt" else "tt"]]
+    values, _ = cx.collect(pairs, ROWS)
+    corner_side, crossing_side = cx.phase_noise_split(values, ROWS, ("tt", "ss_hot"))
+    assert corner_side[:2] == (("tt", (("vtune", 0.6),)), -124.0)
+    assert crossing_side[:2] == (("ff_hot", (("vtune", 0.6),)), -120.0)
+
+
+def test_coil_spread_at_a_corner_counts_as_a_crossing(tmp_path):
+    pairs = one_crossing(tmp_path, "tt", lscale=0.92, values={"leeson.pn_1mhz_dbchz": -120.0})
+    values, _ = cx.collect(pairs, ROWS)
+    corner_side, crossing_side = cx.phase_noise_split(values, ROWS, ("tt",))
+    assert corner_side is None and crossing_side[0][0] == "tt"
+
+
+def test_equal_phase_noise_picks_the_first_place_by_name(tmp_path):
+    values, _ = cx.collect(two_crossings(tmp_path, "sf"), ROWS)
+    values = {key: (-119.0 if key[0] == "leeson.pn_1mhz_dbchz" else value) for key, value in values.items()}
+    _, crossing_side = cx.phase_noise_split(values, ROWS, ("tt",))
+    assert crossing_side[0] == ("ff_hot", (("vtune", 0.0),))
+
+
 # the copy of the configuration and the runs
 
 def test_config_copy_adds_each_crossing(tmp_path):
@@ -186,4 +269,6 @@ def test_runs_cover_every_corner_and_the_coil_spread():
     assert len(lscale.points()) == 18 and len(lscale_tuning.points()) == 6
     assert cx.command(lscale, "c.toml", "out", 4)[-4:] == ["--at", "lscale=0.92,1.08", "--at", "vtune=0,0.6,1.2"]
     assert cx.command(tuning, "c.toml", "out", 4)[-2:] == ["--at", "lscale=1"]
+    assert "leeson" in corners.benches and "leeson" in lscale.benches
+    assert cx.command(corners, "c.toml", "out", 4)[3:7] == ["osc", "startup", "pushing", "leeson"]
     assert cx.point_of("tt lscale=1.0") == ("tt", ()) and tuning.points()[0] == ("tt", ())

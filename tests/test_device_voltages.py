@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from slant import device_voltages as dv
+from slant.measure import device_voltages as dv
 from slant import kit
 from test_tuning_pushing_benches import bench, edited, on_core
 

@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import ROOT
-from slant import headroom as hr
+from slant.measure import headroom as hr
 
 CASE = ROOT / "tests/cases/headroom/ss_cold_vtune_0.6"
 NETS = ("ct", "iref", "vdd")

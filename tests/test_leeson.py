@@ -11,7 +11,7 @@ import pytest
 
 from conftest import ROOT
 from slant import kit
-from slant.analysis import leeson
+from slant.measure import leeson
 from test_tuning_pushing_benches import bench, on_core
 
 CASE = ROOT / "tests/cases/leeson/tt"
@@ -126,7 +126,7 @@ def test_leeson_refuses(arguments):
 # the script on signoff's run at tt
 
 def test_case_gives_signoff_figures():
-    code, found, error = post("slant.analysis.leeson", CASE, "--temp", "27")
+    code, found, error = post("slant.measure.leeson", CASE, "--temp", "27")
     assert code == 0, error
     for name, value in CASE_FIGURES.items():
         assert found[name] == pytest.approx(value, rel=1e-5), name
@@ -134,7 +134,7 @@ def test_case_gives_signoff_figures():
 
 def test_case_by_hand():
     """The printed figures against the expression written out here, from the log's swing, frequency and power."""
-    code, found, error = post("slant.analysis.leeson", CASE, "--temp", "27")
+    code, found, error = post("slant.measure.leeson", CASE, "--temp", "27")
     assert code == 0, error
     log = (CASE / "run.log").read_text()
     swing, frequency, dc_mw, factor = (float(next(line.split("=")[1] for line in log.split("\n")
@@ -189,7 +189,7 @@ def _without_pair(text):
     ("cells.spice", _without_pair, False, "no cross-coupled pair"),
 ], ids=["no_ac", "truncated_ac", "garbled_ac", "short_ac", "no_swing", "garbled_show", "no_gm", "no_pair"])
 def test_damaged_case_fails(tmp_path, name, change, remove, says):
-    code, found, error = post("slant.analysis.leeson", damaged(tmp_path, name, change, remove), "--temp", "27")
+    code, found, error = post("slant.measure.leeson", damaged(tmp_path, name, change, remove), "--temp", "27")
     assert code == 1
     assert not found
     assert re.search(says, error), error
@@ -208,7 +208,7 @@ def _passive(text):
 
 def test_bias_point_without_gain_fails(tmp_path):
     """An AC run whose core has no gain at f0 is not at the bias point that the core starts from."""
-    code, found, error = post("slant.analysis.leeson", damaged(tmp_path, leeson.AC, _passive), "--temp", "27")
+    code, found, error = post("slant.measure.leeson", damaged(tmp_path, leeson.AC, _passive), "--temp", "27")
     assert code == 1
     assert not found
     assert "no gain" in error
@@ -268,7 +268,7 @@ def test_q_against_bandwidth_of_tank_with_gain_taken_out_in_ngspice(tmp_path):
     assert q == pytest.approx(q_bandwidth, rel=0.05)
     assert rp == pytest.approx(magnitude[peak], rel=0.03)
 
-    code, found, error = post("slant.analysis.leeson", first, "--temp", "27")
+    code, found, error = post("slant.measure.leeson", first, "--temp", "27")
     assert code == 0, error
     # where B crosses zero and where |Z| peaks part by the coil's series loss, by about 0.5 % here
     assert found["f_tank_ghz"] == pytest.approx(frequencies[peak] / 1e9, rel=0.01)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from slant import kit
-from slant.analysis import spur
+from slant.measure import spur
 from test_leeson import post, run_folder
 from test_osc_bench import with_sources
 from test_tuning_pushing_benches import bench, edited, on_core
@@ -131,7 +131,7 @@ def synthetic_run(tmp_path_factory):
 
 
 def test_deck_and_script_on_sources(synthetic_run):
-    code, found, error = post("slant.analysis.spur", synthetic_run)
+    code, found, error = post("slant.measure.spur", synthetic_run)
     assert code == 0, error
     low, high = am_fm(0.04, -0.02)
     assert found["spur_low_dbc"] == pytest.approx(low, abs=0.1)
@@ -155,7 +155,7 @@ def test_damaged_run_fails(tmp_path, synthetic_run, damage):
     else:
         log = (folder / "run.log").read_text()
         (folder / "run.log").write_text(log.replace("tone_mhz =", "tone ="))
-    code, found, error = post("slant.analysis.spur", folder)
+    code, found, error = post("slant.measure.spur", folder)
     assert code == 1
     assert not found
     assert error.startswith("spur:")
@@ -171,7 +171,7 @@ def core_runs(tmp_path_factory):
     for tone in ("1m", "2m"):
         folder = root / tone
         run_folder(on_core(edited(bench("spur"), (".param tone=1m", f".param tone={tone}"))), folder)
-        code, found[tone], error = post("slant.analysis.spur", folder)
+        code, found[tone], error = post("slant.measure.spur", folder)
         assert code == 0, error
     deck = edited(bench("tuning"), ("foreach tune 0 0.3 0.6 0.9 1.2", "foreach tune 0.25 0.35"),
                   ("vector(5)", "vector(2)"))

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from slant.startup import Unsettled, crossings, envelope, main, read, settled, startup_ns
+from slant.measure.startup import Unsettled, crossings, envelope, main, read, settled, startup_ns
 
 F = 2.4e9
 PERIOD_NS = 1 / F * 1e9
@@ -111,7 +111,7 @@ def test_sound_file_of_few_periods_prints_its_run_length(tmp_path, capsys):
 
 def test_module_in_signoff_folder(tmp_path):
     write(tmp_path / "startup.txt", ramp(1.0))
-    done = subprocess.run(["python3", "-m", "slant.startup"], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run(["python3", "-m", "slant.measure.startup"], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0 and done.stdout.startswith("startup_ns = ")
     assert float(done.stdout.split(" = ")[1]) == pytest.approx(90 + PERIOD_NS / 2, abs=PERIOD_NS)

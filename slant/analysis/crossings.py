@@ -4,17 +4,20 @@
     python -m slant.analysis.crossings table build/crossings doc/crossings_table.rst
 
 `run` writes build/crossings/vco.toml, a copy of signoff/vco.toml with the
-crossing corners added, and runs on it with `signoff sim` the osc, startup
-and pushing benches at VTUNE 0, 0.6 and 1.2 V and the tuning bench, which
-sweeps VTUNE itself. They run at every corner of the copy, and again at tt,
+crossing corners added, and runs on it with `signoff sim` the osc, startup,
+pushing and leeson benches at VTUNE 0, 0.6 and 1.2 V and the tuning bench,
+which sweeps VTUNE itself. They run at every corner of the copy, and again at tt,
 ss_hot and ff_cold with every inductor of the coil model at 0.92 and 1.08
 times its value. Each of the four runs has its own folder and log.
 
 `table` reads each run's spec/values.csv, which holds signoff's reading of
-every figure that a row judges, and the current source's headroom from the
-pushing runs' folders. It writes one table of every figure against its
-row, with each miss marked, and a table of the worst point of each row.
-It exits non-zero when a point gave no value for a figure.
+every figure that a row judges, and from the run folders the figures that
+no row judges: the current source's headroom from the pushing runs and the
+loaded tank's Q from the leeson runs. It writes one table of every figure
+against its row, with each miss marked, a table of the worst point of each
+row, and the phase noise and loaded Q at the worst corner of the
+configuration beside the worst crossing. It exits non-zero when a point gave
+no value for a figure.
 """
 
 import argparse
@@ -28,7 +31,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from slant.headroom import PRINTED
+from slant.measure.headroom import PRINTED
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/vco.toml"
@@ -98,7 +101,7 @@ def config_corners(config=CONFIG):
 
 def runs(config=CONFIG):
     every = tuple(config_corners(config)) + tuple(corner.name for corner in CROSSINGS)
-    steady = ("osc", "startup", "pushing")
+    steady = ("osc", "startup", "pushing", "leeson")
     # the coil-spread rows carry their own lscale, which the corners' tuning run sets back to 1
     return (
         Run("corners", steady, every, (("vtune", VTUNE),)),
@@ -183,11 +186,16 @@ COLUMNS = (
     ("pushing.iref_v", "IREF at the lower supply (V)"),
     ("osc.device_v", "device_v (V)"),
     ("osc.forward_v", "forward_v (V)"),
+    ("leeson.pn_1mhz_dbchz", "phase noise at 1 MHz (dBc/Hz)"),
+    ("leeson.q_loaded", "loaded Q"),
     ("tuning.f_min_ghz", "lowest frequency (GHz)"),
     ("tuning.f_max_ghz", "highest frequency (GHz)"),
 )
 HEADROOM = ("pushing.vsd_v", "pushing.vdsat_v", "pushing.headroom_v")
-UNROWED = {"pushing.vsd_v": "min", "pushing.vdsat_v": "max", "pushing.headroom_v": "min"}
+# the figures that no row judges, read from the logs of each bench's run folders
+LOGGED = {"pushing": HEADROOM, "leeson": ("leeson.q_loaded",)}
+UNROWED = {"pushing.vsd_v": "min", "pushing.vdsat_v": "max", "pushing.headroom_v": "min", "leeson.q_loaded": "min"}
+PHASE_NOISE = ("leeson.pn_1mhz_dbchz", "leeson.q_loaded")
 
 
 class TableError(ValueError):
@@ -282,7 +290,7 @@ def worse(values, figure, rows, point):
 
 def read_run(run, folder, rows):
     """Each (figure, point) of a run's folder to the list of its values: the rows' from values.csv, and the
-    headroom from the pushing runs' logs."""
+    figures that no row judges from the logs of the benches' run folders."""
     folder = Path(folder)
     path = folder / "spec/values.csv"
     try:
@@ -306,16 +314,16 @@ def read_run(run, folder, rows):
             raise TableError(f"{path}:{number}: the value {line['value']!r} is not a number")
         point = point_of(line["where"])
         found.setdefault((figures[line["row"]], point), []).append(value)
-    if "pushing" in run.benches:
+    for bench in sorted(set(run.benches) & set(LOGGED)):
         for point in run.points():
-            where = folder / "spec/pushing" / folder_of(point)
+            where = folder / "spec" / bench / folder_of(point)
             printed = {}
             for log in ("run.log", "post.log"):
                 if (where / log).is_file():
                     for match in map(PRINTED.match, (where / log).read_text(errors="replace").split("\n")):
                         if match:
-                            printed[f"pushing.{match[1]}"] = float(match[2])
-            for figure in HEADROOM:
+                            printed[f"{bench}.{match[1]}"] = float(match[2])
+            for figure in LOGGED[bench]:
                 if figure in printed:
                     found.setdefault((figure, point), []).append(printed[figure])
     return found
@@ -328,11 +336,9 @@ def collect(pairs, rows):
         for key, found in read_run(run, folder, rows).items():
             values.setdefault(key, []).extend(found)
         for point in run.points():
-            for figure, _ in COLUMNS:
+            for figure in [figure for figure, _ in COLUMNS] + list(HEADROOM):
                 if figure.split(".")[0] in run.benches and (figure, point) not in values:
                     missing.append((figure, point))
-            if "pushing" in run.benches:
-                missing += [(figure, point) for figure in HEADROOM if (figure, point) not in values]
     missing = sorted(set(missing) - set(values), key=lambda key: (describe(key[1]), key[0]))
     return {key: worse(found, key[0], rows, key[1]) for key, found in values.items()}, missing
 
@@ -378,7 +384,30 @@ def rst_table(header, lines, widths=None):
     return out
 
 
-def write_table(pairs, rows, note):
+def phase_noise_split(values, rows, corners):
+    """The worst phase noise at a corner of the configuration with the model's own coil, and the worst at a
+    crossing, each as (point, phase noise, loaded Q); a side with no point gives None."""
+    figure, q = PHASE_NOISE
+    judges = [row for row in rows if row.figure == figure]
+    if not judges:
+        raise TableError(f"no row judges {figure}")
+    sign = 1 if judges[0].high is not None else -1
+    sides = {True: [], False: []}
+    for (name, point), value in values.items():
+        if name == figure:
+            sides[point[0] in corners and "lscale" not in dict(point[1])].append((value, point))
+    picked = []
+    for side in (True, False):
+        if sides[side]:
+            # the worst phase noise, and of equal ones the first place by its name
+            value, point = min(sides[side], key=lambda item: (-sign * item[0], describe(item[1])))
+            picked.append((point, value, values.get((q, point))))
+        else:
+            picked.append(None)
+    return picked
+
+
+def write_table(pairs, rows, note, corners=()):
     """The text of the table file, and each (figure, point) that gave no value."""
     values, missing = collect(pairs, rows)
     gone = set(missing)
@@ -425,6 +454,12 @@ def write_table(pairs, rows, note):
     out += rst_table(header, lines)
     out += ["", "The worst point of each row", "---------------------------", ""]
     out += rst_table(["Row", "Limit", "Worst", "At", "Status"], worst, [30, 22, 12, 26, 10])
+    split = phase_noise_split(values, rows, corners)
+    if any(split):
+        lines = [[side, describe(found[0]), f"{found[1]:.4g}", "no value" if found[2] is None else f"{found[2]:.4g}"]
+                 for side, found in zip(("worst corner of the configuration", "worst crossing"), split) if found]
+        out += ["", "Phase noise at the worst corner and the worst crossing", "-" * 54, ""]
+        out += rst_table(["", "At", "Phase noise at 1 MHz (dBc/Hz)", "Loaded Q"], lines, [30, 30, 24, 16])
     if missing:
         out += ["", "No value", "--------", ""]
         out += [f"- {figure} at {describe(point)}" for figure, point in missing]
@@ -446,7 +481,7 @@ def table_all(folder, target):
     note = (f"written by python -m slant.analysis.crossings table {folder} {target} from the runs of make crossings "
             f"on commit {made}, which took {seconds} s on {cores} cores; do not edit")
     try:
-        text, missing = write_table(pairs, rows, note)
+        text, missing = write_table(pairs, rows, note, config_corners())
     except TableError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

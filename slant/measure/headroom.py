@@ -1,6 +1,6 @@
 """The headroom of a current source in a simulated deck: its source-drain voltage against its saturation voltage.
 
-    .venv/bin/python -m slant.headroom --drain ct --gate iref --source vdd [FOLDER]
+    .venv/bin/python -m slant.measure.headroom --drain ct --gate iref --source vdd [FOLDER]
 
 The pushing bench prints vsd_v, the least source-drain voltage of the core's
 current source over its window at the lower supply, and ends with a
@@ -24,8 +24,8 @@ import re
 import sys
 from pathlib import Path
 
-from slant.device_voltages import DECK, VoltageError, devices, read_netlist
-from slant.post import parse
+from slant.measure.device_voltages import DECK, VoltageError, devices, read_netlist
+from slant.measure.post import parse
 
 LOG = "run.log"
 FIGURE = "vsd_v"
@@ -129,7 +129,7 @@ def measure(folder, drain, gate, source):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m slant.headroom")
+    parser = argparse.ArgumentParser(prog="python -m slant.measure.headroom")
     parser.add_argument("--drain", required=True)
     parser.add_argument("--gate", required=True)
     parser.add_argument("--source", required=True)

@@ -1,6 +1,6 @@
 """The startup figure, from the differential output that the startup bench writes.
 
-    python3 -m slant.startup [--step-ns 1] [startup.txt]
+    python3 -m slant.measure.startup [--step-ns 1] [startup.txt]
 
 Without a path it reads startup.txt in the folder named by SIGNOFF_DIR.
 """
@@ -124,7 +124,7 @@ def step(text):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python3 -m slant.startup")
+    parser = argparse.ArgumentParser(prog="python3 -m slant.measure.startup")
     parser.add_argument("path", nargs="?")
     parser.add_argument("--step-ns", type=step, default=STEP_NS)
     try:

@@ -1,6 +1,6 @@
 """The loaded tank's Q and the Leeson estimate of phase noise, from a run of benches/leeson.sp.
 
-    .venv/bin/python -m slant.analysis.leeson [--temp C] [FOLDER]
+    .venv/bin/python -m slant.measure.leeson [--temp C] [FOLDER]
 
 At its bias point the deck prints a `show m : gm gds id` table and writes
 leeson_ac.txt: the differential impedance between the pair's drain nodes
@@ -35,9 +35,9 @@ from pathlib import Path
 
 import numpy as np
 
-from slant.device_voltages import DECK, VoltageError, devices, read_netlist
-from slant.headroom import LOG, HeadroomError, printed, show_tables, shown
-from slant.post import parse
+from slant.measure.device_voltages import DECK, VoltageError, devices, read_netlist
+from slant.measure.headroom import LOG, HeadroomError, printed, show_tables, shown
+from slant.measure.post import parse
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -214,7 +214,7 @@ def temperature(given):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m slant.analysis.leeson")
+    parser = argparse.ArgumentParser(prog="python -m slant.measure.leeson")
     parser.add_argument("--temp")
     options, folder = parse(parser, "leeson", arguments)
     if options is None:

@@ -1,7 +1,7 @@
 """The first sidebands of a tone on VTUNE, from a run of benches/spur.sp.
 
-    .venv/bin/python -m slant.analysis.spur [FOLDER]
-    .venv/bin/python -m slant.analysis.spur --plot OUT.png FOLDER
+    .venv/bin/python -m slant.measure.spur [FOLDER]
+    .venv/bin/python -m slant.measure.spur --plot OUT.png FOLDER
 
 The deck prints tone_mv, tone_mhz, window_from_ns and window_to_ns and
 writes spur.raw, the differential output vd on a uniform grid. This script
@@ -31,9 +31,9 @@ from pathlib import Path
 
 import numpy as np
 
-from slant.device_voltages import VoltageError, read_waveform
-from slant.headroom import LOG, HeadroomError, printed
-from slant.post import parse
+from slant.measure.device_voltages import VoltageError, read_waveform
+from slant.measure.headroom import LOG, HeadroomError, printed
+from slant.measure.post import parse
 
 WAVEFORM = "spur.raw"
 SIGNAL = "vd"
@@ -180,7 +180,7 @@ def plot(folder, out, span=60e6):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m slant.analysis.spur")
+    parser = argparse.ArgumentParser(prog="python -m slant.measure.spur")
     parser.add_argument("--plot")
     options, folder = parse(parser, "spur", arguments)
     if options is None:

@@ -1,6 +1,6 @@
 """The voltages across the devices of a simulated deck, read from its netlist and the waveform it wrote.
 
-    .venv/bin/python -m slant.device_voltages [--from-ns 1] [--keep] [FOLDER]
+    .venv/bin/python -m slant.measure.device_voltages [--from-ns 1] [--keep] [FOLDER]
 
 Without a folder it reads run.sp and osc.raw in the folder named by SIGNOFF_DIR.
 """
@@ -16,8 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from slant.netlist import NetlistError, logical_lines
-from slant.post import parse
-from slant.startup import step
+from slant.measure.post import parse
+from slant.measure.startup import step
 
 TRANSISTOR = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_\w+$")
 VARACTOR = re.compile(r"^sky130_fd_pr__cap_var_\w+$")
@@ -326,7 +326,7 @@ def measure(deck, waveform, from_ns=FROM_NS):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m slant.device_voltages")
+    parser = argparse.ArgumentParser(prog="python -m slant.measure.device_voltages")
     parser.add_argument("--from-ns", type=step, default=FROM_NS)
     parser.add_argument("--keep", action="store_true", help="keep the waveform once it is read")
     options, folder = parse(parser, "device_voltages", arguments)
