@@ -117,10 +117,17 @@ the crest of a known ripple on CT within 0.2 mV.
 Results
 -------
 
-From ``make crossings`` on commit e896736, whose four runs took 424 s on
-8 cores (190, 63, 132 and 39 s in the order above). Every row holds at
-every crossing, and the source keeps at least 0.19 V of headroom. No
-crossing is added to signoff/vco.toml, since none misses a row.
+From ``make crossings`` on commit 7d1c5db, whose four runs took 456 s on
+8 cores (203, 65, 147 and 41 s in the order above). The commits after it
+change only the manuals and signoff/pending. Every row that gates holds at
+every crossing, and the source keeps at least 0.19 V of headroom. The
+stretch rows of phase noise miss at two crossings, both at VTUNE = 0 V
+(the phase-noise item of the list below). They are listed as unmet in
+signoff/pending (slant:stretch:phase_noise) and not added to
+signoff/vco.toml as corners: a stretch row gates nothing there, and this
+change leaves every figure of the configuration as it was. Each figure of
+the earlier columns is the same as in the run on commit e896736 (the two
+tables diffed).
 
 .. include:: crossings_table.rst
 
@@ -151,6 +158,24 @@ The worst crossing of each row, from the same run:
 - device_v: 1.602 V at ss_cold_rc_low, VTUNE = 1.2 V, against 1.95 V, with
   the largest swing of the run, 3.20 Vpp.
 - forward_v: 0.042 V at ss_cold_rc_low, VTUNE = 0.6 V, against 0.3 V.
+- Phase noise (stretch rows phase_noise and phase_noise_band_ends, the
+  same limit of -115 dBc/Hz at 1 MHz): the crossings run holds both at every
+  VTUNE point, as signoff sim does when it is given the points. The worst
+  corner of signoff/vco.toml is ss_hot at VTUNE = 0 V, -116.1 dBc/Hz with a
+  loaded Q of 4.54. The worst crossing is ff_hot at VTUNE = 0 V, -114.5
+  dBc/Hz with a loaded Q of 3.94, 0.53 dB past the limit; ss_hot with the
+  smaller coil (lscale 0.92) at VTUNE = 0 V is next, -114.7 dBc/Hz at a Q of
+  4.36, also past it. Every other point meets the rows, the nearest
+  ff_hot_rc_low at VTUNE = 0 V with -119.9 dBc/Hz. At VTUNE = 0.6 V, the phase_noise row's own
+  point in signoff/vco.toml, the closest is ff_hot with -118.3 dBc/Hz and
+  a Q of 4.88.
+  Against ss_hot at the same VTUNE and temperature, the bench's log at
+  ff_hot gives a lower Q (3.935 against 4.541, 1.24 dB in the Leeson
+  expression) and a lower signal power (-4.43 against -3.35 dBm, 1.08 dB),
+  and a lower tank frequency (2.078 against 2.223 GHz, 0.59 dB the other
+  way): 1.74 dB in all against the printed 1.66 dB. At VTUNE = 0 V the
+  varactors are in accumulation with their lowest Q, and at ff_hot the
+  swing is the least of the run.
 - Band: at tt the band runs from 2.232 to 2.675 GHz, from 2.319 GHz at
   lscale 0.92 and to 2.569 GHz at lscale 1.08, inside the tuning rows. The
   rows hold at tt only. Elsewhere the lowest frequency reaches 2.368 GHz at
@@ -169,3 +194,8 @@ at ff_hot with lscale 1.08 (ff_hot's lowest frequency is 2.086 GHz at
 lscale 1), which is not a crossing of this run. It was seen in the first
 run of this change, before the corners' tuning run set lscale back to 1,
 when the coil-spread rows took their own lscale at every corner.
+
+The phase noise misses at ff_hot and at ss_hot with lscale 0.92, both at
+VTUNE = 0 V; ff_hot with lscale 0.92, where the two would meet, is not run.
+The spur bench runs at tt in signoff/vco.toml and at no crossing, and the
+mismatch samples of the imbalance row are left out (``--samples 0``).

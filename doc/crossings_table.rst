@@ -1,4 +1,4 @@
-.. written by python -m slant.analysis.crossings table build/crossings doc/crossings_table.rst from the runs of make crossings on commit e896736, which took 424 s on 8 cores; do not edit
+.. written by python -m slant.analysis.crossings table build/crossings doc/crossings_table.rst from the runs of make crossings on commit 7d1c5db, which took 456 s on 8 cores; do not edit
 
 Every figure at every crossing
 ------------------------------
@@ -17,6 +17,8 @@ Every figure at every crossing
      - IREF at the lower supply (V)
      - device_v (V)
      - forward_v (V)
+     - phase noise at 1 MHz (dBc/Hz)
+     - loaded Q
      - lowest frequency (GHz)
      - highest frequency (GHz)
    * - tt
@@ -30,6 +32,8 @@ Every figure at every crossing
      - 0.5206
      - 0.9774
      - 0
+     - -123.1
+     - (6.174)
      - 2.232
      - 2.675
    * - 
@@ -43,6 +47,8 @@ Every figure at every crossing
      - 0.5206
      - 1.067
      - 0
+     - -124.5
+     - (7.747)
      - 
      - 
    * - 
@@ -56,6 +62,8 @@ Every figure at every crossing
      - 0.5206
      - 1.283
      - 0.00831
+     - -126.2
+     - (8.588)
      - 
      - 
    * - ss_hot
@@ -69,6 +77,8 @@ Every figure at every crossing
      - 0.5247
      - 0.9131
      - 0
+     - -116.1
+     - (4.541)
      - (2.253)
      - (2.674)
    * - 
@@ -82,6 +92,8 @@ Every figure at every crossing
      - 0.5247
      - 1.052
      - 0
+     - -121.1
+     - (6.63)
      - 
      - 
    * - 
@@ -95,6 +107,8 @@ Every figure at every crossing
      - 0.5247
      - 1.12
      - 0
+     - -121.9
+     - (6.833)
      - 
      - 
    * - ff_cold
@@ -108,6 +122,8 @@ Every figure at every crossing
      - 0.5614
      - 1.073
      - 0
+     - -128
+     - (7.857)
      - (2.168)
      - (2.631)
    * - 
@@ -121,6 +137,8 @@ Every figure at every crossing
      - 0.5614
      - 1.101
      - 0.02999
+     - -126.7
+     - (7.829)
      - 
      - 
    * - 
@@ -134,6 +152,8 @@ Every figure at every crossing
      - 0.5614
      - 1.452
      - 0.03496
+     - -129.2
+     - (9.73)
      - 
      - 
    * - ss_cold
@@ -147,6 +167,8 @@ Every figure at every crossing
      - 0.2787
      - 1.085
      - 0
+     - -126.1
+     - (7.219)
      - (2.324)
      - (2.666)
    * - 
@@ -160,6 +182,8 @@ Every figure at every crossing
      - 0.2787
      - 1.196
      - 0.01287
+     - -127.3
+     - (9)
      - 
      - 
    * - 
@@ -173,6 +197,8 @@ Every figure at every crossing
      - 0.2787
      - 1.382
      - 0.01861
+     - -128.4
+     - (9.48)
      - 
      - 
    * - ff_hot
@@ -186,6 +212,8 @@ Every figure at every crossing
      - 0.6846
      - 0.7979
      - 0
+     - **-114.5 miss**
+     - (3.935)
      - (2.086)
      - (2.609)
    * - 
@@ -199,6 +227,8 @@ Every figure at every crossing
      - 0.6846
      - 0.8807
      - 0
+     - -118.3
+     - (4.88)
      - 
      - 
    * - 
@@ -212,6 +242,8 @@ Every figure at every crossing
      - 0.6846
      - 1.134
      - 0
+     - -121.1
+     - (6.118)
      - 
      - 
    * - ff_hot_rc_low
@@ -225,6 +257,8 @@ Every figure at every crossing
      - 0.6846
      - 0.877
      - 0
+     - -119.9
+     - (5.433)
      - (2.147)
      - (2.676)
    * - 
@@ -238,6 +272,8 @@ Every figure at every crossing
      - 0.6846
      - 0.9502
      - 0
+     - -121.2
+     - (6.422)
      - 
      - 
    * - 
@@ -251,6 +287,8 @@ Every figure at every crossing
      - 0.6846
      - 1.195
      - 0
+     - -124
+     - (8.009)
      - 
      - 
    * - ss_cold_rc_low
@@ -264,6 +302,8 @@ Every figure at every crossing
      - 0.2787
      - 1.194
      - 0.01037
+     - -128.6
+     - (9.333)
      - (2.36)
      - (2.722)
    * - 
@@ -277,6 +317,8 @@ Every figure at every crossing
      - 0.2787
      - 1.324
      - 0.04235
+     - -128.9
+     - (10.95)
      - 
      - 
    * - 
@@ -290,6 +332,8 @@ Every figure at every crossing
      - 0.2787
      - 1.602
      - 0.0349
+     - -130.4
+     - (11.67)
      - 
      - 
    * - sf
@@ -303,6 +347,8 @@ Every figure at every crossing
      - 0.3875
      - 0.9413
      - 0
+     - -123
+     - (6.337)
      - (2.368)
      - (2.704)
    * - 
@@ -316,6 +362,8 @@ Every figure at every crossing
      - 0.3875
      - 1.114
      - 0.006718
+     - -125
+     - (8.424)
      - 
      - 
    * - 
@@ -329,6 +377,8 @@ Every figure at every crossing
      - 0.3875
      - 1.246
      - 0.01059
+     - -125.9
+     - (8.702)
      - 
      - 
    * - fs
@@ -342,6 +392,8 @@ Every figure at every crossing
      - 0.6551
      - 1.018
      - 0
+     - -123
+     - (5.992)
      - (2.125)
      - (2.637)
    * - 
@@ -355,6 +407,8 @@ Every figure at every crossing
      - 0.6551
      - 1.033
      - 0
+     - -122.8
+     - (5.575)
      - 
      - 
    * - 
@@ -368,6 +422,8 @@ Every figure at every crossing
      - 0.6551
      - 1.299
      - 0.004193
+     - -126.4
+     - (8.438)
      - 
      - 
    * - tt lscale=0.92
@@ -381,6 +437,8 @@ Every figure at every crossing
      - 0.5206
      - 0.9576
      - 0
+     - -122
+     - (5.989)
      - 2.319
      - 2.793
    * - 
@@ -394,6 +452,8 @@ Every figure at every crossing
      - 0.5206
      - 1.047
      - 0
+     - -123.9
+     - (7.65)
      - 
      - 
    * - 
@@ -407,6 +467,8 @@ Every figure at every crossing
      - 0.5206
      - 1.237
      - 0.001261
+     - -125.6
+     - (8.482)
      - 
      - 
    * - tt lscale=1.08
@@ -420,6 +482,8 @@ Every figure at every crossing
      - 0.5206
      - 0.996
      - 0
+     - -123.9
+     - (6.336)
      - 2.153
      - 2.569
    * - 
@@ -433,6 +497,8 @@ Every figure at every crossing
      - 0.5206
      - 1.087
      - 0
+     - -125
+     - (7.826)
      - 
      - 
    * - 
@@ -446,6 +512,8 @@ Every figure at every crossing
      - 0.5206
      - 1.325
      - 0.01391
+     - -126.8
+     - (8.673)
      - 
      - 
    * - ss_hot lscale=0.92
@@ -459,6 +527,8 @@ Every figure at every crossing
      - 0.5247
      - 0.8947
      - 0
+     - **-114.7 miss**
+     - (4.363)
      - (2.339)
      - (2.788)
    * - 
@@ -472,6 +542,8 @@ Every figure at every crossing
      - 0.5247
      - 1.035
      - 0
+     - -120.3
+     - (6.467)
      - 
      - 
    * - 
@@ -485,6 +557,8 @@ Every figure at every crossing
      - 0.5247
      - 1.101
      - 0
+     - -121.1
+     - (6.65)
      - 
      - 
    * - ss_hot lscale=1.08
@@ -498,6 +572,8 @@ Every figure at every crossing
      - 0.5247
      - 0.9307
      - 0
+     - -117.4
+     - (4.712)
      - (2.177)
      - (2.572)
    * - 
@@ -511,6 +587,8 @@ Every figure at every crossing
      - 0.5247
      - 1.068
      - 0
+     - -121.8
+     - (6.772)
      - 
      - 
    * - 
@@ -524,6 +602,8 @@ Every figure at every crossing
      - 0.5247
      - 1.142
      - 0
+     - -122.6
+     - (6.996)
      - 
      - 
    * - ff_cold lscale=0.92
@@ -537,6 +617,8 @@ Every figure at every crossing
      - 0.5614
      - 1.04
      - 0
+     - -127.3
+     - (7.737)
      - (2.262)
      - (2.754)
    * - 
@@ -550,6 +632,8 @@ Every figure at every crossing
      - 0.5614
      - 1.069
      - 0.02332
+     - -126.2
+     - (7.772)
      - 
      - 
    * - 
@@ -563,6 +647,8 @@ Every figure at every crossing
      - 0.5614
      - 1.419
      - 0.03286
+     - -128.8
+     - (9.774)
      - 
      - 
    * - ff_cold lscale=1.08
@@ -576,6 +662,8 @@ Every figure at every crossing
      - 0.5614
      - 1.106
      - 0
+     - -128.6
+     - (7.956)
      - (2.085)
      - (2.52)
    * - 
@@ -589,6 +677,8 @@ Every figure at every crossing
      - 0.5614
      - 1.132
      - 0.03583
+     - -127.2
+     - (7.871)
      - 
      - 
    * - 
@@ -602,6 +692,8 @@ Every figure at every crossing
      - 0.5614
      - 1.482
      - 0.03689
+     - -129.5
+     - (9.673)
      - 
      - 
 
@@ -657,6 +749,16 @@ The worst point of each row
      - 0.04235
      - ss_cold_rc_low vtune=0.6
      - met
+   * - phase_noise (stretch)
+     - at most -115
+     - -114.5
+     - ff_hot vtune=0
+     - **missed**
+   * - phase_noise_band_ends (stretch)
+     - at most -115
+     - -114.5
+     - ff_hot vtune=0
+     - **missed**
    * - tuning_low_lmodel
      - at most 2.35
      - 2.319
@@ -682,3 +784,23 @@ The worst point of each row
      - 0.19
      - ss_hot lscale=0.92 vtune=0
      - saturated
+
+Phase noise at the worst corner and the worst crossing
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 24 16
+
+   * - 
+     - At
+     - Phase noise at 1 MHz (dBc/Hz)
+     - Loaded Q
+   * - worst corner of the configuration
+     - ss_hot vtune=0
+     - -116.1
+     - 4.541
+   * - worst crossing
+     - ff_hot vtune=0
+     - -114.5
+     - 3.935

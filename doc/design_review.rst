@@ -277,14 +277,18 @@ follow VDD.
 At every crossing the osc, startup and pushing benches are run at VTUNE 0,
 0.6 and 1.2 V, and each figure is compared with its row.
 
-This case is covered. ``make crossings`` runs the osc, startup and pushing
-benches at VTUNE 0, 0.6 and 1.2 V and the tuning bench at the four corners
-of signoff/vco.toml, at five crossings and at three corners with the coil's
-spread, and writes every figure against its row. The pushing bench prints
-the current source's source-drain voltage against its saturation voltage at
-its lower supply. On commit e896736 every row holds at every crossing, and
-the source keeps 0.298 to 0.325 V of headroom at ss, -40 C and 1.09 V, and
-at least 0.190 V anywhere (Crossings).
+This case is covered. ``make crossings`` runs the osc, startup, pushing and
+leeson benches at VTUNE 0, 0.6 and 1.2 V and the tuning bench at the four
+corners of signoff/vco.toml, at five crossings and at three corners with the
+coil's spread, and writes every figure against its row. The pushing bench
+prints the current source's source-drain voltage against its saturation
+voltage at its lower supply. On commit e896736 every row holds at every
+crossing, and the source keeps 0.298 to 0.325 V of headroom at ss, -40 C
+and 1.09 V, and at least 0.190 V anywhere (Crossings). On commit 7d1c5db,
+with the leeson bench added, the same figures come out, and the phase-noise
+stretch rows miss at ff_hot and at ss_hot with lscale 0.92, both at VTUNE
+0 V (-114.5 and -114.7 dBc/Hz against -115 dBc/Hz); signoff/pending lists
+them as unmet.
 
 IREF pin gate
 ~~~~~~~~~~~~~
@@ -573,9 +577,10 @@ Status
      - none
    * - Benches at the crossings
      - ``make crossings``, outside CI, with the current source's headroom
-       from the pushing bench; every row holds at every crossing on commit
-       e896736
-     - none
+       from the pushing bench and the leeson bench; on commit 7d1c5db every
+       row that gates holds at every crossing, and the phase-noise stretch
+       rows miss at two crossings at VTUNE 0 V
+     - slant:stretch:phase_noise
    * - IREF pin gate
      - two goals fail the run below 0.25 V, one on the osc bench and one at
        the pushing bench's lower supply, at the four corners of

@@ -924,7 +924,12 @@ signoff/vco.toml holds the same limit at 0 V and 1.2 V.
 Every point meets the limit of -115 dBc/Hz. The worst is ss_hot at VTUNE
 0 V, -116.1 dBc/Hz, where the banks at their greatest capacitance give the
 lowest Q (4.54) and the swing is least (0.990 Vpp). The figure of merit at
-tt and VTUNE 0.6 V is 187.9 dB.
+tt and VTUNE 0.6 V is 187.9 dB. Outside the corners of signoff/vco.toml,
+``make crossings`` on commit 7d1c5db runs the bench at every crossing and
+finds the limit missed at two of them, both at VTUNE = 0 V: ff_hot
+(ff, 125 C, 1.14 V, res and cap high) with -114.5 dBc/Hz at a Q of 3.94,
+and ss_hot with the coil model at 0.92 times with -114.7 dBc/Hz
+(Crossings, section Results). They stand as unmet in signoff/pending.
 
 Two second calculations run in tests/test_leeson.py. At tt and VTUNE 0.6 V
 on the netlist with each bank as one instance, the tank's transconductance
