@@ -159,16 +159,16 @@ The worst crossing of each row, from the same run:
   the largest swing of the run, 3.20 Vpp.
 - forward_v: 0.042 V at ss_cold_rc_low, VTUNE = 0.6 V, against 0.3 V.
 - Phase noise (stretch rows phase_noise and phase_noise_band_ends, the
-  same limit of -115 dBc/Hz at 1 MHz): the crossings run holds both at every
+  same limit of -115 dBc/Hz at 1 MHz): the crossings run judges both at every
   VTUNE point, as signoff sim does when it is given the points. The worst
   corner of signoff/vco.toml is ss_hot at VTUNE = 0 V, -116.1 dBc/Hz with a
   loaded Q of 4.54. The worst crossing is ff_hot at VTUNE = 0 V, -114.5
   dBc/Hz with a loaded Q of 3.94, 0.53 dB past the limit; ss_hot with the
   smaller coil (lscale 0.92) at VTUNE = 0 V is next, -114.7 dBc/Hz at a Q of
   4.36, also past it. Every other point meets the rows, the nearest
-  ff_hot_rc_low at VTUNE = 0 V with -119.9 dBc/Hz. At VTUNE = 0.6 V, the phase_noise row's own
-  point in signoff/vco.toml, the closest is ff_hot with -118.3 dBc/Hz and
-  a Q of 4.88.
+  ff_hot_rc_low at VTUNE = 0 V with -119.9 dBc/Hz. At VTUNE = 0.6 V, the
+  phase_noise row's own point in signoff/vco.toml, the closest is ff_hot
+  with -118.3 dBc/Hz and a Q of 4.88.
   Against ss_hot at the same VTUNE and temperature, the bench's log at
   ff_hot gives a lower Q (3.935 against 4.541, 1.24 dB in the Leeson
   expression) and a lower signal power (-4.43 against -3.35 dBm, 1.08 dB),
