@@ -3,14 +3,15 @@ VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL_PY := $(HDL_VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml signoff/vco_top.toml
+CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml signoff/vco_top.toml signoff/isolation.toml
 KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pair_l1_tk.gds \
 	slant_varbank_tk.gds slant_varbank_min_tk.gds slant_varbank_w5p94_tk.gds slant_varbank_w5p04_tk.gds \
 	slant_varbank_hvt_tk.gds slant_ring_n_tk.gds slant_mirror_tk.gds slant_dnw_tk.gds slant_mim_tk.gds \
 	slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
+ISOLATION_KEYS := $(addprefix build/gds/,slant_iso_nwell_tk.gds slant_iso_dnw_tk.gds slant_iso_ring_tk.gds)
 
-.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings spur-spectrum check signoff test clean
+.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings spur-spectrum isolation isolation-run check signoff test clean
 
 all: signoff
 
@@ -28,6 +29,7 @@ layout: $(VENV)/ready
 	$(PY) -m slant.layout.testkeys build/gds
 	$(PY) -m slant.layout.core build/gds
 	$(PY) -m slant.layout.vco build/gds
+	$(PY) -m slant.layout.isolation build/gds
 
 # the core's extraction, with its fingers merged and each varactor bank in BANK_GROUPS instances, so that
 # a bank takes that many mismatch draws, is the netlist that signoff simulates; the own imbalance check
@@ -91,10 +93,21 @@ imbalance-study: layout merged check
 	$(PY) -m slant.analysis.imbalance_study run build/extracted/slant_vco_core.spice build/study/imbalance
 	$(PY) -m slant.analysis.imbalance_study figures build/study/imbalance build/checks/imbalance doc
 
+# the isolation study: the sp bench of every key from its lumped substrate network; make test writes the table
+# into build/doc, where signoff/isolation.toml compares its figures with the committed ones
+isolation-run: layout
+	$(PY) -m slant.analysis.substrate build/isolation
+	$(PY) -m slant.analysis.isolation_figures build/isolation build/doc
+
+# the table and plots of doc/isolation.rst
+isolation: isolation-run
+	$(PY) -m slant.analysis.isolation_figures build/isolation doc
+
 check: layout merged
 	$(PY) -m slant.checks.taps $(KEYS)
 	$(PY) -m slant.checks.rings $(KEYS) build/gds/slant_vco.gds
 	$(PY) -m slant.checks.spiral $(SPIRAL_KEY)
+	$(PY) -m slant.checks.isolation $(ISOLATION_KEYS)
 	$(PY) -m slant.checks.assembly build/gds/slant_vco.gds
 	$(PY) -m slant.checks.coil signoff/spiral.toml cells/slant_spiral.spice
 	$(PY) -m slant.checks.imbalance signoff/vco.limits.toml build/merged/one/slant_vco_core.spice
@@ -103,7 +116,7 @@ signoff: layout netlists merged check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # pytest exits 5 when it collects nothing, which is a broken checkout here
-test: layout netlists merged extracted check
+test: layout netlists merged extracted check isolation-run
 	@$(PY) -m pytest tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; \
 	exit $$status

@@ -35,3 +35,11 @@ CORE_BANK = dict(BANK, fingers=270, rows=10)
 CORE_MIRROR = dict(finger_width=15.0, length=1.0, diode_fingers=8, ratio=24, rows=4, dummies=1)
 TANK_MIM = dict(width=14.4, length=14.4)
 CT_MIM = dict(width=40.0, length=40.0)
+
+# the isolation keys: 20 um windows 50 um apart edge to edge, as in the thesis (section 3.1), the outer ring
+# half that spacing clear of them so that it does not take the source's current next to the window; the
+# receiver's deep n-well block and its guard ring at the same sizes as the other keys
+ISO_WINDOW = 20.0
+ISO_SPACING = 50.0
+ISO_MARGIN = 25.0
+ISO_DNW = DNW_KEY

@@ -63,10 +63,11 @@ def _gates(device):
     return (region("poly") & region("diff")).merged().count()
 
 
-def dnw_nmos(layout, devices, dnw_margin=1.16, ring_width=1.43, tap_width=0.5, name="slant_dnw"):
+def dnw_nmos(layout, devices, dnw_margin=1.16, ring_width=1.43, tap_width=0.5, name="slant_dnw",
+             pwell_net="VSS", dnw_net="VDD"):
     """Place nfet cells, given as (canvas, dx, dy), in deep n-well; returns the canvas and its plan.
 
-    Pins: VSS on the p+ tap ring's met1, VDD on the n-well ring's met1.
+    Pins: pwell_net (VSS) on the p+ tap ring's met1, dnw_net (VDD) on the n-well ring's met1.
     """
     sizes = DnwSizes(dnw_margin, ring_width, tap_width)
     if not devices:
@@ -86,16 +87,16 @@ def dnw_nmos(layout, devices, dnw_margin=1.16, ring_width=1.43, tap_width=0.5, n
     canvas = Canvas(layout, name)
     for device, dx, dy in devices:
         canvas.place(device, dx, dy)
-    pins = {"VSS": _draw_ring(canvas, tap_inner, "p", sizes.tap_width, "VSS")}
+    pins = {pwell_net: _draw_ring(canvas, tap_inner, "p", sizes.tap_width, pwell_net)}
     canvas.rect("dnwell", dnwell)
     for side in ring_sides(ring_inner, sizes.ring_width):
         canvas.rect("nwell", side)
-    pins["VDD"] = _draw_ring(canvas, ntap_inner, "n", sizes.tap_width, "VDD")
+    pins[dnw_net] = _draw_ring(canvas, ntap_inner, "n", sizes.tap_width, dnw_net)
 
     # the p-well tap keeps the n-well ring and the deep n-well outside it, and the n+ tap sits inside both
-    rings = [ring_record("pwell_tap", "p", tap_inner, sizes.tap_width, devices_box,
+    rings = [ring_record("pwell_tap", "p", tap_inner, sizes.tap_width, devices_box, net=pwell_net,
                          block_layers=("diff", "poly", "nwell", "capm")),
-             ring_record("dnw_ntap", "n", ntap_inner, sizes.tap_width, tap_inner.grow(sizes.tap_width),
+             ring_record("dnw_ntap", "n", ntap_inner, sizes.tap_width, tap_inner.grow(sizes.tap_width), net=dnw_net,
                          block_layers=("diff", "poly", "capm"))]
     gates = sum(_gates(device) for device, _, _ in devices)
     return canvas, DnwPlan(sizes, devices_box, tap_inner, dnwell, ring_inner, ring_outer, pins, ntap_inner, gates,

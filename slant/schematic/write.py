@@ -69,6 +69,14 @@ def spiral_test_key():
     return module
 
 
+def ports_only(name, ports):
+    """A key that holds no device: windows, wells and rings only, so its schematic is its ports."""
+    module = h.Module(name=name)
+    for port in ports:
+        setattr(module, port, h.Port())
+    return module
+
+
 def vco_core():
     """Pair, banks, tank and centre-tap capacitors, and the current source fed from IREF."""
     module = h.Module(name="slant_vco_core")
@@ -115,6 +123,9 @@ CELLS |= {"slant_ring_n_tk": partial(supplied_pair_key, "slant_ring_n_tk", RING_
           "slant_dnw_tk": partial(supplied_pair_key, "slant_dnw_tk", DNW_PAIR),
           "slant_mim_tk": mim_test_key}
 CELLS |= {"slant_spiral_tk": spiral_test_key, "slant_vco_core": vco_core, "slant_vco": vco}
+CELLS |= {"slant_iso_nwell_tk": partial(ports_only, "slant_iso_nwell_tk", ("SRC", "RCV", "VSS")),
+          "slant_iso_dnw_tk": partial(ports_only, "slant_iso_dnw_tk", ("SRC", "RCV", "DNW", "VSS")),
+          "slant_iso_ring_tk": partial(ports_only, "slant_iso_ring_tk", ("SRC", "RCV", "VSS"))}
 
 
 def coil_model(path):

@@ -1,0 +1,360 @@
+"""The table, trends and plots of the isolation study, from a run of slant.analysis.substrate.
+
+    python -m slant.analysis.isolation_figures build/isolation doc [--layouts build/gds]
+"""
+
+import argparse
+import csv
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.patches import Polygon  # noqa: E402
+
+from slant.analysis.crossings import rst_table  # noqa: E402
+from slant.analysis.substrate import (BIASES, DECOUPLING, EPSILON_SI, FREQUENCIES, KEYS, OHM_CM,  # noqa: E402
+                                      RESISTIVITIES, RESULTS, SubstrateError, read_s21)
+from slant.tech import LAYERS  # noqa: E402
+
+TIE = 0.05             # dB; keys this close to the best or the worst share the place
+EQUAL = 3.0            # dB; "about equal" isolation
+SHORT = {"slant_iso_nwell_tk": "n-well", "slant_iso_dnw_tk": "deep n-well", "slant_iso_ring_tk": "guard ring"}
+PLOTTED = 10.0         # ohm cm of the plots in the form of the thesis's figures
+LOW = FREQUENCIES[0]
+HIGH = tuple(f for f in FREQUENCIES if f >= 1e9)
+
+
+@dataclass(frozen=True)
+class Row:
+    cell: str
+    resistivity: float
+    bias: float            # None where the deep n-well floats
+    deep_nwell: str        # "", "floating" or "decoupled"
+    well_v: float
+    s21: tuple             # dB at FREQUENCIES
+
+    @property
+    def folder(self):
+        bias = "floating" if self.bias is None else f"{round(self.bias * 1000):04d}mv"
+        return f"{self.cell}/rho{self.resistivity:g}/{bias}"
+
+
+def read_results(folder):
+    path = Path(folder) / "results.csv"
+    if not path.is_file():
+        raise SubstrateError(f"{path}: no such file; run python -m slant.analysis.substrate first")
+    with open(path, newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0] != RESULTS:
+        raise SubstrateError(f"{path}: its header is not {','.join(RESULTS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            cell, resistivity, bias, state, well = line[:5]
+            values = tuple(float(word) for word in line[5:])
+            row = Row(cell, float(resistivity), None if bias == "" else float(bias), state, float(well), values)
+        except ValueError:
+            raise SubstrateError(f"{path}: line {number} is not a cell, its case and numbers") from None
+        if cell not in KEYS or len(values) != len(FREQUENCIES) or not all(map(math.isfinite, values)):
+            raise SubstrateError(f"{path}: line {number} names no isolation key or lacks a figure")
+        rows.append(row)
+    return rows
+
+
+def find(rows, cell, resistivity, bias, deep_nwell=None):
+    if deep_nwell is None:
+        deep_nwell = "decoupled" if cell == "slant_iso_dnw_tk" else ""
+    chosen = [row for row in rows if row.cell == cell and row.resistivity == resistivity and row.bias == bias
+              and row.deep_nwell == deep_nwell]
+    if len(chosen) != 1:
+        raise SubstrateError(f"the run holds {len(chosen)} rows of {cell} at {resistivity:g} ohm cm, "
+                             f"bias {bias}, deep n-well {deep_nwell or 'none'}")
+    return chosen[0]
+
+
+def picks(values, tie=TIE):
+    """The best (lowest S21) and the worst keys of {key: dB}; keys within tie dB of either share it."""
+    if not values:
+        raise SubstrateError("no key to pick from")
+    least, most = min(values.values()), max(values.values())
+    best = [key for key, value in values.items() if value <= least + tie]
+    worst = [key for key, value in values.items() if value >= most - tie]
+    return best, worst
+
+
+def _fall(rows, cell, resistivity):
+    """S21 at each frequency and bias, and whether it falls with every step up in bias."""
+    series = [find(rows, cell, resistivity, bias).s21 for bias in BIASES]
+    falls = all(later[i] < earlier[i] for earlier, later in zip(series, series[1:]) for i in range(len(FREQUENCIES)))
+    return series, falls
+
+
+def _below(margin):
+    return f"{margin:.2f} dB below" if margin >= 0 else f"{-margin:.2f} dB above"
+
+
+def trends(rows, resistivity):
+    """(trend, holds, evidence) of each of the thesis's three trends at one resistivity."""
+    found = []
+    evidence, held = [], True
+    for cell in KEYS:
+        series, falls = _fall(rows, cell, resistivity)
+        held &= falls
+        evidence.append(f"{SHORT[cell]} {series[0][0] - series[-1][0]:.2f} dB at {LOW / 1e9:g} GHz and "
+                        f"{series[0][-1] - series[-1][-1]:.2f} dB at {FREQUENCIES[-1] / 1e9:g} GHz")
+    found.append(("A larger reverse bias isolates better", held,
+                  "from 0 to 1.2 V S21 falls by " + ", ".join(evidence)
+                  + ("" if held else "; it does not fall at every step and frequency")))
+
+    top = BIASES[-1]
+    deep = find(rows, "slant_iso_dnw_tk", resistivity, top)
+    floating = find(rows, "slant_iso_dnw_tk", resistivity, None, "floating")
+    low_index = FREQUENCIES.index(LOW)
+    against = {bias: find(rows, "slant_iso_nwell_tk", resistivity, bias) for bias in (BIASES[0], top)}
+    margins = {bias: row.s21[low_index] - deep.s21[low_index] for bias, row in against.items()}
+    floating_margin = against[BIASES[0]].s21[low_index] - floating.s21[low_index]
+    found.append(("The deep n-well isolates better below 1 GHz", all(margin > 0 for margin in margins.values()),
+                  f"at {LOW / 1e9:g} GHz the deep n-well at {top:g} V is {_below(margins[BIASES[0]])} the "
+                  f"n-well at 0 V and {_below(margins[top])} it at {top:g} V; floating, "
+                  f"{_below(floating_margin)} the n-well at 0 V"))
+
+    indexes = [FREQUENCIES.index(f) for f in HIGH]
+    gaps = [abs(row.s21[i] - deep.s21[i]) for row in against.values() for i in indexes]
+    floating_gaps = [abs(row.s21[i] - floating.s21[i]) for row in against.values() for i in indexes]
+    found.append(("Both isolate about equally from 1 to 10 GHz", max(gaps) <= EQUAL,
+                  f"the deep n-well at {top:g} V and the n-well at 0 and {top:g} V differ by up to "
+                  f"{max(gaps):.2f} dB from {HIGH[0] / 1e9:g} to {HIGH[-1] / 1e9:g} GHz, against {EQUAL:g} dB; "
+                  f"floating, by up to {max(floating_gaps):.2f} dB"))
+    return found
+
+
+def read_network(folder):
+    path = Path(folder) / "network.csv"
+    if not path.is_file():
+        raise SubstrateError(f"{path}: no such file")
+    with open(path, newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0] != ["cell", "resistivity_ohm_cm", "first", "second", "resistance_ohm"]:
+        raise SubstrateError(f"{path}: not a network table")
+    try:
+        return {(cell, float(rho), first, second): float(value) for cell, rho, first, second, value in lines[1:]}
+    except ValueError:
+        raise SubstrateError(f"{path}: a line is not a cell, two nodes and numbers") from None
+
+
+def read_junctions(folder):
+    path = Path(folder) / "junctions.csv"
+    if not path.is_file():
+        raise SubstrateError(f"{path}: no such file")
+    with open(path, newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0] != ["cell", "bias_v", "capacitance_ff"]:
+        raise SubstrateError(f"{path}: not a junction table")
+    try:
+        return {(cell, float(bias)): float(value) * 1e-15 for cell, bias, value in lines[1:]}
+    except ValueError:
+        raise SubstrateError(f"{path}: a line is not a cell and numbers") from None
+
+
+def cutoff(resistivity):
+    """The substrate's own cut-off, sigma / (2 pi epsilon), in Hz (the letter, section III, equation 2)."""
+    return 1 / (2 * math.pi * resistivity * OHM_CM * EPSILON_SI)
+
+
+# writing
+
+def _db(value):
+    return f"{value:.2f}"
+
+
+def s21_lines(rows, resistivity):
+    lines = []
+    for cell in KEYS:
+        chosen = [row for row in rows if row.cell == cell and row.resistivity == resistivity]
+        chosen.sort(key=lambda row: (row.deep_nwell != "floating", row.bias or 0.0))
+        for row in chosen:
+            case = "floating" if row.bias is None else f"{row.bias:g}"
+            lines.append([cell, case] + [_db(value) for value in row.s21])
+    return lines
+
+
+def pick_lines(rows, resistivity):
+    lines = []
+    for bias in BIASES:
+        for index, frequency in enumerate(FREQUENCIES):
+            values = {SHORT[cell]: find(rows, cell, resistivity, bias).s21[index] for cell in KEYS}
+            best, worst = picks(values)
+            lines.append([f"{bias:g}", f"{frequency / 1e9:g}", " and ".join(best), " and ".join(worst)])
+    return lines
+
+
+def write_csv(rows, path):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["cell", "resistivity_ohm_cm", "bias_v", "deep_nwell"]
+                        + [f"s21_db_{f / 1e9:g}ghz" for f in FREQUENCIES])
+        for row in rows:
+            writer.writerow([row.cell, f"{row.resistivity:g}", "" if row.bias is None else f"{row.bias:g}",
+                             row.deep_nwell] + [_db(value) for value in row.s21])
+
+
+def write_table(rows, network, junctions, target, made):
+    frequencies = [f"{f / 1e9:g} GHz" for f in FREQUENCIES]
+    out = [f".. written by python -m slant.analysis.isolation_figures from {made}; do not edit", ""]
+    for resistivity in RESISTIVITIES:
+        title = f"S21 in dB at {resistivity:g} ohm cm"
+        out += [title, "-" * len(title), ""]
+        out += rst_table(["Key", "Well or deep n-well (V)"] + frequencies, s21_lines(rows, resistivity))
+        out.append("")
+    out += ["Best and worst key", "------------------", "",
+            f"The lowest and the highest S21 of the three keys at {PLOTTED:g} ohm cm, the deep n-well tied to its "
+            f"bias with {DECOUPLING * 1e12:g} pF to VSS; keys within {TIE:g} dB share a place.", ""]
+    out += rst_table(["Bias (V)", "Frequency (GHz)", "Best", "Worst"], pick_lines(rows, PLOTTED))
+    out += ["", "Trends of the thesis", "--------------------", ""]
+    lines = []
+    for resistivity in RESISTIVITIES:
+        for trend, holds, evidence in trends(rows, resistivity):
+            lines.append([trend, f"{resistivity:g}", "holds" if holds else "does not hold", evidence])
+    out += rst_table(["Trend", "ohm cm", "Verdict", "Figures"], lines, widths=[22, 8, 10, 60])
+    out += ["", "Cut-off frequencies", "-------------------", ""]
+    lines = []
+    for resistivity in RESISTIVITIES:
+        for cell in KEYS:
+            resistance = network[cell, resistivity, "SRC", "SUB"]
+            corner = [1 / (2 * math.pi * resistance * junctions[cell, bias]) for bias in (BIASES[0], BIASES[-1])]
+            lines.append([cell, f"{resistivity:g}", f"{cutoff(resistivity) / 1e9:.3g}", f"{resistance / 1e3:.4g}",
+                          f"{junctions[cell, BIASES[0]] * 1e15:.4g}", f"{junctions[cell, BIASES[-1]] * 1e15:.4g}",
+                          f"{corner[0] / 1e6:.4g}", f"{corner[1] / 1e6:.4g}"])
+    out += rst_table(["Key", "ohm cm", "Substrate cut-off (GHz)", "Source to well (kohm)", "Junction at 0 V (fF)",
+                      "Junction at 1.2 V (fF)", "Junction corner at 0 V (MHz)", "Junction corner at 1.2 V (MHz)"],
+                     lines)
+    Path(target).write_text("\n".join(out) + "\n")
+
+
+def _sweep(folder, row):
+    return read_s21(Path(folder) / row.folder / "sweep.txt")
+
+
+def _plot(axes, folder, rows, title):
+    for row, label in rows:
+        frequency, s21 = _sweep(folder, row)
+        axes.semilogx(frequency / 1e9, s21, label=label)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S21 (dB)")
+    axes.set_title(title, fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+
+
+def write_plots(folder, rows, target, made):
+    rho = PLOTTED
+    nwell = [(find(rows, "slant_iso_nwell_tk", rho, bias), f"n-well at {bias:g} V") for bias in BIASES]
+    deep = [(find(rows, "slant_iso_dnw_tk", rho, bias), f"deep n-well at {bias:g} V") for bias in BIASES]
+    deep.append((find(rows, "slant_iso_dnw_tk", rho, None, "floating"), "deep n-well floating"))
+    ring = [(find(rows, "slant_iso_ring_tk", rho, bias), f"guard ring, n-well at {bias:g} V") for bias in BIASES]
+    top = BIASES[-1]
+    figures = {
+        "isolation_nwell.png": [(nwell, f"slant_iso_nwell_tk, {rho:g} ohm cm (the form of the thesis's Fig. 3.3)")],
+        "isolation_dnw.png": [(deep, f"slant_iso_dnw_tk, {rho:g} ohm cm, {DECOUPLING * 1e12:g} pF from the deep "
+                                     "n-well to VSS (the form of Fig. 3.4)")],
+        "isolation_compare.png": [
+            ([nwell[0], deep[-2], deep[-1]], f"n-well at 0 V against deep n-well at {top:g} V (the form of Fig. 3.5)"),
+            ([nwell[-1], deep[-2], deep[-1]], f"both at {top:g} V (the form of Fig. 3.6)")],
+        "isolation_ring.png": [(ring + [nwell[-1]], f"slant_iso_ring_tk against slant_iso_nwell_tk, {rho:g} ohm cm")],
+        "isolation_resistivity.png": [([(find(rows, cell, resistivity, top), f"{SHORT[cell]}, {resistivity:g} ohm cm")
+                                        for cell in KEYS for resistivity in RESISTIVITIES],
+                                       f"every key at {top:g} V over the substrate resistivity")],
+    }
+    for name, panels in figures.items():
+        figure, axes = plt.subplots(1, len(panels), figsize=(5.6 * len(panels), 4.0), dpi=110, squeeze=False)
+        for panel, (chosen, title) in zip(axes[0], panels):
+            _plot(panel, folder, chosen, title)
+        figure.suptitle(f"from {made}", fontsize=7)
+        figure.tight_layout()
+        figure.savefig(Path(target) / name)
+        plt.close(figure)
+
+
+STYLE = [("dnwell", "#c9b3e6"), ("nwell", "#9fd49f"), ("substratecut", "#f2d16b"), ("ptap", "#d9822b"),
+         ("ntap", "#3a7bd5"), ("met2", "#888888")]
+
+
+def _key_regions(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+    tap = region("tap")
+    return layout.dbu, {"dnwell": region("dnwell"), "nwell": region("nwell"), "substratecut": region("substratecut"),
+                        "ptap": tap & region("psdm"), "ntap": tap & region("nsdm"), "met2": region("met2")}
+
+
+def write_keys(layouts, target, made):
+    figure, axes = plt.subplots(len(KEYS), 1, figsize=(6.4, 2.6 * len(KEYS)), dpi=110)
+    for panel, cell in zip(axes, KEYS):
+        path = Path(layouts) / f"{cell}.gds"
+        if not path.is_file():
+            raise SubstrateError(f"{path}: no such layout")
+        dbu, regions = _key_regions(path)
+        for name, colour in STYLE:
+            for polygon in regions[name].each():
+                simple = polygon.to_simple_polygon()
+                points = [(point.x * dbu, point.y * dbu) for point in simple.each_point()]
+                panel.add_patch(Polygon(points, closed=True, facecolor=colour, edgecolor="none", alpha=0.8))
+        panel.autoscale()
+        panel.set_aspect("equal")
+        panel.set_title(cell, fontsize=8)
+        panel.set_xlabel("x (um)", fontsize=7)
+        panel.tick_params(labelsize=7)
+    handles = [plt.Rectangle((0, 0), 1, 1, facecolor=colour, alpha=0.8) for _, colour in STYLE]
+    figure.legend(handles, ["deep n-well", "n-well", "substrate cut", "p+ tap", "n+ tap", "met2"], fontsize=7,
+                  loc="lower center", ncol=6)
+    figure.suptitle(f"drawn from {made}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(Path(target) / "isolation_keys.png")
+    plt.close(figure)
+
+
+def made_by(folder):
+    path = Path(folder) / "run.txt"
+    if not path.is_file():
+        raise SubstrateError(f"{path}: no record of the run")
+    record = dict(line.split(" ", 1) for line in path.read_text().splitlines() if " " in line)
+    if not {"commit", "seconds", "workers"} <= set(record):
+        raise SubstrateError(f"{path}: the record lacks the commit, the time or the workers")
+    return record
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("folder")
+    parser.add_argument("target")
+    parser.add_argument("--layouts", default="build/gds")
+    options = parser.parse_args(arguments)
+    target = Path(options.target)
+    target.mkdir(parents=True, exist_ok=True)
+    try:
+        record = made_by(options.folder)
+        rows = read_results(options.folder)
+        write_csv(rows, target / "isolation_s21.csv")
+        write_table(rows, read_network(options.folder), read_junctions(options.folder),
+                    target / "isolation_table.rst",
+                    f"the run of python -m slant.analysis.substrate on commit {record['commit']}, "
+                    f"{record['seconds']} s on {record['workers']} workers")
+        write_plots(options.folder, rows, target, f"the run on commit {record['commit']}")
+        write_keys(options.layouts, target, f"the layouts of commit {record['commit']}")
+    except (SubstrateError, OSError) as error:
+        print(f"isolation_figures: {error}", file=sys.stderr)
+        return 1
+    print(f"isolation_figures: wrote the table and plots in {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
