@@ -26,6 +26,7 @@ TIE = 0.05             # dB; keys this close to the best or the worst share the 
 EQUAL = 3.0            # dB; "about equal" isolation
 SHORT = {"slant_iso_nwell_tk": "n-well", "slant_iso_dnw_tk": "deep n-well", "slant_iso_ring_tk": "guard ring"}
 PLOTTED = 10.0         # ohm cm of the plots in the form of the thesis's figures
+LINES = ("-", "--", ":")
 LOW = FREQUENCIES[0]
 HIGH = tuple(f for f in FREQUENCIES if f >= 1e9)
 
@@ -242,9 +243,9 @@ def _sweep(folder, row):
 
 
 def _plot(axes, folder, rows, title):
-    for row, label in rows:
+    for row, label, *style in rows:
         frequency, s21 = _sweep(folder, row)
-        axes.semilogx(frequency / 1e9, s21, label=label)
+        axes.semilogx(frequency / 1e9, s21, label=label, **(style[0] if style else {}))
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S21 (dB)")
     axes.set_title(title, fontsize=8)
@@ -261,14 +262,17 @@ def write_plots(folder, rows, target, made):
     top = BIASES[-1]
     figures = {
         "isolation_nwell.png": [(nwell, f"slant_iso_nwell_tk, {rho:g} ohm cm (the form of the thesis's Fig. 3.3)")],
-        "isolation_dnw.png": [(deep, f"slant_iso_dnw_tk, {rho:g} ohm cm, {DECOUPLING * 1e12:g} pF from the deep "
-                                     "n-well to VSS (the form of Fig. 3.4)")],
+        "isolation_dnw.png": [(deep, f"slant_iso_dnw_tk, {rho:g} ohm cm, {DECOUPLING * 1e12:g} pF to VSS "
+                                     "(the form of Fig. 3.4)")],
         "isolation_compare.png": [
             ([nwell[0], deep[-2], deep[-1]], f"n-well at 0 V against deep n-well at {top:g} V (the form of Fig. 3.5)"),
             ([nwell[-1], deep[-2], deep[-1]], f"both at {top:g} V (the form of Fig. 3.6)")],
-        "isolation_ring.png": [(ring + [nwell[-1]], f"slant_iso_ring_tk against slant_iso_nwell_tk, {rho:g} ohm cm")],
-        "isolation_resistivity.png": [([(find(rows, cell, resistivity, top), f"{SHORT[cell]}, {resistivity:g} ohm cm")
-                                        for cell in KEYS for resistivity in RESISTIVITIES],
+        "isolation_ring.png": [(ring + [(nwell[-1][0], f"no guard ring, n-well at {top:g} V")],
+                                f"slant_iso_ring_tk against slant_iso_nwell_tk, {rho:g} ohm cm")],
+        "isolation_resistivity.png": [([(find(rows, cell, resistivity, top), f"{SHORT[cell]}, {resistivity:g} ohm cm",
+                                         {"color": f"C{index}", "linestyle": LINES[step]})
+                                        for index, cell in enumerate(KEYS)
+                                        for step, resistivity in enumerate(RESISTIVITIES)],
                                        f"every key at {top:g} V over the substrate resistivity")],
     }
     for name, panels in figures.items():
