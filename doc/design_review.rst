@@ -419,8 +419,9 @@ Review of the study plans
 
 The plan gained the isolation test keys and the topology comparison once the
 core met its rows. One review of those plans drew a small isolation key and
-ran short ngspice decks on the kit's models. None of the studies is built
-yet, so each coverage below names the run or test that is to cover it.
+ran short ngspice decks on the kit's models. The isolation study is built
+(Isolation, section Isolation study), and the topology comparison is not yet,
+so its coverage names the run or test that is to cover it.
 
 .. list-table::
    :header-rows: 1
@@ -436,8 +437,13 @@ yet, so each coverage below names the run or test that is to cover it.
      - The source window is drawn under 81/53 with parasitics "c", the keys
        are signed off in signoff/isolation.toml, and an own check finds the
        windows, wells and rings on distinct labelled nets in place of LVS.
-     - Not built yet. ``signoff run signoff/isolation.toml`` and the own
-       check's tests, pending row slant:study:isolation.
+     - ``signoff run signoff/isolation.toml``: DRC and PEX pass on the
+       three keys, with the source window under 81/53, and LVS stands as a
+       'tool:' row for each key (isolation:lvs:slant_iso_*_tk). The own
+       check slant/checks/isolation.py runs in ``make check``, and
+       tests/test_isolation_check.py fails a source window joined to the
+       outer ring, a receiver joined to its guard ring, a missing label and
+       a missing substrate cut.
    * - 15
      - The bench's bias network sets the isolation trends. A 50 ohm port to
        0 V leaves the n-well at 0.600 V of an applied 1.2 V, and a 100 nH
@@ -446,9 +452,14 @@ yet, so each coverage below names the run or test that is to cover it.
        AC-coupled, bias comes through an ideal choke in the bench, and the
        deep n-well is run floating and decoupled, each figure naming its
        case.
-     - Not built yet. A test of the well's operating point against the
-       applied bias, and the isolation table, pending row
-       slant:study:isolation.
+     - Each port's DC value is its node's bias, and the deep n-well is fed
+       through a 1 H choke and run floating and with 100 pF to VSS. The
+       bench fails a case whose well sits more than 1 mV from its bias, and
+       tests/test_substrate.py plants a bias tee without its blocking
+       capacitor, which leaves the well at 0.6 V of 1.2 V, and the run
+       fails. The rows nwell_bias, dnw_bias and ring_bias of
+       signoff/isolation.toml hold it in ``make test``, and the isolation
+       table names each case.
    * - 16
      - A complementary core under a 20:1 pfet source cannot bias at
        1.14 V. The source is in triode at tt and ss_hot, and at ss, -40 C
@@ -485,9 +496,10 @@ yet, so each coverage below names the run or test that is to cover it.
        nonfet file, checked against 82.1 fF at 0 V and 55.8 fF at 1.2 V for
        a 20 um by 20 um well at tt, and the PMOS pair refuses L under
        0.35 um by rule.
-     - Not built yet. A junction test against that hand figure and the
-       PMOS pair's size tests, pending rows slant:study:isolation and
-       slant:study:topology.
+     - tests/test_substrate.py holds the ps2nw junction of a 20 um by 20 um
+       well to 82.1 fF and 55.8 fF from the model's own parameters and
+       ngspice to the same within 5 %. The PMOS pair's size tests are not
+       built yet, pending row slant:study:topology.
 
 Review of the second release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -80,7 +80,9 @@ A narrower tap width is refused with that rule's name.
 The deep n-well is tied to VDD through the n-well ring and the n+ tap, and
 the p-well to VSS through the p+ tap ring. Both ties are made in metal, not
 through the substrate, so the pair's body is VSS even though the p-well is
-isolated.
+isolated. The two nets are arguments of ``dnw_nmos`` (dnw_net and
+pwell_net), which the isolation keys use to bring the deep n-well and the
+p-well out on ports of their own.
 
 The kit's names for the overlaps differ between decks. Magic's full rules
 report both the outside and the inside overlap under 'nwell.5a, 7', and the
@@ -225,3 +227,327 @@ each inside the outer p+ ring that every key has.
    * - slant_dnw_tk
      - the smallest pair in deep n-well with dnw_margin 2.0 um, ring_width 2.0 um and a p-well tap ring of
        0.32 um, the least that slant.dnw.3 allows
+
+Isolation study
+---------------
+
+The isolation study measures how much each structure keeps substrate noise
+away from a receiver, as S21 from a source window on the substrate to the
+receiver. It repeats the two test keys of the thesis ("CMOS RF VCO Design
+with Substrate Noise Consideration", Chapter 3, sections 3.1 and 3.2) with
+the project's primitives, and adds a key with a p+ guard ring, which the
+thesis does not measure. The figures are the study's, and no row of the
+specification depends on them.
+
+Keys
+~~~~
+
+Each key has a 20 um x 20 um p+ source window on the substrate and a
+20 um x 20 um receiver window 50 um away, edge to edge, inside the outer p+
+ring at VSS that every key has. The source window lies under the kit's
+substrate cut (81/53), which reaches 1 um beyond it, so that Magic gives the
+window a substrate node of its own and does not join it to the ring. The
+outer ring lies 25 um outside the cut, half the spacing of the windows, so
+that it does not take the source's current next to the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 14 26
+
+   * - Key
+     - Receiver
+     - Ports
+     - Stands for
+   * - slant_iso_nwell_tk
+     - an n+ window in an n-well 0.18 um larger on each side (difftap.10); the
+       port is the well
+     - SRC, RCV, VSS
+     - the varactor banks, whose wells are on VTUNE
+   * - slant_iso_dnw_tk
+     - a p+ window in the p-well of a ``dnw_nmos`` block at the sizes of
+       slant_dnw_tk; the p-well tap ring is on RCV and the n-well ring on DNW
+     - SRC, RCV, DNW, VSS
+     - the cross-coupled pair
+   * - slant_iso_ring_tk
+     - the n-well receiver inside a p+ guard ring at VSS of the default
+       width (0.5 um), 1 um outside the well and bridged to the outer ring
+       on met2
+     - SRC, RCV, VSS
+     - a block that a user rings with the primitive
+
+.. figure:: isolation_keys.png
+
+   The three keys, drawn from their GDS by ``make isolation``.
+
+The keys are signed off in signoff/isolation.toml, apart from the other
+test keys, so that a key without a device cannot hold them open. They keep
+parasitics "c", and they pass DRC and PEX. signoff's LVS matches an analog
+cell only through a device and prints 'the schematic holds no device', so
+LVS of each key is a 'tool:' row of signoff/pending, and the own check
+``python -m slant.checks.isolation`` (run by ``make check``) stands in.
+
+The check extracts the key's nets with KLayout, taking the wells and the
+substrate as conductors. p+ tap joins what it lies on: the substrate, the
+island under the substrate cut, or the p-well inside a deep n-well. n+ tap
+joins its n-well, and an n-well joins the deep n-well under it. The source
+window must then lie on a net labelled SRC alone; the receiver window and
+its well on RCV; the deep n-well and its n-well ring on DNW; every p+ ring on
+the substrate, and the substrate itself, on VSS. No two of these labels may
+share a net. The check's tests (tests/test_isolation_check.py) join the
+source window to the outer ring, join the receiver to its guard ring, take
+the SRC, RCV and DNW labels off, and remove the substrate cut, and each must
+fail.
+
+Substrate network
+~~~~~~~~~~~~~~~~~
+
+Magic extracts no substrate resistance, so ``slant.analysis.substrate``
+writes each key's network from its GDS. Every window, well and ring that
+touches the substrate is a contact on the surface of a half-space of
+resistivity rho:
+
+* SRC, the source window;
+* SUB, the substrate side of the receiver's junction: the n-well, or for
+  the deep n-well key the outline of its n-well ring;
+* VSS, every p+ ring on the substrate.
+
+A current I that enters a half-space at a point of its surface raises the
+potential at a distance r by rho I / (2 pi r), twice the full-space value,
+because the insulating surface acts as a mirror. With the current spread
+evenly over a rectangle b, the mean potential over a rectangle a is
+P_ab I_b, where
+
+   P_ab = rho / (2 pi A_a A_b) x (integral of 1/r over every point of a
+   and every point of b).
+
+The quadruple integral has a closed form. With
+
+   F(u, v) = u^2 v / 2 asinh(v / abs(u)) + u v^2 / 2 asinh(u / abs(v))
+   - (u^2 + v^2)^(3/2) / 6,
+
+it is the second difference of F over the offsets of the two rectangles'
+edges, in x and in y. For a unit square it gives
+4 (ln(1 + sqrt 2) + (1 - sqrt 2) / 3) = 2.9732, which a test holds to 1e-12.
+Each contact is cut into pieces no longer than 5 um, each piece carries an
+even current, and the pieces of one contact share its potential. With C the
+matrix that gives each piece its contact, G = C^T P^-1 C holds the
+conductances between the contacts and from each to the far substrate. The
+far substrate is left floating, since a key reaches VSS only through its
+rings, and is removed by Kron reduction. The resistance between two contacts
+is then minus the inverse of their entry. The same geometry fills a
+homogeneous medium with displacement current, so each resistor R has a
+capacitor epsilon_Si rho / R in parallel, and every branch turns capacitive
+at the substrate's cut-off frequency (see below).
+
+Two classic results check the expression: a disc of a 20 um window's area
+has a spreading resistance rho / (4 a) of 2.22 kohm at 10 ohm cm, and two
+points 70 um apart a coupling resistance rho / (2 pi d) of 227 ohm. The
+network gives each within 5 % (tests/test_substrate.py). Every resistance is
+proportional to rho, and a test holds that 2 ohm cm doubles each resistance
+of 1 ohm cm.
+
+At 10 ohm cm, the run of ``make isolation`` on commit 5b5db4e gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - SRC to SUB (kohm)
+     - SRC to VSS (kohm)
+     - SUB to VSS (kohm)
+   * - slant_iso_nwell_tk
+     - 15.89
+     - 2.656
+     - 2.575
+   * - slant_iso_dnw_tk
+     - 11.21
+     - 2.833
+     - 1.817
+   * - slant_iso_ring_tk
+     - 23.37
+     - 2.513
+     - 1.432
+
+The guard ring lowers SUB to VSS from 2.575 to 1.432 kohm and raises SRC to
+SUB from 15.89 to 23.37 kohm, because the ring takes the current that would
+reach the well. The deep n-well block is larger than the n-well and reaches
+4.2 um nearer the source, so its SRC to SUB is the lowest.
+
+The junctions are the kit's diode models at the applied bias, with area and
+perimeter measured on the layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junction
+     - Between
+     - Model
+     - Area and perimeter
+   * - n-well to substrate
+     - SUB and RCV
+     - ps2nw
+     - the n-well, 414.5 um2 and 81.44 um
+   * - deep n-well to substrate
+     - SUB and DNW
+     - ps2dn
+     - the deep n-well, 723.1 um2 and 107.6 um
+   * - n-well ring to substrate
+     - SUB and DNW
+     - ps2nw
+     - the ring's area outside the deep n-well, 108.1 um2, and its outer
+       edge, 115.3 um
+   * - p-well to deep n-well
+     - RCV and DNW
+     - pw2dn
+     - the p-well inside the n-well ring, 616.5 um2 and 99.32 um
+
+ps2nw is not in the kit's combined library, so the deck includes the kit's
+parasitic model file and the junction multipliers of the corner's nonfet
+file as .param lines. The combined library's ps2dn and pw2dn carry a series
+resistance of about 1e-8 ohm, which leaves a floating deep n-well so badly
+conditioned that ngspice's S21 stepped by up to 0.25 dB between sweep points
+and read 1.3 dB low at 0.1 GHz. The deck therefore takes all three
+junctions from the kit's parasitic models, whose capacitance equals the
+combined library's within 1 % at 0 and 1.2 V at tt (a test), and the
+floating case now agrees with the same network with each junction replaced
+by its capacitance at 0 V within 0.1 dB over the sweep (a second
+simulation, also a test). The wells' own resistance and the metal over the
+windows are left out, since each window covers its well.
+
+Second calculation
+~~~~~~~~~~~~~~~~~~
+
+``mesh_resistance`` solves the resistance between the source window and the
+receiver's n-well of slant_iso_nwell_tk, with nothing else on the substrate,
+on a three-dimensional mesh: a uniform grid of 2.5 um cells, 200 um deep
+with the back face open, reaching 100 um beyond both contacts with the side
+faces open. Each cell joins its six neighbours, and each contact joins the
+cells under it through half a cell. scipy's conjugate gradient solves it
+within 20,000 iterations, or the calculation fails. At 10 ohm cm the mesh
+gives 4.30 kohm and the closed form 4.03 kohm, 6.3 % apart, within the 20 %
+that tests/test_substrate.py allows. Both fall as they are refined: the
+closed form gives 4.23, 4.17 and 3.95 kohm with 20, 10 and 2.5 um pieces,
+and the mesh 4.22 kohm at a 2 um pitch.
+
+Bench
+~~~~~
+
+``python -m slant.analysis.substrate`` writes one ngspice deck for each key,
+case and resistivity and runs it in a folder of its own at tt. Port 1 is on
+SRC and port 2 on RCV, both 50 ohm, and VSS is 0 V. An sp port is 50 ohm to
+its own DC value, so each port's DC value is its node's bias: SRC and the
+deep n-well key's RCV at 0 V, and the n-well's RCV at the well's bias. The
+deep n-well is biased through a 1 H choke, which exists only in the bench,
+and is either decoupled to VSS by an ideal 100 pF capacitor or left floating.
+Each figure names its case. The deck first prints the operating point of
+the well or deep n-well, and a biased case whose well is more than 1 mV
+from its bias fails the run. A test feeds the well through a 50 ohm bias
+tee without its blocking capacitor, which leaves it at 0.6 V of 1.2 V, and
+the run fails. An sp sweep from 0.1 to 10 GHz at 40 points a decade gives
+the plots, and one sp point at each of 0.1, 1, 2.4 and 10 GHz the table.
+
+The cases are the well or deep n-well at 0, 0.6 and 1.2 V, the deep n-well
+floating as well, each at 1, 10 and 20 ohm cm: 30 runs, 3 s on 4 workers.
+``make isolation`` writes the table and plots below, and ``make test`` runs
+the same study into build/doc, where signoff/isolation.toml compares its
+figures (doc/isolation_s21.csv) with the committed ones. signoff/isolation.toml
+also runs the bench on each key at 10 ohm cm as a command bench. Its binding
+rows hold each well within 1 mV of its bias, and its stretch rows print S21
+at the four frequencies at 1.2 V.
+
+Two hand checks hold the bench (tests/test_substrate.py). A 20 um x 20 um
+n-well gives 82.1 fF at 0 V and 55.8 fF at 1.2 V from area and perimeter
+times the model's own cj, cjsw, mj, mjsw, pb and php, and ngspice gives the
+same within 5 %. S21 of slant_iso_nwell_tk at 0.1 GHz, 10 ohm cm and 1.2 V,
+evaluated in complex arithmetic from the network's three resistors and the
+junction between two 50 ohm ports, is -66.22 dB, and the bench gives
+-66.22 dB, within the test's 1 dB.
+
+Results
+~~~~~~~
+
+.. include:: isolation_table.rst
+
+.. figure:: isolation_nwell.png
+
+   slant_iso_nwell_tk at each well bias, in the form of the thesis's
+   Fig. 3.3.
+
+.. figure:: isolation_dnw.png
+
+   slant_iso_dnw_tk at each deep n-well bias with 100 pF to VSS, and
+   floating, in the form of Fig. 3.4.
+
+.. figure:: isolation_compare.png
+
+   The n-well key at 0 V and at 1.2 V against the deep n-well key at 1.2 V
+   and floating, in the form of Figs. 3.5 and 3.6.
+
+.. figure:: isolation_ring.png
+
+   slant_iso_ring_tk against slant_iso_nwell_tk.
+
+.. figure:: isolation_resistivity.png
+
+   Every key at 1.2 V at 1, 10 and 20 ohm cm.
+
+The thesis finds three trends (section 3.2):
+
+* A larger reverse bias isolates better. This holds at every key,
+  frequency and resistivity. Bias narrows the junction, from 84.2 to
+  57.2 fF for the n-well between 0 and 1.2 V. Below the junction corner,
+  where the junction's reactance equals the substrate resistance from the
+  source (119 to 175 MHz for the n-well at 10 ohm cm), the junction sets
+  S21, and 1.2 V gains 3.3 dB at 0.1 GHz. Above it the substrate resistance
+  sets S21, and the gain falls to 0.23 dB at 10 GHz.
+* The deep n-well isolates better below 1 GHz. This holds with the deep
+  n-well tied to its bias through 100 pF, by 46 to 49 dB at 0.1 GHz: the
+  deep n-well is an AC ground between the substrate and the p-well, so
+  little of the source's current reaches the receiver. Floating, the deep
+  n-well key is 3.2 dB worse than the n-well key at 0 V, because its two
+  junctions in series (221 fF and about 270 fF) exceed the n-well's 84 fF
+  and its block lies nearer the source.
+* Both isolate about equally from 1 to 10 GHz. This does not hold. With
+  100 pF the deep n-well key stays about 50 dB better at every frequency,
+  since the capacitor holds the deep n-well at AC ground up to 10 GHz
+  (0.16 ohm there). The thesis's deep n-well was biased through a probe and
+  a pad, whose inductance lifts it off AC ground above about 1 GHz.
+  Floating, which is the limit of a bias feed without decoupling, the two
+  keys differ by at most 3.8, 4.8 and 6.5 dB from 1 to 10 GHz at 20, 10 and
+  1 ohm cm, the deep n-well the worse. That is close to the thesis's finding
+  but not within the 3 dB that the table takes as about equal.
+
+The guard ring buys 7.6 dB at 0.1 GHz and 3.9 dB at 10 GHz at 10 ohm cm
+(the well at 1.2 V), and 6.3 dB at 10 GHz at 1 ohm cm.
+
+For the core, the varactor banks are the n-well key. Their wells sit on
+VTUNE, so noise reaches VTUNE through the well junction as the n-well key's
+S21: at 10 ohm cm about -43 to -46 dB at 2.4 GHz and above for a 50 ohm
+VTUNE source, whatever the bias. A guard ring around the banks gains 4 to
+5 dB there. The pair is the deep n-well key. Its p-well is isolated by
+50 dB or more only as long as its deep n-well's tie to VDD is decoupled at
+the oscillation frequency. A deep n-well that floats, or one whose
+decoupling is far away, isolates the pair no better than an n-well.
+
+Resistivity and cut-off
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit on this machine states no substrate resistivity, so the study runs
+at 1, 10 and 20 ohm cm, and every figure names its resistivity. Below the
+junction corner S21 hardly depends on it (-62.9 to -64.3 dB at 0.1 GHz for
+the n-well at 0 V). At 10 GHz the n-well key reads -29.5 dB at 1 ohm cm and
+-46.4 dB at 20 ohm cm, so a user who knows the wafer's resistivity should
+read the table at the nearest one.
+
+The letter ("Substrate Noise Coupling Reduction in LC Voltage-Controlled
+Oscillators", section III, equation 2) gives the substrate's cut-off
+frequency as sigma / (2 pi epsilon_Si): 154, 15.4 and 7.68 GHz at 1, 10 and
+20 ohm cm, the letter's own figure being about 15 GHz at 10 ohm cm. Each
+branch of the network has R C = rho epsilon_Si whatever its geometry, so
+with the project's R and C every key has that same cut-off (a test holds it
+for every branch). Below it the substrate is resistive, which is why the
+letter models it by resistors alone. At 20 ohm cm the cut-off lies inside
+the sweep, so the figures at 10 GHz there include the substrate's
+capacitance. The cut-off
+table above also gives each key's junction corner, 1 / (2 pi R C) with R
+from the source to the well and C the junction that faces the substrate.

@@ -13,11 +13,11 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | current_mirror | a pfet_01v8_lvt diode and current source of L = 1 um or more in rows, in one n-well inside an n+ ring at VDD |
 | mim_capacitor | a cap_mim_m3_1 with its top plate on met4 and its met3 bottom plate contacted to a met2 frame all round |
 
-The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The guard rings and the deep n-well, and the check that holds them on the layout, are described in doc/isolation.rst. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The guard rings and the deep n-well, the check that holds them on the layout, and the isolation study of three test keys (S21 from a source window to an n-well, a deep n-well and a guard-ringed receiver, from a lumped substrate network) are described in doc/isolation.rst. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
-Two commands cover the project, three more renew the varactor figures, the assembly's picture and the ring table, and one runs the core at the crossings.
+Two commands cover the project, three more renew the varactor figures, the assembly's picture and the ring table, one runs the core at the crossings, and one the isolation study.
 
 | Command | Does |
 |---|---|
@@ -26,9 +26,10 @@ Two commands cover the project, three more renew the varactor figures, the assem
 | `make varactors` | writes the varactor tables and plots of doc/varactors.rst from the last signoff run on signoff/primitives.toml |
 | `make floorplan` | draws the floorplan picture of doc/vco.rst from the assembly's GDS |
 | `make rings-table` | writes the ring and deep n-well table of doc/isolation.rst from the ring check on the core and the assembly |
+| `make isolation` | runs the sp bench of every isolation key from its lumped substrate network at every bias and resistivity, and writes the table and plots of doc/isolation.rst (`make test` runs the same into build/doc) |
 | `make crossings` | runs the osc, startup, tuning, pushing and leeson benches of the core at every corner of signoff/vco.toml and at the crossings that the specification's ranges allow, outside `make test`, and writes the table of doc/crossings.rst; it fails when a point gives no value |
 
-The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`, and the spiral model and doc/inductor_figures.rst by `slant/inductor.py`. After a change, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
+The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, scipy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`, and the spiral model and doc/inductor_figures.rst by `slant/inductor.py`. After a change, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
 
 | Configuration | Holds |
 |---|---|
@@ -36,6 +37,7 @@ The Makefile creates two Python environments from pinned requirements. `.venv` h
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
 | signoff/vco_top.toml | slant_vco, the whole assembly, in DRC, LVS and PEX and against its area row; the coil's LVS and PEX stand as 'tool:' rows, with the own assembly check in their place |
+| signoff/isolation.toml | the three isolation keys in DRC, LVS and PEX, their LVS as 'tool:' rows with the own net check in its place, the isolation bench at 10 ohm cm, and the study's table against the committed one |
 
 signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance, writes each varactor bank as 7 instances of m=39 or 38 so that signoff's mismatch samples draw each bank seven times, keeps every extracted capacitor and adds the resistance of the tank straps from `slant/wiring.py`, into build/merged/slant_vco_core.spice. The same netlist with each bank as one instance, build/merged/one/slant_vco_core.spice, is what the own imbalance check (`slant/checks/imbalance.py`) reads. `python -m slant.analysis.imbalance_study` runs the imbalance row's samples with 1, 5, 7, 10 and 17 groups per bank and writes doc/imbalance_study.rst, .csv and .png. The startup bench writes its waveform, and `slant/measure/startup.py` reads the startup figure from it. The osc bench writes the waveform of every node, and `slant/measure/device_voltages.py` reads from it and from the deck's netlist the greatest voltage across any transistor or varactor and the greatest forward bias of any source or drain junction. The pushing bench ends with a table of every transistor's operating point, from which `slant/measure/headroom.py` prints the current source's saturation voltage and its headroom at the lower supply. doc/crossings.rst gives every figure of the core at the crossings.
 
@@ -57,14 +59,14 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 |---|---|
 | slant/tech.py | SKY130 layers and the rule values, each named after its rule |
 | slant/sizes.py | the sizes of each primitive, refused when they break a rule |
-| slant/layout/ | the primitives, the test keys, the VCO core and the assembly slant_vco |
+| slant/layout/ | the primitives, the test keys, the isolation keys, the VCO core and the assembly slant_vco |
 | slant/schematic/ | the Hdl21 modules and the netlist writer |
 | slant/inductor.py | the lumped model of the spiral and its figures |
 | slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
 | slant/wiring.py | the resistance of the core's tank straps, from the drawn layout (`python -m slant.wiring` prints each side's at 27 C and 125 C) |
 | slant/measure/ | the post scripts that signoff runs after a bench: the startup figure from the startup bench's waveform, device_v and forward_v from the osc bench's netlist and waveform, the current source's headroom at the pushing bench's lower supply, the loaded tank's Q with the Leeson estimate, and the spur's FFT reader, with the options that they share |
-| slant/analysis/ | what writes a table or plot for a manual: the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, the crossings run and its table, and the imbalance study |
-| slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the spiral, the assembly, the coil's rows and the imbalance |
+| slant/analysis/ | what writes a table or plot for a manual: the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, the crossings run and its table, the imbalance study, and the isolation keys' substrate network with its sp bench, table and plots |
+| slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the nets of the isolation keys, the spiral, the assembly, the coil's rows and the imbalance |
 | cells/ | generated schematics |
 | benches/ | ngspice decks: osc, startup, tuning, pushing, leeson and spur of the core, and the test keys' benches |
 | tests/faults/ | the patches and scripts that plant the faults of signoff/vco.toml |
