@@ -339,12 +339,13 @@ homogeneous medium with displacement current, so each resistor R has a
 capacitor epsilon_Si rho / R in parallel, and every branch turns capacitive
 at the substrate's cut-off frequency (see below).
 
-Two classic results check the expression: a disc of a 20 um window's area
-has a spreading resistance rho / (4 a) of 2.22 kohm at 10 ohm cm, and two
-points 70 um apart a coupling resistance rho / (2 pi d) of 227 ohm. The
-network gives each within 5 % (tests/test_substrate.py). Every resistance is
-proportional to rho, and a test holds that 2 ohm cm doubles each resistance
-of 1 ohm cm.
+Two classic results check the expression. A disc of radius a on a
+half-space has the constriction resistance rho / (4 a) (R. Holm, "Electric
+Contacts: Theory and Application"), 2.22 kohm at 10 ohm cm for a disc of a
+20 um window's area, and two points 70 um apart couple through
+rho / (2 pi d), 227 ohm. The network gives each within 5 %
+(tests/test_substrate.py). Every resistance is proportional to rho, and a
+test holds that 2 ohm cm doubles each resistance of 1 ohm cm.
 
 At 10 ohm cm, the run of ``make isolation`` on commit 5b5db4e gives:
 

@@ -64,3 +64,12 @@ def test_missing_and_garbled_results_fail(tmp_path):
     (tmp_path / "run.txt").write_text("commit abc1234\n")
     with pytest.raises(SubstrateError, match="lacks the commit, the time or the workers"):
         made_by(tmp_path)
+
+
+def test_key_pictures_refuse_a_garbled_layout(tmp_path):
+    from slant.analysis.isolation_figures import write_keys
+    (tmp_path / "slant_iso_nwell_tk.gds").write_bytes(b"not a layout")
+    with pytest.raises(SubstrateError, match="not a readable layout"):
+        write_keys(tmp_path, tmp_path, "a test")
+    with pytest.raises(SubstrateError, match="no such layout"):
+        write_keys(tmp_path / "absent", tmp_path, "a test")

@@ -291,7 +291,12 @@ STYLE = [("dnwell", "#c9b3e6"), ("nwell", "#9fd49f"), ("substratecut", "#f2d16b"
 
 def _key_regions(path):
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise SubstrateError(f"{path}: not a readable layout ({error})") from None
+    if len(layout.top_cells()) != 1:
+        raise SubstrateError(f"{path}: expected one top cell")
     top = layout.top_cells()[0]
     region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
     tap = region("tap")

@@ -26,6 +26,7 @@ import numpy as np
 
 from slant import kit
 from slant.layout.draw import Box
+from slant.layout.guard_ring import ring_sides
 from slant.tech import EPSILON_0, LAYERS
 
 RESISTIVITIES = (1.0, 10.0, 20.0)        # ohm cm; the kit states none
@@ -155,7 +156,12 @@ def read_geometry(path):
         piece = db.Region(polygon)
         if not (piece & dnwell).is_empty() or not (piece & nwell).is_empty() or not (piece - psdm).is_empty():
             continue
-        rings.append(_rectangle(polygon, dbu, "a p+ ring"))
+        outer, inner = _rectangle(polygon, dbu, "a p+ ring")
+        widths = {round(width, 3) for width in (inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0,
+                                                 outer.y1 - inner.y1)}
+        if len(widths) != 1:
+            raise SubstrateError(f"{path}: a p+ ring is not equally wide on its four sides")
+        rings.append((outer, inner))
     rings.sort(key=lambda ring: -(ring[0].width * ring[0].height))
     if not rings or not all(_inside(shape, rings[0][1]) for shape in (source, well)):
         raise SubstrateError(f"{path}: no p+ ring around both windows")
@@ -196,11 +202,6 @@ def pieces(box, panel=PANEL):
     columns, rows = max(1, math.ceil(box.width / panel - 1e-9)), max(1, math.ceil(box.height / panel - 1e-9))
     xs, ys = np.linspace(box.x0, box.x1, columns + 1), np.linspace(box.y0, box.y1, rows + 1)
     return [(xs[i], ys[j], xs[i + 1], ys[j + 1]) for i in range(columns) for j in range(rows)]
-
-
-def ring_sides(outer, inner):
-    return [Box(outer.x0, inner.y1, outer.x1, outer.y1), Box(outer.x0, outer.y0, outer.x1, inner.y0),
-            Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
 
 
 def conductance_matrix(contacts, resistivity, panel=PANEL):
@@ -252,7 +253,7 @@ def two_terminal(first, second, resistivity, panel=PANEL):
 
 def substrate_contacts(geometry):
     """The nodes of the network on the substrate's surface: the source, the receiver's well and VSS."""
-    rings = [side for outer, inner in geometry.rings for side in ring_sides(outer, inner)]
+    rings = [side for outer, inner in geometry.rings for side in ring_sides(inner, inner.x0 - outer.x0)]
     return {"SRC": [geometry.source], "SUB": [geometry.well], "VSS": rings}
 
 

@@ -89,7 +89,8 @@ def structures(geometry):
         found += [("the receiver window", "ptap", geometry.receiver, "RCV"),
                   ("the p-well in the deep n-well", "pwell", geometry.pwell, "RCV"),
                   ("the deep n-well", "dnwell", geometry.dnwell, "DNW"),
-                  ("the n-well ring of the deep n-well", "nwell", (well.x0, well.cy), "DNW")]
+                  ("the n-well ring of the deep n-well", "nwell", ((well.x0 + geometry.pwell.x0) / 2, well.cy),
+                   "DNW")]
     for index, (outer, inner) in enumerate(geometry.rings):
         what = "the outer p+ ring" if index == 0 else f"p+ guard ring {index}"
         found.append((what, "ptap", ((outer.x0 + inner.x0) / 2, outer.cy), "VSS"))
