@@ -611,7 +611,7 @@ Status
      - none
    * - Simulation time
      - every bench of the core built and run in ``make test``; the whole
-       .ci/run took 22 min 6 s on 2 cores on commit 46835ec, with the
-       leeson and spur benches; the crossings run outside CI and add no
-       corner
+       ``make test`` took 22 min 41 s on 2 cores on commit 1abdbd4, with
+       the leeson and spur benches and the isolation study; the crossings
+       run outside CI and add no corner
      - slant:budget:ci_time

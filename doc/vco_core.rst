@@ -746,7 +746,10 @@ record their machine, and the cause of the drop was not measured. With the
 current source's headroom in the pushing bench it took 20 min 22 s on a
 clean clone of commit 80893ab, with 510 s and 329 s, on the same machine.
 With the leeson and spur benches it took 22 min 6 s on a clean clone of
-commit 46835ec, with 592 s and 315 s, on the same machine.
+commit 46835ec, with 592 s and 315 s, on the same machine. With the
+isolation keys, their study and signoff/isolation.toml added,
+``taskset -c 0,1 make test`` took 22 min 41 s on a clean clone of commit
+1abdbd4 with an empty HOME, with 581 s and 320 s, on the same machine.
 
 .. include:: imbalance_study.rst
 
