@@ -51,3 +51,17 @@ def closed_ring(region):
     """One polygon with one hole: a ring with no break."""
     polygons = list(region.merged().each())
     return len(polygons) == 1 and polygons[0].holes() == 1
+
+
+@pytest.fixture(scope="session")
+def isolation_layouts(tmp_path_factory):
+    """{cell: path} of the three isolation keys, each written to its own GDS once for the session."""
+    from slant.layout.isolation import makers
+    folder = tmp_path_factory.mktemp("isolation_keys")
+    found = {}
+    for name, maker in makers():
+        layout = new_layout()
+        maker(layout)
+        found[name] = folder / f"{name}.gds"
+        layout.write(str(found[name]))
+    return found

@@ -3,21 +3,12 @@ import pytest
 
 from slant.checks.inputs import CheckError
 from slant.checks.isolation import findings, main
-from slant.layout.draw import new_layout
-from slant.layout.isolation import makers
 from slant.tech import LAYERS
 
 
 @pytest.fixture(scope="module")
-def keys(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("keys")
-    found = {}
-    for name, maker in makers():
-        layout = new_layout()
-        maker(layout)
-        found[name] = folder / f"{name}.gds"
-        layout.write(str(found[name]))
-    return found
+def keys(isolation_layouts):
+    return isolation_layouts
 
 
 def edited(path, target, change):

@@ -11,8 +11,7 @@ from slant.analysis.substrate import (BIASES, EPSILON_SI, KEYS, OHM_CM, PS2NW, C
                                       junction_capacitances, junction_multipliers, junction_parameters, kit_path,
                                       mesh_resistance, read_geometry, read_s21, rectangle_integral, reduced_network,
                                       run_case, substrate_contacts, two_terminal, well_voltage)
-from slant.layout.draw import Box, new_layout
-from slant.layout.isolation import makers
+from slant.layout.draw import Box
 from slant.tech import LAYERS
 
 CASES = Path(__file__).parent / "cases" / "isolation"
@@ -21,16 +20,8 @@ PS2NW_MODEL = kit_path("parasitics", PS2NW + ".model.spice")
 
 
 @pytest.fixture(scope="module")
-def keys(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("keys")
-    found = {}
-    for name, maker in makers():
-        layout = new_layout()
-        maker(layout)
-        layout.write(str(folder / f"{name}.gds"))
-        found[name] = read_geometry(folder / f"{name}.gds")
-    found["folder"] = folder
-    return found
+def keys(isolation_layouts):
+    return {name: read_geometry(path) for name, path in isolation_layouts.items()}
 
 
 # the keys as read from their layout
@@ -56,9 +47,9 @@ def test_missing_and_garbled_layouts_fail(tmp_path):
         read_geometry(garbled)
 
 
-def test_a_key_with_no_receiver_window_fails(keys, tmp_path):
+def test_a_key_with_no_receiver_window_fails(isolation_layouts, tmp_path):
     layout = db.Layout()
-    layout.read(str(keys["folder"] / "slant_iso_nwell_tk.gds"))
+    layout.read(str(isolation_layouts["slant_iso_nwell_tk"]))
     top = layout.top_cell()
     shapes = top.shapes(layout.layer(*LAYERS["tap"]))
     kept = db.Region(shapes) - db.Region(db.DBox(69, -1, 91, 21).to_itype(layout.dbu))

@@ -19,7 +19,7 @@ from matplotlib.patches import Polygon  # noqa: E402
 
 from slant.analysis.crossings import rst_table  # noqa: E402
 from slant.analysis.substrate import (BIASES, DECOUPLING, EPSILON_SI, FREQUENCIES, KEYS, OHM_CM,  # noqa: E402
-                                      RESISTIVITIES, RESULTS, SubstrateError, read_s21)
+                                      RESISTIVITIES, RESULTS, SubstrateError, read_key, read_s21)
 from slant.tech import LAYERS  # noqa: E402
 
 TIE = 0.05             # dB; keys this close to the best or the worst share the place
@@ -46,16 +46,22 @@ class Row:
         return f"{self.cell}/rho{self.resistivity:g}/{bias}"
 
 
-def read_results(folder):
-    path = Path(folder) / "results.csv"
+def _table(folder, name, header):
+    """The lines under the header of one table of the run, and its path."""
+    path = Path(folder) / name
     if not path.is_file():
         raise SubstrateError(f"{path}: no such file; run python -m slant.analysis.substrate first")
     with open(path, newline="") as file:
         lines = list(csv.reader(file))
-    if not lines or lines[0] != RESULTS:
-        raise SubstrateError(f"{path}: its header is not {','.join(RESULTS)}")
+    if not lines or lines[0] != header:
+        raise SubstrateError(f"{path}: its header is not {','.join(header)}")
+    return lines[1:], path
+
+
+def read_results(folder):
+    lines, path = _table(folder, "results.csv", RESULTS)
     rows = []
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in enumerate(lines, 2):
         try:
             cell, resistivity, bias, state, well = line[:5]
             values = tuple(float(word) for word in line[5:])
@@ -136,29 +142,17 @@ def trends(rows, resistivity):
 
 
 def read_network(folder):
-    path = Path(folder) / "network.csv"
-    if not path.is_file():
-        raise SubstrateError(f"{path}: no such file")
-    with open(path, newline="") as file:
-        lines = list(csv.reader(file))
-    if not lines or lines[0] != ["cell", "resistivity_ohm_cm", "first", "second", "resistance_ohm"]:
-        raise SubstrateError(f"{path}: not a network table")
+    lines, path = _table(folder, "network.csv", ["cell", "resistivity_ohm_cm", "first", "second", "resistance_ohm"])
     try:
-        return {(cell, float(rho), first, second): float(value) for cell, rho, first, second, value in lines[1:]}
+        return {(cell, float(rho), first, second): float(value) for cell, rho, first, second, value in lines}
     except ValueError:
         raise SubstrateError(f"{path}: a line is not a cell, two nodes and numbers") from None
 
 
 def read_junctions(folder):
-    path = Path(folder) / "junctions.csv"
-    if not path.is_file():
-        raise SubstrateError(f"{path}: no such file")
-    with open(path, newline="") as file:
-        lines = list(csv.reader(file))
-    if not lines or lines[0] != ["cell", "bias_v", "capacitance_ff"]:
-        raise SubstrateError(f"{path}: not a junction table")
+    lines, path = _table(folder, "junctions.csv", ["cell", "bias_v", "capacitance_ff"])
     try:
-        return {(cell, float(bias)): float(value) * 1e-15 for cell, bias, value in lines[1:]}
+        return {(cell, float(bias)): float(value) * 1e-15 for cell, bias, value in lines}
     except ValueError:
         raise SubstrateError(f"{path}: a line is not a cell and numbers") from None
 
@@ -290,14 +284,7 @@ STYLE = [("dnwell", "#c9b3e6"), ("nwell", "#9fd49f"), ("substratecut", "#f2d16b"
 
 
 def _key_regions(path):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SubstrateError(f"{path}: not a readable layout ({error})") from None
-    if len(layout.top_cells()) != 1:
-        raise SubstrateError(f"{path}: expected one top cell")
-    top = layout.top_cells()[0]
+    layout, top = read_key(path)
     region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
     tap = region("tap")
     return layout.dbu, {"dnwell": region("dnwell"), "nwell": region("nwell"), "substratecut": region("substratecut"),
@@ -307,10 +294,7 @@ def _key_regions(path):
 def write_keys(layouts, target, made):
     figure, axes = plt.subplots(len(KEYS), 1, figsize=(6.4, 2.6 * len(KEYS)), dpi=110)
     for panel, cell in zip(axes, KEYS):
-        path = Path(layouts) / f"{cell}.gds"
-        if not path.is_file():
-            raise SubstrateError(f"{path}: no such layout")
-        dbu, regions = _key_regions(path)
+        dbu, regions = _key_regions(Path(layouts) / f"{cell}.gds")
         for name, colour in STYLE:
             for polygon in regions[name].each():
                 simple = polygon.to_simple_polygon()

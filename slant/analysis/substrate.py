@@ -25,6 +25,8 @@ import klayout.db as db
 import numpy as np
 
 from slant import kit
+from slant.checks.gds import read_top
+from slant.checks.inputs import CheckError
 from slant.layout.draw import Box
 from slant.layout.guard_ring import ring_sides
 from slant.tech import EPSILON_0, LAYERS
@@ -94,20 +96,19 @@ def _rectangle(polygon, dbu, what):
     return _box(outer, dbu), (_box(holes[0], dbu) if holes else None)
 
 
+def read_key(path):
+    """The layout and top cell of a key's GDS, with the layout checks' reader and this module's error."""
+    try:
+        return read_top(path)
+    except CheckError as error:
+        raise SubstrateError(str(error)) from None
+
+
 def read_geometry(path):
     """The windows, wells and rings of an isolation key's GDS."""
     path = Path(path)
-    if not path.is_file():
-        raise SubstrateError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SubstrateError(f"{path}: not a readable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SubstrateError(f"{path}: expected one top cell, found {len(tops)}")
-    top, dbu = tops[0], layout.dbu
+    layout, top = read_key(path)
+    dbu = layout.dbu
     region = lambda name: _region(layout, top, name)
     tap, psdm, nsdm = region("tap"), region("psdm"), region("nsdm")
     nwell, dnwell, cut = region("nwell"), region("dnwell"), region("substratecut")

@@ -23,6 +23,16 @@ def read_top(path):
     return layout, tops[0]
 
 
+def flattened(layout, top):
+    """A flat copy of a top cell in a layout of its own, for extracting nets: (layout, cell)."""
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    cell = flat.create_cell(top.name)
+    cell.copy_tree(top)
+    cell.flatten(True)
+    return flat, cell
+
+
 def run(check, findings, paths, passed):
     """Judge each layout with findings(path) -> (cell, what is wrong); print a line each and return the exit code."""
     if not paths:

@@ -16,7 +16,7 @@ import sys
 import klayout.db as db
 
 from slant.analysis.substrate import SubstrateError, read_geometry
-from slant.checks.gds import read_top, run
+from slant.checks.gds import flattened, read_top, run
 from slant.checks.inputs import CheckError
 from slant.tech import LAYERS
 
@@ -28,11 +28,7 @@ class KeyNets:
     """Connectivity of a key through its metal, taps, wells and substrate, with the labels of every net."""
 
     def __init__(self, layout, top):
-        flat = db.Layout()
-        flat.dbu = layout.dbu
-        cell = flat.create_cell(top.name)
-        cell.copy_tree(top)
-        cell.flatten(True)
+        flat, cell = flattened(layout, top)
         self.dbu = flat.dbu
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
         make = lambda name: self.l2n.make_layer(flat.layer(*LAYERS[name]), name)

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from slant.checks.gds import read_top
+from slant.checks.gds import flattened, read_top
 from slant.checks.inputs import CheckError
 from slant.layout.draw import Box
 from slant.tech import GRID, LAYERS, Rule, rule, value
@@ -183,11 +183,7 @@ class Nets:
     """Connectivity of the metal stack, down through li and licon to diffusion, tap and poly, with the labels."""
 
     def __init__(self, layout, top):
-        flat = db.Layout()
-        flat.dbu = layout.dbu
-        cell = flat.create_cell(top.name)
-        cell.copy_tree(top)
-        cell.flatten(True)
+        flat, cell = flattened(layout, top)
         self.dbu = flat.dbu
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
         make = lambda name: self.l2n.make_layer(flat.layer(*LAYERS[name]), name)
