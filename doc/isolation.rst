@@ -406,8 +406,11 @@ ps2nw is not in the kit's combined library, so the deck includes the kit's
 parasitic model file and the junction multipliers of the corner's nonfet
 file as .param lines. The combined library's ps2dn and pw2dn carry a series
 resistance of about 1e-8 ohm, which leaves a floating deep n-well so badly
-conditioned that ngspice's S21 stepped by up to 0.25 dB between sweep points
-and read 1.3 dB low at 0.1 GHz. The deck therefore takes all three
+conditioned that ngspice's S21 steps by up to 0.25 dB between sweep points
+(at 2.24 GHz) and reads 1.3 dB low at 0.1 GHz. Those two figures come from a
+run of the floating case at 10 ohm cm on commit f00bd53 with the deck's
+ps2dn and pw2dn lines turned into instances of the library's subcircuits,
+against the bench as it stands. The deck therefore takes all three
 junctions from the kit's parasitic models, whose capacitance equals the
 combined library's within 1 % at 0 and 1.2 V at tt (a test), and the
 floating case now agrees with the same network with each junction replaced
@@ -428,7 +431,9 @@ within 20,000 iterations, or the calculation fails. At 10 ohm cm the mesh
 gives 4.30 kohm and the closed form 4.03 kohm, 6.3 % apart, within the 20 %
 that tests/test_substrate.py allows. Both fall as they are refined: the
 closed form gives 4.23, 4.17 and 3.95 kohm with 20, 10 and 2.5 um pieces,
-and the mesh 4.22 kohm at a 2 um pitch.
+and the mesh 4.22 kohm at a 2 um pitch. These figures come from
+``two_terminal`` and ``mesh_resistance`` called at those settings on commit
+f00bd53.
 
 Bench
 ~~~~~
@@ -448,7 +453,8 @@ the run fails. An sp sweep from 0.1 to 10 GHz at 40 points a decade gives
 the plots, and one sp point at each of 0.1, 1, 2.4 and 10 GHz the table.
 
 The cases are the well or deep n-well at 0, 0.6 and 1.2 V, the deep n-well
-floating as well, each at 1, 10 and 20 ohm cm: 30 runs, 3 s on 4 workers.
+floating as well, each at 1, 10 and 20 ohm cm: 30 runs, which took 3 s on 4
+workers in the run of ``make isolation`` on commit 5b5db4e.
 ``make isolation`` writes the table and plots below, and ``make test`` runs
 the same study into build/doc, where signoff/isolation.toml compares its
 figures (doc/isolation_s21.csv) with the committed ones. signoff/isolation.toml
@@ -458,11 +464,13 @@ at the four frequencies at 1.2 V.
 
 Two hand checks hold the bench (tests/test_substrate.py). A 20 um x 20 um
 n-well gives 82.1 fF at 0 V and 55.8 fF at 1.2 V from area and perimeter
-times the model's own cj, cjsw, mj, mjsw, pb and php, and ngspice gives the
-same within 5 %. S21 of slant_iso_nwell_tk at 0.1 GHz, 10 ohm cm and 1.2 V,
-evaluated in complex arithmetic from the network's three resistors and the
-junction between two 50 ohm ports, is -66.22 dB, and the bench gives
--66.22 dB, within the test's 1 dB.
+times the model's own cj, cjsw, mj, mjsw, pb and php, and the test holds
+ngspice to the same within 5 %. S21 of slant_iso_nwell_tk at 0.1 GHz,
+10 ohm cm and 1.2 V is evaluated in complex arithmetic from the network's
+three resistors and the junction between two 50 ohm ports, and the test
+holds the bench to it within 1 dB. The same calculations, run on commit
+f00bd53, give 82.08 and 55.79 fF from both the hand formula and ngspice,
+and -66.218 dB by hand against -66.223 dB from the bench.
 
 Results
 ~~~~~~~
@@ -492,7 +500,9 @@ Results
 
    Every key at 1.2 V at 1, 10 and 20 ohm cm.
 
-The thesis finds three trends (section 3.2):
+The thesis finds three trends (section 3.2). The figures below, and those of
+the next section, are the table's, from the run of ``make isolation`` on
+commit 5b5db4e.
 
 * A larger reverse bias isolates better. This holds at every key,
   frequency and resistivity. Bias narrows the junction, from 84.2 to
