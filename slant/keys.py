@@ -1,6 +1,7 @@
 """Sizes of the test keys and of the VCO core, shared by their layouts and schematics."""
 
 PAIR = dict(finger_width=5.0, length=0.15, fingers=8, dummies=1)
+PAIR_P = dict(finger_width=5.0, length=0.35, fingers=48, dummies=1, kind="p")
 BANK = dict(finger_width=2.0, length=0.25, fingers=170, rows=10)
 SPIRAL = dict(turns=3, width=36.0, spacing=2.0, inner_diameter=226.0, lead_length=10.0)
 SHIELD = dict(layer="poly", strip_width=2.0, slot_width=0.5, rim_width=2.0)
@@ -12,6 +13,12 @@ PAIR_KEYS = {
     "slant_pair_tk": PAIR,
     "slant_pair_min_tk": dict(finger_width=0.42, length=0.15, fingers=4, dummies=1),
     "slant_pair_l1_tk": dict(finger_width=5.0, length=1.0, fingers=4, dummies=3),
+}
+
+# the PMOS pair at the topology study's size, and the smallest PMOS pair that sizes.py accepts
+PAIR_P_KEYS = {
+    "slant_pair_p_tk": PAIR_P,
+    "slant_pair_p_min_tk": dict(finger_width=0.42, length=0.35, fingers=4, dummies=1, kind="p"),
 }
 BANK_KEYS = {
     "slant_varbank_tk": BANK,

@@ -38,6 +38,9 @@ def _at_least(name, x, limit):
 # limits of the primitives themselves, beside the kit rules
 PAIR_PATTERN = Rule("slant.pair.1", 4, "fingers per device must be a multiple of 4 for the ABBA pattern")
 PAIR_DUMMIES = Rule("slant.pair.2", 1, "at least one shorted dummy finger at each end")
+PAIR_PMOS_LENGTH = Rule("slant.pair.3", 0.35, "minimum pfet_01v8_lvt length, since the kit's models start there and "
+                        "ngspice finds no valid model name for a shorter one")
+PAIR_DEVICES = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 BANK_FINGERS = Rule("slant.bank.1", 1, "at least one varactor finger")
 BANK_ROWS = Rule("slant.bank.2", 1, "at least one row, and the fingers must split evenly into the rows")
 BANK_FLAVOUR = Rule("slant.bank.3", 0.0, "the bank draws cap_var_lvt or cap_var_hvt only, since the 5 V thick-oxide "
@@ -59,17 +62,26 @@ class PairSizes:
     length: float
     fingers: int
     dummies: int = 1
+    kind: str = "n"
 
     def __post_init__(self):
+        if not isinstance(self.kind, str) or self.kind not in PAIR_DEVICES:
+            raise SizeError(f"kind must be 'n' (nfet_01v8_lvt) or 'p' (pfet_01v8_lvt), not {self.kind!r}")
         _length("finger_width", self.finger_width)
         _length("length", self.length)
         _count("fingers", self.fingers)
         _count("dummies", self.dummies)
         _at_least("finger_width", self.finger_width, rule("difftap.2"))
         _at_least("length", self.length, rule("poly.1a"))
+        if self.kind == "p":
+            _at_least("length", self.length, PAIR_PMOS_LENGTH)
         if self.fingers < PAIR_PATTERN.value or self.fingers % PAIR_PATTERN.value:
             raise RuleError(PAIR_PATTERN, "fingers", self.fingers)
         _at_least("dummies", self.dummies, PAIR_DUMMIES)
+
+    @property
+    def device(self):
+        return PAIR_DEVICES[self.kind]
 
     @property
     def device_width(self):

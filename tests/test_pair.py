@@ -1,10 +1,13 @@
 import pytest
 
+from slant.checks.rings import Nets
 from slant.layout.pair import BUS_MAX, cross_coupled_pair
 from slant.layout.testkeys import pair_test_key
-from slant.tech import RuleError
+from slant.tech import RuleError, value
 
 from conftest import Shapes, closed_ring
+
+LENGTHS = {"n": 0.15, "p": 0.35}
 
 
 def gates(shapes):
@@ -25,9 +28,11 @@ def db_region(polygon):
     return db.Region(polygon)
 
 
+@pytest.mark.parametrize("kind", LENGTHS)
 @pytest.mark.parametrize("fingers, dummies, finger_width", [(8, 1, 5.0), (4, 2, 0.42), (12, 3, 1.0)])
-def test_fingers_dummies_and_straps(layout, fingers, dummies, finger_width):
-    canvas, plan = cross_coupled_pair(layout, finger_width=finger_width, fingers=fingers, dummies=dummies)
+def test_fingers_dummies_and_straps(layout, fingers, dummies, finger_width, kind):
+    canvas, plan = cross_coupled_pair(layout, finger_width=finger_width, length=LENGTHS[kind], fingers=fingers,
+                                      dummies=dummies, kind=kind)
     shapes = Shapes(canvas)
     found = sorted(gates(shapes).each(), key=lambda polygon: polygon.bbox().left)
     assert len(found) == 2 * fingers + 2 * dummies
@@ -67,6 +72,65 @@ def test_equal_area_and_mirrored(layout):
         assert centres == mirrored
 
 
+def test_nmos_pair_has_no_well(layout):
+    canvas, plan = cross_coupled_pair(layout)
+    shapes = Shapes(canvas)
+    assert (shapes["diff"] - shapes["nsdm"]).is_empty()
+    for layer in ("psdm", "nwell", "tap"):
+        assert shapes[layer].is_empty(), layer
+    assert plan.rings == [] and sorted(plan.buses) == ["OUTN", "OUTP", "VSS"]
+
+
+def test_pmos_pair_in_one_nwell(layout):
+    canvas, plan = cross_coupled_pair(layout, length=0.35, fingers=8, dummies=2, kind="p")
+    shapes = Shapes(canvas)
+    nwell = shapes["nwell"]
+    (well,) = nwell.each()
+    assert well.holes() == 0
+    for layer, rule in (("diff", "difftap.8"), ("tap", "difftap.10")):
+        assert (shapes[layer].sized(round(value(rule) / layout.dbu)) - nwell).is_empty(), layer
+    assert closed_ring(shapes["tap"])
+    assert [(ring.name, ring.kind, ring.net) for ring in plan.rings] == [("pair", "n", "VDD")]
+    assert shapes.um(shapes["diff"].bbox()) == pytest.approx(
+        (plan.diffusion.x0, plan.diffusion.y0, plan.diffusion.x1, plan.diffusion.y1))
+
+
+def test_pmos_pair_implants(layout):
+    canvas, _ = cross_coupled_pair(layout, length=0.35, kind="p")
+    shapes = Shapes(canvas)
+    diffusion, tap = shapes["diff"], shapes["tap"]
+    assert (diffusion - shapes["psdm"]).is_empty() and (diffusion & shapes["nsdm"]).is_empty()
+    assert (tap - shapes["nsdm"]).is_empty() and (tap & shapes["psdm"]).is_empty()
+    assert (gates(shapes) - shapes["lvtn"]).is_empty()
+
+
+@pytest.mark.parametrize("fingers, dummies", [(4, 1), (8, 2)])
+def test_pmos_pair_pins_and_nets(layout, fingers, dummies):
+    """Sources and dummies on VS, apart from the ring and its well at VDD."""
+    canvas, plan = cross_coupled_pair(layout, length=0.35, fingers=fingers, dummies=dummies, kind="p")
+    shapes = Shapes(canvas)
+    assert sorted(set(shapes.labels())) == ["OUTN", "OUTP", "VDD", "VS"]
+    assert sorted(plan.buses) == ["OUTN", "OUTP", "VS"]
+    assert gates(shapes).count() == 2 * fingers + 2 * dummies
+
+    nets = Nets(layout, canvas.cell)
+    source, ring = plan.buses["VS"], plan.rings[0].sides()["left"]
+    source_net = nets.at("met2", source.cx, source.cy)
+    ring_net = nets.at("met1", ring.cx, ring.cy)
+    assert source_net[1] == {"VS"} and ring_net[1] == {"VDD"}
+    assert source_net[0] != ring_net[0]
+
+    middle = plan.diffusion.cy
+    dummy_gates = [finger for finger in plan.fingers if finger.device == "D"]
+    assert len(dummy_gates) == 2 * dummies
+    for finger in dummy_gates:
+        assert nets.at("poly", (finger.x0 + finger.x1) / 2, middle)[0] == source_net[0]
+    for finger in plan.fingers:
+        if finger.device == "D":
+            continue
+        assert nets.at("poly", (finger.x0 + finger.x1) / 2, middle)[1] == {"OUTN" if finger.device == "A" else "OUTP"}
+
+
 def test_pair_test_key_pins_and_ring(layout):
     top, _ = pair_test_key(layout)
     shapes = Shapes(top)
@@ -80,6 +144,8 @@ def test_pair_test_key_pins_and_ring(layout):
 def test_refuses_before_drawing(layout):
     with pytest.raises(RuleError, match="difftap.2"):
         cross_coupled_pair(layout, finger_width=0.41)
+    with pytest.raises(RuleError, match=r"slant\.pair\.3"):
+        cross_coupled_pair(layout, kind="p")
     assert layout.cells() == 0
 
 

@@ -7,9 +7,9 @@ from slant.checks.inputs import CheckError
 from slant.checks.rings import (CUT_STRETCH, Measure, findings, layout_plan, longest_stretch, main, reach,
                                 summary, Shapes)
 from slant.layout.core import vco_core
-from slant.keys import CORE_BANK
+from slant.keys import CORE_BANK, PAIR_P_KEYS
 from slant.layout.draw import Box, new_layout
-from slant.layout.testkeys import pair_test_key, spiral_test_key
+from slant.layout.testkeys import pair_test_key, pmos_pair_test_key, spiral_test_key
 from slant.layout.varactor import varactor_bank
 from slant.tech import LAYERS, rule, value
 
@@ -28,6 +28,15 @@ def pair_key(tmp_path_factory):
     layout = new_layout()
     top, plan = pair_test_key(layout)
     path = tmp_path_factory.mktemp("pair") / f"{top.name}.gds"
+    layout.write(str(path))
+    return path, plan
+
+
+@pytest.fixture(scope="module")
+def pmos_key(tmp_path_factory):
+    layout = new_layout()
+    top, plan = pmos_pair_test_key(layout, name="slant_pair_p_min_tk", **PAIR_P_KEYS["slant_pair_p_min_tk"])
+    path = tmp_path_factory.mktemp("pmos") / f"{top.name}.gds"
     layout.write(str(path))
     return path, plan
 
@@ -113,6 +122,23 @@ def test_clean_core_passes(core, capsys):
 
 def test_clean_pair_key_passes(pair_key):
     assert wrong_of(pair_key[0]) == []
+
+
+def test_clean_pmos_pair_key_passes(pmos_key):
+    assert wrong_of(pmos_key[0]) == []
+
+
+def test_device_well_apart_from_the_ring_well(pmos_key, tmp_path):
+    """A slot round the devices' n-well, inside the ring's own well, leaves the pfets' well untied."""
+    def change(edit, plan):
+        slot = ring(plan, "pair").inner.grow(-0.25)
+        edit.cut("nwell", Box(slot.x0, slot.y0, slot.x1, slot.y0 + 0.1))
+        edit.cut("nwell", Box(slot.x0, slot.y1 - 0.1, slot.x1, slot.y1))
+        edit.cut("nwell", Box(slot.x0, slot.y0, slot.x0 + 0.1, slot.y1))
+        edit.cut("nwell", Box(slot.x1 - 0.1, slot.y0, slot.x1, slot.y1))
+    wrong = wrong_of(changed(pmos_key, tmp_path, change))
+    assert len(wrong) == 1 and wrong[0].startswith("ring pair (n+, VDD): an n-well inside it at ")
+    assert wrong[0].endswith("is apart from its own well")
 
 
 def test_gap_across_one_side(core, tmp_path):

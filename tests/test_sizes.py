@@ -4,6 +4,7 @@ from slant.sizes import BankSizes, PairSizes, RingSizes, SizeError
 from slant.tech import RuleError
 
 PAIR = dict(finger_width=5.0, length=0.15, fingers=8, dummies=1)
+PAIR_P = dict(PAIR, length=0.35, kind="p")
 BANK = dict(finger_width=2.0, length=0.25, fingers=170, rows=10)
 
 
@@ -20,6 +21,33 @@ def test_pair_limit(field, bad, good, rule):
     PairSizes(**(PAIR | {field: good}))
     with pytest.raises(RuleError, match=rule.replace(".", r"\.")):
         PairSizes(**(PAIR | {field: bad}))
+
+
+@pytest.mark.parametrize("field, bad, good, rule", [
+    ("length", 0.345, 0.35, "slant.pair.3"),
+    ("length", 0.15, 0.5, "slant.pair.3"),
+    ("finger_width", 0.415, 0.42, "difftap.2"),
+    ("fingers", 2, 4, "slant.pair.1"),
+    ("fingers", 6, 4, "slant.pair.1"),
+    ("dummies", 0, 1, "slant.pair.2"),
+])
+def test_pmos_pair_limit(field, bad, good, rule):
+    assert PairSizes(**(PAIR_P | {field: good})).device == "pfet_01v8_lvt"
+    with pytest.raises(RuleError, match=rule.replace(".", r"\.")):
+        PairSizes(**(PAIR_P | {field: bad}))
+
+
+def test_pmos_length_rule_leaves_the_nmos_pair():
+    assert PairSizes(**PAIR).device == "nfet_01v8_lvt"
+    with pytest.raises(RuleError, match=r"slant\.pair\.3") as caught:
+        PairSizes(**(PAIR | {"kind": "p"}))
+    assert "0.35" in str(caught.value)
+
+
+@pytest.mark.parametrize("kind", ["q", "N", "", None, ["p"]])
+def test_pair_kind_refused(kind):
+    with pytest.raises(SizeError, match="kind must be 'n' .* or 'p'"):
+        PairSizes(**(PAIR | {"kind": kind}))
 
 
 @pytest.mark.parametrize("field, bad, good, rule", [

@@ -4,8 +4,8 @@ import pytest
 
 from conftest import ROOT, Shapes, closed_ring
 from slant.checks.rings import findings
-from slant.keys import BANK_KEYS, DNW_KEY, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR_KEYS, RING_N_PAIR
-from slant.layout.testkeys import bank_test_key, makers, pair_test_key
+from slant.keys import BANK_KEYS, DNW_KEY, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR_KEYS, PAIR_P_KEYS, RING_N_PAIR
+from slant.layout.testkeys import bank_test_key, makers, pair_test_key, pmos_pair_test_key
 from slant.tech import RuleError, value
 from test_netlists import cards
 
@@ -39,6 +39,28 @@ def test_pair_key(layout, name):
     devices = cards(ROOT / f"cells/{name}.spice")[1][f"{name}_pair"]["instances"]
     assert len(devices) == 2 * sizes["fingers"]
     for card in devices:
+        assert f"w='{sizes['finger_width']}'" in card and f"l='{sizes['length']}'" in card
+
+
+@pytest.mark.parametrize("name", PAIR_P_KEYS)
+def test_pmos_pair_key(layout, name, tmp_path):
+    sizes = PAIR_P_KEYS[name]
+    canvas, plan, shapes = drawn(layout, name)
+    assert [(ring.name, ring.kind, ring.net) for ring in plan.rings] == [("outer", "p", "VSS"), ("pair", "n", "VDD")]
+    assert rings_judged(canvas, tmp_path) == []
+    pmos = (shapes["poly"] & shapes["diff"] & shapes["psdm"]).merged()
+    assert pmos.count() == 2 * sizes["fingers"] + 2 * sizes["dummies"]
+    assert (pmos - shapes["nwell"]).is_empty() and (shapes["diff"] & shapes["nsdm"]).is_empty()
+    assert sorted(set(shapes.labels())) == ["OUTN", "OUTP", "VDD", "VS", "VSS"]
+
+    # p+ ring clear of the n-well
+    ptap = shapes["tap"] - shapes["nwell"]
+    assert ptap.separation_check(shapes["nwell"], round(value("difftap.11") / layout.dbu)).is_empty()
+
+    devices = cards(ROOT / f"cells/{name}.spice")[1][f"{name}_pair"]["instances"]
+    assert len(devices) == 2 * sizes["fingers"]
+    for card in devices:
+        assert card[5] == "sky130_fd_pr__pfet_01v8_lvt" and card[3:5] == ["VS", "VDD"]
         assert f"w='{sizes['finger_width']}'" in card and f"l='{sizes['length']}'" in card
 
 
@@ -113,6 +135,8 @@ def test_mim_key(layout, tmp_path):
      {"slant_mirror_tk_mirror": MIRROR_KEY["diode_fingers"] * (1 + MIRROR_KEY["ratio"])}),
     ("slant_dnw_tk", ["OUTP", "OUTN", "VSS", "VDD"], {"slant_dnw_tk_pair": 2 * DNW_PAIR["fingers"]}),
     ("slant_mim_tk", ["TOP", "BOT", "VSS"], {"slant_mim_tk_cap": 1}),
+    *[(name, ["OUTP", "OUTN", "VS", "VDD", "VSS"], {f"{name}_pair": 2 * sizes["fingers"]})
+      for name, sizes in PAIR_P_KEYS.items()],
 ])
 def test_key_schematics(name, ports, devices):
     text, circuits = cards(ROOT / f"cells/{name}.spice")
@@ -132,3 +156,6 @@ def test_refused_key_names_its_rule(layout):
         bank_test_key(layout, name="slant_varbank_narrow_tk", **narrow)
     with pytest.raises(RuleError, match=r"poly\.1a"):
         pair_test_key(layout, name="slant_pair_short_tk", **(PAIR_KEYS["slant_pair_min_tk"] | {"length": 0.145}))
+    with pytest.raises(RuleError, match=r"slant\.pair\.3"):
+        short = PAIR_P_KEYS["slant_pair_p_min_tk"] | {"length": 0.345}
+        pmos_pair_test_key(layout, name="slant_pair_p_short_tk", **short)

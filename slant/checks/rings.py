@@ -7,6 +7,7 @@ placed is looked up by its plan's boxes and must be one closed piece of tap
 around its block, under its implant (and, for an n ring, its n-well) with
 the kit's enclosures, contacted by licon, li and mcon along every side, with
 its met1 on its own net, and with nothing of its block reaching outside it.
+An n-well inside an n ring must be one piece with the ring's own well.
 Where the plan holds a deep n-well block, the pair's nfets must lie in its
 p-well, the n-well ring must overlap the deep n-well's edge by the kit's
 margins inside and outside, the wells must be tied to VDD and VSS, and no
@@ -275,6 +276,13 @@ def check_ring(shapes, nets, ring):
         for side, box in sides.items():
             if not (shapes.box(box) & shapes["nwell"]).is_empty():
                 wrong.append(f"{label}, {side}: its p+ tap lies in n-well")
+
+    # wells in an n ring's hole, one piece with its own
+    if ring.kind == "n":
+        apart = shapes["nwell"].interacting(shapes.box(ring.inner)).not_interacting(tap)
+        for polygon in apart.each():
+            where = shapes.um(polygon.bbox())
+            wrong.append(f"{label}: an n-well inside it at ({where.cx:.3f}, {where.cy:.3f}) is apart from its own well")
 
     # licon, li, mcon and met1 along every side
     for side, box in sides.items():

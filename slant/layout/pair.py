@@ -1,15 +1,20 @@
-"""Cross-coupled nfet_01v8_lvt pair, interdigitated ABBA with shorted dummies.
+"""Cross-coupled pair of nfet_01v8_lvt or pfet_01v8_lvt, interdigitated ABBA with shorted dummies.
 
 Fingers are drawn in pairs that share a drain, so the pattern works in units
 of two fingers. Device A has its drain on OUTP and its gate on OUTN, device B
 the reverse. A gates are strapped above the diffusion and B gates below it,
 and each gate strap meets the other device's drain bus through met2 stubs at
 the drain columns, so both devices see the same routing.
+
+The NMOS pair's sources and dummies are on VSS. The PMOS pair sits in one
+n-well with its own n+ tap ring at VDD, and its sources and dummies are on VS,
+apart from the well, so that a core can feed them from a current source.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from slant.layout.draw import Box, Canvas, contact_column
+from slant.layout.guard_ring import guard_ring, ring_record
 from slant.sizes import PairSizes
 from slant.tech import snap, snap_down, value
 
@@ -19,6 +24,10 @@ BUS_SPACE = 0.20
 BUS_MIN = 0.32
 BUS_MAX = 2.5         # met2 over 3 um wide would need 0.28 um to its neighbours (m2.3ab)
 PATTERN = "ABBA"
+RING_WIDTH = 0.5
+RING_MARGIN = 0.5     # the PMOS pair's bounds to its n+ ring
+
+SOURCES = {"n": "VSS", "p": "VS"}
 
 NETS = {"A": ("OUTP", "OUTN"), "B": ("OUTN", "OUTP")}  # drain, gate
 
@@ -38,6 +47,11 @@ class PairPlan:
     columns: list     # (x centre, net)
     diffusion: Box
     buses: dict       # net -> met2 box over the array
+    rings: list = field(default_factory=list)
+
+    @property
+    def source(self):
+        return SOURCES[self.sizes.kind]
 
 
 def finger_devices(sizes):
@@ -66,7 +80,7 @@ def plan(sizes):
         left = devices[index - 1] if index > 0 else "D"
         right = devices[index] if index < len(devices) else "D"
         shared_drain = left == right and left != "D" and (index - sizes.dummies) % 2 == 1
-        columns.append((x, NETS[left][0] if shared_drain else "VSS"))
+        columns.append((x, NETS[left][0] if shared_drain else SOURCES[sizes.kind]))
 
     width = sizes.finger_width
     diffusion = Box(0.0, 0.0, snap(centres[-1] + licon / 2 + value("licon.5c")), width)
@@ -96,22 +110,26 @@ def vertical_levels(width, nets=("OUTP", "VSS", "OUTN")):
     return low, high, rows, top_contact, bottom_contact
 
 
-def cross_coupled_pair(layout, finger_width=5.0, length=0.15, fingers=8, dummies=1, name="slant_pair"):
+def cross_coupled_pair(layout, finger_width=5.0, length=0.15, fingers=8, dummies=1, kind="n", name="slant_pair"):
     """Draw the pair; returns the canvas and its plan.
 
-    Pins: OUTP and OUTN on the met2 drain buses, VSS on the met2 source bus.
+    Pins: OUTP and OUTN on the met2 drain buses, the sources (VSS, or VS for
+    the PMOS pair) on the met2 source bus, and the PMOS pair's VDD on the
+    met1 of its n+ ring.
     """
-    sizes = PairSizes(finger_width, length, fingers, dummies)
+    sizes = PairSizes(finger_width, length, fingers, dummies, kind)
     layout_plan = plan(sizes)
     canvas = Canvas(layout, name)
     licon, mcon, via = value("licon.1"), value("ct.1"), value("via.1a")
     width = sizes.finger_width
-    low, high, rows, top_contact, bottom_contact = vertical_levels(width)
+    source = layout_plan.source
+    low, high, rows, top_contact, bottom_contact = vertical_levels(width, ("OUTP", source, "OUTN"))
     diffusion = layout_plan.diffusion
 
-    # diffusion, implant and threshold
+    # diffusion, implant and threshold, where lvtn marks the lvt pfet as well
+    implant, enclosure = ("nsdm", "nsd.5a") if kind == "n" else ("psdm", "psd.5a")
     canvas.rect("diff", diffusion)
-    canvas.rect("nsdm", diffusion.grow(value("nsd.5a")))
+    canvas.rect(implant, diffusion.grow(value(enclosure)))
     canvas.rect("lvtn", diffusion.grow(value("lvtn.4b")))
 
     # gates
@@ -190,7 +208,15 @@ def cross_coupled_pair(layout, finger_width=5.0, length=0.15, fingers=8, dummies
         canvas.rect("npc", cut.grow(value("licon.15")))
         canvas.rect("li", Box(cut.x0, cut.y0 - value("li.5"), cut.x1, width / 2))
 
-    for net in ("OUTP", "OUTN", "VSS"):
+    for net in ("OUTP", "OUTN", source):
         bus = layout_plan.buses[net]
         canvas.pin("met2", Box(bus.cx - 0.1, bus.y0, bus.cx + 0.1, bus.y1), net)
+
+    # the PMOS pair's n-well, one shape with the well of its n+ ring
+    if kind == "p":
+        devices = canvas.bbox()
+        inner = devices.grow(RING_MARGIN)
+        canvas.rect("nwell", inner)
+        canvas.place(guard_ring(layout, inner, "n", RING_WIDTH, "VDD", name=f"{name}_ring"))
+        layout_plan.rings.append(ring_record("pair", "n", inner, RING_WIDTH, devices))
     return canvas, layout_plan

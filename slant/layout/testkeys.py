@@ -7,8 +7,8 @@ import sys
 from dataclasses import dataclass, field
 from functools import partial
 
-from slant.keys import (BANK, BANK_KEYS, DNW_KEY, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR, PAIR_KEYS, RING_N_PAIR, SHIELD,
-                        SHIELD_MARGIN, SPIRAL)
+from slant.keys import (BANK, BANK_KEYS, DNW_KEY, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR, PAIR_KEYS, PAIR_P, PAIR_P_KEYS,
+                        RING_N_PAIR, SHIELD, SHIELD_MARGIN, SPIRAL)
 from slant.layout.dnw import pair_in_dnw
 from slant.layout.draw import Box, Canvas, via1_column, write_cells
 from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
@@ -78,6 +78,17 @@ def pair_test_key(layout, name="slant_pair_tk", **sizes):
     inner = _ring_around(layout, top, pair, plan=plan)
     source = layout_plan.buses["VSS"]
     _tie_to_ring(top, inner, source.y0, source.y1)
+    top.cell.flatten(True)
+    return top, plan
+
+
+def pmos_pair_test_key(layout, name="slant_pair_p_tk", **sizes):
+    """The PMOS pair in its n+ ring at VDD, and the outer ring. The sources stay on their own pin (VS)."""
+    top, plan = Canvas(layout, name), KeyPlan()
+    pair, pair_plan = cross_coupled_pair(layout, name=f"{name}_pair", **(PAIR_P | sizes))
+    top.place(pair)
+    plan.rings += pair_plan.rings
+    _ring_around(layout, top, pair, plan=plan)
     top.cell.flatten(True)
     return top, plan
 
@@ -162,6 +173,7 @@ def spiral_test_key(layout, name="slant_spiral_tk", **sizes):
 def makers():
     """Every test key: (cell name, function drawing it on a layout and returning its canvas and KeyPlan)."""
     keys = [(name, partial(pair_test_key, name=name, **sizes)) for name, sizes in PAIR_KEYS.items()]
+    keys += [(name, partial(pmos_pair_test_key, name=name, **sizes)) for name, sizes in PAIR_P_KEYS.items()]
     keys += [(name, partial(bank_test_key, name=name, **sizes)) for name, sizes in BANK_KEYS.items()]
     keys += [("slant_ring_n_tk", ring_n_test_key), ("slant_mirror_tk", mirror_test_key),
              ("slant_dnw_tk", dnw_test_key), ("slant_mim_tk", mim_test_key)]

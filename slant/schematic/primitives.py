@@ -35,15 +35,22 @@ def cross_coupled_pair(sizes: PairSizes, name="slant_pair"):
     """Device A drains to OUTP with its gate on OUTN, device B the reverse.
 
     Each finger is its own instance, as the layout draws it. The shorted
-    dummies carry no current and are left out.
+    dummies carry no current and are left out. The NMOS pair has its sources
+    and bodies on VSS. The PMOS pair has its sources on VS and its well on VDD.
     """
     module = h.Module(name=name)
     module.OUTP = h.Port()
     module.OUTN = h.Port()
-    module.VSS = h.Port()
-    finger = nfet_01v8_lvt(DeviceSize(w=sizes.finger_width, l=sizes.length))
-    module.a = sizes.fingers * finger(d=module.OUTP, g=module.OUTN, s=module.VSS, b=module.VSS)
-    module.b = sizes.fingers * finger(d=module.OUTN, g=module.OUTP, s=module.VSS, b=module.VSS)
+    if sizes.kind == "p":
+        module.VS = h.Port()
+        module.VDD = h.Port()
+        device, source, body = pfet_01v8_lvt, module.VS, module.VDD
+    else:
+        module.VSS = h.Port()
+        device, source, body = nfet_01v8_lvt, module.VSS, module.VSS
+    finger = device(DeviceSize(w=sizes.finger_width, l=sizes.length))
+    module.a = sizes.fingers * finger(d=module.OUTP, g=module.OUTN, s=source, b=body)
+    module.b = sizes.fingers * finger(d=module.OUTN, g=module.OUTP, s=source, b=body)
     return module
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 import hdl21 as h
 
 from slant.keys import (BANK_KEYS, CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, DNW_PAIR, MIM_KEY, MIRROR_KEY,
-                        PAIR_KEYS, RING_N_PAIR, TANK_MIM)
+                        PAIR_KEYS, PAIR_P_KEYS, RING_N_PAIR, TANK_MIM)
 from slant.schematic.primitives import cross_coupled_pair, current_mirror, mim_capacitor, varactor_bank
 from slant.sizes import BankSizes, MimSizes, MirrorSizes, PairSizes
 
@@ -26,6 +26,15 @@ def pair_test_key(name):
     module.OUTP, module.OUTN, module.VSS = h.Port(), h.Port(), h.Port()
     pair = cross_coupled_pair(PairSizes(**PAIR_KEYS[name]), name=f"{name}_pair")
     module.pair = pair(OUTP=module.OUTP, OUTN=module.OUTN, VSS=module.VSS)
+    return module
+
+
+def pmos_pair_test_key(name):
+    """The PMOS pair with its sources on VS and its well on VDD. VSS is the outer ring's and carries no device."""
+    module = h.Module(name=name)
+    module.OUTP, module.OUTN, module.VS, module.VDD, module.VSS = h.Port(), h.Port(), h.Port(), h.Port(), h.Port()
+    pair = cross_coupled_pair(PairSizes(**PAIR_P_KEYS[name]), name=f"{name}_pair")
+    module.pair = pair(OUTP=module.OUTP, OUTN=module.OUTN, VS=module.VS, VDD=module.VDD)
     return module
 
 
@@ -117,6 +126,7 @@ def vco():
 
 
 CELLS = {name: partial(pair_test_key, name) for name in PAIR_KEYS}
+CELLS |= {name: partial(pmos_pair_test_key, name) for name in PAIR_P_KEYS}
 CELLS |= {name: partial(bank_test_key, name) for name in BANK_KEYS}
 CELLS |= {"slant_ring_n_tk": partial(supplied_pair_key, "slant_ring_n_tk", RING_N_PAIR),
           "slant_mirror_tk": mirror_test_key,
