@@ -5,13 +5,14 @@ PY := $(VENV)/bin/python
 HDL_PY := $(HDL_VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml signoff/vco_top.toml signoff/isolation.toml
 KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pair_l1_tk.gds \
+	slant_pair_p_tk.gds slant_pair_p_min_tk.gds \
 	slant_varbank_tk.gds slant_varbank_min_tk.gds slant_varbank_w5p94_tk.gds slant_varbank_w5p04_tk.gds \
 	slant_varbank_hvt_tk.gds slant_ring_n_tk.gds slant_mirror_tk.gds slant_dnw_tk.gds slant_mim_tk.gds \
 	slant_vco_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 ISOLATION_KEYS := $(addprefix build/gds/,slant_iso_nwell_tk.gds slant_iso_dnw_tk.gds slant_iso_ring_tk.gds)
 
-.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings spur-spectrum isolation isolation-run check signoff test clean
+.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings spur-spectrum isolation isolation-run topology check signoff test clean
 
 all: signoff
 
@@ -102,6 +103,13 @@ isolation-run: layout
 # the table and plots of doc/isolation.rst
 isolation: isolation-run
 	$(PY) -m slant.analysis.isolation_figures build/isolation doc
+
+# the topology study of doc/topology.rst, outside make test: 160 ngspice runs of the four cores, each with one
+# thread, with the PMOS pair's extracted test key
+topology: layout
+	signoff extract signoff/primitives.toml slant_pair_p_tk
+	$(PY) -m slant.analysis.topology run -j 6 build/topology
+	$(PY) -m slant.analysis.topology table build/topology doc/topology_table.rst
 
 check: layout merged
 	$(PY) -m slant.checks.taps $(KEYS)
