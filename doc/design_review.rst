@@ -468,8 +468,13 @@ so its coverage names the run or test that is to cover it.
        each current source's voltage against its saturation voltage, and
        runs the complementary core without a top source or with a stated
        other bias.
-     - Not built yet. The topology table at those corners, pending row
-       slant:study:topology.
+     - ``make topology`` (Topology comparison) runs the complementary
+       core at 1.2 V without a source at tt, ss_hot, ss_cold and ff_hot,
+       and prints its current spread (0.93 to 3.57 mA) and the two points
+       at ss_cold where it does not start. The core at 1.8 V runs under a
+       14:1 source, whose V_SD and V_DSAT the table prints at every point,
+       at least 0.24 V apart, on commit 804a76f. tests/test_topology.py
+       reads a dead run and a core that starts at some VTUNE points only.
    * - 17
      - The PMOS-only core's varactors sit on the flat side of their curve,
        since its tank common mode is 0 V, which gives a band of 2.54 to
@@ -477,8 +482,12 @@ so its coverage names the run or test that is to cover it.
      - The varactor gates are AC-coupled through MIM capacitors and biased
        at the NMOS-only core's common mode through large resistors, and
        each core's MIM is trimmed to cover 2.35 to 2.55 GHz at tt.
-     - Not built yet. The band column of the topology table, pending row
-       slant:study:topology.
+     - The PMOS-only core's banks are coupled through 46 um MIM
+       capacitors and biased at 0.58 V, the NMOS-only core's common mode
+       (0.581 V in the same run). Its band at tt is 2.3488 to 2.5496 GHz
+       with 152 MHz/V at mid band, and no trim covers 2.35 to 2.55 GHz,
+       since the band is 200.8 MHz wide with its MIM at the smallest size
+       (the band table of Topology comparison, commit 804a76f).
    * - 18
      - One noise factor for every core ranks the cores by signal power
        alone and cannot test the phase-noise claim.
@@ -487,8 +496,11 @@ so its coverage names the run or test that is to cover it.
        as not tested by the estimate.
      - The leeson bench of the NMOS-only core states one noise factor,
        F = 1 + gamma, with its derivation (VCO core, section Noise). The
-       noise factor of each core from its own devices is not built yet: the
-       topology table and its manual, pending row slant:study:topology.
+       topology study takes each core's noise factor from its own
+       transistors in ngspice's noise analysis at the bias point, with the
+       expression in Topology comparison (section Phase noise), and prints
+       the flicker claim as not tested. tests/test_topology.py holds the
+       noise current of a resistor across the tank to 4 k T / R within 1 %.
    * - 19
      - ps2nw is not in the continuous model library, and pfet_01v8_lvt has
        no model below L = 0.35 um.
@@ -498,8 +510,9 @@ so its coverage names the run or test that is to cover it.
        0.35 um by rule.
      - tests/test_substrate.py holds the ps2nw junction of a 20 um by 20 um
        well to 82.1 fF and 55.8 fF from the model's own parameters and
-       ngspice to the same within 5 %. The PMOS pair's size tests are not
-       built yet, pending row slant:study:topology.
+       ngspice to the same within 5 %. The PMOS pair refuses L under
+       0.35 um by rule slant.pair.3, and tests/test_sizes.py holds 0.35 um
+       accepted and 0.345 um refused.
 
 Review of the second release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -4,7 +4,7 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 
 | Primitive | Draws |
 |---|---|
-| cross_coupled_pair | two nfet_01v8_lvt devices interdigitated ABBA, with shorted dummy fingers at both ends and cross-wired gates |
+| cross_coupled_pair | two nfet_01v8_lvt devices, or two pfet_01v8_lvt devices in one n-well inside their n+ ring at VDD, interdigitated ABBA, with shorted dummy fingers at both ends and cross-wired gates |
 | varactor_bank | cap_var_lvt or cap_var_hvt fingers in one n-well, gates strapped to C0 and the well to C1 |
 | guard_ring | a closed p+ tap ring at VSS, or an n+ tap ring in n-well at VDD, contacted up to met1 all round |
 | octagonal_spiral | a differential octagon on met5 with met4 underpasses and a centre tap, under the inductor marker with a terminal layer on each lead |
@@ -13,11 +13,11 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | current_mirror | a pfet_01v8_lvt diode and current source of L = 1 um or more in rows, in one n-well inside an n+ ring at VDD |
 | mim_capacitor | a cap_mim_m3_1 with its top plate on met4 and its met3 bottom plate contacted to a met2 frame all round |
 
-The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The guard rings and the deep n-well, the check that holds them on the layout, and the isolation study of three test keys (S21 from a source window to an n-well, a deep n-well and a guard-ringed receiver, from a lumped substrate network) are described in doc/isolation.rst. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The guard rings and the deep n-well, the check that holds them on the layout, and the isolation study of three test keys (S21 from a source window to an n-well, a deep n-well and a guard-ringed receiver, from a lumped substrate network) are described in doc/isolation.rst. doc/topology.rst compares NMOS-only, PMOS-only and complementary cores on the same tank and gives the starting point of the second release's complementary core. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
-Two commands cover the project, three more renew the varactor figures, the assembly's picture and the ring table, one runs the core at the crossings, and one the isolation study.
+Two commands cover the project, three more renew the varactor figures, the assembly's picture and the ring table, one runs the core at the crossings, one the isolation study and one the topology study.
 
 | Command | Does |
 |---|---|
@@ -28,12 +28,13 @@ Two commands cover the project, three more renew the varactor figures, the assem
 | `make rings-table` | writes the ring and deep n-well table of doc/isolation.rst from the ring check on the core and the assembly |
 | `make isolation` | runs the sp bench of every isolation key from its lumped substrate network at every bias and resistivity, and writes the table and plots of doc/isolation.rst (`make test` runs the same into build/doc) |
 | `make crossings` | runs the osc, startup, tuning, pushing and leeson benches of the core at every corner of signoff/vco.toml and at the crossings that the specification's ranges allow, outside `make test`, and writes the table of doc/crossings.rst; it fails when a point gives no value |
+| `make topology` | runs the NMOS-only, PMOS-only and complementary cores on one tank at four corners and three VTUNE points, outside `make test`, and writes the table of doc/topology.rst |
 
 The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, scipy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`, and the spiral model and doc/inductor_figures.rst by `slant/inductor.py`. After a change, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | test keys of the primitives, each inside an outer p+ ring: the 8-finger pair and the 170-finger bank that its rows measure, the smallest of each that slant/sizes.py accepts, a pair of L = 1 um, two banks of wide fingers, the 170-finger bank in cap_var_hvt, the pair inside a p+ and an n+ ring, the current mirror, the pair in deep n-well and a MIM capacitor, the last three at sizes other than the core's (sizes in slant/keys.py), with the series R-C bench on every bank |
+| signoff/primitives.toml | test keys of the primitives, each inside an outer p+ ring: the 8-finger pair and the 170-finger bank that its rows measure, the smallest of each that slant/sizes.py accepts, a pair of L = 1 um, the PMOS pair at the topology study's size and at its smallest, two banks of wide fingers, the 170-finger bank in cap_var_hvt, the pair inside a p+ and an n+ ring, the current mirror, the pair in deep n-well and a MIM capacitor, the last three at sizes other than the core's (sizes in slant/keys.py), with the series R-C bench on every bank |
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
 | signoff/vco_top.toml | slant_vco, the whole assembly, in DRC, LVS and PEX and against its area row; the coil's LVS and PEX stand as 'tool:' rows, with the own assembly check in their place |
@@ -65,7 +66,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
 | slant/wiring.py | the resistance of the core's tank straps, from the drawn layout (`python -m slant.wiring` prints each side's at 27 C and 125 C) |
 | slant/measure/ | the post scripts that signoff runs after a bench: the startup figure from the startup bench's waveform, device_v and forward_v from the osc bench's netlist and waveform, the current source's headroom at the pushing bench's lower supply, the loaded tank's Q with the Leeson estimate, and the spur's FFT reader, with the options that they share |
-| slant/analysis/ | what writes a table or plot for a manual: the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, the crossings run and its table, the imbalance study, and the isolation keys' substrate network with its sp bench, table and plots |
+| slant/analysis/ | what writes a table or plot for a manual: the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, the crossings run and its table, the imbalance study, the isolation keys' substrate network with its sp bench, table and plots, and the topology study with its decks and table |
 | slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the nets of the isolation keys, the spiral, the assembly, the coil's rows and the imbalance |
 | cells/ | generated schematics |
 | benches/ | ngspice decks: osc, startup, tuning, pushing, leeson and spur of the core, and the test keys' benches |
