@@ -11,7 +11,7 @@ from slant.keys import CORE_PAIR, PAIR_P
 from slant.measure import leeson
 
 ROOT = Path(__file__).resolve().parents[1]
-# the coil's inductance at 245 MHz, below the rise that its own capacitance gives (Inductor manual, table of sizes,
+# the coil's inductance at 245 MHz, below the rise that its own capacitance gives (Tank inductor, table of sizes,
 # 3 turns of 36 um over the poly shield); a tank's Q from the slope of its susceptance is 1 / (w G L) with this L
 COIL_L = 3.96e-9
 
@@ -140,7 +140,6 @@ def test_table_with_a_core_that_starts_only_at_some_points():
 
 
 def test_noise_totals_must_add_up():
-    frequencies = np.array([2.0e9, 2.5e9])
     columns = {"onoise.m.xdut.xna.msky130_fd_pr__nfet_01v8_lvt": np.array([3.0, 3.0]),
                "onoise.m.xdut.xna.msky130_fd_pr__nfet_01v8_lvt.id": np.array([2.9, 2.9]),
                "onoise_r1": np.array([4.0, 4.0]), "onoise_r1_thermal": np.array([4.0, 4.0]),
@@ -150,7 +149,6 @@ def test_noise_totals_must_add_up():
     columns["onoise_spectrum"] = np.array([5.0, 6.0])
     with pytest.raises(topology.StudyError):
         topology.noise_totals(columns)
-    assert frequencies.size == 2
 
 
 def test_noise_file_garbled(tmp_path):

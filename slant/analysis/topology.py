@@ -28,6 +28,7 @@ import numpy as np
 
 from slant import kit
 from slant import netlist as merged_netlist
+from slant.analysis import commit
 from slant.keys import CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, PAIR_P, TANK_MIM
 from slant.measure import device_voltages, leeson, startup
 from slant.measure.headroom import HeadroomError, printed, show_tables, shown
@@ -193,14 +194,13 @@ def supply(core, corner):
     return core.supply[1] if corner.low_supply else core.supply[0]
 
 
-def top(core, corner, keys, vdd=None, lscale=1.0):
+def top(core, corner, keys):
     """The deck's opening: models, the coil, the core and its parameters."""
-    vdd = supply(core, corner) if vdd is None else vdd
     lines = [kit.header(corner.process, corner.passives, corner.temp), f".option seed={SEED}", f".include {COIL}"]
     lines += [f".include {path}" for _, path in keys.values()]
     lines.append(core_subcircuit(core, {kind: cell for kind, (cell, _) in keys.items()}))
-    lines += [f".param vdd={number(vdd)}", ".param iref=100u", f".param vbias={number(core.gate_bias)}",
-              f".param lscale={number(lscale)}", ".param push=0"]
+    lines += [f".param vdd={number(supply(core, corner))}", ".param iref=100u",
+              f".param vbias={number(core.gate_bias)}", ".param lscale=1", ".param push=0"]
     return "\n".join(lines)
 
 
@@ -616,16 +616,6 @@ def deck(job, keys):
         core, corner, job.vtune, keys)
 
 
-def commit():
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode:
-            raise StudyError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-    head = git("rev-parse", "--short", "HEAD")
-    return head + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
-
-
 def run_all(folder, workers, cores=tuple(CORES)):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -633,7 +623,7 @@ def run_all(folder, workers, cores=tuple(CORES)):
     for name in cores:
         keys[name] = key_files(CORES[name], folder / "keys")
     (folder / "commit.txt").write_text(commit() + "\n")
-    todo = jobs(cores)
+    queue = jobs(cores)
     start = time.monotonic()
 
     def one(job):
@@ -643,11 +633,11 @@ def run_all(folder, workers, cores=tuple(CORES)):
         return job
 
     with ThreadPoolExecutor(workers) as pool:
-        for done in pool.map(one, todo):
+        for done in pool.map(one, queue):
             print(f"{done.core} {done.corner} {done.bench} {'' if done.vtune is None else done.vtune}", flush=True)
     seconds = time.monotonic() - start
-    (folder / "time.txt").write_text(f"{len(todo)} runs, {seconds:.0f} s on {workers} workers\n")
-    print(f"{len(todo)} runs in {seconds:.0f} s on {workers} workers")
+    (folder / "time.txt").write_text(f"{len(queue)} runs, {seconds:.0f} s on {workers} workers\n")
+    print(f"{len(queue)} runs in {seconds:.0f} s on {workers} workers")
 
 
 # the table
