@@ -137,3 +137,5 @@ PN at 1 MHz (dBc/Hz)       -114.483   -120.795   --             -114.721        
 FOM (dB)                   176.627    179.382    --             177.010                 PMOS-only
 device_v (V)               1.473      2.335      --             1.838                   NMOS-only
 =========================  =========  =========  =============  ======================  ======================
+
+The noise factors hold white noise at the oscillation frequency only, so the thesis's claim that PMOS devices have about 10 dB less flicker noise is not tested by this estimate.

@@ -137,6 +137,7 @@ def test_table_with_a_core_that_starts_only_at_some_points():
     assert band_rows and band_rows[0].split()[2] == "--"
     current = next(line for line in text.splitlines() if line.startswith("swing (Vpp)"))
     assert current.split()[-1] == "NMOS-only"
+    assert "flicker noise is not tested by this estimate" in text
 
 
 def test_noise_totals_must_add_up():

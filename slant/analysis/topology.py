@@ -822,6 +822,8 @@ def write_table(points, bands, note, cores=tuple(CORES)):
                     [", ".join(CORES[name].title for name in best(worsts, sense)) or "--"])
     parts.append("Worst over the corners and VTUNE points, and the best core\n\n" +
                  rst_table(["figure"] + [CORES[name].title for name in cores] + ["best"], rows))
+    parts.append("The noise factors hold white noise at the oscillation frequency only, so the thesis's claim that "
+                 "PMOS devices have about 10 dB less flicker noise is not tested by this estimate.\n")
     return "\n".join(parts)
 
 
