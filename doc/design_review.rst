@@ -473,7 +473,7 @@ so its coverage names the run or test that is to cover it.
        and prints its current spread (0.93 to 3.57 mA) and the two points
        at ss_cold where it does not start. The core at 1.8 V runs under a
        14:1 source, whose V_SD and V_DSAT the table prints at every point,
-       at least 0.24 V apart, on commit 804a76f. tests/test_topology.py
+       at least 0.237 V apart, on commit 804a76f. tests/test_topology.py
        reads a dead run and a core that starts at some VTUNE points only.
    * - 17
      - The PMOS-only core's varactors sit on the flat side of their curve,

@@ -27,8 +27,9 @@ the NMOS-only core's margin. The margin is the pair's negative conductance,
 the sum of its transistors' gm over 4, against the tank's loss conductance
 with that gm taken out, at the tank's resonance at the bias point. Each
 core's fixed MIM is then trimmed so that its band at tt covers 2.35 to
-2.55 GHz, which places the cores within about 100 MHz of one another at each
-VTUNE point (column f of the tables).
+2.55 GHz. The bands differ in width, so at tt the cores lie within 81 MHz
+of one another at VTUNE = 0 V and up to 303 MHz apart at 1.2 V, and each
+figure is to be read with its frequency (column f of the tables).
 
 NMOS-only, slant_vco_core's schematic:
 
@@ -188,7 +189,7 @@ The loaded Q, Rp and the signal power come from the bias point's impedance
 and the settled swing, as the leeson bench of slant_vco_core takes them, and
 the phase noise at 1 MHz is the Leeson expression of the thesis (section
 4.2.3, equation 4.14) with the 1/f^3 corner at 0. The noise factor is each
-core's own:
+core's own::
 
     F = 1 + (S_pair / M + S_other) / (4 k T G)
 
@@ -356,7 +357,7 @@ The second release's slant_vco_cmos_core should start from the core at
    * - start-up
      - 32 to 40 ns
    * - source V_SD over V_DSAT
-     - at least 0.24 V
+     - at least 0.237 V
    * - device_v, forward_v
      - at most 1.84 V and 0.045 V
    * - phase noise at 1 MHz
