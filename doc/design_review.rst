@@ -625,6 +625,8 @@ Status
    * - Simulation time
      - every bench of the core built and run in ``make test``; the whole
        ``make test`` took 22 min 41 s on 2 cores on commit 1abdbd4, with
-       the leeson and spur benches and the isolation study; the crossings
-       run outside CI and add no corner
+       the leeson and spur benches and the isolation study, and 68 min 26 s
+       on commit ce738ae on a slower machine with the same benches and
+       netlists (VCO core, section Imbalance); the crossings and the
+       topology study run outside CI and add no corner
      - slant:budget:ci_time

@@ -750,6 +750,12 @@ commit 46835ec, with 592 s and 315 s, on the same machine. With the
 isolation keys, their study and signoff/isolation.toml added,
 ``taskset -c 0,1 make test`` took 22 min 41 s on a clean clone of commit
 1abdbd4 with an empty HOME, with 581 s and 320 s, on the same machine.
+With the PMOS pair keys and the topology tests, the same command took
+68 min 26 s on a clean clone of commit ce738ae, with 1971 s and 1103 s,
+over the budget, on the machine of a later session. The merged netlists
+and the benches are the same on both commits, and the topology tests take
+5 s; one startup run (tt, VTUNE = 0.6 V) took 110 s there alone on one
+core with one thread, so the rise is that machine's speed.
 
 .. include:: imbalance_study.rst
 
