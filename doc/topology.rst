@@ -88,7 +88,7 @@ PMOS-only:
      - centre tap on VSS
 
 The coil holds the PMOS-only core's outputs at 0 V, where the banks would
-barely tune (design review, finding 17). Their gates are therefore coupled
+barely tune (Design review, finding 17). Their gates are therefore coupled
 through MIM capacitors and biased at 0.58 V, the NMOS-only core's common mode
 at tt and VTUNE = 0.6 V (0.581 V in the run below). The bias is an ideal
 source in the decks.
@@ -116,7 +116,7 @@ Complementary at 1.2 V:
      - centre tap open
 
 A pfet source on top of this stack would sit in triode and leave the core
-dead at ss, -40 C, 1.14 V (design review, finding 16), so the core runs
+dead at ss, -40 C, 1.14 V (Design review, finding 16), so the core runs
 without a source. Its current is set by the two pairs alone and spreads over
 the corners, as the table of currents shows.
 
