@@ -469,8 +469,9 @@ ngspice to the same within 5 %. S21 of slant_iso_nwell_tk at 0.1 GHz,
 10 ohm cm and 1.2 V is evaluated in complex arithmetic from the network's
 three resistors and the junction between two 50 ohm ports, and the test
 holds the bench to it within 1 dB. The same calculations, run on commit
-f00bd53, give 82.08 and 55.79 fF from both the hand formula and ngspice,
-and -66.218 dB by hand against -66.223 dB from the bench.
+f00bd53, give 82.08 and 55.79 fF from both the area and perimeter formula
+and ngspice, and -66.218 dB from the network's complex arithmetic against
+-66.223 dB from the bench.
 
 Results
 ~~~~~~~

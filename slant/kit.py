@@ -61,20 +61,30 @@ def header(process, passives, temperature, vdd=None):
     return "\n".join(lines)
 
 
-def run(deck, folder):
-    """Run a deck in batch mode in its own folder; returns the log, and raises on any error."""
+def launch(deck, folder, name="deck.sp"):
+    """Run a deck in batch mode with one thread in its own folder, under a name; returns its log and exit code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    path = folder / "deck.sp"
+    path = folder / name
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise KitError("ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr
-    bad = [line.strip() for line in log.split("\n") if ERRORS.search(line)]
-    if done.returncode != 0 or bad:
-        raise KitError(f"ngspice failed in {folder}: " + "; ".join(bad[:3] or [f"exit code {done.returncode}"]))
+    return done.stdout + done.stderr, done.returncode
+
+
+def errors(log):
+    """The lines of a log that tell of an ngspice error."""
+    return [line.strip() for line in log.split("\n") if ERRORS.search(line)]
+
+
+def run(deck, folder):
+    """Run a deck in batch mode in its own folder; returns the log, and raises on any error."""
+    log, code = launch(deck, folder)
+    bad = errors(log)
+    if code != 0 or bad:
+        raise KitError(f"ngspice failed in {Path(folder)}: " + "; ".join(bad[:3] or [f"exit code {code}"]))
     return log

@@ -274,3 +274,23 @@ def test_noise_current_of_a_resistor_against_4kt_over_r(tmp_path):
                                        leeson.read_ac(tmp_path / leeson.AC))
     hand = 4 * leeson.BOLTZMANN * (corner.temp + leeson.KELVIN) / 2000
     assert currents["r1"][frequencies == 2.4e9][0] == pytest.approx(hand, rel=0.01)
+
+
+# the runner: a measure that finds no crossing is left to the readers, an error of the circuit fails the run
+
+SMALL = ["v1 a 0 dc 0", "r1 a 0 1k", ".control", "tran 1n 10n",
+         "meas tran first when v(a)=0.5 rise=1", "let f_high_ghz = 1 / first", "print f_high_ghz", ".endc", ".end"]
+
+
+def test_a_measure_without_its_crossing_is_left_to_the_reader(tmp_path):
+    log = topology.simulate("\n".join(["* no crossing", *SMALL]) + "\n", tmp_path)
+    assert "exit code 0" in log
+    with pytest.raises(topology.StudyError, match="no f_high_ghz"):
+        topology.read_pushing(tmp_path)
+
+
+@pytest.mark.parametrize("line", ["q1 a 0 0 nokit_npn", "x1 a 0 nokit_cell", "r2 a 0 {nokit_value}"])
+def test_an_error_of_the_circuit_fails_the_run(tmp_path, line):
+    with pytest.raises(topology.StudyError, match="ngspice failed"):
+        topology.simulate("\n".join(["* a faulty line", line, *SMALL]) + "\n", tmp_path)
+    assert (tmp_path / "run.log").is_file()

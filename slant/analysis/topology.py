@@ -16,10 +16,10 @@ them into the study's table.
 import argparse
 import csv
 import math
-import os
-import subprocess
+import re
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -48,6 +48,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 VARACTOR = "sky130_fd_pr__cap_var_lvt"
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p69"
 PAIR_KEYS = {"p": ("slant_pair_p_tk", PAIR_P)}
+VOLTAGES = "voltages.txt"
 
 
 class StudyError(ValueError):
@@ -326,20 +327,26 @@ def bias_deck(core, corner, vtune, keys):
     ]) + "\n"
 
 
+# the control lines' own failures, when a core that does not oscillate leaves a measure without its crossing;
+# the readers then find no figure, and judge the run
+MEASURE_ERRORS = re.compile(r"^Error: (measure |RHS )")
+
+
 def simulate(deck, folder):
-    """Run a deck with one ngspice thread in its own folder; returns the log, which the readers judge."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(kit.SPICEINIT) + "\n")
-    (folder / device_voltages.DECK).write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    """Run a deck with one ngspice thread in its own folder; returns the log, which the readers judge.
+
+    An error of the circuit or the simulation (any line the kit's runner takes as an error, other than a
+    measure or a let that found no value) or an exit code other than 0 fails the run.
+    """
     try:
-        done = subprocess.run(["ngspice", "-b", device_voltages.DECK], cwd=folder, env=environment,
-                              capture_output=True, text=True)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr + f"\nexit code {done.returncode}\n"
-    (folder / "run.log").write_text(log)
+        log, code = kit.launch(deck, folder, device_voltages.DECK)
+    except kit.KitError as error:
+        raise StudyError(str(error)) from None
+    log += f"\nexit code {code}\n"
+    Path(folder, "run.log").write_text(log)
+    bad = [line for line in kit.errors(log) if not MEASURE_ERRORS.match(line)]
+    if code != 0 or bad:
+        raise StudyError(f"ngspice failed in {folder}: " + "; ".join(bad[:3] or [f"exit code {code}"]))
     return log
 
 
@@ -352,12 +359,15 @@ def _printed(log, name, where):
         raise StudyError(f"{where}: {error}") from None
 
 
-def _log(folder):
-    path = Path(folder, "run.log")
+def _text(path):
     try:
-        return path.read_text()
+        return Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise StudyError(f"{path}: {error}") from None
+
+
+def _log(folder):
+    return _text(Path(folder, "run.log"))
 
 
 def _deck_devices(folder):
@@ -401,16 +411,6 @@ def read_startup(folder, core):
     for name in ("device_v", "forward_v"):
         figures[name] = _printed(voltages, name, folder / VOLTAGES)
     return figures
-
-
-VOLTAGES = "voltages.txt"
-
-
-def _text(path):
-    try:
-        return Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: {error}") from None
 
 
 def device_voltages_of(folder):
@@ -653,7 +653,6 @@ KIT = {"device_v": ("max", 1.95), "forward_v": ("max", 0.3)}
 
 def limits(core):
     """Each figure's limit for a core: (sense, value, row name); the kit's device limits where no row has them."""
-    import tomllib
     path = ROOT / LIMITS["1.8" if core.supply[0] > 1.5 else "1.2"]
     try:
         rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
@@ -754,7 +753,8 @@ def cell(figures, name, digits, limit=None, corner=None):
 
 
 POINT_COLUMNS = (
-    ("f_ghz", "f (GHz)", 3), ("core_ma", "current (mA)", 3), ("swing_vpp", "swing (Vpp)", 3), ("startup_ns", "start-up (ns)", 1),
+    ("f_ghz", "f (GHz)", 3), ("core_ma", "current (mA)", 3), ("swing_vpp", "swing (Vpp)", 3),
+    ("startup_ns", "start-up (ns)", 1),
     ("pushing_mhz_per_v", "pushing (MHz/V)", 1), ("source", "source V_SD / V_DSAT (V)", 3),
     ("device_v", "device_v (V)", 3), ("forward_v", "forward_v (V)", 3), ("q_loaded", "loaded Q", 2),
     ("noise_factor", "F", 2), ("pn_1mhz_dbchz", "PN at 1 MHz (dBc/Hz)", 1), ("fom_db", "FOM (dB)", 1),
