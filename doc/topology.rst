@@ -242,6 +242,12 @@ second release's for the core at 1.8 V, and the kit's 1.95 V and 0.3 V for
 device_v and forward_v. The band rows hold at tt for the first release and
 at every corner for the second.
 
+The table is from the run on commit 804a76f. On commit 373bad8 the runner
+fails a run on any ngspice error other than a measure or let that found no
+value, and ``make topology`` on a clean clone of that commit passed every
+one of the 160 runs and wrote the same table and CSV, the first line's
+commit and time aside (430 s on 6 workers, on a slower machine).
+
 .. include:: topology_table.rst
 
 Thesis claims
