@@ -625,8 +625,9 @@ Status
    * - Simulation time
      - every bench of the core built and run in ``make test``; the whole
        ``make test`` took 22 min 41 s on 2 cores on commit 1abdbd4, with
-       the leeson and spur benches and the isolation study, and 68 min 26 s
+       the leeson and spur benches and the isolation study, 68 min 26 s
        on commit ce738ae on a slower machine with the same benches and
-       netlists (VCO core, section Imbalance); the crossings and the
-       topology study run outside CI and add no corner
+       netlists, and 36 min 2 s on commit 8556e7f (VCO core, section
+       Imbalance); the crossings and the topology study run outside CI and
+       add no corner; the second release's share is not timed
      - slant:budget:ci_time

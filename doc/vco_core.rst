@@ -755,7 +755,10 @@ With the PMOS pair keys and the topology tests, the same command took
 over the budget, on the machine of a later session. The merged netlists
 and the benches are the same on both commits, and the topology tests take
 5 s; one startup run (tt, VTUNE = 0.6 V) took 110 s there alone on one
-core with one thread, so the rise is that machine's speed.
+core with one thread, so the rise is that machine's speed. On commit
+8556e7f, with the same netlists and benches, the same command took
+36 min 2 s on a clean clone with an empty HOME, with 1023 s and 545 s,
+within the budget, on a machine of 8 cores of which it was given two.
 
 .. include:: imbalance_study.rst
 
