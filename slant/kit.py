@@ -81,10 +81,15 @@ def errors(log):
     return [line.strip() for line in log.split("\n") if ERRORS.search(line)]
 
 
+def check(log, code, folder, allowed=None):
+    """Raise on an exit code other than 0 or on any error line of a log, except lines that allowed matches."""
+    bad = [line for line in errors(log) if not (allowed and allowed.match(line))]
+    if code != 0 or bad:
+        raise KitError(f"ngspice failed in {Path(folder)}: " + "; ".join(bad[:3] or [f"exit code {code}"]))
+
+
 def run(deck, folder):
     """Run a deck in batch mode in its own folder; returns the log, and raises on any error."""
     log, code = launch(deck, folder)
-    bad = errors(log)
-    if code != 0 or bad:
-        raise KitError(f"ngspice failed in {Path(folder)}: " + "; ".join(bad[:3] or [f"exit code {code}"]))
+    check(log, code, folder)
     return log

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from slant import kit
 from slant.analysis import topology
 from slant.keys import CORE_PAIR, PAIR_P
 from slant.measure import leeson
@@ -294,3 +295,20 @@ def test_an_error_of_the_circuit_fails_the_run(tmp_path, line):
     with pytest.raises(topology.StudyError, match="ngspice failed"):
         topology.simulate("\n".join(["* a faulty line", line, *SMALL]) + "\n", tmp_path)
     assert (tmp_path / "run.log").is_file()
+
+
+@pytest.mark.parametrize("log, code", [
+    ('Error: RHS "1 / first" invalid\n', 1),
+    ('Error: RHS "1 / first" is garbled here\n', 0),
+    ("Error: measure  first  when(WHEN) : out of interval\nError: unknown subckt: x1 a 0 nokit_cell\n", 0),
+])
+def test_only_a_measure_or_let_without_value_is_left_to_the_reader(tmp_path, log, code):
+    with pytest.raises(kit.KitError, match="ngspice failed"):
+        kit.check(log, code, tmp_path, topology.MEASURE_ERRORS)
+
+
+def test_a_measure_and_a_let_without_value_pass_the_check(tmp_path):
+    log = 'Error: measure  first  when(WHEN) : out of interval\nError: RHS "1 / first" invalid\n'
+    kit.check(log, 0, tmp_path, topology.MEASURE_ERRORS)
+    with pytest.raises(kit.KitError, match="out of interval"):
+        kit.check(log, 0, tmp_path)

@@ -327,9 +327,9 @@ def bias_deck(core, corner, vtune, keys):
     ]) + "\n"
 
 
-# the control lines' own failures, when a core that does not oscillate leaves a measure without its crossing;
-# the readers then find no figure, and judge the run
-MEASURE_ERRORS = re.compile(r"^Error: (measure |RHS )")
+# the control lines' own failures, when a core that does not oscillate leaves a measure without its crossing
+# and a let without its value; the readers then find no figure, and judge the run
+MEASURE_ERRORS = re.compile(r'^Error: (measure |RHS ".*" invalid$)')
 
 
 def simulate(deck, folder):
@@ -340,13 +340,11 @@ def simulate(deck, folder):
     """
     try:
         log, code = kit.launch(deck, folder, device_voltages.DECK)
+        log += f"\nexit code {code}\n"
+        Path(folder, "run.log").write_text(log)
+        kit.check(log, code, folder, MEASURE_ERRORS)
     except kit.KitError as error:
         raise StudyError(str(error)) from None
-    log += f"\nexit code {code}\n"
-    Path(folder, "run.log").write_text(log)
-    bad = [line for line in kit.errors(log) if not MEASURE_ERRORS.match(line)]
-    if code != 0 or bad:
-        raise StudyError(f"ngspice failed in {folder}: " + "; ".join(bad[:3] or [f"exit code {code}"]))
     return log
 
 
