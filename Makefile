@@ -94,14 +94,15 @@ imbalance-study: layout merged check
 	$(PY) -m slant.analysis.imbalance_study run build/extracted/slant_vco_core.spice build/study/imbalance
 	$(PY) -m slant.analysis.imbalance_study figures build/study/imbalance build/checks/imbalance doc
 
-# the isolation study: the sp bench of every key from its lumped substrate network; make test writes the table
-# into build/doc, where signoff/isolation.toml compares its figures with the committed ones
+# the isolation study: the sp bench of every key from its substrate network and meshed wells; make test writes the
+# table into build/doc, where signoff/isolation.toml compares its figures with the committed ones
 isolation-run: layout
 	$(PY) -m slant.analysis.substrate build/isolation
 	$(PY) -m slant.analysis.isolation_figures build/isolation build/doc
 
-# the table and plots of doc/isolation.rst
-isolation: isolation-run
+# the table and plots of doc/isolation.rst, with every case run again at half the wells' mesh pitch
+isolation: layout
+	$(PY) -m slant.analysis.substrate build/isolation -j 6 --refine
 	$(PY) -m slant.analysis.isolation_figures build/isolation doc
 
 # the topology study of doc/topology.rst, outside make test: 160 ngspice runs of the four cores, each with one

@@ -254,6 +254,16 @@ SHEET_RESISTANCE = {"poly": 48.2, "li": 12.8}
 
 EPSILON_0 = 8.854e-18  # F/um
 
+# well sheet resistances (ohm/sq) from the resist lines of the ngspice extraction style in
+# sky130A/libs.tech/magic/sky130A.tech: lines 4970 to 4972 for the typical variants, 5018 to 5020 for
+# hrhc and hrlc, 5066 to 5068 for lrhc and lrlc; the p-well inside a deep n-well takes rpw, the kit's
+# isolated p-well resistor, since the pwell line carries one value at every corner
+WELL_SHEETS = {
+    "dnwell": {"typical": 2200.0, "high": 2575.0, "low": 1825.0},
+    "nwell": {"typical": 950.0, "high": 1350.0, "low": 550.0},
+    "pwell": {"typical": 3050.0, "high": 3535.0, "low": 2565.0},
+}
+
 
 def rule(name):
     return RULES[name]

@@ -1,16 +1,17 @@
 import math
-from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from slant import kit
-from slant.analysis.substrate import (BIASES, EPSILON_SI, KEYS, OHM_CM, PS2NW, Case, Geometry, SubstrateError,
-                                      area_perimeter, conductance_matrix, deck, junction_capacitance,
+from slant.analysis.substrate import (BIASES, EPSILON_SI, JUNCTIONS, KEYS, OHM_CM, PS2NW, RESISTIVITIES, Case,
+                                      SubstrateError, area_perimeter, conductance_matrix, deck, junction_capacitance,
                                       junction_capacitances, junction_multipliers, junction_parameters, kit_path,
-                                      mesh_resistance, read_geometry, read_s21, rectangle_integral, reduced_network,
-                                      run_case, substrate_contacts, two_terminal, well_voltage)
+                                      mesh_resistance, read_s21, rectangle_integral, reduced_network, run_case,
+                                      substrate_contacts, two_terminal, well_voltage)
+from slant.checks.inputs import CheckError
+from slant.checks.key_geometry import Geometry, read_geometry
 from slant.layout.draw import Box
 from slant.tech import LAYERS
 
@@ -36,15 +37,22 @@ def test_geometry_of_the_keys(keys):
     assert keys["slant_iso_ring_tk"].kind == "ring"
     assert keys["slant_iso_dnw_tk"].kind == "dnw"
     assert keys["slant_iso_nwell_tk"].well == Box(69.82, -0.18, 90.18, 20.18)
+    dnw = keys["slant_iso_dnw_tk"]
+    assert dnw.ntap[0].x0 > dnw.well.x0 and dnw.ntap[1].x1 < dnw.well.x1
+    assert dnw.pwell.x0 < dnw.ptap[0].x0 < dnw.receiver.x0
+    assert keys["slant_iso_nwell_tk"].ntap is None
 
 
 def test_missing_and_garbled_layouts_fail(tmp_path):
-    with pytest.raises(SubstrateError, match="no such layout"):
+    with pytest.raises(CheckError, match="no such layout"):
         read_geometry(tmp_path / "absent.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02garbage")
-    with pytest.raises(SubstrateError, match="not a readable layout"):
+    with pytest.raises(CheckError, match="not a readable layout"):
         read_geometry(garbled)
+    from slant.analysis.substrate import key_geometry
+    with pytest.raises(SubstrateError, match="not a readable layout"):
+        key_geometry(garbled)
 
 
 def test_a_key_with_no_receiver_window_fails(isolation_layouts, tmp_path):
@@ -56,7 +64,7 @@ def test_a_key_with_no_receiver_window_fails(isolation_layouts, tmp_path):
     shapes.clear()
     shapes.insert(kept)
     layout.write(str(tmp_path / "no_receiver.gds"))
-    with pytest.raises(SubstrateError, match="no receiver window"):
+    with pytest.raises(CheckError, match="no receiver window"):
         read_geometry(tmp_path / "no_receiver.gds")
 
 
@@ -179,7 +187,7 @@ def test_s21_at_100_mhz_by_hand(keys, tmp_path):
 
 def test_biased_well_sits_at_its_bias(keys, tmp_path):
     for name in ("slant_iso_nwell_tk", "slant_iso_dnw_tk"):
-        case = Case(name, 10.0, 1.2, name == "slant_iso_dnw_tk")
+        case = Case(name, 10.0, 1.2, "decoupled" if name == "slant_iso_dnw_tk" else "")
         well, _, _ = run_case(case, keys[name], tmp_path / name)
         assert well == pytest.approx(1.2, abs=1e-3)
 
@@ -206,7 +214,7 @@ def test_well_voltage_of_printed_logs():
         well_voltage("well_v = about half\n", case)
     with pytest.raises(SubstrateError, match="printed no operating point"):
         well_voltage("", case)
-    floating = Case("slant_iso_dnw_tk", 10.0)
+    floating = Case("slant_iso_dnw_tk", 10.0, None, "floating")
     assert well_voltage("well_v = 3e-15\n", floating) == pytest.approx(3e-15)
 
 
@@ -225,19 +233,39 @@ def test_read_s21_refuses_bad_files(tmp_path):
     assert s21[0] == pytest.approx(-60.0)
 
 
-def test_cases_cover_every_key_bias_and_resistivity():
-    from slant.analysis.substrate import cases
+def test_cases_cover_every_key_bias_tie_and_resistivity():
+    from slant.analysis.substrate import TIES, cases
     found = cases()
-    assert len(found) == 3 * (3 * len(BIASES) + 1)
+    assert len(found) == 3 * (2 * len(BIASES) + 1 + 3 * len(BIASES))
     assert sum(1 for case in found if case.bias is None) == 3
-    assert all(case.decoupled for case in found if case.cell == "slant_iso_dnw_tk" and case.bias is not None)
-    assert replace(found[0], bias=None).label == "deep n-well floating"
+    for tie in TIES[1:]:
+        assert {(case.resistivity, case.bias) for case in found if case.tie == tie} == {
+            (resistivity, bias) for resistivity in RESISTIVITIES for bias in BIASES}
+    assert len({case.name for case in found}) == len(found)
+    assert Case("slant_iso_dnw_tk", 10.0, None, "floating").label == "deep n-well floating"
+    assert Case("slant_iso_dnw_tk", 10.0, 1.2, "probe").label == "deep n-well at 1.2 V, 100 pF to VSS through 8.65 nH"
+
+
+def test_a_case_of_a_tie_its_key_lacks_fails():
+    for cell, bias, tie in (("slant_iso_nwell_tk", 1.2, "decoupled"), ("slant_iso_dnw_tk", 1.2, ""),
+                            ("slant_iso_dnw_tk", 1.2, "floating"), ("slant_iso_dnw_tk", None, "choke"),
+                            ("slant_iso_dnw_tk", 1.2, "bypassed")):
+        with pytest.raises(SubstrateError, match="has no case of tie"):
+            Case(cell, 10.0, bias, tie)
+
+
+def test_probe_inductance_of_a_straight_needle_by_hand():
+    # 10 mm of 0.25 mm wire: 2 x 1 cm x (ln(2 / 0.0125) - 3/4) nH
+    from slant.analysis.substrate import PROBE, wire_inductance
+    assert PROBE == pytest.approx(2 * (math.log(160) - 0.75) * 1e-9, rel=1e-12)
+    assert PROBE == pytest.approx(8.65e-9, abs=0.01e-9)
+    assert wire_inductance(2.0, 0.0125) > 2 * PROBE
 
 
 def test_substrate_capacitance_sets_the_letters_cut_off(keys):
     # each branch's R and C give sigma / (2 pi epsilon), whatever its geometry
     from slant.analysis.substrate import network_lines
-    lines = network_lines(keys["slant_iso_ring_tk"], 10.0)
+    lines = network_lines(keys["slant_iso_ring_tk"], 10.0, junction_multipliers(TT_NONFET))
     values = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith(("rsub", "csub"))}
     for name in [name for name in values if name.startswith("rsub")]:
         product = values[name] * values["c" + name[1:]]
@@ -266,19 +294,23 @@ def test_parasitic_deep_nwell_junctions_equal_the_combined_library(tmp_path):
 def test_floating_deep_nwell_against_its_junctions_as_capacitors(keys, tmp_path):
     # a second simulation: the three junctions replaced by their capacitance at 0 V from the model's own
     # parameters, over the whole sweep
-    from slant.analysis.substrate import PS2DN, PW2DN, junction_lines
     geometry = keys["slant_iso_dnw_tk"]
-    case = Case("slant_iso_dnw_tk", 10.0)
+    case = Case("slant_iso_dnw_tk", 10.0, None, "floating")
     _, _, (frequency, s21) = run_case(case, geometry, tmp_path / "diodes")
     multipliers = junction_multipliers(TT_NONFET)
     parameters = {model: junction_parameters(kit_path("parasitics", model + ".model.spice"), multipliers)
-                  for model in (PS2NW, PS2DN, PW2DN)}
-    text = deck(kit.header("tt", "typ", 27), geometry, case, multipliers)
-    for line in junction_lines(geometry):
-        name, first, second, model, area, perimeter = line.split()
-        value = junction_capacitance(parameters[model], float(area.split("=")[1]), float(perimeter.split("=")[1]), 0.0)
-        text = text.replace(line, f"c{name} {first} {second} {value:.6g}")
-    kit.run(text, tmp_path / "capacitors")
+                  for model in JUNCTIONS}
+    lines = deck(kit.header("tt", "typ", 27), geometry, case, multipliers).split("\n")
+    replaced = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 6 and words[0].startswith("d") and words[3] in parameters:
+            value = junction_capacitance(parameters[words[3]], float(words[4].split("=")[1]),
+                                         float(words[5].split("=")[1]), 0.0)
+            lines[index] = f"c{words[0]} {words[1]} {words[2]} {value:.6g}"
+            replaced += 1
+    assert replaced > 100
+    kit.run("\n".join(lines), tmp_path / "capacitors")
     frequency_c, s21_c = read_s21(tmp_path / "capacitors" / "sweep.txt")
     assert list(frequency_c) == list(frequency)
     assert max(abs(s21 - s21_c)) < 0.1
@@ -298,3 +330,118 @@ def test_bench_refuses_an_extraction_with_other_ports(monkeypatch, tmp_path, cap
         monkeypatch.setenv(name, value)
     assert bench("slant_iso_dnw_tk") == 1
     assert "has ports SRC RCV VSS, not SRC RCV DNW VSS" in capsys.readouterr().err
+
+
+# the wells as plates
+
+SINGLE_NODE = CASES / "single_node_s21.csv"
+
+
+def single_node_figures():
+    import csv
+    lines = [line for line in SINGLE_NODE.read_text().splitlines() if not line.startswith("#")]
+    found = {}
+    for row in csv.DictReader(lines):
+        bias = None if row["bias_v"] == "" else float(row["bias_v"])
+        found[row["cell"], float(row["resistivity_ohm_cm"]), bias, row["deep_nwell"]] = [
+            float(row[name]) for name in ("s21_db_0.1ghz", "s21_db_1ghz", "s21_db_2.4ghz", "s21_db_10ghz")]
+    return found
+
+
+def test_wells_of_no_resistance_give_the_single_node_figures(keys, tmp_path):
+    # every sheet at 1 mohm per square, against the figures of the network that held each well as one node
+    from concurrent.futures import ThreadPoolExecutor
+    from slant.analysis.wells import sheets
+    tiny = {well: 1e-3 for well in sheets()}
+    committed = single_node_figures()
+    assert len(committed) == 30
+    chosen = [Case(cell, resistivity, bias, tie or ("floating" if bias is None else ""))
+              for cell, resistivity, bias, tie in committed]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = list(pool.map(lambda case: run_case(case, keys[case.cell], tmp_path / case.name, sheet=tiny)[1],
+                             chosen))
+    worst = max(abs(a - b) for case, points in zip(chosen, done)
+                for a, b in zip(points, committed[case.cell, case.resistivity, case.bias, case.tie]))
+    assert worst < 0.1, worst
+
+
+def test_halving_the_pitch_moves_the_most_sensitive_case_less_than_half_a_db(keys, tmp_path):
+    # the deep n-well decoupled at its tie, where the plate's resistance sets S21 above 1 GHz
+    from slant.analysis.wells import PITCH
+    for resistivity in (1.0, 10.0):
+        case = Case("slant_iso_dnw_tk", resistivity, 1.2, "decoupled")
+        coarse = run_case(case, keys[case.cell], tmp_path / "coarse" / case.name)[1]
+        fine = run_case(case, keys[case.cell], tmp_path / "fine" / case.name, pitch=PITCH / 2)[1]
+        assert max(abs(a - b) for a, b in zip(coarse, fine)) < 0.5
+
+
+def test_a_decoupled_deep_nwell_is_no_longer_an_ideal_node(keys, tmp_path):
+    # at 10 GHz, 1.2 V and 10 ohm cm the single node read -95.90 dB
+    case = Case("slant_iso_dnw_tk", 10.0, 1.2, "decoupled")
+    _, points, _ = run_case(case, keys[case.cell], tmp_path / "run")
+    assert -70 < points[-1] < -50
+
+
+def test_substrate_side_of_the_junction_by_hand(keys):
+    # the well's node to VSS, in parallel with the way back through the source and its 50 ohm port
+    from slant.analysis.substrate import seen_resistance
+    geometry = keys["slant_iso_nwell_tk"]
+    network = reduced_network(substrate_contacts(geometry), 10.0)
+    parallel = lambda a, b: a * b / (a + b)
+    hand = parallel(network["SUB", "VSS"], network["SRC", "SUB"] + parallel(network["SRC", "VSS"], 50.0))
+    substrate, well = seen_resistance(geometry, 10.0)
+    assert hand == pytest.approx(2217, abs=5)
+    assert substrate == pytest.approx(hand, rel=1e-9)
+    assert 50.0 < well < 50.1
+
+
+def test_corner_of_a_first_order_high_pass():
+    import numpy as np
+    from slant.analysis.substrate import corner_of
+    frequency = np.logspace(6, 10, 401)
+    ratio = 20 * np.log10(np.abs(1j * frequency / 1e8 / (1 + 1j * frequency / 1e8)))
+    assert corner_of(frequency, ratio) == pytest.approx(1e8, rel=0.01)
+
+
+def test_corner_just_past_the_ends_of_the_sweep():
+    from slant.analysis.substrate import corner_of
+    assert corner_of([1e6, 1e7, 1e8], [-20.0, -10.0, -2.99]) > 1e7
+    with pytest.raises(SubstrateError, match="above the sweep"):
+        corner_of([1e6, 1e7, 1e8], [-20.0, -10.0, -3.01])
+    with pytest.raises(SubstrateError, match="below the sweep"):
+        corner_of([1e6, 1e7, 1e8], [-2.99, -1.0, -0.5])
+    assert corner_of([1e6, 1e7, 1e8], [-3.01, -1.0, -0.5]) > 1e6
+
+
+def test_corner_of_a_garbled_sweep_fails():
+    from slant.analysis.substrate import corner_of
+    with pytest.raises(SubstrateError, match="rising frequency sweep"):
+        corner_of([1e7, 1e6, 1e8], [-20.0, -10.0, -1.0])
+    with pytest.raises(SubstrateError, match="rising frequency sweep"):
+        corner_of([1e6, 1e7], [-20.0])
+    with pytest.raises(SubstrateError, match="rising frequency sweep"):
+        corner_of([], [])
+
+
+def corner_pair(keys, tmp_path, cell, bias, tie=""):
+    from slant.analysis.substrate import junction_corner, sweep_corner
+    geometry = keys[cell]
+    capacitance = junction_capacitances(geometry, tmp_path / "junctions", (bias,))[bias]
+    case = Case(cell, 10.0, bias, tie)
+    return junction_corner(geometry, 10.0, capacitance), sweep_corner(case, geometry, tmp_path / "sweep")
+
+
+@pytest.mark.parametrize("cell", ["slant_iso_nwell_tk", "slant_iso_ring_tk"])
+@pytest.mark.parametrize("bias", [0.0, 1.2])
+def test_junction_corner_against_the_sweep(keys, tmp_path, cell, bias):
+    hand, swept = corner_pair(keys, tmp_path, cell, bias)
+    assert hand == pytest.approx(swept, rel=0.15)
+
+
+@pytest.mark.xfail(strict=True, reason="the deep n-well key's junction corner from its resistances, 446 MHz at 0 V "
+                   "and 10 ohm cm, against 168 MHz from the sweep: the junctions' substrate side is one node, so "
+                   "shorting them by 1 F also shorts the plate across (with the plate at 1 ohm per square the "
+                   "sweep gives 479 MHz against 460 MHz)")
+def test_deep_nwell_junction_corner_against_the_sweep(keys, tmp_path):
+    hand, swept = corner_pair(keys, tmp_path, "slant_iso_dnw_tk", 0.0, "decoupled")
+    assert hand == pytest.approx(swept, rel=0.15)

@@ -18,12 +18,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Polygon  # noqa: E402
 
 from slant.analysis.crossings import rst_table  # noqa: E402
-from slant.analysis.substrate import (BIASES, DECOUPLING, EPSILON_SI, FREQUENCIES, KEYS, OHM_CM,  # noqa: E402
-                                      RESISTIVITIES, RESULTS, SubstrateError, read_key, read_s21)
+from slant.analysis.substrate import (BIASES, CORNERS, DECOUPLING, EPSILON_SI, FREQUENCIES, KEYS,  # noqa: E402
+                                      OHM_CM, PROBE, RESISTIVITIES, RESULTS, TIES, Case, SubstrateError,
+                                      read_key, read_s21)
 from slant.tech import LAYERS  # noqa: E402
 
 TIE = 0.05             # dB; keys this close to the best or the worst share the place
 EQUAL = 3.0            # dB; "about equal" isolation
+REFINED = 0.5          # dB; the most that halving the wells' mesh pitch may move a figure
+TIE_NAMES = {"decoupled": f"{DECOUPLING * 1e12:g} pF at the tie", "probe": f"{DECOUPLING * 1e12:g} pF through "
+             f"{PROBE * 1e9:.3g} nH", "choke": "choke alone", "floating": "floating"}
 SHORT = {"slant_iso_nwell_tk": "n-well", "slant_iso_dnw_tk": "deep n-well", "slant_iso_ring_tk": "guard ring"}
 PLOTTED = 10.0         # ohm cm of the plots in the form of the thesis's figures
 LINES = ("-", "--", ":")
@@ -36,14 +40,13 @@ class Row:
     cell: str
     resistivity: float
     bias: float            # None where the deep n-well floats
-    deep_nwell: str        # "", "floating" or "decoupled"
+    deep_nwell: str        # the deep n-well's tie, one of TIES, or ""
     well_v: float
     s21: tuple             # dB at FREQUENCIES
 
     @property
     def folder(self):
-        bias = "floating" if self.bias is None else f"{round(self.bias * 1000):04d}mv"
-        return f"{self.cell}/rho{self.resistivity:g}/{bias}"
+        return Case(self.cell, self.resistivity, self.bias, self.deep_nwell).name
 
 
 def _table(folder, name, header):
@@ -58,8 +61,8 @@ def _table(folder, name, header):
     return lines[1:], path
 
 
-def read_results(folder):
-    lines, path = _table(folder, "results.csv", RESULTS)
+def read_results(folder, name="results.csv"):
+    lines, path = _table(folder, name, RESULTS)
     rows = []
     for number, line in enumerate(lines, 2):
         try:
@@ -70,6 +73,10 @@ def read_results(folder):
             raise SubstrateError(f"{path}: line {number} is not a cell, its case and numbers") from None
         if cell not in KEYS or len(values) != len(FREQUENCIES) or not all(map(math.isfinite, values)):
             raise SubstrateError(f"{path}: line {number} names no isolation key or lacks a figure")
+        try:
+            row.folder
+        except SubstrateError as error:
+            raise SubstrateError(f"{path}: line {number}: {error}") from None
         rows.append(row)
     return rows
 
@@ -95,9 +102,12 @@ def picks(values, tie=TIE):
     return best, worst
 
 
-def _fall(rows, cell, resistivity):
+BIASED = TIES[1:]
+
+
+def _fall(rows, cell, resistivity, tie=None):
     """S21 at each frequency and bias, and whether it falls with every step up in bias."""
-    series = [find(rows, cell, resistivity, bias).s21 for bias in BIASES]
+    series = [find(rows, cell, resistivity, bias, tie).s21 for bias in BIASES]
     falls = all(later[i] < earlier[i] for earlier, later in zip(series, series[1:]) for i in range(len(FREQUENCIES)))
     return series, falls
 
@@ -107,37 +117,73 @@ def _below(margin):
 
 
 def trends(rows, resistivity):
-    """(trend, holds, evidence) of each of the thesis's three trends at one resistivity."""
+    """(trend, case, holds, evidence) of each of the thesis's three trends at one resistivity.
+
+    The bias trend is judged on each key and each biased tie of the deep
+    n-well. The two comparisons between the keys are judged for each tie of
+    the deep n-well against the n-well key at the same bias, the floating
+    deep n-well against the n-well at 0 V.
+    """
     found = []
-    evidence, held = [], True
-    for cell in KEYS:
-        series, falls = _fall(rows, cell, resistivity)
-        held &= falls
-        evidence.append(f"{SHORT[cell]} {series[0][0] - series[-1][0]:.2f} dB at {LOW / 1e9:g} GHz and "
-                        f"{series[0][-1] - series[-1][-1]:.2f} dB at {FREQUENCIES[-1] / 1e9:g} GHz")
-    found.append(("A larger reverse bias isolates better", held,
-                  "from 0 to 1.2 V S21 falls by " + ", ".join(evidence)
-                  + ("" if held else "; it does not fall at every step and frequency")))
+    for cell, tie in [(cell, None) for cell in KEYS if cell != "slant_iso_dnw_tk"] + [
+            ("slant_iso_dnw_tk", tie) for tie in BIASED]:
+        series, falls = _fall(rows, cell, resistivity, tie)
+        steps = [(earlier[i] - later[i], BIASES[step], FREQUENCIES[i]) for step, (earlier, later)
+                 in enumerate(zip(series, series[1:])) for i in range(len(FREQUENCIES))]
+        least = min(steps)
+        evidence = (f"from 0 to 1.2 V S21 falls by {series[0][0] - series[-1][0]:.2f} dB at {LOW / 1e9:g} GHz and "
+                    f"{series[0][-1] - series[-1][-1]:.2f} dB at {FREQUENCIES[-1] / 1e9:g} GHz")
+        if not falls:
+            evidence += (f"; from {least[1]:g} V one step up it rises by {-least[0]:.2f} dB at "
+                         f"{least[2] / 1e9:g} GHz")
+        found.append(("A larger reverse bias isolates better", SHORT[cell] + (f", {TIE_NAMES[tie]}" if tie else ""),
+                      falls, evidence))
 
-    top = BIASES[-1]
-    deep = find(rows, "slant_iso_dnw_tk", resistivity, top)
-    floating = find(rows, "slant_iso_dnw_tk", resistivity, None, "floating")
-    low_index = FREQUENCIES.index(LOW)
-    against = {bias: find(rows, "slant_iso_nwell_tk", resistivity, bias) for bias in (BIASES[0], top)}
-    margins = {bias: row.s21[low_index] - deep.s21[low_index] for bias, row in against.items()}
-    floating_margin = against[BIASES[0]].s21[low_index] - floating.s21[low_index]
-    found.append(("The deep n-well isolates better below 1 GHz", all(margin > 0 for margin in margins.values()),
-                  f"at {LOW / 1e9:g} GHz the deep n-well at {top:g} V is {_below(margins[BIASES[0]])} the "
-                  f"n-well at 0 V and {_below(margins[top])} it at {top:g} V; floating, "
-                  f"{_below(floating_margin)} the n-well at 0 V"))
+    low = FREQUENCIES.index(LOW)
+    high = [FREQUENCIES.index(f) for f in HIGH]
+    for tie in TIES:
+        biases = (BIASES[0],) if tie == "floating" else BIASES
+        pairs = [(bias, find(rows, "slant_iso_dnw_tk", resistivity, None if tie == "floating" else bias, tie),
+                  find(rows, "slant_iso_nwell_tk", resistivity, bias)) for bias in biases]
+        margins = [(bias, well.s21[low] - deep.s21[low]) for bias, deep, well in pairs]
+        found.append(("The deep n-well isolates better below 1 GHz", f"deep n-well, {TIE_NAMES[tie]}",
+                      all(margin > 0 for _, margin in margins),
+                      f"at {LOW / 1e9:g} GHz the deep n-well is " + ", ".join(
+                          f"{_below(margin)} the n-well at {bias:g} V" for bias, margin in margins)))
+        gaps = [(abs(well.s21[i] - deep.s21[i]), bias, FREQUENCIES[i]) for bias, deep, well in pairs for i in high]
+        worst = max(gaps)
+        found.append(("Both isolate about equally from 1 to 10 GHz", f"deep n-well, {TIE_NAMES[tie]}",
+                      worst[0] <= EQUAL,
+                      f"at equal bias the keys differ by up to {worst[0]:.2f} dB from {HIGH[0] / 1e9:g} to "
+                      f"{HIGH[-1] / 1e9:g} GHz (at {worst[1]:g} V and {worst[2] / 1e9:g} GHz), against {EQUAL:g} dB"))
+    return found
 
-    indexes = [FREQUENCIES.index(f) for f in HIGH]
-    gaps = [abs(row.s21[i] - deep.s21[i]) for row in against.values() for i in indexes]
-    floating_gaps = [abs(row.s21[i] - floating.s21[i]) for row in against.values() for i in indexes]
-    found.append(("Both isolate about equally from 1 to 10 GHz", max(gaps) <= EQUAL,
-                  f"the deep n-well at {top:g} V and the n-well at 0 and {top:g} V differ by up to "
-                  f"{max(gaps):.2f} dB from {HIGH[0] / 1e9:g} to {HIGH[-1] / 1e9:g} GHz, against {EQUAL:g} dB; "
-                  f"floating, by up to {max(floating_gaps):.2f} dB"))
+
+def refinement(rows, refined):
+    """(largest change in dB, the row and frequency where it lies) between a run and its run at half the pitch."""
+    if len(rows) != len(refined):
+        raise SubstrateError(f"the refined run holds {len(refined)} rows, the run {len(rows)}")
+    worst = None
+    for row in rows:
+        other = find(refined, row.cell, row.resistivity, row.bias, row.deep_nwell)
+        for index, frequency in enumerate(FREQUENCIES):
+            change = abs(row.s21[index] - other.s21[index])
+            if worst is None or change > worst[0]:
+                worst = (change, row, frequency)
+    if worst is None:
+        raise SubstrateError("no figure to compare with the refined run")
+    return worst
+
+
+def read_corners(folder):
+    lines, path = _table(folder, "corners.csv", CORNERS)
+    found = {}
+    try:
+        for cell, resistivity, bias, tie, substrate, well, corner, swept in lines:
+            found[cell, float(resistivity), float(bias)] = (tie, float(substrate), float(well), float(corner),
+                                                           float(swept))
+    except ValueError:
+        raise SubstrateError(f"{path}: a line is not a cell, its case and numbers") from None
     return found
 
 
@@ -168,22 +214,27 @@ def _db(value):
     return f"{value:.2f}"
 
 
+def _case(row):
+    return "floating" if row.bias is None else f"{row.bias:g}"
+
+
 def s21_lines(rows, resistivity):
     lines = []
     for cell in KEYS:
         chosen = [row for row in rows if row.cell == cell and row.resistivity == resistivity]
-        chosen.sort(key=lambda row: (row.deep_nwell != "floating", row.bias or 0.0))
+        order = {tie: index for index, tie in enumerate(("",) + TIES)}
+        chosen.sort(key=lambda row: (order[row.deep_nwell], row.bias or 0.0))
         for row in chosen:
-            case = "floating" if row.bias is None else f"{row.bias:g}"
-            lines.append([cell, case] + [_db(value) for value in row.s21])
+            lines.append([cell, TIE_NAMES.get(row.deep_nwell, ""), _case(row)] + [_db(value) for value in row.s21])
     return lines
 
 
-def pick_lines(rows, resistivity):
+def pick_lines(rows, resistivity, tie="decoupled"):
     lines = []
     for bias in BIASES:
         for index, frequency in enumerate(FREQUENCIES):
-            values = {SHORT[cell]: find(rows, cell, resistivity, bias).s21[index] for cell in KEYS}
+            values = {SHORT[cell]: find(rows, cell, resistivity, bias, tie if cell == "slant_iso_dnw_tk" else None)
+                      .s21[index] for cell in KEYS}
             best, worst = picks(values)
             lines.append([f"{bias:g}", f"{frequency / 1e9:g}", " and ".join(best), " and ".join(worst)])
     return lines
@@ -199,35 +250,55 @@ def write_csv(rows, path):
                              row.deep_nwell] + [_db(value) for value in row.s21])
 
 
-def write_table(rows, network, junctions, target, made):
+def refinement_lines(rows, refined, pitch):
+    if refined is None:
+        return [f"This run did not repeat the cases at half the mesh pitch of {pitch:g} um (``make isolation`` "
+                "does)."]
+    change, row, frequency = refinement(rows, refined)
+    line = (f"Halving the wells' mesh pitch from {pitch:g} um to {pitch / 2:g} um moves no figure of the tables above "
+            f"by more than {change:.2f} dB (the most at {row.cell}, {row.resistivity:g} ohm cm, "
+            f"{TIE_NAMES.get(row.deep_nwell, 'well') + ', ' if row.deep_nwell else ''}{_case(row)} V, "
+            f"{frequency / 1e9:g} GHz), against {REFINED:g} dB.")
+    if change > REFINED:
+        raise SubstrateError(line.replace("moves no figure of the tables above by more than", "moves a figure by"))
+    return [line]
+
+
+def write_table(rows, network, junctions, corners, target, made, refined=None, pitch=None):
     frequencies = [f"{f / 1e9:g} GHz" for f in FREQUENCIES]
     out = [f".. written by python -m slant.analysis.isolation_figures from {made}; do not edit", ""]
     for resistivity in RESISTIVITIES:
         title = f"S21 in dB at {resistivity:g} ohm cm"
         out += [title, "-" * len(title), ""]
-        out += rst_table(["Key", "Well or deep n-well (V)"] + frequencies, s21_lines(rows, resistivity))
+        out += rst_table(["Key", "Deep n-well tie", "Well or deep n-well (V)"] + frequencies,
+                         s21_lines(rows, resistivity))
         out.append("")
+    out += refinement_lines(rows, refined, pitch) + [""]
     out += ["Best and worst key", "------------------", "",
-            f"The lowest and the highest S21 of the three keys at {PLOTTED:g} ohm cm, the deep n-well tied to its "
-            f"bias with {DECOUPLING * 1e12:g} pF to VSS; keys within {TIE:g} dB share a place.", ""]
+            f"The lowest and the highest S21 of the three keys at {PLOTTED:g} ohm cm, each at the same bias, the deep "
+            f"n-well tied to its bias with {DECOUPLING * 1e12:g} pF to VSS; keys within {TIE:g} dB share a place.", ""]
     out += rst_table(["Bias (V)", "Frequency (GHz)", "Best", "Worst"], pick_lines(rows, PLOTTED))
     out += ["", "Trends of the thesis", "--------------------", ""]
     lines = []
     for resistivity in RESISTIVITIES:
-        for trend, holds, evidence in trends(rows, resistivity):
-            lines.append([trend, f"{resistivity:g}", "holds" if holds else "does not hold", evidence])
-    out += rst_table(["Trend", "ohm cm", "Verdict", "Figures"], lines, widths=[22, 8, 10, 60])
+        for trend, case, holds, evidence in trends(rows, resistivity):
+            lines.append([trend, case, f"{resistivity:g}", "holds" if holds else "does not hold", evidence])
+    out += rst_table(["Trend", "Key", "ohm cm", "Verdict", "Figures"], lines, widths=[18, 16, 7, 9, 50])
     out += ["", "Cut-off frequencies", "-------------------", ""]
     lines = []
     for resistivity in RESISTIVITIES:
         for cell in KEYS:
-            resistance = network[cell, resistivity, "SRC", "SUB"]
-            corner = [1 / (2 * math.pi * resistance * junctions[cell, bias]) for bias in (BIASES[0], BIASES[-1])]
-            lines.append([cell, f"{resistivity:g}", f"{cutoff(resistivity) / 1e9:.3g}", f"{resistance / 1e3:.4g}",
-                          f"{junctions[cell, BIASES[0]] * 1e15:.4g}", f"{junctions[cell, BIASES[-1]] * 1e15:.4g}",
-                          f"{corner[0] / 1e6:.4g}", f"{corner[1] / 1e6:.4g}"])
-    out += rst_table(["Key", "ohm cm", "Substrate cut-off (GHz)", "Source to well (kohm)", "Junction at 0 V (fF)",
-                      "Junction at 1.2 V (fF)", "Junction corner at 0 V (MHz)", "Junction corner at 1.2 V (MHz)"],
+            found = [corners.get((cell, resistivity, bias)) for bias in (BIASES[0], BIASES[-1])]
+            if None in found:
+                raise SubstrateError(f"the corner table lacks {cell} at {resistivity:g} ohm cm")
+            tie, substrate, well = found[0][:3]
+            lines.append([cell, f"{resistivity:g}", f"{cutoff(resistivity) / 1e9:.3g}", f"{substrate:.4g}",
+                          f"{well:.4g}", f"{junctions[cell, BIASES[0]] * 1e15:.4g}",
+                          f"{junctions[cell, BIASES[-1]] * 1e15:.4g}"]
+                         + [f"{value[index] / 1e6:.4g}" for index in (3, 4) for value in found])
+    out += rst_table(["Key", "ohm cm", "Substrate cut-off (GHz)", "Substrate side (ohm)", "Well side (ohm)",
+                      "Junction at 0 V (fF)", "Junction at 1.2 V (fF)", "Corner at 0 V (MHz)",
+                      "Corner at 1.2 V (MHz)", "Sweep's corner at 0 V (MHz)", "Sweep's corner at 1.2 V (MHz)"],
                      lines)
     Path(target).write_text("\n".join(out) + "\n")
 
@@ -249,25 +320,31 @@ def _plot(axes, folder, rows, title):
 
 def write_plots(folder, rows, target, made):
     rho = PLOTTED
-    nwell = [(find(rows, "slant_iso_nwell_tk", rho, bias), f"n-well at {bias:g} V") for bias in BIASES]
-    deep = [(find(rows, "slant_iso_dnw_tk", rho, bias), f"deep n-well at {bias:g} V") for bias in BIASES]
-    deep.append((find(rows, "slant_iso_dnw_tk", rho, None, "floating"), "deep n-well floating"))
-    ring = [(find(rows, "slant_iso_ring_tk", rho, bias), f"guard ring, n-well at {bias:g} V") for bias in BIASES]
     top = BIASES[-1]
+    nwell = [(find(rows, "slant_iso_nwell_tk", rho, bias), f"n-well at {bias:g} V") for bias in BIASES]
+    deep = [(find(rows, "slant_iso_dnw_tk", rho, bias), f"deep n-well at {bias:g} V, {TIE_NAMES['decoupled']}")
+            for bias in BIASES]
+    ties = {tie: (find(rows, "slant_iso_dnw_tk", rho, top, tie), f"deep n-well at {top:g} V, {TIE_NAMES[tie]}")
+            for tie in BIASED}
+    floating = (find(rows, "slant_iso_dnw_tk", rho, None, "floating"), "deep n-well floating")
+    at_zero = [(find(rows, "slant_iso_dnw_tk", rho, BIASES[0], tie), f"deep n-well at 0 V, {TIE_NAMES[tie]}")
+               for tie in BIASED]
+    ring = [(find(rows, "slant_iso_ring_tk", rho, bias), f"guard ring, n-well at {bias:g} V") for bias in BIASES]
     figures = {
         "isolation_nwell.png": [(nwell, f"slant_iso_nwell_tk, {rho:g} ohm cm (the form of the thesis's Fig. 3.3)")],
-        "isolation_dnw.png": [(deep, f"slant_iso_dnw_tk, {rho:g} ohm cm, {DECOUPLING * 1e12:g} pF to VSS "
-                                     "(the form of Fig. 3.4)")],
+        "isolation_dnw.png": [(deep + [ties["probe"], ties["choke"], floating],
+                               f"slant_iso_dnw_tk, {rho:g} ohm cm (the form of Fig. 3.4)")],
         "isolation_compare.png": [
-            ([nwell[0], deep[-2], deep[-1]], f"n-well at 0 V against deep n-well at {top:g} V (the form of Fig. 3.5)"),
-            ([nwell[-1], deep[-2], deep[-1]], f"both at {top:g} V (the form of Fig. 3.6)")],
+            ([nwell[0]] + at_zero + [floating], "both at 0 V (the comparison of Fig. 3.5 at equal bias)"),
+            ([nwell[-1]] + list(ties.values()), f"both at {top:g} V (the form of Fig. 3.6)")],
         "isolation_ring.png": [(ring + [(nwell[-1][0], f"no guard ring, n-well at {top:g} V")],
                                 f"slant_iso_ring_tk against slant_iso_nwell_tk, {rho:g} ohm cm")],
         "isolation_resistivity.png": [([(find(rows, cell, resistivity, top), f"{SHORT[cell]}, {resistivity:g} ohm cm",
                                          {"color": f"C{index}", "linestyle": LINES[step]})
                                         for index, cell in enumerate(KEYS)
                                         for step, resistivity in enumerate(RESISTIVITIES)],
-                                       f"every key at {top:g} V over the substrate resistivity")],
+                                       f"every key at {top:g} V over the substrate resistivity, the deep n-well "
+                                       f"with {TIE_NAMES['decoupled']}")],
     }
     for name, panels in figures.items():
         figure, axes = plt.subplots(1, len(panels), figsize=(5.6 * len(panels), 4.0), dpi=110, squeeze=False)
@@ -319,8 +396,9 @@ def made_by(folder):
     if not path.is_file():
         raise SubstrateError(f"{path}: no record of the run")
     record = dict(line.split(" ", 1) for line in path.read_text().splitlines() if " " in line)
-    if not {"commit", "seconds", "workers"} <= set(record):
-        raise SubstrateError(f"{path}: the record lacks the commit, the time or the workers")
+    if not {"commit", "seconds", "workers", "pitch", "refined"} <= set(record):
+        raise SubstrateError(f"{path}: the record lacks the commit, the time, the workers, the pitch or the "
+                             "refinement")
     return record
 
 
@@ -336,10 +414,11 @@ def main(arguments=None):
         record = made_by(options.folder)
         rows = read_results(options.folder)
         write_csv(rows, target / "isolation_s21.csv")
+        refined = read_results(options.folder, "refined.csv") if record["refined"] == "yes" else None
         write_table(rows, read_network(options.folder), read_junctions(options.folder),
-                    target / "isolation_table.rst",
+                    read_corners(options.folder), target / "isolation_table.rst",
                     f"the run of python -m slant.analysis.substrate on commit {record['commit']}, "
-                    f"{record['seconds']} s on {record['workers']} workers")
+                    f"{record['seconds']} s on {record['workers']} workers", refined, float(record["pitch"]))
         write_plots(options.folder, rows, target, f"the run on commit {record['commit']}")
         write_keys(options.layouts, target, f"the layouts of commit {record['commit']}")
     except (SubstrateError, OSError) as error:

@@ -1,14 +1,7 @@
-"""The lumped substrate network of an isolation key, written from its GDS, and its S21 from ngspice.
+"""The substrate network of an isolation key, written from its GDS, and its S21 from ngspice.
 
-    python -m slant.analysis.substrate build/isolation [--layouts build/gds] [-j 4]
+    python -m slant.analysis.substrate build/isolation [--layouts build/gds] [-j 4] [--pitch 1]
     python -m slant.analysis.substrate --bench CELL      (as signoff's command bench)
-
-Every window, well and ring that touches the substrate is a contact on the
-surface of a half-space of one resistivity. The resistance matrix of the
-contacts comes from the mean potential of uniform current on rectangles
-(Isolation, section Substrate network), and the junctions are the kit's
-diode models at the applied bias. A three-dimensional resistor mesh solves
-the same geometry a second way.
 """
 
 import argparse
@@ -25,11 +18,13 @@ import klayout.db as db
 import numpy as np
 
 from slant import kit
+from slant.analysis.wells import PITCH, Junction, Mesh, MeshError, Plate, sheets
 from slant.checks.gds import read_top
 from slant.checks.inputs import CheckError
+from slant.checks.key_geometry import read_geometry
 from slant.layout.draw import Box
 from slant.layout.guard_ring import ring_sides
-from slant.tech import EPSILON_0, LAYERS
+from slant.tech import EPSILON_0
 
 RESISTIVITIES = (1.0, 10.0, 20.0)        # ohm cm; the kit states none
 BIASES = (0.0, 0.6, 1.2)
@@ -56,46 +51,6 @@ class SubstrateError(ValueError):
     """A layout, model file or run from which no substrate network or S21 can be taken."""
 
 
-# the key's geometry
-
-@dataclass(frozen=True)
-class Geometry:
-    cell: str
-    source: Box                  # p+ window under the substrate cut
-    receiver: Box                # n+ window in its n-well, or p+ window in the deep n-well's p-well
-    receiver_kind: str           # "n" or "p"
-    well: Box                    # what the receiver's n region covers of the substrate surface
-    rings: tuple                 # (outer, inner) of every p+ ring on the substrate, all at VSS
-    dnwell: Box = None
-    pwell: Box = None            # inside the n-well ring, over the deep n-well
-
-    @property
-    def kind(self):
-        if self.receiver_kind == "p":
-            return "dnw"
-        return "ring" if len(self.rings) > 1 else "nwell"
-
-
-def _region(layout, top, name):
-    index = layout.find_layer(*LAYERS[name])
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
-
-
-def _box(box, dbu):
-    return Box(round(box.left * dbu, 6), round(box.bottom * dbu, 6), round(box.right * dbu, 6),
-               round(box.top * dbu, 6))
-
-
-def _rectangle(polygon, dbu, what):
-    """The box of a polygon that must be a rectangle, or a rectangle with one rectangular hole."""
-    outer = polygon.bbox()
-    holes = [db.Polygon(list(polygon.each_point_hole(index))).bbox() for index in range(polygon.holes())]
-    area = outer.area() - sum(hole.area() for hole in holes)
-    if polygon.area() != area or len(holes) > 1:
-        raise SubstrateError(f"{what} is not a rectangle or a rectangular ring")
-    return _box(outer, dbu), (_box(holes[0], dbu) if holes else None)
-
-
 def read_key(path):
     """The layout and top cell of a key's GDS, with the layout checks' reader and this module's error."""
     try:
@@ -104,73 +59,12 @@ def read_key(path):
         raise SubstrateError(str(error)) from None
 
 
-def read_geometry(path):
-    """The windows, wells and rings of an isolation key's GDS."""
-    path = Path(path)
-    layout, top = read_key(path)
-    dbu = layout.dbu
-    region = lambda name: _region(layout, top, name)
-    tap, psdm, nsdm = region("tap"), region("psdm"), region("nsdm")
-    nwell, dnwell, cut = region("nwell"), region("dnwell"), region("substratecut")
-
-    solid = [polygon for polygon in tap.each() if polygon.holes() == 0]
-    looped = [polygon for polygon in tap.each() if polygon.holes() == 1]
-    sources = [polygon for polygon in solid if not (db.Region(polygon) & cut).is_empty()]
-    if len(sources) != 1:
-        raise SubstrateError(f"{path}: {len(sources)} tap windows under the substrate cut (81/53), not one source")
-    receivers = [polygon for polygon in solid if polygon is not sources[0]
-                 and (db.Region(polygon) & cut).is_empty()]
-    if not receivers:
-        raise SubstrateError(f"{path}: no receiver window beside the source")
-    if len(receivers) > 1:
-        raise SubstrateError(f"{path}: {len(receivers)} windows beside the source, not one receiver")
-    source, _ = _rectangle(sources[0], dbu, "the source window")
-    if not (db.Region(sources[0]) - psdm).is_empty():
-        raise SubstrateError(f"{path}: the source window is not p+ tap")
-    receiver, _ = _rectangle(receivers[0], dbu, "the receiver window")
-    receiver_region = db.Region(receivers[0])
-
-    dnw = None
-    pwell = None
-    if (receiver_region - nsdm).is_empty():
-        wells = [polygon for polygon in nwell.each() if not (db.Region(polygon) & receiver_region).is_empty()]
-        if len(wells) != 1:
-            raise SubstrateError(f"{path}: the n+ receiver window lies in no n-well")
-        well, _ = _rectangle(wells[0], dbu, "the receiver's n-well")
-        kind = "n"
-    elif (receiver_region - psdm).is_empty():
-        blocks = [polygon for polygon in dnwell.each() if not (db.Region(polygon) & receiver_region).is_empty()]
-        if len(blocks) != 1:
-            raise SubstrateError(f"{path}: the p+ receiver window lies in no deep n-well")
-        dnw, _ = _rectangle(blocks[0], dbu, "the deep n-well")
-        rims = [polygon for polygon in nwell.each() if polygon.holes() == 1
-                and not (db.Region(polygon) & db.Region(blocks[0])).is_empty()]
-        if len(rims) != 1:
-            raise SubstrateError(f"{path}: the deep n-well has no n-well ring over its edge")
-        well, pwell = _rectangle(rims[0], dbu, "the n-well ring of the deep n-well")
-        kind = "p"
-    else:
-        raise SubstrateError(f"{path}: the receiver window is neither n+ nor p+ tap")
-
-    rings = []
-    for polygon in looped:
-        piece = db.Region(polygon)
-        if not (piece & dnwell).is_empty() or not (piece & nwell).is_empty() or not (piece - psdm).is_empty():
-            continue
-        outer, inner = _rectangle(polygon, dbu, "a p+ ring")
-        widths = {round(width, 3) for width in (inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0,
-                                                 outer.y1 - inner.y1)}
-        if len(widths) != 1:
-            raise SubstrateError(f"{path}: a p+ ring is not equally wide on its four sides")
-        rings.append((outer, inner))
-    rings.sort(key=lambda ring: -(ring[0].width * ring[0].height))
-    if not rings or not all(_inside(shape, rings[0][1]) for shape in (source, well)):
-        raise SubstrateError(f"{path}: no p+ ring around both windows")
-    return Geometry(top.name, source, receiver, kind, well, tuple(rings), dnw, pwell)
-
-
-def _inside(box, outer):
-    return box.x0 >= outer.x0 and box.y0 >= outer.y0 and box.x1 <= outer.x1 and box.y1 <= outer.y1
+def key_geometry(path):
+    """The geometry of a key's GDS, with this module's error."""
+    try:
+        return read_geometry(path)
+    except CheckError as error:
+        raise SubstrateError(str(error)) from None
 
 
 # the closed form: uniform current on rectangles of a half-space's surface
@@ -381,15 +275,83 @@ def junction_lines(geometry):
             f"dpwell RCV DNW {PW2DN} area={inside:.6g} pj={inside_perimeter:.6g}"]
 
 
-def network_lines(geometry, resistivity):
-    """The substrate and junctions of a key between SRC, RCV, VSS (and DNW) as SPICE lines."""
+def _frame(outer, inner):
+    """The four sides of a rectangular ring: bottom and top the full width, left and right between them."""
+    return (Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
+            Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1))
+
+
+def well_mesh(geometry, pitch=PITCH, sheet=None):
+    """The receiver's wells as plates on one mesh, tied where the layout ties them, and their junctions.
+
+    The n-well key's well is tied by its n+ window. In the deep n-well key the
+    n-well ring lies on the deep n-well's rim and is tied down its middle by
+    the n+ tap ring, and the p-well is tied by its p+ tap ring and the window.
+    """
+    sheet = sheets() if sheet is None else sheet
+    if geometry.receiver_kind == "n":
+        mesh = Mesh([Plate("nw", (geometry.well,), sheet["nwell"])], pitch, extra=(geometry.receiver,))
+        mesh.tie("nw", "RCV", (geometry.receiver,))
+        return mesh, [Junction("well", PS2NW, "SUB", "nw", (geometry.well,), (geometry.well,))]
+    if geometry.ntap is None or geometry.ptap is None:
+        raise SubstrateError(f"{geometry.cell}: the deep n-well key's tap rings were not read")
+    ring = _frame(geometry.well, geometry.pwell)
+    ntap, ptap = _frame(*geometry.ntap), _frame(*geometry.ptap)
+    mesh = Mesh([Plate("dnw", (geometry.dnwell,), sheet["dnwell"]), Plate("nr", ring, sheet["nwell"]),
+                 Plate("pw", (geometry.pwell,), sheet["pwell"])], pitch, extra=ntap + ptap + (geometry.receiver,))
+    mesh.join("nr", "dnw", (geometry.dnwell,))
+    mesh.tie("nr", "DNW", ntap)
+    mesh.tie("pw", "RCV", ptap + (geometry.receiver,))
+    return mesh, [Junction("dnw", PS2DN, "SUB", "dnw", (geometry.dnwell,), (geometry.dnwell,)),
+                  Junction("rim", PS2NW, "SUB", "nr", _frame(geometry.well, geometry.dnwell), (geometry.well,)),
+                  Junction("pwell", PW2DN, "pw", "dnw", (geometry.pwell,), (geometry.pwell,))]
+
+
+def densities(multipliers):
+    """{model: (F/um2, F/um)} of the junctions at zero bias, with the corner's multipliers."""
+    found = {}
+    for model in JUNCTIONS:
+        parameters = junction_parameters(kit_path("parasitics", model + ".model.spice"), multipliers)
+        found[model] = (parameters["cj"], parameters["cjsw"])
+    return found
+
+
+def network_lines(geometry, resistivity, multipliers, pitch=PITCH, sheet=None):
+    """The substrate, the wells and their junctions between SRC, RCV, VSS (and DNW) as SPICE lines."""
     network = reduced_network(substrate_contacts(geometry), resistivity)
     lines = [f"* substrate of {geometry.cell} at {resistivity:g} ohm cm, written by slant.analysis.substrate"]
     for (first, second), resistance in network.items():
         name = f"{first}_{second}".lower()
         lines += [f"rsub_{name} {first} {second} {resistance:.6g}",
                   f"csub_{name} {first} {second} {EPSILON_SI * resistivity * OHM_CM / resistance:.6g}"]
-    return lines + junction_lines(geometry)
+    try:
+        mesh, junctions = well_mesh(geometry, pitch, sheet)
+        return lines + mesh.lines(junctions, densities(multipliers))
+    except MeshError as error:
+        raise SubstrateError(f"{geometry.cell}: {error}") from None
+
+
+def seen_resistance(geometry, resistivity, pitch=PITCH, sheet=None):
+    """(substrate side, well side) of the resistance in series with the junction that faces the substrate.
+
+    The substrate side is the network's Thevenin resistance at SUB with both
+    ports' 50 ohm and VSS at 0 V. The well side is the receiver port and the
+    n-well to its window, or the deep n-well to its tie, which the decoupled
+    case holds at AC ground.
+    """
+    network = reduced_network(substrate_contacts(geometry), resistivity)
+    conductance = lambda first, second: 1 / network.get((first, second), network.get((second, first)))
+    admittance = np.array([[1 / Z0 + conductance("SRC", "VSS") + conductance("SRC", "SUB"), -conductance("SRC", "SUB")],
+                           [-conductance("SRC", "SUB"), conductance("SUB", "VSS") + conductance("SRC", "SUB")]])
+    substrate = float(np.linalg.inv(admittance)[1, 1])
+    mesh, _ = well_mesh(geometry, pitch, sheet)
+    try:
+        if geometry.receiver_kind == "n":
+            return substrate, Z0 + mesh.resistance([("nw", (geometry.well,))], {"RCV"})
+        return substrate, mesh.resistance([("dnw", (geometry.dnwell,)),
+                                           ("nr", _frame(geometry.well, geometry.dnwell))], {"DNW"})
+    except MeshError as error:
+        raise SubstrateError(f"{geometry.cell}: {error}") from None
 
 
 def kit_lines(multipliers):
@@ -432,25 +394,43 @@ def junction_capacitances(geometry, folder, biases=(0.0, 1.2), multipliers=None)
     return found
 
 
+def wire_inductance(length, radius):
+    """Self-inductance (H) of a straight round wire, 2 l (ln(2 l / r) - 3/4) nH with l and r in cm."""
+    return 2 * length * (math.log(2 * length / radius) - 0.75) * 1e-9
+
+
+# a DC probe's needle of 10 mm and 0.25 mm diameter beyond its coaxial shield, and the pad under it
+PROBE = wire_inductance(1.0, 0.0125)
+TIES = ("floating", "decoupled", "probe", "choke")
+
+
 @dataclass(frozen=True)
 class Case:
     cell: str
     resistivity: float
     bias: float = None           # None: the deep n-well floats
-    decoupled: bool = False      # the deep n-well tied to its bias with DECOUPLING to VSS
+    tie: str = ""                # the deep n-well's: one of TIES
+
+    def __post_init__(self):
+        dnw = self.cell == "slant_iso_dnw_tk"
+        if (self.tie in TIES) != dnw or (self.tie == "floating") != (self.bias is None):
+            raise SubstrateError(f"{self.cell} has no case of tie {self.tie or 'none'} at bias {self.bias}")
 
     @property
     def name(self):
-        bias = "floating" if self.bias is None else f"{round(self.bias * 1000):04d}mv"
-        return f"{self.cell}/rho{self.resistivity:g}/{bias}"
+        bias = "" if self.bias is None else f"{round(self.bias * 1000):04d}mv"
+        return "/".join(part for part in (self.cell, f"rho{self.resistivity:g}", self.tie, bias) if part)
 
     @property
     def label(self):
-        if self.bias is None:
+        if self.tie == "floating":
             return "deep n-well floating"
-        where = "deep n-well" if self.decoupled else "well"
-        extra = f", {DECOUPLING * 1e12:g} pF to VSS" if self.decoupled else ""
-        return f"{where} at {self.bias:g} V{extra}"
+        if not self.tie:
+            return f"well at {self.bias:g} V"
+        return f"deep n-well at {self.bias:g} V, " + {
+            "decoupled": f"{DECOUPLING * 1e12:g} pF to VSS",
+            "probe": f"{DECOUPLING * 1e12:g} pF to VSS through {PROBE * 1e9:.3g} nH",
+            "choke": "through the choke alone"}[self.tie]
 
 
 def cases(resistivities=RESISTIVITIES, biases=BIASES):
@@ -458,23 +438,31 @@ def cases(resistivities=RESISTIVITIES, biases=BIASES):
     for resistivity in resistivities:
         for cell in KEYS:
             if cell == "slant_iso_dnw_tk":
-                found.append(Case(cell, resistivity))
-                found += [Case(cell, resistivity, bias, True) for bias in biases]
+                found.append(Case(cell, resistivity, None, "floating"))
+                found += [Case(cell, resistivity, bias, tie) for tie in TIES[1:] for bias in biases]
             else:
                 found += [Case(cell, resistivity, bias) for bias in biases]
     return found
 
 
-def deck(header, geometry, case, multipliers):
-    """The sp bench of one case: 50 ohm ports on the source and the receiver, the well's bias at its DC."""
+def deck(header, geometry, case, multipliers, pitch=PITCH, sheet=None, sweep=SWEEP, points=FREQUENCIES,
+         shorted=False):
+    """The sp bench of one case: 50 ohm ports on the source and the receiver, the well's bias at its DC.
+
+    With shorted, every junction that faces the substrate is replaced by 1 F.
+    """
     dnw = geometry.receiver_kind == "p"
     receiver_bias = 0.0 if dnw or case.bias is None else case.bias
-    start, stop, per_decade = SWEEP
+    start, stop, per_decade = sweep
+    network = network_lines(geometry, case.resistivity, multipliers, pitch, sheet)
+    if shorted:
+        network = [f"c{words[0][1:]} {words[1]} {words[2]} 1" if words[0].startswith("d") and words[1] == "SUB"
+                   else line for line, words in ((line, line.split()) for line in network)]
     lines = [f"* {geometry.cell}: S21 from the source window to the receiver, {case.label}, "
-             f"{case.resistivity:g} ohm cm",
+             f"{case.resistivity:g} ohm cm" + (", the junction to the substrate shorted" if shorted else ""),
              header,
              *kit_lines(multipliers),
-             *network_lines(geometry, case.resistivity),
+             *network,
              f"vsrc SRC 0 dc 0 ac 1 portnum 1 z0 {Z0:g}",
              f"vrcv RCV 0 dc {receiver_bias:g} ac 1 portnum 2 z0 {Z0:g}",
              "vvss VSS 0 dc 0"]
@@ -483,12 +471,14 @@ def deck(header, geometry, case, multipliers):
         watched = "DNW"
         if case.bias is not None:
             lines += [f"vbias BIAS 0 dc {case.bias:g}", f"lchoke BIAS DNW {CHOKE:g}"]
-            if case.decoupled:
+            if case.tie == "decoupled":
                 lines.append(f"cdecouple DNW 0 {DECOUPLING:g}")
+            elif case.tie == "probe":
+                lines += [f"lprobe DNW PAD {PROBE:.6g}", f"cdecouple PAD 0 {DECOUPLING:g}"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
               f"let well_v = v({watched})", "print well_v",
               f"sp dec {per_decade} {start:g} {stop:g}", "wrdata sweep.txt s_2_1"]
-    for index, frequency in enumerate(FREQUENCIES):
+    for index, frequency in enumerate(points):
         lines += [f"sp lin 1 {frequency:g} {frequency:g}", f"wrdata point{index}.txt s_2_1"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -530,11 +520,11 @@ def well_voltage(log, case, strict=True):
     return value
 
 
-def run_case(case, geometry, folder, header=None, process="tt", strict=True):
+def run_case(case, geometry, folder, header=None, process="tt", strict=True, pitch=PITCH, sheet=None):
     """Run one case in its own folder; returns the well's operating point, S21 at FREQUENCIES and the sweep."""
     multipliers = junction_multipliers(kit_path("corners", process, "nonfet.spice"))
     header = header or kit.header("tt", "typ", 27)
-    log = kit.run(deck(header, geometry, case, multipliers), folder)
+    log = kit.run(deck(header, geometry, case, multipliers, pitch, sheet), folder)
     well = well_voltage(log, case, strict)
     points = []
     for index, frequency in enumerate(FREQUENCIES):
@@ -543,6 +533,51 @@ def run_case(case, geometry, folder, header=None, process="tt", strict=True):
             raise SubstrateError(f"{case.name}: point{index}.txt is not at {frequency / 1e9:g} GHz")
         points.append(float(s21[0]))
     return well, points, read_s21(Path(folder) / "sweep.txt")
+
+
+# the junction corner
+
+CORNER_SWEEP = (1e6, 20e9, 100)          # points per decade
+CORNER_DROP = 3.0                        # dB
+
+
+def corner_of(frequency, ratio):
+    """The frequency at which a rising ratio (dB) of S21 with the junction to S21 without it first reaches
+    -CORNER_DROP, interpolated in log frequency."""
+    frequency, ratio = np.asarray(frequency, float), np.asarray(ratio, float)
+    if frequency.size < 2 or frequency.shape != ratio.shape or not np.all(np.diff(frequency) > 0):
+        raise SubstrateError("a corner needs a rising frequency sweep with one ratio at each point")
+    if ratio[0] >= -CORNER_DROP:
+        raise SubstrateError(f"the ratio starts at {ratio[0]:.2f} dB, within {CORNER_DROP:g} dB, so the corner "
+                             "lies below the sweep")
+    above = np.nonzero(ratio >= -CORNER_DROP)[0]
+    if above.size == 0:
+        raise SubstrateError(f"the ratio stays under -{CORNER_DROP:g} dB, so the corner lies above the sweep")
+    high = above[0]
+    low = high - 1
+    share = (-CORNER_DROP - ratio[low]) / (ratio[high] - ratio[low])
+    return float(10 ** (math.log10(frequency[low]) + share * math.log10(frequency[high] / frequency[low])))
+
+
+def sweep_corner(case, geometry, folder, pitch=PITCH, sheet=None):
+    """The junction corner (Hz) of a case from two sp sweeps, with the junctions that face the substrate and
+    with them shorted by 1 F."""
+    multipliers = junction_multipliers(kit_path("corners", "tt", "nonfet.spice"))
+    header = kit.header("tt", "typ", 27)
+    sweeps = []
+    for shorted in (False, True):
+        place = Path(folder) / ("shorted" if shorted else "junction")
+        kit.run(deck(header, geometry, case, multipliers, pitch, sheet, CORNER_SWEEP, (), shorted), place)
+        sweeps.append(read_s21(place / "sweep.txt"))
+    (frequency, with_junction), (other, without) = sweeps
+    if list(frequency) != list(other):
+        raise SubstrateError(f"{case.name}: the two corner sweeps are not at the same frequencies")
+    return corner_of(frequency, with_junction - without)
+
+
+def junction_corner(geometry, resistivity, capacitance, pitch=PITCH, sheet=None):
+    """1 / (2 pi R C), with R the resistance in series with the junction that faces the substrate."""
+    return 1 / (2 * math.pi * sum(seen_resistance(geometry, resistivity, pitch, sheet)) * capacitance)
 
 
 # the study
@@ -556,39 +591,69 @@ def commit():
     return working_tree()
 
 
-def run_all(layouts, folder, workers):
-    """Every case of every key, each in a folder of its own; writes results.csv and the run's record."""
+CORNER_TIE = {"slant_iso_nwell_tk": "", "slant_iso_ring_tk": "", "slant_iso_dnw_tk": "decoupled"}
+CORNER_BIASES = (BIASES[0], BIASES[-1])
+
+
+def _write(path, header, rows):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def result_rows(chosen, done):
+    return [[case.cell, f"{case.resistivity:g}", "" if case.bias is None else f"{case.bias:g}", case.tie,
+             f"{well:.6g}"] + [f"{value:.4f}" for value in points] for case, (well, points, _) in zip(chosen, done)]
+
+
+def run_all(layouts, folder, workers, pitch=PITCH, refine=False):
+    """Every case of every key, each in a folder of its own, with the junction corners; writes results.csv,
+    the network, junction, plate and corner tables and the run's record. With refine, every case again at
+    half the pitch into refined/."""
     import time
     folder = Path(folder)
-    geometries = {cell: read_geometry(Path(layouts) / f"{cell}.gds") for cell in KEYS}
+    geometries = {cell: key_geometry(Path(layouts) / f"{cell}.gds") for cell in KEYS}
     chosen = cases()
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(lambda case: run_case(case, geometries[case.cell], folder / case.name), chosen))
+        done = list(pool.map(lambda case: run_case(case, geometries[case.cell], folder / case.name, pitch=pitch),
+                             chosen))
+        junctions = {cell: junction_capacitances(geometry, folder / cell / "junctions", BIASES)
+                     for cell, geometry in geometries.items()}
+        corner_cases = [Case(cell, resistivity, bias, CORNER_TIE[cell]) for resistivity in RESISTIVITIES
+                        for cell in KEYS for bias in CORNER_BIASES]
+        swept = list(pool.map(lambda case: sweep_corner(case, geometries[case.cell], folder / "corners" / case.name,
+                                                        pitch), corner_cases))
+        refined = []
+        if refine:
+            refined = list(pool.map(lambda case: run_case(case, geometries[case.cell], folder / "refined" / case.name,
+                                                          pitch=pitch / 2), chosen))
     seconds = time.monotonic() - started
-    with open(folder / "results.csv", "w", newline="") as file:
-        writer = csv.writer(file)
-        writer.writerow(RESULTS)
-        for case, (well, points, _) in zip(chosen, done):
-            state = "floating" if case.bias is None else ("decoupled" if case.decoupled else "")
-            writer.writerow([case.cell, f"{case.resistivity:g}", "" if case.bias is None else f"{case.bias:g}",
-                             state, f"{well:.6g}"] + [f"{value:.4f}" for value in points])
-    with open(folder / "network.csv", "w", newline="") as file:
-        writer = csv.writer(file)
-        writer.writerow(["cell", "resistivity_ohm_cm", "first", "second", "resistance_ohm"])
-        for cell, geometry in geometries.items():
-            for resistivity in RESISTIVITIES:
-                network = reduced_network(substrate_contacts(geometry), resistivity)
-                writer.writerows([cell, f"{resistivity:g}", first, second, f"{resistance:.6g}"]
-                                 for (first, second), resistance in network.items())
-    with open(folder / "junctions.csv", "w", newline="") as file:
-        writer = csv.writer(file)
-        writer.writerow(["cell", "bias_v", "capacitance_ff"])
-        for cell, geometry in geometries.items():
-            found = junction_capacitances(geometry, folder / cell / "junctions", BIASES)
-            writer.writerows([cell, f"{bias:g}", f"{value * 1e15:.6g}"] for bias, value in found.items())
-    (folder / "run.txt").write_text(f"commit {commit()}\nseconds {seconds:.0f}\nworkers {workers}\n")
+    _write(folder / "results.csv", RESULTS, result_rows(chosen, done))
+    if refine:
+        _write(folder / "refined.csv", RESULTS, result_rows(chosen, refined))
+    _write(folder / "network.csv", ["cell", "resistivity_ohm_cm", "first", "second", "resistance_ohm"],
+           [[cell, f"{resistivity:g}", first, second, f"{resistance:.6g}"] for cell, geometry in geometries.items()
+            for resistivity in RESISTIVITIES
+            for (first, second), resistance in reduced_network(substrate_contacts(geometry), resistivity).items()])
+    _write(folder / "junctions.csv", ["cell", "bias_v", "capacitance_ff"],
+           [[cell, f"{bias:g}", f"{value * 1e15:.6g}"] for cell, found in junctions.items()
+            for bias, value in found.items()])
+    rows = []
+    for case, corner in zip(corner_cases, swept):
+        substrate, well = seen_resistance(geometries[case.cell], case.resistivity, pitch)
+        hand = 1 / (2 * math.pi * (substrate + well) * junctions[case.cell][case.bias])
+        rows.append([case.cell, f"{case.resistivity:g}", f"{case.bias:g}", case.tie, f"{substrate:.6g}",
+                     f"{well:.6g}", f"{hand:.6g}", f"{corner:.6g}"])
+    _write(folder / "corners.csv", CORNERS, rows)
+    (folder / "run.txt").write_text(f"commit {commit()}\nseconds {seconds:.0f}\nworkers {workers}\npitch {pitch:g}\n"
+                                    f"refined {'yes' if refine else 'no'}\n")
     return chosen, done
+
+
+CORNERS = ["cell", "resistivity_ohm_cm", "bias_v", "deep_nwell", "substrate_side_ohm", "well_side_ohm",
+           "corner_hz", "sweep_corner_hz"]
 
 
 BENCH_RESISTIVITY = 10.0
@@ -615,7 +680,7 @@ def bench(cell):
         print(f"substrate: {missing} is not set; --bench runs as a signoff command bench", file=sys.stderr)
         return 2
     try:
-        geometry = read_geometry(Path("build/gds") / f"{cell}.gds")
+        geometry = key_geometry(Path("build/gds") / f"{cell}.gds")
         wanted = ["SRC", "RCV", "DNW", "VSS"] if geometry.receiver_kind == "p" else ["SRC", "RCV", "VSS"]
         ports = extracted_ports(netlist, cell)
         if ports != wanted:
@@ -627,7 +692,7 @@ def bench(cell):
                                        strict=False)
             if case.bias is not None:
                 errors.append(abs(well - case.bias))
-            if case.bias == BIASES[-1]:
+            if case.bias == BIASES[-1] and case.tie in ("", "decoupled"):
                 top = points
     except (SubstrateError, kit.KitError, OSError) as error:
         print(f"substrate: {error}", file=sys.stderr)
@@ -643,6 +708,8 @@ def main(arguments=None):
     parser.add_argument("folder", nargs="?")
     parser.add_argument("--layouts", default="build/gds")
     parser.add_argument("-j", "--workers", type=int, default=4)
+    parser.add_argument("--pitch", type=float, default=PITCH, help="the wells' mesh pitch, um")
+    parser.add_argument("--refine", action="store_true", help="run every case again at half the pitch")
     parser.add_argument("--bench", metavar="CELL", help="run as signoff's command bench on one key")
     options = parser.parse_args(arguments)
     if options.bench:
@@ -650,7 +717,7 @@ def main(arguments=None):
     if not options.folder:
         parser.error("a folder for the run is needed")
     try:
-        chosen, _ = run_all(options.layouts, options.folder, options.workers)
+        chosen, _ = run_all(options.layouts, options.folder, options.workers, options.pitch, options.refine)
     except (SubstrateError, kit.KitError, OSError) as error:
         print(f"substrate: {error}", file=sys.stderr)
         return 1

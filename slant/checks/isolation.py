@@ -1,13 +1,5 @@
 """Nets of the isolation keys, which stand in for LVS on keys that hold no device.
 
-signoff cannot match a key without a device, so this check extracts the
-key's nets itself, with the wells and the substrate as conductors: p+ tap
-joins the substrate, the p-well inside a deep n-well, or the island under
-the substrate cut (81/53) that it lies on; n+ tap joins its n-well, and an
-n-well joins the deep n-well under it. The source window, the receiver, each
-well and each ring must then lie on a net that carries exactly its own label,
-and no two of SRC, RCV, DNW and VSS may share a net.
-
     python -m slant.checks.isolation build/gds/slant_iso_nwell_tk.gds [...]
 """
 
@@ -15,9 +7,8 @@ import sys
 
 import klayout.db as db
 
-from slant.analysis.substrate import SubstrateError, read_geometry
 from slant.checks.gds import flattened, read_top, run
-from slant.checks.inputs import CheckError
+from slant.checks.key_geometry import read_geometry
 from slant.tech import LAYERS
 
 METALS = ("li", "met1", "met2")
@@ -25,7 +16,12 @@ STACK = ("licon", "li", "mcon", "met1", "via1", "met2")
 
 
 class KeyNets:
-    """Connectivity of a key through its metal, taps, wells and substrate, with the labels of every net."""
+    """Connectivity of a key through its metal, taps, wells and substrate, with the labels of every net.
+
+    p+ tap joins the substrate, the p-well inside a deep n-well, or the island
+    under the substrate cut (81/53) that it lies on; n+ tap joins its n-well,
+    and an n-well joins the deep n-well under it.
+    """
 
     def __init__(self, layout, top):
         flat, cell = flattened(layout, top)
@@ -102,10 +98,7 @@ def _point(place):
 def findings(path):
     """(cell, what is wrong) of one key's layout; raises CheckError where it can't be judged."""
     layout, top = read_top(path)
-    try:
-        geometry = read_geometry(path)
-    except SubstrateError as error:
-        raise CheckError(str(error)) from None
+    geometry = read_geometry(path)
     nets = KeyNets(layout, top)
     wrong, owners = [], {}
     for what, layer, place, label in structures(geometry):
