@@ -578,6 +578,61 @@ it, under the locked pending rows vco_cmos:* and vco_cmos_top:*.
      - Not built yet. The stuck-bit fault of signoff/vco_cmos.toml, which
        must fail spec:band_low.
 
+Review of the isolation study as built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the isolation study had its network, bench and table, a review read the
+network against the kit and the letter and ran the committed deck of the
+deep n-well key again with one element added, and a second review read the
+study's manual and code against the design basis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 40
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - 25
+     - The substrate network holds each well as an ideal node, so the deep
+       n-well key's isolation above 1 GHz is 20 to 45 dB too good when its
+       tie is decoupled (-95.9 dB at 10 GHz against -43.6 dB for the
+       n-well key).
+     - Every well is a resistive plate with the kit's sheet resistance,
+       meshed, with its junctions spread over it and its ties where the
+       layout puts them; a probe-and-pad inductance case; the three trends
+       stated again.
+     - slant/analysis/wells.py meshes each well with the sheets of Magic's
+       tech file for sky130A (Isolation, section Wells). tests/test_wells.py
+       holds a strip against its sheet times length over width within 2 %
+       and a square tied at its rim against its series solution within
+       5 %, and tests/test_substrate.py holds the network with every sheet
+       at 1 mohm per square against the 30 single-node figures within
+       0.1 dB and the most sensitive case at half the pitch within 0.5 dB.
+       ``make isolation`` on commit ba3304a reads -60.71 dB at 10 GHz for
+       the decoupled deep n-well (1.2 V, 10 ohm cm), runs the deep n-well
+       behind 8.65 nH, through the choke alone and floating, moves no
+       figure by more than 0.24 dB at half the pitch, and states the three
+       trends again (Isolation, section Results).
+   * - 26
+     - The junction corner is computed from the source-to-well resistance,
+       about seven times too high, which puts the n-well key's corner at
+       119 MHz against about 0.89 GHz from a sweep, and the floating deep
+       n-well is compared with the n-well at 1.2 V.
+     - The corner from the Thevenin resistance at the well's substrate
+       node plus the port, tested against a sweep; every comparison at
+       equal bias.
+     - The cut-off table of ``make isolation`` on commit ba3304a gives
+       834 MHz for the n-well key at 0 V and 10 ohm cm from the resistance
+       that the junction sees, beside 887 MHz from a sweep with the
+       junction shorted. tests/test_substrate.py holds the n-well and
+       guard-ring keys at 10 ohm cm to the sweep within 15 %, and lists
+       the deep n-well key (446 against 168 MHz) and the guard-ring key at
+       20 ohm cm (15.4 %) as misses. The trends of the isolation table
+       compare the keys at equal bias, the floating deep n-well with the
+       n-well at 0 V, and a test holds it.
+
 Status
 ~~~~~~
 

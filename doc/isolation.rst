@@ -347,7 +347,7 @@ rho / (2 pi d), 227 ohm. The network gives each within 5 %
 (tests/test_substrate.py). Every resistance is proportional to rho, and a
 test holds that 2 ohm cm doubles each resistance of 1 ohm cm.
 
-At 10 ohm cm, the run of ``make isolation`` on commit 5b5db4e gives:
+At 10 ohm cm, the run of ``make isolation`` on commit ba3304a gives:
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +374,60 @@ SUB from 15.89 to 23.37 kohm, because the ring takes the current that would
 reach the well. The deep n-well block is larger than the n-well and reaches
 4.2 um nearer the source, so its SRC to SUB is the lowest.
 
-The junctions are the kit's diode models at the applied bias, with area and
-perimeter measured on the layout:
+Wells
+~~~~~
+
+Each well is a resistive plate with the kit's sheet resistance, not a node.
+The sheets come from the resist lines of the ngspice extraction style in
+Magic's tech file for sky130A, and slant/tech.py holds them with their lines.
+The p-well inside the deep n-well takes the kit's isolated p-well resistor
+(rpw), since the tech file gives the plain p-well one value at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Well
+     - Typical (ohm/sq)
+     - High (ohm/sq)
+     - Low (ohm/sq)
+   * - deep n-well
+     - 2200
+     - 2575
+     - 1825
+   * - n-well
+     - 950
+     - 1350
+     - 550
+   * - p-well in the deep n-well (rpw)
+     - 3050
+     - 3535
+     - 2565
+
+The study runs at tt and takes the typical sheets. ``slant.analysis.wells``
+meshes every plate of a key on one rectilinear grid. The grid lines lie on
+every edge of a well, tap ring and window, and each interval between them is
+cut into cells that start at a quarter of the pitch at both edges and double
+towards the middle up to the pitch (2 um), because the potential changes
+fastest next to a tie. Neighbouring cells of one plate are joined through
+the sheet, and a cell under a tap is joined to that tap's node:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Plate
+     - Tied
+   * - the receiver's n-well
+     - to RCV under the n+ window, which covers all but its 0.18 um rim
+   * - the deep n-well
+     - to the n-well ring where the ring lies over it (1.03 um inside its edge)
+   * - the n-well ring
+     - to DNW under the n+ tap ring down its middle
+   * - the p-well
+     - to RCV under the p+ tap ring and under the window
+
+The junctions are the kit's diode models at the applied bias, and each is
+spread over the cells of its area, with the substrate side on SUB:
 
 .. list-table::
    :header-rows: 1
@@ -385,22 +437,32 @@ perimeter measured on the layout:
      - Model
      - Area and perimeter
    * - n-well to substrate
-     - SUB and RCV
+     - SUB and the receiver's n-well
      - ps2nw
      - the n-well, 414.5 um2 and 81.44 um
    * - deep n-well to substrate
-     - SUB and DNW
+     - SUB and the deep n-well
      - ps2dn
      - the deep n-well, 723.1 um2 and 107.6 um
    * - n-well ring to substrate
-     - SUB and DNW
+     - SUB and the n-well ring
      - ps2nw
      - the ring's area outside the deep n-well, 108.1 um2, and its outer
        edge, 115.3 um
    * - p-well to deep n-well
-     - RCV and DNW
+     - the p-well and the deep n-well under it
      - pw2dn
      - the p-well inside the n-well ring, 616.5 um2 and 99.32 um
+
+A cell on a well's edge holds most of the sidewall. The kit's diodes scale
+their series resistance by area alone (900 ohm um2 over the area for ps2nw),
+so a cell's diode is the whole junction scaled by that cell's share of its
+zero-bias capacitance, and every diode keeps the junction's ratio of
+perimeter to area. The areas and perimeters add up to the table's, and a
+test holds that. The spread of the capacitance over the cells is exact at
+0 V, and the total is exact at every bias. At 1.2 V the sidewall's share of
+the whole junction grows from 56 to 62 % for ps2nw and from 61 to 69 % for
+ps2dn, so the edge cells then hold up to 8 points too little of it.
 
 ps2nw is not in the kit's combined library, so the deck includes the kit's
 parasitic model file and the junction multipliers of the corner's nonfet
@@ -410,13 +472,53 @@ conditioned that ngspice's S21 steps by up to 0.25 dB between sweep points
 (at 2.24 GHz) and reads 1.3 dB low at 0.1 GHz. Those two figures come from a
 run of the floating case at 10 ohm cm on commit f00bd53 with the deck's
 ps2dn and pw2dn lines turned into instances of the library's subcircuits,
-against the bench as it stands. The deck therefore takes all three
+against the bench as it stood. The deck therefore takes all three
 junctions from the kit's parasitic models, whose capacitance equals the
 combined library's within 1 % at 0 and 1.2 V at tt (a test), and the
-floating case now agrees with the same network with each junction replaced
-by its capacitance at 0 V within 0.1 dB over the sweep (a second
-simulation, also a test). The wells' own resistance and the metal over the
-windows are left out, since each window covers its well.
+floating case agrees with the same network with each diode replaced by its
+capacitance at 0 V within 0.1 dB over the sweep (a second simulation, also
+a test).
+
+Three tests hold the mesh against closed forms (tests/test_wells.py). A
+strip of 100 um by 4 um, tied at one end and fed at the other, gives the
+sheet times its length over its width within 2 %. A square plate of
+26.89 um fed evenly over its area and tied all round its rim gives the
+series solution of its shape, 0.035144 R_sh (the disc's R_sh / (8 pi) is
+0.0398 R_sh), within 5 % at a pitch of 2 and 1 um. With every sheet at
+1 mohm per square, the 30 cases of the single-node network that this study
+ran before (make isolation on commit 5b5db4e, kept in
+tests/cases/isolation/single_node_s21.csv) come out within 0.1 dB at the
+four frequencies (tests/test_substrate.py).
+
+The plate's resistance, as seen by a junction spread evenly over it, is its
+mean potential per ampere with its ties at 0 V. For the deep n-well key it
+is 49.34 ohm at a pitch of 2 um, from the deep n-well and the n-well ring to
+the n+ tap, which the decoupled case holds at AC ground. That is less than
+the 77.3 ohm of a plain square tied at its rim, because the ring lies over
+1.03 um of the deep n-well's rim on every side and carries current to the
+tap beside it. The resistance of a plate of a given shape does not depend on
+its size, only on the sheet and the shape of its ties.
+
+The letter ("Substrate Noise Coupling Reduction in LC Voltage-Controlled
+Oscillators", section III) fits R_DNW = 450 ohm for a deep n-well under a
+spiral, much larger than this key's. What scales with area is the
+junction capacitance, and so the frequency at which the plate's resistance
+takes over from the junction, not the resistance itself. At the kit's
+2.2 kohm per square, 450 ohm is 0.20 squares, about six times the rim-tied
+plate's 0.035, which a deep n-well tied along part of its rim, or through
+one contact, would give. The letter states neither its sheet nor its ties,
+so the two figures cannot be compared beyond that.
+
+The model leaves out the substrate's own lateral resistance under a well,
+since each well's footprint is one equipotential contact (SUB) of the
+half-space. Under the 28.8 um footprint of the deep n-well key that
+resistance is of the order of rho / (pi L), about 1.1 kohm at 10 ohm cm and
+110 ohm at 1 ohm cm, against the plate's 49 ohm. At 10 and 20 ohm cm the
+current therefore spreads in the plate as the model has it. At 1 ohm cm the
+substrate would carry part of it, so the decoupled deep n-well's figures
+there are somewhat too good, and its verdicts at 1 ohm cm are the least
+certain of the table. The metal over the windows is left out too, since
+each window is one tie.
 
 Second calculation
 ~~~~~~~~~~~~~~~~~~
@@ -444,7 +546,31 @@ SRC and port 2 on RCV, both 50 ohm, and VSS is 0 V. An sp port is 50 ohm to
 its own DC value, so each port's DC value is its node's bias: SRC and the
 deep n-well key's RCV at 0 V, and the n-well's RCV at the well's bias. The
 deep n-well is biased through a 1 H choke, which exists only in the bench,
-and is either decoupled to VSS by an ideal 100 pF capacitor or left floating.
+and its tie is one of four cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - Deep n-well
+   * - 100 pF at the tie
+     - decoupled to VSS by an ideal 100 pF capacitor at DNW
+   * - 100 pF through 8.65 nH
+     - the same capacitor behind the inductance of a probe's needle and pad, as a measured key's bias
+       would be decoupled at the probe
+   * - choke alone
+     - biased, with no decoupling
+   * - floating
+     - neither biased nor decoupled
+
+The 8.65 nH is a straight needle of 10 mm and 0.25 mm diameter beyond the
+probe's coaxial shield, 2 l (ln(2 l / r) - 3/4) nH with l and r in cm. It
+stands for a DC needle of the kind that biases a well on a probe station;
+a shorter needle or a bond wire of about 1 nH per mm is less. With 100 pF it
+is in series resonance at 171 MHz and inductive above, 130 ohm at 2.4 GHz.
+The pad's own capacitance is left out.
+
 Each figure names its case. The deck first prints the operating point of
 the well or deep n-well, and a biased case whose well is more than 1 mV
 from its bias fails the run. A test feeds the well through a 50 ohm bias
@@ -452,15 +578,22 @@ tee without its blocking capacitor, which leaves it at 0.6 V of 1.2 V, and
 the run fails. An sp sweep from 0.1 to 10 GHz at 40 points a decade gives
 the plots, and one sp point at each of 0.1, 1, 2.4 and 10 GHz the table.
 
-The cases are the well or deep n-well at 0, 0.6 and 1.2 V, the deep n-well
-floating as well, each at 1, 10 and 20 ohm cm: 30 runs, which took 3 s on 4
-workers in the run of ``make isolation`` on commit 5b5db4e.
-``make isolation`` writes the table and plots below, and ``make test`` runs
-the same study into build/doc, where signoff/isolation.toml compares its
-figures (doc/isolation_s21.csv) with the committed ones. signoff/isolation.toml
-also runs the bench on each key at 10 ohm cm as a command bench. Its binding
-rows hold each well within 1 mV of its bias, and its stretch rows print S21
-at the four frequencies at 1.2 V.
+The cases are the well at 0, 0.6 and 1.2 V for the n-well and guard-ring
+keys, and each biased case of the deep n-well at the same three biases with
+the floating case beside them, each at 1, 10 and 20 ohm cm: 48 runs. Every
+comparison between keys is made at the same bias, and the floating deep
+n-well, whose junctions sit at 0 V, is compared with the n-well at 0 V.
+``make isolation`` runs every case again at half the mesh pitch and writes
+the largest change under the S21 tables, 0.24 dB in the run on commit
+ba3304a, which took 126 s on 6 workers with the corner sweeps below. The
+table fails when a change exceeds 0.5 dB. ``make test`` runs the study once
+into build/doc, where signoff/isolation.toml compares its figures
+(doc/isolation_s21.csv) with the committed ones, and a unit test repeats the
+most sensitive case (the deep n-well decoupled at its tie, 1.2 V, 1 and
+10 ohm cm) at half the pitch. signoff/isolation.toml also runs the bench on
+each key at 10 ohm cm as a command bench. Its binding rows hold each well
+within 1 mV of its bias, and its stretch rows print S21 at the four
+frequencies at 1.2 V, the deep n-well decoupled at its tie.
 
 Two hand checks hold the bench (tests/test_substrate.py). A 20 um x 20 um
 n-well gives 82.1 fF at 0 V and 55.8 fF at 1.2 V from area and perimeter
@@ -485,13 +618,15 @@ Results
 
 .. figure:: isolation_dnw.png
 
-   slant_iso_dnw_tk at each deep n-well bias with 100 pF to VSS, and
+   slant_iso_dnw_tk at each deep n-well bias with 100 pF at its tie, at
+   1.2 V through the probe's inductance and through the choke alone, and
    floating, in the form of Fig. 3.4.
 
 .. figure:: isolation_compare.png
 
-   The n-well key at 0 V and at 1.2 V against the deep n-well key at 1.2 V
-   and floating, in the form of Figs. 3.5 and 3.6.
+   The n-well key against the deep n-well key at equal bias: both at 0 V
+   with the floating case beside them (the comparison of Fig. 3.5, whose
+   keys were at unequal bias), and both at 1.2 V (the form of Fig. 3.6).
 
 .. figure:: isolation_ring.png
 
@@ -503,31 +638,52 @@ Results
 
 The thesis finds three trends (section 3.2). The figures below, and those of
 the next section, are the table's, from the run of ``make isolation`` on
-commit 5b5db4e.
+commit ba3304a, at 10 ohm cm and 1.2 V unless they say otherwise.
 
-* A larger reverse bias isolates better. This holds at every key,
-  frequency and resistivity. Bias narrows the junction, from 84.2 to
-  57.2 fF for the n-well between 0 and 1.2 V. Below the junction corner,
-  where the junction's reactance equals the substrate resistance from the
-  source (119 to 175 MHz for the n-well at 10 ohm cm), the junction sets
-  S21, and 1.2 V gains 3.3 dB at 0.1 GHz. Above it the substrate resistance
-  sets S21, and the gain falls to 0.23 dB at 10 GHz.
-* The deep n-well isolates better below 1 GHz. This holds with the deep
-  n-well tied to its bias through 100 pF, by 46 to 49 dB at 0.1 GHz: the
-  deep n-well is an AC ground between the substrate and the p-well, so
-  little of the source's current reaches the receiver. Floating, the deep
-  n-well key is 3.2 dB worse than the n-well key at 0 V, because its two
+* A larger reverse bias isolates better. This holds for the n-well and
+  guard-ring keys and for the deep n-well at its decoupled tie and through
+  the choke alone, at every frequency and resistivity. Bias narrows the
+  junction, from 84.2 to 57.2 fF for the n-well between 0 and 1.2 V. Below
+  the junction corner the junction sets S21, and 1.2 V gains 3.3 dB at
+  0.1 GHz. The corner lies where the junction's reactance equals the
+  resistance in series with it (the next section), 834 MHz at 0 V and
+  1228 MHz at 1.2 V for the n-well, so the bias still gains 1.70 dB at
+  1 GHz and 0.64 dB at 2.4 GHz, and 0.23 dB at 10 GHz, where the substrate
+  sets S21. Through the probe's inductance the deep n-well does not hold it
+  at 10 GHz, where 1.2 V reads 0.14 dB worse than 0 V (0.19 dB at
+  20 ohm cm), because the bias moves the junctions' resonance with the
+  needle.
+* The deep n-well isolates better below 1 GHz. This holds wherever the deep
+  n-well has an AC ground, at its tie or behind the probe, by 39.6 to
+  44.1 dB at 0.1 GHz at equal bias and every resistivity: the deep n-well
+  then takes the current that crosses its junction to ground before it
+  reaches the p-well. It does not hold floating or through the choke alone,
+  where the key is 3.2 to 3.5 dB worse than the n-well key, because its two
   junctions in series (221 fF and about 270 fF) exceed the n-well's 84 fF
   and its block lies nearer the source.
-* Both isolate about equally from 1 to 10 GHz. This does not hold. With
-  100 pF the deep n-well key stays about 50 dB better at every frequency,
-  since the capacitor holds the deep n-well at AC ground up to 10 GHz
-  (0.16 ohm there). The thesis's deep n-well was biased through a probe and
-  a pad, whose inductance lifts it off AC ground above about 1 GHz.
-  Floating, which is the limit of a bias feed without decoupling, the two
-  keys differ by at most 3.8, 4.8 and 6.5 dB from 1 to 10 GHz at 20, 10 and
-  1 ohm cm, the deep n-well the worse. That is close to the thesis's finding
-  but not within the 3 dB that the table takes as about equal.
+* Both isolate about equally from 1 to 10 GHz. Against the 3 dB that the
+  table takes as about equal, this holds only for the floating deep n-well
+  at 10 and 20 ohm cm (2.92 and 2.94 dB), and misses just through the choke
+  alone (3.07 to 3.48 dB). With 100 pF at its tie the deep n-well key is
+  28.4 dB better than the n-well key at 1 GHz, 23.0 dB at 2.4 GHz and
+  17.1 dB at 10 GHz (-77.01, -68.87 and -60.71 dB against -48.66, -45.85
+  and -43.60 dB), so the trend does not hold. Behind the probe's 8.65 nH it
+  is 17.5 dB better at 1 GHz, 1.9 dB better at 2.4 GHz and 4.2 dB worse at
+  10 GHz (-66.19, -47.75 and -39.40 dB). The thesis's own explanation, that
+  its deep n-well was biased through a probe and a pad whose inductance
+  lifts it off AC ground above about 1 GHz, therefore holds in part: the
+  two keys come within 3 dB of each other near 2.4 GHz and cross near
+  3 GHz, and above that the needle's resonance with the junctions, near
+  4 GHz, leaves the deep n-well key the worse, while at 1 GHz the needle
+  still leaves it 17.5 dB ahead. A longer needle or a pad further from the bypass capacitor would
+  move that crossing lower.
+
+Before the wells had resistance, the decoupled deep n-well read -97.46,
+-96.32 and -95.90 dB at 1, 2.4 and 10 GHz (make isolation on commit
+5b5db4e), 48.8 to 52.3 dB better than the n-well key. The plate's
+resistance accounts for 20.5, 27.5 and 35.2 dB of that, so 28.4, 23.0 and
+17.1 dB remain, which is what an ideal capacitor at the tie buys through
+49 ohm of deep n-well.
 
 The guard ring buys 7.6 dB at 0.1 GHz and 3.9 dB at 10 GHz at 10 ohm cm
 (the well at 1.2 V), and 6.3 dB at 10 GHz at 1 ohm cm.
@@ -536,10 +692,21 @@ For the core, the varactor banks are the n-well key. Their wells sit on
 VTUNE, so noise reaches VTUNE through the well junction as the n-well key's
 S21: at 10 ohm cm about -43 to -46 dB at 2.4 GHz and above for a 50 ohm
 VTUNE source, whatever the bias. A guard ring around the banks gains 4 to
-5 dB there. The pair is the deep n-well key. Its p-well is isolated by
-50 dB or more only as long as its deep n-well's tie to VDD is decoupled at
-the oscillation frequency. A deep n-well that floats, or one whose
-decoupling is far away, isolates the pair no better than an n-well.
+5 dB there. The pair is the deep n-well key. In slant_vco_core its deep
+n-well is tied to VDD through the n-well ring and its n+ tap, and VDD holds
+no decoupling inside the core (its one decoupling capacitor is on CT), so
+the tie's impedance at 2.4 GHz is whatever the supply outside the core
+presents. At 2.4 GHz the key brackets it. With 100 pF at the tie it reads
+-68.87 dB, and with 10 pF -68.07 dB, since 6.6 ohm is small beside the
+plate's 49 ohm. Behind 1 nH of bond wire the 100 pF gives -66.69 dB, behind
+the probe's 8.65 nH -47.75 dB, and with no decoupling -42.94 dB, against
+-45.85 dB for the n-well key. The 10 pF and 1 nH figures come from the
+decoupled and probe cases run with those values on commit ba3304a. The
+pair's deep n-well therefore isolates it by 21 to 23 dB more than an
+n-well at 2.4 GHz only where VDD is decoupled on chip next to the n-well
+ring, by some 10 pF or more with little inductance in series. Decoupled
+off chip through a pad and a probe it is within 2 dB of an n-well, and
+undecoupled it is 2.9 dB worse.
 
 Resistivity and cut-off
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -560,6 +727,32 @@ with the project's R and C every key has that same cut-off (a test holds it
 for every branch). Below it the substrate is resistive, which is why the
 letter models it by resistors alone. At 20 ohm cm the cut-off lies inside
 the sweep, so the figures at 10 GHz there include the substrate's
-capacitance. The cut-off
-table above also gives each key's junction corner, 1 / (2 pi R C) with R
-from the source to the well and C the junction that faces the substrate.
+capacitance.
+
+The junction corner of each key is 1 / (2 pi R C), with C the junctions
+that face the substrate at the bias and R the resistance in series with
+them. R has a substrate side, the network's Thevenin resistance at SUB with
+both ports' 50 ohm and VSS at 0 V, and a well side, the receiver port and
+the n-well to its window, or the deep n-well's plate to its decoupled tie.
+For the n-well key at 10 ohm cm the substrate side is the well's 2.575 kohm
+to VSS in parallel with the way back through the source and its port,
+2.217 kohm (a test holds it to that sum), and the well side 50.0 ohm, so the
+corner lies at 834 MHz at 0 V. The source-to-well resistance alone, which
+this manual used before, put it at 119 MHz, seven times too low. The table
+also gives the corner of a second simulation: the frequency at which S21
+with the junctions comes within 3 dB of S21 with them shorted by 1 F, from
+a sweep of 100 points a decade from 1 MHz to 20 GHz. For the n-well key at
+10 ohm cm that is 887 MHz at 0 V and 1348 MHz at 1.2 V, and the guard-ring
+key's 1498 and 2338 MHz, not the 81 MHz given before. A test holds both keys
+at 10 ohm cm to within 15 % of the sweep. The guard-ring key at 1.2 V is
+the furthest apart (1989 against 2338 MHz, 14.9 %). The gap grows with the
+corner's fraction of the substrate's cut-off, 10.4, 14.9 and 15.4 % for that
+key at 1, 10 and 20 ohm cm, which points to the substrate's capacitance,
+which R leaves out. The case at 20 ohm cm stands as a listed miss.
+
+For the deep n-well key the two disagree: 446 MHz from R and C against
+168 MHz from the sweep at 0 V and 10 ohm cm. Its junctions' substrate side
+is one node, so shorting them by 1 F also shorts the plate across, and the
+sweep's reference is then a different network. With the plate at 1 ohm per
+square the sweep gives 479 MHz against 460 MHz from R and C. The test of
+the deep n-well key stands as a listed miss with these figures.

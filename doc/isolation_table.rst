@@ -1,4 +1,4 @@
-.. written by python -m slant.analysis.isolation_figures from the run of python -m slant.analysis.substrate on commit 5b5db4e, 3 s on 4 workers; do not edit
+.. written by python -m slant.analysis.isolation_figures from the run of python -m slant.analysis.substrate on commit ba3304a, 126 s on 6 workers; do not edit
 
 S21 in dB at 1 ohm cm
 ---------------------
@@ -7,71 +7,124 @@ S21 in dB at 1 ohm cm
    :header-rows: 1
 
    * - Key
+     - Deep n-well tie
      - Well or deep n-well (V)
      - 0.1 GHz
      - 1 GHz
      - 2.4 GHz
      - 10 GHz
    * - slant_iso_nwell_tk
+     - 
      - 0
      - -64.34
      - -44.43
-     - -37.26
-     - -29.46
+     - -37.27
+     - -29.49
    * - slant_iso_nwell_tk
+     - 
      - 0.6
      - -66.50
      - -46.56
-     - -39.23
-     - -30.29
+     - -39.24
+     - -30.32
    * - slant_iso_nwell_tk
+     - 
      - 1.2
      - -67.70
-     - -47.74
+     - -47.75
      - -40.36
-     - -30.86
+     - -30.88
    * - slant_iso_dnw_tk
      - floating
+     - floating
      - -61.12
-     - -41.24
-     - -34.15
-     - -26.84
+     - -41.30
+     - -34.47
+     - -27.88
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 0
-     - -107.32
-     - -87.56
-     - -81.02
-     - -77.64
+     - -103.94
+     - -67.11
+     - -54.11
+     - -44.16
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 0.6
-     - -111.22
-     - -91.38
-     - -84.50
-     - -79.30
+     - -107.89
+     - -70.92
+     - -57.23
+     - -44.82
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 1.2
-     - -113.42
-     - -93.55
-     - -86.52
-     - -80.40
+     - -110.12
+     - -73.09
+     - -59.10
+     - -45.32
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 0
+     - -105.25
+     - -55.68
+     - -30.23
+     - -27.28
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 0.6
+     - -109.22
+     - -59.66
+     - -32.97
+     - -27.78
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 1.2
+     - -111.45
+     - -61.92
+     - -35.09
+     - -28.11
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 0
+     - -61.12
+     - -41.30
+     - -34.47
+     - -27.88
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 0.6
+     - -63.07
+     - -43.19
+     - -36.11
+     - -28.51
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 1.2
+     - -64.17
+     - -44.26
+     - -37.08
+     - -28.92
    * - slant_iso_ring_tk
+     - 
      - 0
      - -72.02
-     - -52.06
-     - -44.67
-     - -35.18
+     - -52.07
+     - -44.68
+     - -35.21
    * - slant_iso_ring_tk
+     - 
      - 0.6
      - -74.18
      - -54.21
      - -46.74
-     - -36.40
+     - -36.42
    * - slant_iso_ring_tk
+     - 
      - 1.2
      - -75.38
      - -55.40
-     - -47.90
-     - -37.18
+     - -47.91
+     - -37.20
 
 S21 in dB at 10 ohm cm
 ----------------------
@@ -80,66 +133,119 @@ S21 in dB at 10 ohm cm
    :header-rows: 1
 
    * - Key
+     - Deep n-well tie
      - Well or deep n-well (V)
      - 0.1 GHz
      - 1 GHz
      - 2.4 GHz
      - 10 GHz
    * - slant_iso_nwell_tk
+     - 
      - 0
      - -62.89
-     - -46.95
+     - -46.96
      - -45.21
      - -43.36
    * - slant_iso_nwell_tk
+     - 
      - 0.6
      - -65.03
      - -47.98
      - -45.58
      - -43.50
    * - slant_iso_nwell_tk
+     - 
      - 1.2
      - -66.22
      - -48.66
-     - -45.84
-     - -43.59
+     - -45.85
+     - -43.60
    * - slant_iso_dnw_tk
      - floating
+     - floating
      - -59.69
-     - -43.90
-     - -42.22
-     - -40.40
+     - -44.04
+     - -42.42
+     - -40.59
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 0
-     - -106.02
-     - -93.60
-     - -93.02
-     - -93.74
+     - -102.65
+     - -73.15
+     - -66.06
+     - -60.16
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 0.6
-     - -109.85
-     - -96.01
-     - -95.09
-     - -95.05
+     - -106.53
+     - -75.56
+     - -67.79
+     - -60.46
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 1.2
-     - -112.02
-     - -97.46
-     - -96.32
-     - -95.90
+     - -108.72
+     - -77.01
+     - -68.87
+     - -60.71
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 0
+     - -103.96
+     - -62.29
+     - -44.35
+     - -39.54
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 0.6
+     - -107.85
+     - -64.72
+     - -46.42
+     - -39.46
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 1.2
+     - -110.06
+     - -66.19
+     - -47.75
+     - -39.40
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 0
+     - -59.69
+     - -44.04
+     - -42.42
+     - -40.59
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 0.6
+     - -61.61
+     - -44.90
+     - -42.72
+     - -40.72
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 1.2
+     - -62.70
+     - -45.47
+     - -42.94
+     - -40.80
    * - slant_iso_ring_tk
+     - 
      - 0
      - -70.51
-     - -52.63
-     - -49.52
-     - -47.13
+     - -52.64
+     - -49.53
+     - -47.14
    * - slant_iso_ring_tk
+     - 
      - 0.6
      - -72.67
      - -54.13
-     - -50.21
-     - -47.36
+     - -50.22
+     - -47.37
    * - slant_iso_ring_tk
+     - 
      - 1.2
      - -73.86
      - -55.04
@@ -153,24 +259,28 @@ S21 in dB at 20 ohm cm
    :header-rows: 1
 
    * - Key
+     - Deep n-well tie
      - Well or deep n-well (V)
      - 0.1 GHz
      - 1 GHz
      - 2.4 GHz
      - 10 GHz
    * - slant_iso_nwell_tk
+     - 
      - 0
      - -63.00
      - -51.27
-     - -50.41
-     - -46.40
+     - -50.42
+     - -46.41
    * - slant_iso_nwell_tk
+     - 
      - 0.6
      - -65.06
      - -51.74
      - -50.61
-     - -46.53
+     - -46.54
    * - slant_iso_nwell_tk
+     - 
      - 1.2
      - -66.23
      - -52.08
@@ -178,51 +288,102 @@ S21 in dB at 20 ohm cm
      - -46.62
    * - slant_iso_dnw_tk
      - floating
+     - floating
      - -59.80
-     - -48.24
-     - -47.41
-     - -43.40
+     - -48.34
+     - -47.52
+     - -43.53
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 0
-     - -106.50
-     - -98.89
-     - -98.54
-     - -96.89
+     - -103.13
+     - -78.43
+     - -71.56
+     - -63.30
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 0.6
-     - -110.15
-     - -101.04
-     - -100.55
-     - -98.19
+     - -106.83
+     - -80.58
+     - -73.24
+     - -63.59
    * - slant_iso_dnw_tk
+     - 100 pF at the tie
      - 1.2
-     - -112.25
-     - -102.31
-     - -101.73
-     - -99.04
+     - -108.95
+     - -81.85
+     - -74.27
+     - -63.85
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 0
+     - -104.44
+     - -67.64
+     - -49.74
+     - -42.42
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 0.6
+     - -108.16
+     - -69.82
+     - -51.84
+     - -42.31
+   * - slant_iso_dnw_tk
+     - 100 pF through 8.65 nH
+     - 1.2
+     - -110.28
+     - -71.12
+     - -53.18
+     - -42.23
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 0
+     - -59.80
+     - -48.34
+     - -47.52
+     - -43.53
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 0.6
+     - -61.66
+     - -48.73
+     - -47.68
+     - -43.64
+   * - slant_iso_dnw_tk
+     - choke alone
+     - 1.2
+     - -62.72
+     - -49.01
+     - -47.79
+     - -43.72
    * - slant_iso_ring_tk
+     - 
      - 0
      - -70.50
      - -55.77
-     - -54.27
+     - -54.28
      - -50.10
    * - slant_iso_ring_tk
+     - 
      - 0.6
      - -72.62
-     - -56.62
+     - -56.63
      - -54.63
      - -50.31
    * - slant_iso_ring_tk
+     - 
      - 1.2
      - -73.81
      - -57.20
-     - -54.87
-     - -50.44
+     - -54.88
+     - -50.45
+
+Halving the wells' mesh pitch from 2 um to 1 um moves no figure of the tables above by more than 0.24 dB (the most at slant_iso_dnw_tk, 10 ohm cm, 100 pF at the tie, 1.2 V, 1 GHz), against 0.5 dB.
 
 Best and worst key
 ------------------
 
-The lowest and the highest S21 of the three keys at 10 ohm cm, the deep n-well tied to its bias with 100 pF to VSS; keys within 0.05 dB share a place.
+The lowest and the highest S21 of the three keys at 10 ohm cm, each at the same bias, the deep n-well tied to its bias with 100 pF to VSS; keys within 0.05 dB share a place.
 
 .. list-table::
    :header-rows: 1
@@ -285,48 +446,208 @@ Trends of the thesis
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 10 60
+   :widths: 18 16 7 9 50
 
    * - Trend
+     - Key
      - ohm cm
      - Verdict
      - Figures
    * - A larger reverse bias isolates better
+     - n-well
      - 1
      - holds
-     - from 0 to 1.2 V S21 falls by n-well 3.36 dB at 0.1 GHz and 1.40 dB at 10 GHz, deep n-well 6.10 dB at 0.1 GHz and 2.76 dB at 10 GHz, guard ring 3.36 dB at 0.1 GHz and 2.00 dB at 10 GHz
-   * - The deep n-well isolates better below 1 GHz
-     - 1
-     - holds
-     - at 0.1 GHz the deep n-well at 1.2 V is 49.08 dB below the n-well at 0 V and 45.72 dB below it at 1.2 V; floating, 3.21 dB above the n-well at 0 V
-   * - Both isolate about equally from 1 to 10 GHz
-     - 1
-     - does not hold
-     - the deep n-well at 1.2 V and the n-well at 0 and 1.2 V differ by up to 50.94 dB from 1 to 10 GHz, against 3 dB; floating, by up to 6.51 dB
+     - from 0 to 1.2 V S21 falls by 3.36 dB at 0.1 GHz and 1.40 dB at 10 GHz
    * - A larger reverse bias isolates better
-     - 10
+     - guard ring
+     - 1
      - holds
-     - from 0 to 1.2 V S21 falls by n-well 3.33 dB at 0.1 GHz and 0.23 dB at 10 GHz, deep n-well 6.00 dB at 0.1 GHz and 2.16 dB at 10 GHz, guard ring 3.35 dB at 0.1 GHz and 0.38 dB at 10 GHz
-   * - The deep n-well isolates better below 1 GHz
-     - 10
-     - holds
-     - at 0.1 GHz the deep n-well at 1.2 V is 49.13 dB below the n-well at 0 V and 45.80 dB below it at 1.2 V; floating, 3.21 dB above the n-well at 0 V
-   * - Both isolate about equally from 1 to 10 GHz
-     - 10
-     - does not hold
-     - the deep n-well at 1.2 V and the n-well at 0 and 1.2 V differ by up to 52.54 dB from 1 to 10 GHz, against 3 dB; floating, by up to 4.76 dB
+     - from 0 to 1.2 V S21 falls by 3.36 dB at 0.1 GHz and 1.99 dB at 10 GHz
    * - A larger reverse bias isolates better
-     - 20
+     - deep n-well, 100 pF at the tie
+     - 1
      - holds
-     - from 0 to 1.2 V S21 falls by n-well 3.23 dB at 0.1 GHz and 0.22 dB at 10 GHz, deep n-well 5.74 dB at 0.1 GHz and 2.16 dB at 10 GHz, guard ring 3.31 dB at 0.1 GHz and 0.34 dB at 10 GHz
+     - from 0 to 1.2 V S21 falls by 6.17 dB at 0.1 GHz and 1.17 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - deep n-well, 100 pF through 8.65 nH
+     - 1
+     - holds
+     - from 0 to 1.2 V S21 falls by 6.20 dB at 0.1 GHz and 0.83 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - deep n-well, choke alone
+     - 1
+     - holds
+     - from 0 to 1.2 V S21 falls by 3.05 dB at 0.1 GHz and 1.05 dB at 10 GHz
    * - The deep n-well isolates better below 1 GHz
+     - deep n-well, floating
+     - 1
+     - does not hold
+     - at 0.1 GHz the deep n-well is 3.21 dB above the n-well at 0 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, floating
+     - 1
+     - does not hold
+     - at equal bias the keys differ by up to 3.13 dB from 1 to 10 GHz (at 0 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, 100 pF at the tie
+     - 1
+     - holds
+     - at 0.1 GHz the deep n-well is 39.61 dB below the n-well at 0 V, 41.39 dB below the n-well at 0.6 V, 42.42 dB below the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, 100 pF at the tie
+     - 1
+     - does not hold
+     - at equal bias the keys differ by up to 25.34 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, 100 pF through 8.65 nH
+     - 1
+     - holds
+     - at 0.1 GHz the deep n-well is 40.92 dB below the n-well at 0 V, 42.72 dB below the n-well at 0.6 V, 43.75 dB below the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, 100 pF through 8.65 nH
+     - 1
+     - does not hold
+     - at equal bias the keys differ by up to 14.17 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, choke alone
+     - 1
+     - does not hold
+     - at 0.1 GHz the deep n-well is 3.21 dB above the n-well at 0 V, 3.43 dB above the n-well at 0.6 V, 3.53 dB above the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, choke alone
+     - 1
+     - does not hold
+     - at equal bias the keys differ by up to 3.48 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
+   * - A larger reverse bias isolates better
+     - n-well
+     - 10
+     - holds
+     - from 0 to 1.2 V S21 falls by 3.33 dB at 0.1 GHz and 0.23 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - guard ring
+     - 10
+     - holds
+     - from 0 to 1.2 V S21 falls by 3.35 dB at 0.1 GHz and 0.38 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - deep n-well, 100 pF at the tie
+     - 10
+     - holds
+     - from 0 to 1.2 V S21 falls by 6.07 dB at 0.1 GHz and 0.56 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - deep n-well, 100 pF through 8.65 nH
+     - 10
+     - does not hold
+     - from 0 to 1.2 V S21 falls by 6.10 dB at 0.1 GHz and -0.14 dB at 10 GHz; from 0 V one step up it rises by 0.08 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - deep n-well, choke alone
+     - 10
+     - holds
+     - from 0 to 1.2 V S21 falls by 3.01 dB at 0.1 GHz and 0.21 dB at 10 GHz
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, floating
+     - 10
+     - does not hold
+     - at 0.1 GHz the deep n-well is 3.20 dB above the n-well at 0 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, floating
+     - 10
+     - holds
+     - at equal bias the keys differ by up to 2.92 dB from 1 to 10 GHz (at 0 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, 100 pF at the tie
+     - 10
+     - holds
+     - at 0.1 GHz the deep n-well is 39.75 dB below the n-well at 0 V, 41.49 dB below the n-well at 0.6 V, 42.50 dB below the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, 100 pF at the tie
+     - 10
+     - does not hold
+     - at equal bias the keys differ by up to 28.35 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, 100 pF through 8.65 nH
+     - 10
+     - holds
+     - at 0.1 GHz the deep n-well is 41.06 dB below the n-well at 0 V, 42.82 dB below the n-well at 0.6 V, 43.83 dB below the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, 100 pF through 8.65 nH
+     - 10
+     - does not hold
+     - at equal bias the keys differ by up to 17.53 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, choke alone
+     - 10
+     - does not hold
+     - at 0.1 GHz the deep n-well is 3.20 dB above the n-well at 0 V, 3.42 dB above the n-well at 0.6 V, 3.52 dB above the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, choke alone
+     - 10
+     - does not hold
+     - at equal bias the keys differ by up to 3.19 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
+   * - A larger reverse bias isolates better
+     - n-well
      - 20
      - holds
-     - at 0.1 GHz the deep n-well at 1.2 V is 49.25 dB below the n-well at 0 V and 46.02 dB below it at 1.2 V; floating, 3.20 dB above the n-well at 0 V
-   * - Both isolate about equally from 1 to 10 GHz
+     - from 0 to 1.2 V S21 falls by 3.23 dB at 0.1 GHz and 0.22 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - guard ring
+     - 20
+     - holds
+     - from 0 to 1.2 V S21 falls by 3.31 dB at 0.1 GHz and 0.34 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - deep n-well, 100 pF at the tie
+     - 20
+     - holds
+     - from 0 to 1.2 V S21 falls by 5.81 dB at 0.1 GHz and 0.55 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - deep n-well, 100 pF through 8.65 nH
      - 20
      - does not hold
-     - the deep n-well at 1.2 V and the n-well at 0 and 1.2 V differ by up to 52.64 dB from 1 to 10 GHz, against 3 dB; floating, by up to 3.83 dB
+     - from 0 to 1.2 V S21 falls by 5.84 dB at 0.1 GHz and -0.19 dB at 10 GHz; from 0 V one step up it rises by 0.11 dB at 10 GHz
+   * - A larger reverse bias isolates better
+     - deep n-well, choke alone
+     - 20
+     - holds
+     - from 0 to 1.2 V S21 falls by 2.91 dB at 0.1 GHz and 0.19 dB at 10 GHz
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, floating
+     - 20
+     - does not hold
+     - at 0.1 GHz the deep n-well is 3.19 dB above the n-well at 0 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, floating
+     - 20
+     - holds
+     - at equal bias the keys differ by up to 2.94 dB from 1 to 10 GHz (at 0 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, 100 pF at the tie
+     - 20
+     - holds
+     - at 0.1 GHz the deep n-well is 40.14 dB below the n-well at 0 V, 41.76 dB below the n-well at 0.6 V, 42.72 dB below the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, 100 pF at the tie
+     - 20
+     - does not hold
+     - at equal bias the keys differ by up to 29.78 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, 100 pF through 8.65 nH
+     - 20
+     - holds
+     - at 0.1 GHz the deep n-well is 41.45 dB below the n-well at 0 V, 43.09 dB below the n-well at 0.6 V, 44.06 dB below the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, 100 pF through 8.65 nH
+     - 20
+     - does not hold
+     - at equal bias the keys differ by up to 19.04 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
+   * - The deep n-well isolates better below 1 GHz
+     - deep n-well, choke alone
+     - 20
+     - does not hold
+     - at 0.1 GHz the deep n-well is 3.19 dB above the n-well at 0 V, 3.41 dB above the n-well at 0.6 V, 3.51 dB above the n-well at 1.2 V
+   * - Both isolate about equally from 1 to 10 GHz
+     - deep n-well, choke alone
+     - 20
+     - does not hold
+     - at equal bias the keys differ by up to 3.07 dB from 1 to 10 GHz (at 1.2 V and 1 GHz), against 3 dB
 
 Cut-off frequencies
 -------------------
@@ -337,80 +658,110 @@ Cut-off frequencies
    * - Key
      - ohm cm
      - Substrate cut-off (GHz)
-     - Source to well (kohm)
+     - Substrate side (ohm)
+     - Well side (ohm)
      - Junction at 0 V (fF)
      - Junction at 1.2 V (fF)
-     - Junction corner at 0 V (MHz)
-     - Junction corner at 1.2 V (MHz)
+     - Corner at 0 V (MHz)
+     - Corner at 1.2 V (MHz)
+     - Sweep's corner at 0 V (MHz)
+     - Sweep's corner at 1.2 V (MHz)
    * - slant_iso_nwell_tk
      - 1
      - 154
-     - 1.589
+     - 222.4
+     - 50.01
      - 84.22
      - 57.18
-     - 1189
-     - 1751
+     - 6938
+     - 1.022e+04
+     - 7334
+     - 1.104e+04
    * - slant_iso_dnw_tk
      - 1
      - 154
-     - 1.121
+     - 157.2
+     - 49.34
      - 221
      - 157.3
-     - 642.3
-     - 902.6
+     - 3487
+     - 4900
+     - 549.4
+     - 655.5
    * - slant_iso_ring_tk
      - 1
      - 154
-     - 2.337
+     - 135.1
+     - 50.01
      - 84.22
      - 57.18
-     - 808.7
-     - 1191
+     - 1.021e+04
+     - 1.504e+04
+     - 1.104e+04
+     - 1.678e+04
    * - slant_iso_nwell_tk
      - 10
      - 15.4
-     - 15.89
+     - 2217
+     - 50.01
      - 84.22
      - 57.18
-     - 118.9
-     - 175.1
+     - 833.7
+     - 1228
+     - 887.1
+     - 1348
    * - slant_iso_dnw_tk
      - 10
      - 15.4
-     - 11.21
+     - 1565
+     - 49.34
      - 221
      - 157.3
-     - 64.23
-     - 90.26
+     - 446.1
+     - 626.9
+     - 168.1
+     - 203.1
    * - slant_iso_ring_tk
      - 10
      - 15.4
-     - 23.37
+     - 1350
+     - 50.01
      - 84.22
      - 57.18
-     - 80.87
-     - 119.1
+     - 1350
+     - 1989
+     - 1498
+     - 2338
    * - slant_iso_nwell_tk
      - 20
      - 7.68
-     - 31.78
+     - 4433
+     - 50.01
      - 84.22
      - 57.18
-     - 59.46
-     - 87.57
+     - 421.6
+     - 620.9
+     - 448.9
+     - 682.7
    * - slant_iso_dnw_tk
      - 20
      - 7.68
-     - 22.42
+     - 3129
+     - 49.34
      - 221
      - 157.3
-     - 32.12
-     - 45.13
+     - 226.6
+     - 318.4
+     - 115.2
+     - 140.3
    * - slant_iso_ring_tk
      - 20
      - 7.68
-     - 46.73
+     - 2699
+     - 50.01
      - 84.22
      - 57.18
-     - 40.44
-     - 59.56
+     - 687.4
+     - 1012
+     - 764.3
+     - 1196

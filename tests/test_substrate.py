@@ -445,3 +445,14 @@ def test_junction_corner_against_the_sweep(keys, tmp_path, cell, bias):
 def test_deep_nwell_junction_corner_against_the_sweep(keys, tmp_path):
     hand, swept = corner_pair(keys, tmp_path, "slant_iso_dnw_tk", 0.0, "decoupled")
     assert hand == pytest.approx(swept, rel=0.15)
+
+
+@pytest.mark.xfail(strict=True, reason="the guard-ring key at 20 ohm cm and 1.2 V: 1012 MHz from its resistances "
+                   "against 1196 MHz from the sweep, 15.4 % apart; the substrate's capacitance is left out of R")
+def test_guard_ring_junction_corner_at_20_ohm_cm_against_the_sweep(keys, tmp_path):
+    from slant.analysis.substrate import junction_corner, sweep_corner
+    geometry = keys["slant_iso_ring_tk"]
+    capacitance = junction_capacitances(geometry, tmp_path / "junctions", (1.2,))[1.2]
+    hand = junction_corner(geometry, 20.0, capacitance)
+    swept = sweep_corner(Case("slant_iso_ring_tk", 20.0, 1.2), geometry, tmp_path / "sweep")
+    assert hand == pytest.approx(swept, rel=0.15)

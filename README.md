@@ -13,7 +13,7 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 | current_mirror | a pfet_01v8_lvt diode and current source of L = 1 um or more in rows, in one n-well inside an n+ ring at VDD |
 | mim_capacitor | a cap_mim_m3_1 with its top plate on met4 and its met3 bottom plate contacted to a met2 frame all round |
 
-The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The guard rings and the deep n-well, the check that holds them on the layout, and the isolation study of three test keys (S21 from a source window to an n-well, a deep n-well and a guard-ringed receiver, from a lumped substrate network) are described in doc/isolation.rst. doc/topology.rst compares NMOS-only, PMOS-only and complementary cores on the same tank and gives the starting point of the second release's complementary core. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst. The guard rings and the deep n-well, the check that holds them on the layout, and the isolation study of three test keys (S21 from a source window to an n-well, a deep n-well and a guard-ringed receiver, from a substrate network in which each well is a meshed plate with the kit's sheet resistance) are described in doc/isolation.rst. doc/topology.rst compares NMOS-only, PMOS-only and complementary cores on the same tank and gives the starting point of the second release's complementary core. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
@@ -26,7 +26,7 @@ Two commands cover the project, three more renew the varactor figures, the assem
 | `make varactors` | writes the varactor tables and plots of doc/varactors.rst from the last signoff run on signoff/primitives.toml |
 | `make floorplan` | draws the floorplan picture of doc/vco.rst from the assembly's GDS |
 | `make rings-table` | writes the ring and deep n-well table of doc/isolation.rst from the ring check on the core and the assembly |
-| `make isolation` | runs the sp bench of every isolation key from its lumped substrate network at every bias and resistivity, and writes the table and plots of doc/isolation.rst (`make test` runs the same into build/doc) |
+| `make isolation` | runs the sp bench of every isolation key from its substrate network at every bias, deep n-well tie and resistivity, and every case again at half the wells' mesh pitch, and writes the table and plots of doc/isolation.rst (`make test` runs the study once into build/doc) |
 | `make crossings` | runs the osc, startup, tuning, pushing and leeson benches of the core at every corner of signoff/vco.toml and at the crossings that the specification's ranges allow, outside `make test`, and writes the table of doc/crossings.rst; it fails when a point gives no value |
 | `make topology` | runs the NMOS-only, PMOS-only and complementary cores on one tank at four corners and three VTUNE points, outside `make test`, and writes the table of doc/topology.rst |
 
@@ -66,8 +66,8 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
 | slant/wiring.py | the resistance of the core's tank straps, from the drawn layout (`python -m slant.wiring` prints each side's at 27 C and 125 C) |
 | slant/measure/ | the post scripts that signoff runs after a bench: the startup figure from the startup bench's waveform, device_v and forward_v from the osc bench's netlist and waveform, the current source's headroom at the pushing bench's lower supply, the loaded tank's Q with the Leeson estimate, and the spur's FFT reader, with the options that they share |
-| slant/analysis/ | what writes a table or plot for a manual: the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, the crossings run and its table, the imbalance study, the isolation keys' substrate network with its sp bench, table and plots, and the topology study with its decks and table |
-| slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the nets of the isolation keys, the spiral, the assembly, the coil's rows and the imbalance |
+| slant/analysis/ | what writes a table or plot for a manual: the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, the crossings run and its table, the imbalance study, the isolation keys' substrate network and meshed wells with its sp bench, junction corners, table and plots, and the topology study with its decks and table |
+| slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the nets of the isolation keys with the reader of their windows, wells and rings that the isolation study shares, the spiral, the assembly, the coil's rows and the imbalance |
 | cells/ | generated schematics |
 | benches/ | ngspice decks: osc, startup, tuning, pushing, leeson and spur of the core, and the test keys' benches |
 | tests/faults/ | the patches and scripts that plant the faults of signoff/vco.toml |
