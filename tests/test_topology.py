@@ -73,20 +73,65 @@ def test_missing_or_garbled_result_fails(tmp_path, damage):
         topology.read_startup(tmp_path, topology.CORES["cmos"])
 
 
+def steady_log(folder, first, second, swings=(1.2, 1.2)):
+    (names, labels) = (("f_below_ghz", "f_above_ghz"), ("below", "above")) if first.startswith("f_below") else \
+        (("f_high_ghz", "f_low_ghz"), ("high", "low"))
+    lines = [f"swing_{label}_vpp = {swing}" for label, swing in zip(labels, swings)]
+    (folder / "run.log").write_text("\n".join(lines + [first, second]) + "\n")
+
+
 def test_pushing_and_gain_read_as_magnitude_and_slope(tmp_path):
-    (tmp_path / "run.log").write_text("f_high_ghz = 2.501\nf_low_ghz = 2.503\n")
+    steady_log(tmp_path, "f_high_ghz = 2.501", "f_low_ghz = 2.503")
     assert topology.read_pushing(tmp_path)["pushing_mhz_per_v"] == pytest.approx(20)
-    (tmp_path / "run.log").write_text("f_below_ghz = 2.45\nf_above_ghz = 2.48\n")
+    steady_log(tmp_path, "f_below_ghz = 2.45", "f_above_ghz = 2.48")
     assert topology.read_gain(tmp_path)["gain_mhz_per_v"] == pytest.approx(300)
-    (tmp_path / "run.log").write_text("f_below_ghz = 2.45\n")
+    steady_log(tmp_path, "f_below_ghz = 2.45", "")
+    with pytest.raises(topology.StudyError, match="no f_above_ghz"):
+        topology.read_gain(tmp_path)
+
+
+def test_gain_just_under_and_just_over_the_start_up_threshold(tmp_path):
+    steady_log(tmp_path, "f_below_ghz = 3.06", "f_above_ghz = 3.061", (0.599, 0.599))
+    found = topology.read_gain(tmp_path)
+    assert "gain_mhz_per_v" not in found
+    assert found["gain_reason"] == ("no oscillation, 0.599 Vpp at below and 0.599 Vpp at above under 0.6 Vpp")
+    steady_log(tmp_path, "f_below_ghz = 2.45", "f_above_ghz = 2.48", (0.601, 0.601))
+    assert topology.read_gain(tmp_path)["gain_mhz_per_v"] == pytest.approx(300)
+
+
+def test_one_run_of_a_pair_that_rings_in_either_order(tmp_path):
+    for swings, named in (((0.015, 1.1), "0.015 Vpp at below"), ((1.1, 0.006), "0.006 Vpp at above")):
+        steady_log(tmp_path, "f_below_ghz = 3.06", "f_above_ghz = 3.07", swings)
+        found = topology.read_gain(tmp_path)
+        assert "gain_mhz_per_v" not in found and named in found["gain_reason"]
+        assert "and" not in found["gain_reason"].split("oscillation, ")[1].split(" under")[0]
+    steady_log(tmp_path, "f_high_ghz = 2.50", "f_low_ghz = 2.51", (1.1, 0.3))
+    assert topology.read_pushing(tmp_path) == {"pushing_reason": "no oscillation, 0.3 Vpp at low under 0.6 Vpp"}
+
+
+def test_missing_and_garbled_gain_runs_fail(tmp_path):
     with pytest.raises(topology.StudyError):
         topology.read_gain(tmp_path)
+    (tmp_path / "run.log").write_text("swing_below_vpp = large\nswing_above_vpp = 1.1\nf_below_ghz = 2.45\n"
+                                      "f_above_ghz = 2.48\n")
+    with pytest.raises(topology.StudyError, match="no swing_below_vpp"):
+        topology.read_gain(tmp_path)
+    (tmp_path / "run.log").write_text("swing_below_vpp = 1.1\nswing_below_vpp = 1.2\nswing_above_vpp = 1.1\n")
+    with pytest.raises(topology.StudyError, match="prints swing_below_vpp 2 times"):
+        topology.read_gain(tmp_path)
+
+
+def test_steady_run_prints_its_swing_beside_its_frequency():
+    lines = topology.steady_run("f_below_ghz")
+    assert "print swing_below_vpp" in lines and "print f_below_ghz" in lines
+    assert any(line.startswith("meas tran vd_top max vd from=80n to=100n") for line in lines)
 
 
 def test_band_needs_both_ends_in_either_order():
     low, high = {"started": True, "f_ghz": 2.3}, {"started": True, "f_ghz": 2.6}
     assert topology.band_of([low, high]) == topology.band_of([high, low]) == {"f_min_ghz": 2.3, "f_max_ghz": 2.6}
-    assert topology.band_of([{"started": False}, high]) == {}
+    assert topology.band_of([{"started": False}, high]) == {"band_reason": "no oscillation at VTUNE 0 V"}
+    assert topology.band_of([high, {"started": False}]) == {"band_reason": "no oscillation at VTUNE 1.2 V"}
 
 
 def test_worst_and_best_in_both_orders():
@@ -279,7 +324,8 @@ def test_noise_current_of_a_resistor_against_4kt_over_r(tmp_path):
 
 # the runner: a measure that finds no crossing is left to the readers, an error of the circuit fails the run
 
-SMALL = ["v1 a 0 dc 0", "r1 a 0 1k", ".control", "tran 1n 10n",
+SMALL = ["v1 a 0 dc 0", "r1 a 0 1k", ".control", "tran 1n 10n", "let swing_high_vpp = 1", "print swing_high_vpp",
+         "let swing_low_vpp = 1", "print swing_low_vpp",
          "meas tran first when v(a)=0.5 rise=1", "let f_high_ghz = 1 / first", "print f_high_ghz", ".endc", ".end"]
 
 

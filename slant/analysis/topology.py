@@ -263,12 +263,22 @@ def startup_deck(core, corner, vtune, keys):
     ]) + "\n"
 
 
+def swing_name(label):
+    """The swing printed beside a steady run's frequency: f_below_ghz gives swing_below_vpp."""
+    return "swing_" + label.removeprefix("f_").removesuffix("_ghz") + "_vpp"
+
+
 def steady_run(label, start=80):
-    """One 100 ns run from the bias point and a kick, its frequency over 40 periods after 80 ns."""
+    """One 100 ns run from the bias point and a kick, its frequency over 40 periods after 80 ns and its swing
+    over the last 20 ns."""
     return [
         "reset",
         "tran 5p 100n 0 5p",
         "let vd = v(outp) - v(outn)",
+        f"meas tran vd_top max vd {window(start)}",
+        f"meas tran vd_bottom min vd {window(start)}",
+        f"let {swing_name(label)} = vd_top - vd_bottom",
+        f"print {swing_name(label)}",
         f"meas tran first when vd=0 rise=1 td={start}n",
         f"meas tran last when vd=0 rise=41 td={start}n",
         f"let {label} = 40 / (last - first) / 1e9",
@@ -426,16 +436,30 @@ def device_voltages_of(folder):
         raw.unlink(missing_ok=True)
 
 
-def read_pushing(folder):
+def read_steady(folder, labels):
+    """The frequencies of a folder's steady runs, or None and the reason where a run's swing at its end is
+    under the start-up threshold, which is ringing after the kick and no oscillation."""
     log = _log(folder)
-    high, low = (_printed(log, name, folder) for name in ("f_high_ghz", "f_low_ghz"))
-    return {"pushing_mhz_per_v": abs(high - low) * 1e3 / (2 * PUSH)}
+    swings = {label: _printed(log, swing_name(label), folder) for label in labels}
+    low = [f"{value:.3g} Vpp at {label.removeprefix('f_').removesuffix('_ghz')}" for label, value in swings.items()
+           if value < startup.MIN_SWING]
+    if low:
+        return None, f"no oscillation, {' and '.join(low)} under {startup.MIN_SWING:g} Vpp"
+    return {label: _printed(log, label, folder) for label in labels}, ""
+
+
+def read_pushing(folder):
+    found, reason = read_steady(folder, ("f_high_ghz", "f_low_ghz"))
+    if found is None:
+        return {"pushing_reason": reason}
+    return {"pushing_mhz_per_v": abs(found["f_high_ghz"] - found["f_low_ghz"]) * 1e3 / (2 * PUSH)}
 
 
 def read_gain(folder):
-    log = _log(folder)
-    below, above = (_printed(log, name, folder) for name in ("f_below_ghz", "f_above_ghz"))
-    return {"gain_mhz_per_v": (above - below) * 1e3 / (MID_BAND[1] - MID_BAND[0])}
+    found, reason = read_steady(folder, ("f_below_ghz", "f_above_ghz"))
+    if found is None:
+        return {"gain_reason": reason}
+    return {"gain_mhz_per_v": (found["f_above_ghz"] - found["f_below_ghz"]) * 1e3 / (MID_BAND[1] - MID_BAND[0])}
 
 
 def read_noise(path):
@@ -704,7 +728,8 @@ def collect(folder, cores=tuple(CORES)):
 def band_of(ends):
     """The band from the points at both ends of VTUNE; none when the core did not start at either end."""
     if not all(end["started"] for end in ends):
-        return {}
+        return {"band_reason": "no oscillation at " + " and ".join(
+            f"VTUNE {vtune:g} V" for vtune, end in zip((VTUNE[0], VTUNE[-1]), ends) if not end["started"])}
     frequencies = [end["f_ghz"] for end in ends]
     return {"f_min_ghz": min(frequencies), "f_max_ghz": max(frequencies)}
 
@@ -750,6 +775,12 @@ def cell(figures, name, digits, limit=None, corner=None):
     return text + ("*" if limit and not meets(limit, value, corner) else "")
 
 
+def reasons(found):
+    """Lines under a table that say why a figure shows --, from (where, figure, reason or None)."""
+    lines = [f"The {figure} at {where} shows --: {reason}." for where, figure, reason in found if reason]
+    return "\n" + "\n".join(lines) + "\n" if lines else ""
+
+
 POINT_COLUMNS = (
     ("f_ghz", "f (GHz)", 3), ("core_ma", "current (mA)", 3), ("swing_vpp", "swing (Vpp)", 3),
     ("startup_ns", "start-up (ns)", 1),
@@ -774,7 +805,10 @@ def write_table(points, bands, note, cores=tuple(CORES)):
                     start if key == "startup_ns" else cell(figures, key, digits, bounds.get(key), corner.name)
                     for key, _, digits in POINT_COLUMNS])
         parts.append(f"{core.title} core ({number(core.supply[0])} V)\n\n" +
-                     rst_table(["corner", "VTUNE (V)"] + [title for _, title, _ in POINT_COLUMNS], rows))
+                     rst_table(["corner", "VTUNE (V)"] + [title for _, title, _ in POINT_COLUMNS], rows) +
+                     reasons([(f"{corner.name}, VTUNE {vtune:g} V", "pushing",
+                               points[name, corner.name, vtune].get("pushing_reason"))
+                              for corner in CORNERS for vtune in VTUNE]))
 
     rows = []
     for name in cores:
@@ -785,7 +819,10 @@ def write_table(points, bands, note, cores=tuple(CORES)):
                 cell(band, key, digits, bounds.get(key), corner.name)
                 for key, digits in (("f_min_ghz", 3), ("f_max_ghz", 3), ("gain_mhz_per_v", 0))])
     parts.append("Band and tuning gain at mid band (VTUNE 0.55 to 0.65 V)\n\n" +
-                 rst_table(["core", "corner", "lowest (GHz)", "highest (GHz)", "gain (MHz/V)"], rows))
+                 rst_table(["core", "corner", "lowest (GHz)", "highest (GHz)", "gain (MHz/V)"], rows) +
+                 reasons([(f"{CORES[name].title} core at {corner.name}", figure,
+                           bands[name, corner.name].get(key)) for name in cores for corner in CORNERS
+                          for figure, key in (("band", "band_reason"), ("gain", "gain_reason"))]))
 
     rows = []
     for name in cores:
@@ -826,7 +863,7 @@ def write_table(points, bands, note, cores=tuple(CORES)):
 
 
 def write_csv(points, bands, path):
-    names = sorted({key for figures in points.values() for key in figures} - {"reason"})
+    names = sorted(key for key in {key for figures in points.values() for key in figures} if not key.endswith("reason"))
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["core", "corner", "vtune"] + names)
