@@ -1,4 +1,4 @@
-.. written by python -m slant.analysis.topology table from the run of make topology on commit 804a76f (160 runs, 184 s on 6 workers); do not edit
+.. written by python -m slant.analysis.topology table from the run of make topology on commit 87bf2b8 (160 runs, 226 s on 6 workers); do not edit
 
 NMOS-only core (1.2 V)
 
@@ -51,11 +51,13 @@ ss_hot   0.6        2.709    1.784         2.217        3.6              670.7* 
 ss_hot   1.2        2.758    1.693         2.279        3.6              413.0*           --                        1.213         0.013          6.86      2.46  -120.8                186.8
 ss_cold  0          --       --            --           no start in 400  --               --                        --            --             --        --    --                    --
 ss_cold  0.6        --       --            --           no start in 400  --               --                        --            --             --        --    --                    --
-ss_cold  1.2        2.878    0.932         2.372        259.7*           2525.8*          --                        1.220         0.027          14.87     1.85  -127.5                196.4
+ss_cold  1.2        2.878    0.932         2.372        259.7*           --               --                        1.220         0.027          14.87     1.85  -127.5                196.4
 ff_hot   0          2.140    3.571*        2.029        3.8              293.3*           --                        1.136         0.000          3.64      2.55  -120.3                180.8
 ff_hot   0.6        2.439    3.068*        2.168        2.4              707.8*           --                        1.164         0.024          4.04      2.47  -119.5                181.8
 ff_hot   1.2        2.580    2.632         2.343        1.9              415.7*           --                        1.225         0.025          4.47      2.47  -120.0                183.4
 =======  =========  =======  ============  ===========  ===============  ===============  ========================  ============  =============  ========  ====  ====================  ========
+
+The pushing at ss_cold, VTUNE 1.2 V shows --: no oscillation, 1.24e-10 Vpp at VDD - 50 mV under 0.6 Vpp.
 
 complementary at 1.8 V core (1.8 V)
 
@@ -91,13 +93,16 @@ PMOS-only               ss_cold  2.460         2.622          130
 PMOS-only               ff_hot   2.219         2.515          253
 complementary           tt       2.269         2.677          410
 complementary           ss_hot   2.436         2.758          277
-complementary           ss_cold  --            --             106
+complementary           ss_cold  --            --             --
 complementary           ff_hot   2.140         2.580          418
 complementary at 1.8 V  tt       2.324         2.701          306*
 complementary at 1.8 V  ss_hot   2.386*        2.722          203*
 complementary at 1.8 V  ss_cold  2.434*        2.735          232*
 complementary at 1.8 V  ff_hot   2.131         2.617          376*
 ======================  =======  ============  =============  ============
+
+The band of the complementary core at ss_cold shows --: no oscillation at VTUNE 0 V.
+The gain of the complementary core at ss_cold shows --: no oscillation, 0.00831 Vpp at VTUNE 0.55 V and 0.0154 Vpp at VTUNE 0.65 V under 0.6 Vpp.
 
 Start-up margin at ss_hot, VTUNE = 0 V
 
@@ -137,5 +142,18 @@ PN at 1 MHz (dBc/Hz)       -114.483   -120.795   --             -114.721        
 FOM (dB)                   176.627    179.382    --             177.010                 PMOS-only
 device_v (V)               1.473      2.335      --             1.838                   NMOS-only
 =========================  =========  =========  =============  ======================  ======================
+
+VCO1 (PMOS-only) against VCO3 (complementary), each figure as VCO1 against VCO3, the gain at mid band and the phase noise at VTUNE = 0.6 V
+
+======================================================================  ======================  ===================================================================================================================  =========================================================
+claim                                                                   VCO3                    figures                                                                                                              verdict
+======================================================================  ======================  ===================================================================================================================  =========================================================
+VCO3 (complementary) has a lower tuning gain than VCO1 (PMOS-only)      complementary           tt 152 against 410; ss_hot 156 against 277; ss_cold 130 against --; ff_hot 253 against 418                           does not hold at any corner where both oscillate (3 of 4)
+VCO3 (complementary) has a lower tuning gain than VCO1 (PMOS-only)      complementary at 1.8 V  tt 152 against 306; ss_hot 156 against 203; ss_cold 130 against 232; ff_hot 253 against 376                          does not hold at any corner where both oscillate (4 of 4)
+VCO1 (PMOS-only) simulates lower phase noise than VCO3 (complementary)  complementary           tt -129.7 against -124.5; ss_hot -124.8 against -120.7; ss_cold -131.7 against --; ff_hot -122.5 against -119.5      holds at every corner where both oscillate (3 of 4)
+VCO1 (PMOS-only) simulates lower phase noise than VCO3 (complementary)  complementary at 1.8 V  tt -129.7 against -124.0; ss_hot -124.8 against -120.2; ss_cold -131.7 against -126.5; ff_hot -122.5 against -118.2  holds at every corner where both oscillate (4 of 4)
+======================================================================  ======================  ===================================================================================================================  =========================================================
+
+The PMOS-only core's banks sit behind 4.260 pF of coupling MIM each, against 0.523 pF of bank at mid band at tt, so (C_c / (C_c + C_b))^2 = 0.793 of the bank's change reaches its outputs (0.793 from the simulated pair in series), and its gain lies 20.7 % under what the same bank on the outputs would give.
 
 The noise factors hold white noise at the oscillation frequency only, so the thesis's claim that PMOS devices have about 10 dB less flicker noise is not tested by this estimate.

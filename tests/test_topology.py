@@ -94,19 +94,20 @@ def test_gain_just_under_and_just_over_the_start_up_threshold(tmp_path):
     steady_log(tmp_path, "f_below_ghz = 3.06", "f_above_ghz = 3.061", (0.599, 0.599))
     found = topology.read_gain(tmp_path)
     assert "gain_mhz_per_v" not in found
-    assert found["gain_reason"] == ("no oscillation, 0.599 Vpp at below and 0.599 Vpp at above under 0.6 Vpp")
+    assert found["gain_reason"] == ("no oscillation, 0.599 Vpp at VTUNE 0.55 V and 0.599 Vpp at VTUNE 0.65 V "
+                                    "under 0.6 Vpp")
     steady_log(tmp_path, "f_below_ghz = 2.45", "f_above_ghz = 2.48", (0.601, 0.601))
     assert topology.read_gain(tmp_path)["gain_mhz_per_v"] == pytest.approx(300)
 
 
 def test_one_run_of_a_pair_that_rings_in_either_order(tmp_path):
-    for swings, named in (((0.015, 1.1), "0.015 Vpp at below"), ((1.1, 0.006), "0.006 Vpp at above")):
+    for swings, named in (((0.015, 1.1), "0.015 Vpp at VTUNE 0.55 V"), ((1.1, 0.006), "0.006 Vpp at VTUNE 0.65 V")):
         steady_log(tmp_path, "f_below_ghz = 3.06", "f_above_ghz = 3.07", swings)
         found = topology.read_gain(tmp_path)
         assert "gain_mhz_per_v" not in found and named in found["gain_reason"]
-        assert "and" not in found["gain_reason"].split("oscillation, ")[1].split(" under")[0]
+        assert " and " not in found["gain_reason"]
     steady_log(tmp_path, "f_high_ghz = 2.50", "f_low_ghz = 2.51", (1.1, 0.3))
-    assert topology.read_pushing(tmp_path) == {"pushing_reason": "no oscillation, 0.3 Vpp at low under 0.6 Vpp"}
+    assert topology.read_pushing(tmp_path) == {"pushing_reason": "no oscillation, 0.3 Vpp at VDD - 50 mV under 0.6 Vpp"}
 
 
 def test_missing_and_garbled_gain_runs_fail(tmp_path):
@@ -358,3 +359,67 @@ def test_a_measure_and_a_let_without_value_pass_the_check(tmp_path):
     kit.check(log, 0, tmp_path, topology.MEASURE_ERRORS)
     with pytest.raises(kit.KitError, match="out of interval"):
         kit.check(log, 0, tmp_path)
+
+
+# the claims of VCO1 against VCO3
+
+def claim_run(gains, noise):
+    """points and bands of the four cores at every corner: gains and noise map (core, corner) to a figure."""
+    points, bands = {}, {}
+    for name in topology.CORES:
+        for corner in topology.CORNERS:
+            bands[name, corner.name] = {} if gains.get((name, corner.name)) is None else {
+                "gain_mhz_per_v": gains[name, corner.name]}
+            points[name, corner.name, 0.6] = {} if noise.get((name, corner.name)) is None else {
+                "pn_1mhz_dbchz": noise[name, corner.name]}
+    return points, bands
+
+
+def test_claim_verdicts_over_the_corners():
+    assert topology.verdict({}) == "not judged, no corner where both oscillate"
+    assert topology.verdict({"tt": True, "ss_hot": True}) == "holds at every corner where both oscillate (2 of 4)"
+    assert topology.verdict({"tt": False, "ss_hot": False}).startswith("does not hold at any corner")
+    assert topology.verdict({"tt": True, "ss_hot": False, "ff_hot": False}) == \
+        "holds at tt only, of tt, ss_hot, ff_hot"
+
+
+def test_gain_claim_is_judged_against_the_pmos_only_core_in_both_orders():
+    corners = [corner.name for corner in topology.CORNERS]
+    lower = {("pmos", corner): 150.0 for corner in corners} | {("cmos", corner): 410.0 for corner in corners} | {
+        ("cmos18", corner): 140.0 for corner in corners} | {("nmos", corner): 500.0 for corner in corners}
+    rows = topology.claim_rows(*claim_run(lower, {}))
+    gain = {row[1]: row[3] for row in rows if "tuning gain" in row[0]}
+    assert gain["complementary"].startswith("does not hold at any corner")
+    assert gain["complementary at 1.8 V"].startswith("holds at every corner")
+    swapped = {key: (410.0 if key[0] == "pmos" else 150.0 if key[0] == "cmos" else value)
+               for key, value in lower.items()}
+    gain = {row[1]: row[3] for row in topology.claim_rows(*claim_run(swapped, {})) if "tuning gain" in row[0]}
+    assert gain["complementary"].startswith("holds at every corner")
+
+
+def test_a_corner_where_one_core_rings_is_left_out_of_the_verdict():
+    corners = [corner.name for corner in topology.CORNERS]
+    gains = {("pmos", corner): 150.0 for corner in corners} | {("cmos", corner): 100.0 for corner in corners}
+    gains["cmos", "ss_cold"] = None
+    gains["cmos", "tt"] = 200.0
+    rows = topology.claim_rows(*claim_run(gains, {}))
+    row = next(row for row in rows if "tuning gain" in row[0] and row[1] == "complementary")
+    assert "ss_cold 150 against --" in row[2]
+    assert row[3] == "holds at ss_hot and ff_hot only, of tt, ss_hot, ff_hot"
+
+
+def test_phase_noise_claim_needs_the_lower_figure_at_vco1():
+    corners = [corner.name for corner in topology.CORNERS]
+    noise = {("pmos", corner): -129.7 for corner in corners} | {("cmos", corner): -124.5 for corner in corners} | {
+        ("cmos18", corner): -130.0 for corner in corners}
+    rows = {row[1]: row[3] for row in topology.claim_rows(*claim_run({}, noise)) if "phase noise" in row[0]}
+    assert rows["complementary"].startswith("holds at every corner")
+    assert rows["complementary at 1.8 V"].startswith("does not hold")
+
+
+def test_coupling_share_against_the_simulated_series_pair(tmp_path):
+    capacitance, bank, formula, simulated = topology.coupling_share(tmp_path)
+    assert 4.0e-12 < capacitance < 4.6e-12 and 0.3e-12 < bank < 0.8e-12
+    assert formula == pytest.approx(simulated, rel=0.02)
+    with pytest.raises(topology.StudyError, match="has no coupling MIM"):
+        topology.coupling_share(tmp_path, topology.CORES["nmos"])

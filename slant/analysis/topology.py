@@ -437,26 +437,27 @@ def device_voltages_of(folder):
 
 
 def read_steady(folder, labels):
-    """The frequencies of a folder's steady runs, or None and the reason where a run's swing at its end is
-    under the start-up threshold, which is ringing after the kick and no oscillation."""
+    """The frequencies of a folder's steady runs, from {label: where the run is}, or None and the reason where
+    a run's swing at its end is under the start-up threshold, which is ringing after the kick."""
     log = _log(folder)
     swings = {label: _printed(log, swing_name(label), folder) for label in labels}
-    low = [f"{value:.3g} Vpp at {label.removeprefix('f_').removesuffix('_ghz')}" for label, value in swings.items()
-           if value < startup.MIN_SWING]
+    low = [f"{value:.3g} Vpp at {labels[label]}" for label, value in swings.items() if value < startup.MIN_SWING]
     if low:
         return None, f"no oscillation, {' and '.join(low)} under {startup.MIN_SWING:g} Vpp"
     return {label: _printed(log, label, folder) for label in labels}, ""
 
 
 def read_pushing(folder):
-    found, reason = read_steady(folder, ("f_high_ghz", "f_low_ghz"))
+    found, reason = read_steady(folder, {"f_high_ghz": f"VDD + {number(PUSH * 1e3)} mV",
+                                         "f_low_ghz": f"VDD - {number(PUSH * 1e3)} mV"})
     if found is None:
         return {"pushing_reason": reason}
     return {"pushing_mhz_per_v": abs(found["f_high_ghz"] - found["f_low_ghz"]) * 1e3 / (2 * PUSH)}
 
 
 def read_gain(folder):
-    found, reason = read_steady(folder, ("f_below_ghz", "f_above_ghz"))
+    found, reason = read_steady(folder, {"f_below_ghz": f"VTUNE {number(MID_BAND[0])} V",
+                                         "f_above_ghz": f"VTUNE {number(MID_BAND[1])} V"})
     if found is None:
         return {"gain_reason": reason}
     return {"gain_mhz_per_v": (found["f_above_ghz"] - found["f_below_ghz"]) * 1e3 / (MID_BAND[1] - MID_BAND[0])}
@@ -776,8 +777,8 @@ def cell(figures, name, digits, limit=None, corner=None):
 
 
 def reasons(found):
-    """Lines under a table that say why a figure shows --, from (where, figure, reason or None)."""
-    lines = [f"The {figure} at {where} shows --: {reason}." for where, figure, reason in found if reason]
+    """Lines under a table that say why a figure shows --, from (what and where, reason or None)."""
+    lines = [f"The {what} shows --: {reason}." for what, reason in found if reason]
     return "\n" + "\n".join(lines) + "\n" if lines else ""
 
 
@@ -790,7 +791,7 @@ POINT_COLUMNS = (
 )
 
 
-def write_table(points, bands, note, cores=tuple(CORES)):
+def write_table(points, bands, note, cores=tuple(CORES), coupling=None):
     parts = [f".. {note}\n"]
     for name in cores:
         core, bounds = CORES[name], limits(CORES[name])
@@ -806,7 +807,7 @@ def write_table(points, bands, note, cores=tuple(CORES)):
                     for key, _, digits in POINT_COLUMNS])
         parts.append(f"{core.title} core ({number(core.supply[0])} V)\n\n" +
                      rst_table(["corner", "VTUNE (V)"] + [title for _, title, _ in POINT_COLUMNS], rows) +
-                     reasons([(f"{corner.name}, VTUNE {vtune:g} V", "pushing",
+                     reasons([(f"pushing at {corner.name}, VTUNE {vtune:g} V",
                                points[name, corner.name, vtune].get("pushing_reason"))
                               for corner in CORNERS for vtune in VTUNE]))
 
@@ -820,7 +821,7 @@ def write_table(points, bands, note, cores=tuple(CORES)):
                 for key, digits in (("f_min_ghz", 3), ("f_max_ghz", 3), ("gain_mhz_per_v", 0))])
     parts.append("Band and tuning gain at mid band (VTUNE 0.55 to 0.65 V)\n\n" +
                  rst_table(["core", "corner", "lowest (GHz)", "highest (GHz)", "gain (MHz/V)"], rows) +
-                 reasons([(f"{CORES[name].title} core at {corner.name}", figure,
+                 reasons([(f"{figure} of the {CORES[name].title} core at {corner.name}",
                            bands[name, corner.name].get(key)) for name in cores for corner in CORNERS
                           for figure, key in (("band", "band_reason"), ("gain", "gain_reason"))]))
 
@@ -857,9 +858,68 @@ def write_table(points, bands, note, cores=tuple(CORES)):
                     [", ".join(CORES[name].title for name in best(worsts, sense)) or "--"])
     parts.append("Worst over the corners and VTUNE points, and the best core\n\n" +
                  rst_table(["figure"] + [CORES[name].title for name in cores] + ["best"], rows))
+    if "pmos" in cores and all(name in cores for name in VCO3):
+        parts.append("VCO1 (PMOS-only) against VCO3 (complementary), each figure as VCO1 against VCO3, the gain at "
+                     f"mid band and the phase noise at VTUNE = {MID_BAND_POINT:g} V\n\n" +
+                     rst_table(["claim", "VCO3", "figures", "verdict"], claim_rows(points, bands)))
+    if coupling:
+        capacitance, bank, formula, simulated = coupling
+        parts.append(f"The PMOS-only core's banks sit behind {capacitance * 1e12:.3f} pF of coupling MIM each, against "
+                     f"{bank * 1e12:.3f} pF of bank at mid band at tt, so (C_c / (C_c + C_b))^2 = {formula:.3f} of "
+                     f"the bank's change reaches its outputs ({simulated:.3f} from the simulated pair in series), "
+                     f"and its gain lies {(1 - formula) * 100:.1f} % under what the same bank on the outputs would "
+                     "give.\n")
     parts.append("The noise factors hold white noise at the oscillation frequency only, so the thesis's claim that "
                  "PMOS devices have about 10 dB less flicker noise is not tested by this estimate.\n")
     return "\n".join(parts)
+
+
+VCO1 = "pmos"
+VCO3 = ("cmos", "cmos18")
+# the thesis's claims of VCO1 against VCO3: (claim, figure, where the figure is read, the sense in which
+# VCO3's figure must lie for the claim to hold)
+VCO_CLAIMS = (("VCO3 (complementary) has a lower tuning gain than VCO1 (PMOS-only)", "gain_mhz_per_v", "band",
+               "below", 0),
+              ("VCO1 (PMOS-only) simulates lower phase noise than VCO3 (complementary)", "pn_1mhz_dbchz", "point",
+               "above", 1))
+
+
+MID_BAND_POINT = 0.6
+
+
+def claim_figure(points, bands, core, corner, figure, where):
+    if where == "band":
+        return bands[core, corner].get(figure)
+    return points[core, corner, MID_BAND_POINT].get(figure)
+
+
+def verdict(held):
+    """A verdict over the corners {corner: True or False} where both cores give a figure."""
+    if not held:
+        return "not judged, no corner where both oscillate"
+    passed = [corner for corner, holds in held.items() if holds]
+    if len(passed) == len(held):
+        return f"holds at every corner where both oscillate ({len(held)} of {len(CORNERS)})"
+    if not passed:
+        return f"does not hold at any corner where both oscillate ({len(held)} of {len(CORNERS)})"
+    return f"holds at {' and '.join(passed)} only, of {', '.join(held)}"
+
+
+def claim_rows(points, bands):
+    """Each claim of VCO1 against VCO3, for each VCO3 core: (claim, core, figures by corner, verdict)."""
+    rows = []
+    for claim, figure, where, sense, digits in VCO_CLAIMS:
+        for vco3 in VCO3:
+            held, shown = {}, []
+            for corner in CORNERS:
+                first = claim_figure(points, bands, VCO1, corner.name, figure, where)
+                third = claim_figure(points, bands, vco3, corner.name, figure, where)
+                shown.append(f"{corner.name} {'--' if first is None else f'{first:.{digits}f}'} against "
+                             f"{'--' if third is None else f'{third:.{digits}f}'}")
+                if first is not None and third is not None:
+                    held[corner.name] = third < first if sense == "below" else third > first
+            rows.append([claim, CORES[vco3].title, "; ".join(shown), verdict(held)])
+    return rows
 
 
 def write_csv(points, bands, path):
@@ -880,9 +940,50 @@ def table_all(folder, target):
     points, bands = collect(folder)
     note = (f"written by python -m slant.analysis.topology table from the run of make topology on commit {made} "
             f"({took}); do not edit")
-    target.write_text(write_table(points, bands, note))
+    coupling = coupling_share(folder / "coupling")
+    target.write_text(write_table(points, bands, note, coupling=coupling))
     write_csv(points, bands, target.with_suffix(".csv"))
     print(f"wrote {target} and {target.with_suffix('.csv')}")
+
+
+def coupling_deck(core, corner):
+    """One bank of the PMOS-only core alone and behind its coupling MIM, at both ends of the mid band."""
+    bank = BankSizes(**CORE_BANK)
+    side = number(core.coupling_mim)
+    varactor = f"{VARACTOR} w={number(bank.finger_width)} l={number(bank.length)} m={bank.fingers}"
+    lines = [f"* topology coupling: the {core.title} core's bank behind its coupling MIM at {corner.name}",
+             kit.header(corner.process, corner.passives, corner.temp),
+             f"vgate gate 0 dc {number(core.gate_bias)} ac 1", f"xbank gate tune 0 {varactor}",
+             f"vout out 0 dc {number(core.gate_bias)} ac 1", f"xc out mid {MIM} w={side} l={side}",
+             f"xmid mid tune 0 {varactor}", "rmid mid bias 1e12", f"vbias bias 0 dc {number(core.gate_bias)}",
+             "vm mim_top 0 dc 0 ac 1", f"xm mim_top 0 {MIM} w={side} l={side}",
+             "vtune tune 0 dc 0", ".control"]
+    for index, tune in enumerate(MID_BAND):
+        lines += [f"alter vtune dc = {number(tune)}", "ac lin 1 1e9 1e9",
+                  f"let bank{index} = -imag(i(vgate)) / (2 * pi * 1e9)",
+                  f"let series{index} = -imag(i(vout)) / (2 * pi * 1e9)",
+                  f"let mim{index} = -imag(i(vm)) / (2 * pi * 1e9)",
+                  f"print bank{index} series{index} mim{index}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def coupling_share(folder, core=None, corner=None):
+    """(coupling MIM F, bank F at mid band, share of the bank's change that reaches the output by the series
+    formula (C_c / (C_c + C_b))^2, the same share from the simulated series pair)."""
+    core = core or CORES["pmos"]
+    corner = corner or CORNER["tt"]
+    if not core.coupling_mim:
+        raise StudyError(f"the {core.title} core has no coupling MIM")
+    log = simulate(coupling_deck(core, corner), folder)
+    values = {(name, index): _printed(log, f"{name}{index}", folder) for name in ("bank", "series", "mim")
+              for index in (0, 1)}
+    coupling = (values["mim", 0] + values["mim", 1]) / 2
+    bank = (values["bank", 0] + values["bank", 1]) / 2
+    if not coupling > 0 or not bank > 0 or values["bank", 0] == values["bank", 1]:
+        raise StudyError(f"{folder}: the coupling run gave no capacitance or no change of the bank's")
+    formula = (coupling / (coupling + bank)) ** 2
+    simulated = (values["series", 1] - values["series", 0]) / (values["bank", 1] - values["bank", 0])
+    return coupling, bank, formula, simulated
 
 
 def margins(folder, workers, cores=tuple(CORES)):
