@@ -584,7 +584,7 @@ Review of the isolation study as built
 Once the isolation study had its network, bench and table, a review read the
 network against the kit and the letter and ran the committed deck of the
 deep n-well key again with one element added, and a second review read the
-study's manual and code against the design basis.
+manuals and code of both studies against the design basis.
 
 .. list-table::
    :header-rows: 1
@@ -632,6 +632,25 @@ study's manual and code against the design basis.
        20 ohm cm (15.4 %) as misses. The trends of the isolation table
        compare the keys at equal bias, the floating deep n-well with the
        n-well at 0 V, and a test holds it.
+   * - 27
+     - A tuning gain is read from a run that does not oscillate (106 MHz/V
+       for the complementary core at 1.2 V at ss_cold, from 6 to 15 mVpp of
+       ringing), and the claim that VCO3 has a lower tuning gain than VCO1
+       is judged against the NMOS-only core, while the thesis's VCO1 is
+       PMOS-only.
+     - No gain, pushing or band figure from a run whose swing is under
+       0.6 Vpp; each claim of VCO1 judged against the PMOS-only core at
+       every corner.
+     - Every steady run of the topology study prints its swing, and
+       tests/test_topology.py holds the reader at 0.599 and 0.601 Vpp, with
+       one run of a pair ringing in either order, and on a missing and a
+       garbled gain run. ``make topology`` on commit 87bf2b8 shows -- for
+       the gain at ss_cold (8 and 15 mVpp) and for a pushing figure at
+       ss_cold, VTUNE 1.2 V, that read 2526 MHz/V, and its table judges
+       VCO1 against VCO3 at every corner where both oscillate: the lower
+       gain of VCO3 does not hold at any corner at either supply, and the
+       lower phase noise of VCO1 holds at every corner (Topology
+       comparison, section Thesis claims).
 
 Status
 ~~~~~~

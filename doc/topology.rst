@@ -173,7 +173,8 @@ three runs:
        and device_v and forward_v from every node from 1 ns on.
    * - pushing
      - two 100 ns runs from the bias point at the supply plus and minus
-       50 mV, the frequency over 40 periods after 80 ns.
+       50 mV, the frequency over 40 periods after 80 ns and the swing over
+       the last 20 ns.
    * - bias point
      - the show table, the tank's differential impedance from 1.8 to
        3.2 GHz and a noise run over the same span.
@@ -181,6 +182,14 @@ three runs:
 Two more 100 ns runs at VTUNE 0.55 and 0.65 V give the tuning gain at mid
 band for each corner. The band is the lowest and highest frequency of the
 start-up runs at VTUNE 0 and 1.2 V.
+
+A 100 ns run starts from the bias point with a kick, and a core that does
+not oscillate still rings after it for some tens of nanoseconds, long
+enough to give a frequency. A gain or pushing figure is therefore read only
+where both of its runs swing at least 0.6 Vpp over their last 20 ns, the
+start-up threshold of slant_vco_core's startup bench, and a band only where
+both of its start-up runs settle. Any other shows -- in the table with the
+reason beneath it.
 
 Phase noise
 ~~~~~~~~~~~
@@ -230,7 +239,16 @@ simulation or a hand calculation:
   |Z|^2, against 4 k T / R within 1 %;
 * the reader: a dead run, a core that starts only at some VTUNE points,
   unequal figures in both orders where the table picks the best core, a
-  limit just past, and a missing or garbled result file.
+  limit just past, and a missing or garbled result file;
+* the gain and pushing runs: swings of 0.599 and 0.601 Vpp, one run of a
+  pair ringing and the other oscillating in either order, and a missing or
+  garbled gain run, which fails;
+* the claims of VCO1 against VCO3: unequal figures in both orders, and a
+  corner where one core does not oscillate, which leaves the verdict;
+* the share of the bank's change that the PMOS-only core's coupling MIM
+  lets through, (C_c / (C_c + C_b))^2, against the change of the simulated
+  MIM and bank in series between VTUNE 0.55 and 0.65 V, within 2 % (0.793
+  both, on commit d5779d8).
 
 Results
 -------
@@ -242,11 +260,13 @@ second release's for the core at 1.8 V, and the kit's 1.95 V and 0.3 V for
 device_v and forward_v. The band rows hold at tt for the first release and
 at every corner for the second.
 
-The table is from the run on commit 804a76f. On commit 373bad8 the runner
-fails a run on any ngspice error other than a measure or let that found no
-value, and ``make topology`` on a clean clone of that commit passed every
-one of the 160 runs and wrote the same table and CSV, the first line's
-commit and time aside (430 s on 6 workers, on a slower machine).
+The table is from the run of ``make topology`` on commit 87bf2b8 (160 runs,
+226 s on 6 workers), written by the table step of commit d5779d8. Every
+figure equals that of the earlier run on commit 804a76f, except two that
+came from runs that do not oscillate and now show --: the complementary
+core's gain at ss_cold at 1.2 V, which read 106 MHz/V from 8 and 15 mVpp of
+ringing, and its pushing at ss_cold and VTUNE 1.2 V, which read
+2526 MHz/V although the run at the lower supply does not start.
 
 .. include:: topology_table.rst
 
@@ -254,7 +274,7 @@ Thesis claims
 ~~~~~~~~~~~~~
 
 Each claim of section 4.3 and of Chapter 5 against the figures of the run
-on commit 804a76f:
+on commit 87bf2b8:
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +289,8 @@ on commit 804a76f:
      - The estimate holds no 1/f^3 region.
    * - Without a tail source the frequency is more sensitive to the supply.
      - holds
-     - The complementary core at 1.2 V pushes 293 to 2526 MHz/V, against at
+     - The complementary core at 1.2 V pushes 293 to 929 MHz/V where it
+       oscillates at both supplies, against at
        most 44, 122 and 49 MHz/V for the three cores with a source.
    * - Complementary draws less current, since the current is reused.
      - holds
@@ -305,14 +326,31 @@ on commit 804a76f:
      - This study has no substrate. The n-well key of the isolation study
        (Isolation) measures the well's own isolation.
    * - VCO3 (complementary) has a lower tuning gain than VCO1.
-     - at 1.8 V only
-     - At mid band and tt the gain is 395 MHz/V for NMOS-only, 152 for
-       PMOS-only, 410 for complementary at 1.2 V and 306 at 1.8 V. The
-       thesis's VCO3 also had a control range of 0 to 2.5 V against 0 to
-       1.3 V for VCO1, which this study does not repeat.
+     - does not hold
+     - VCO1 is the PMOS-only core (section 5.1, Fig. 5.1). At mid band its
+       gain is 152, 156, 130 and 253 MHz/V at tt, ss_hot, ss_cold and
+       ff_hot, against 410, 277, none and 418 MHz/V for the complementary
+       core at 1.2 V, which does not oscillate at ss_cold, and 306, 203, 232
+       and 376 MHz/V at 1.8 V. The complementary core is higher at every
+       corner where both oscillate, at both supplies. The PMOS-only core's
+       gain is lowered by its coupling MIM, 4.26 pF against 0.523 pF of bank
+       at mid band, which passes 0.793 of the bank's change. At 1/0.793 of
+       its figures, about 164 to 319 MHz/V, it would still lie under the
+       complementary core's at every corner, if by only 6 MHz/V at ss_hot
+       against the core at 1.8 V. Against NMOS-only (395 MHz/V at tt) the
+       complementary core at 1.2 V is higher at tt and lower at ss_hot and
+       ff_hot. The thesis's VCO3 also had a control range of 0 to 2.5 V
+       against 0 to 1.3 V for VCO1, which this study does not repeat.
    * - VCO1 (PMOS-only) simulates lower phase noise than VCO3.
      - holds
-     - -129.7 against -124.5 dBc/Hz at tt and VTUNE = 0.6 V.
+     - At VTUNE = 0.6 V at every corner where both oscillate: -129.7,
+       -124.8, -131.7 and -122.5 dBc/Hz for PMOS-only at tt, ss_hot,
+       ss_cold and ff_hot, against -124.5, -120.7, none and -119.5 for the
+       complementary core at 1.2 V and -124.0, -120.2, -126.5 and -118.2 at
+       1.8 V.
+
+The table of VCO1 against VCO3 under the study's table gives these verdicts
+from the run.
 
 Topology for SKY130 at 1.2 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -327,7 +365,7 @@ capacitance leaves its band 200.8 MHz wide with the tank MIM at its
 smallest, 1 um. It misses core_current at every point, device_v at tt and
 ss_cold, pushing at ss_cold, and tuning_high by 0.4 MHz (2.5496 GHz). The
 complementary core without a source does not start at ss_cold with VTUNE 0
-or 0.6 V, pushes several hundred MHz/V at every point and draws 3.57 mA at
+or 0.6 V, pushes several hundred MHz/V wherever it oscillates and draws 3.57 mA at
 ff_hot.
 
 Starting point for the complementary core
