@@ -701,7 +701,8 @@ Status
        ``make test`` took 22 min 41 s on 2 cores on commit 1abdbd4, with
        the leeson and spur benches and the isolation study, 68 min 26 s
        on commit ce738ae on a slower machine with the same benches and
-       netlists, and 36 min 2 s on commit 8556e7f (VCO core, section
-       Imbalance); the crossings and the topology study run outside CI and
+       netlists, 36 min 2 s on commit 8556e7f, and 42 min 32 s for the
+       whole .ci/run with the meshed wells of the isolation study on commit
+       874a4e5 (VCO core, section Imbalance); the crossings and the topology study run outside CI and
        add no corner; the second release's share is not timed
      - slant:budget:ci_time

@@ -759,6 +759,10 @@ core with one thread, so the rise is that machine's speed. On commit
 8556e7f, with the same netlists and benches, the same command took
 36 min 2 s on a clean clone with an empty HOME, with 1023 s and 545 s,
 within the budget, on a machine of 8 cores of which it was given two.
+With the isolation study's meshed wells, ``taskset -c 0,1 bash .ci/run``
+(the same command with the apt step before it) took 42 min 32 s on a clean
+clone of commit 874a4e5 with an empty HOME, with 1120 s and 584 s, within
+the budget, on the same kind of machine.
 
 .. include:: imbalance_study.rst
 
