@@ -344,8 +344,8 @@ def seen_resistance(geometry, resistivity, pitch=PITCH, sheet=None):
     admittance = np.array([[1 / Z0 + conductance("SRC", "VSS") + conductance("SRC", "SUB"), -conductance("SRC", "SUB")],
                            [-conductance("SRC", "SUB"), conductance("SUB", "VSS") + conductance("SRC", "SUB")]])
     substrate = float(np.linalg.inv(admittance)[1, 1])
-    mesh, _ = well_mesh(geometry, pitch, sheet)
     try:
+        mesh, _ = well_mesh(geometry, pitch, sheet)
         if geometry.receiver_kind == "n":
             return substrate, Z0 + mesh.resistance([("nw", (geometry.well,))], {"RCV"})
         return substrate, mesh.resistance([("dnw", (geometry.dnwell,)),
@@ -399,7 +399,8 @@ def wire_inductance(length, radius):
     return 2 * length * (math.log(2 * length / radius) - 0.75) * 1e-9
 
 
-# a DC probe's needle of 10 mm and 0.25 mm diameter beyond its coaxial shield, and the pad under it
+# a DC probe's needle of 10 mm and 0.25 mm diameter beyond its coaxial shield; the pad's own inductance and
+# capacitance are left out
 PROBE = wire_inductance(1.0, 0.0125)
 TIES = ("floating", "decoupled", "probe", "choke")
 
@@ -609,7 +610,7 @@ def result_rows(chosen, done):
 
 def run_all(layouts, folder, workers, pitch=PITCH, refine=False):
     """Every case of every key, each in a folder of its own, with the junction corners; writes results.csv,
-    the network, junction, plate and corner tables and the run's record. With refine, every case again at
+    the network, junction and corner tables and the run's record. With refine, every case again at
     half the pitch into refined/."""
     import time
     folder = Path(folder)
@@ -643,9 +644,9 @@ def run_all(layouts, folder, workers, pitch=PITCH, refine=False):
     rows = []
     for case, corner in zip(corner_cases, swept):
         substrate, well = seen_resistance(geometries[case.cell], case.resistivity, pitch)
-        hand = 1 / (2 * math.pi * (substrate + well) * junctions[case.cell][case.bias])
+        estimate = 1 / (2 * math.pi * (substrate + well) * junctions[case.cell][case.bias])
         rows.append([case.cell, f"{case.resistivity:g}", f"{case.bias:g}", case.tie, f"{substrate:.6g}",
-                     f"{well:.6g}", f"{hand:.6g}", f"{corner:.6g}"])
+                     f"{well:.6g}", f"{estimate:.6g}", f"{corner:.6g}"])
     _write(folder / "corners.csv", CORNERS, rows)
     (folder / "run.txt").write_text(f"commit {commit()}\nseconds {seconds:.0f}\nworkers {workers}\npitch {pitch:g}\n"
                                     f"refined {'yes' if refine else 'no'}\n")

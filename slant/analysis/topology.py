@@ -876,8 +876,8 @@ def write_table(points, bands, note, cores=tuple(CORES), coupling=None):
 
 VCO1 = "pmos"
 VCO3 = ("cmos", "cmos18")
-# the thesis's claims of VCO1 against VCO3: (claim, figure, where the figure is read, the sense in which
-# VCO3's figure must lie for the claim to hold)
+# the thesis's claims of VCO1 against VCO3: (claim, figure, where the figure is read, the side of VCO1's
+# figure on which VCO3's must lie for the claim to hold, digits shown)
 VCO_CLAIMS = (("VCO3 (complementary) has a lower tuning gain than VCO1 (PMOS-only)", "gain_mhz_per_v", "band",
                "below", 0),
               ("VCO1 (PMOS-only) simulates lower phase noise than VCO3 (complementary)", "pn_1mhz_dbchz", "point",
