@@ -643,8 +643,9 @@ def run_all(layouts, folder, workers, pitch=PITCH, refine=False):
             for bias, value in found.items()])
     rows = []
     for case, corner in zip(corner_cases, swept):
-        substrate, well = seen_resistance(geometries[case.cell], case.resistivity, pitch)
-        estimate = 1 / (2 * math.pi * (substrate + well) * junctions[case.cell][case.bias])
+        geometry, capacitance = geometries[case.cell], junctions[case.cell][case.bias]
+        substrate, well = seen_resistance(geometry, case.resistivity, pitch)
+        estimate = junction_corner(geometry, case.resistivity, capacitance, pitch)
         rows.append([case.cell, f"{case.resistivity:g}", f"{case.bias:g}", case.tie, f"{substrate:.6g}",
                      f"{well:.6g}", f"{estimate:.6g}", f"{corner:.6g}"])
     _write(folder / "corners.csv", CORNERS, rows)
