@@ -462,7 +462,9 @@ perimeter to area. The areas and perimeters add up to the table's, and a
 test holds that. The spread of the capacitance over the cells is exact at
 0 V, and the total is exact at every bias. At 1.2 V the sidewall's share of
 the whole junction grows from 56 to 62 % for ps2nw and from 61 to 69 % for
-ps2dn, so the edge cells then hold up to 8 points too little of it.
+ps2dn (from the models' own cj, cjsw, mj, mjsw, pb and php at tt, for the
+keys' areas and perimeters), so the edge cells then hold up to 8 points too
+little of it.
 
 ps2nw is not in the kit's combined library, so the deck includes the kit's
 parasitic model file and the junction multipliers of the corner's nonfet
@@ -492,7 +494,8 @@ four frequencies (tests/test_substrate.py).
 
 The plate's resistance, as seen by a junction spread evenly over it, is its
 mean potential per ampere with its ties at 0 V. For the deep n-well key it
-is 49.34 ohm at a pitch of 2 um, from the deep n-well and the n-well ring to
+is 49.34 ohm at a pitch of 2 um (the cut-off table of ``make isolation`` on
+commit ba3304a), from the deep n-well and the n-well ring to
 the n+ tap, which the decoupled case holds at AC ground. That is less than
 the 77.3 ohm of a plain square tied at its rim, because the ring lies over
 1.03 um of the deep n-well's rim on every side and carries current to the
@@ -754,5 +757,7 @@ For the deep n-well key the two disagree: 446 MHz from R and C against
 168 MHz from the sweep at 0 V and 10 ohm cm. Its junctions' substrate side
 is one node, so shorting them by 1 F also shorts the plate across, and the
 sweep's reference is then a different network. With the plate at 1 ohm per
-square the sweep gives 479 MHz against 460 MHz from R and C. The test of
+square the sweep gives 479 MHz against 460 MHz from R and C (sweep_corner
+and seen_resistance with every sheet at 1 ohm per square, on the code of
+commit ba3304a). The test of
 the deep n-well key stands as a listed miss with these figures.
