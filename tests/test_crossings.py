@@ -197,6 +197,20 @@ def test_phase_noise_just_inside_its_limit_is_met(tmp_path):
     assert "miss**" not in text and worst_status(text, "phase_noise (stretch)") == "met"
 
 
+@pytest.mark.parametrize("missed_at", [0.0, 0.6])
+def test_phase_noise_rows_hold_only_their_own_vtune(tmp_path, missed_at):
+    # the phase_noise row runs at the leeson deck's 0.6 V, the band-ends row at 0 and 1.2 V
+    pairs = one_crossing(tmp_path, "ff_hot")
+    lines = (pairs[0][1] / "spec/values.csv").read_text().split("\n")
+    mended = [line.replace(",-124,", ",-114.5,") if line.startswith(("phase_noise,", "phase_noise_band_ends,"))
+              and f"vtune={missed_at:g}," in line else line for line in lines]
+    (pairs[0][1] / "spec/values.csv").write_text("\n".join(mended))
+    text, missing = cx.write_table(pairs, ROWS, "a case")
+    assert not missing and text.count("**-114.5 miss**") == 1
+    assert worst_status(text, "phase_noise (stretch)") == ("**missed**" if missed_at == 0.6 else "met")
+    assert worst_status(text, "phase_noise_band_ends (stretch)") == ("**missed**" if missed_at == 0.0 else "met")
+
+
 def two_crossings(tmp_path, first):
     """ff_hot at -118 dBc/Hz with Q 5, and sf at -121 dBc/Hz with Q 6, in the order given."""
     made = {}

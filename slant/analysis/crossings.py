@@ -24,6 +24,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -211,6 +212,8 @@ class Row:
     corners: tuple
     at: tuple
     stretch: bool
+    unit: str = ""
+    samples: int = 0
 
     def applies(self, point):
         corner, params = point
@@ -230,20 +233,44 @@ class Row:
                                                f"at most {self.high:g}" if self.high is not None else "") if part)
 
 
-def read_rows(config=CONFIG):
-    """The rows of a configuration that the table judges: those without mismatch samples."""
+DECK_VTUNE = re.compile(r"^\.param\s+vtune\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def deck_vtune(deck):
+    """The VTUNE that a deck runs at when no sweep sets it, or None for a deck that sweeps it itself."""
+    text = Path(ROOT, deck).read_text()
+    found = DECK_VTUNE.search(text)
+    if not found or re.search(r"^\s*alterparam\s+vtune\b", text, re.MULTILINE | re.IGNORECASE):
+        return None
+    return float(found[1])
+
+
+def read_rows(config=CONFIG, samples=False):
+    """The rows of a configuration, without those of mismatch samples unless asked.
+
+    A row that names no VTUNE is held at its deck's own, so a point of its bench at another VTUNE
+    belongs to another row (phase_noise at 0.6 V, phase_noise_band_ends at 0 and 1.2 V).
+    """
     data = tomllib.loads(Path(ROOT, config).read_text())
     specs = list(data.get("spec", []))
+    benches = list(data.get("bench", []))
     if "include" in data:
-        specs = tomllib.loads(Path(ROOT, data["include"]).read_text()).get("spec", []) + specs
+        included = tomllib.loads(Path(ROOT, data["include"]).read_text())
+        specs = included.get("spec", []) + specs
+        benches = included.get("bench", []) + benches
+    decks = {bench["name"]: bench["deck"] for bench in benches if "deck" in bench}
     rows = []
     for spec in specs:
-        if spec.get("samples"):
+        if spec.get("samples") and not samples:
             continue
+        given = dict(spec.get("at", {}))
+        bench = spec["figure"].split(".")[0]
+        if "vtune" not in given and bench in decks and deck_vtune(decks[bench]) is not None:
+            given["vtune"] = deck_vtune(decks[bench])
         at = tuple(sorted((key, tuple(float(v) for v in (value if isinstance(value, list) else [value])))
-                          for key, value in spec.get("at", {}).items()))
+                          for key, value in given.items()))
         rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), tuple(spec.get("corners", ())),
-                        at, bool(spec.get("stretch"))))
+                        at, bool(spec.get("stretch")), spec.get("unit", ""), int(spec.get("samples", 0))))
     return rows
 
 

@@ -17,6 +17,14 @@ def new_layout():
     return layout
 
 
+def write_gds(layout, path):
+    """Write GDS without the library's time stamps, so that the same drawing gives the same file."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
 def write_cells(folder, makers):
     """Draw each (name, maker) on a layout of its own and write it to folder/NAME.gds."""
     folder = Path(folder)
@@ -24,7 +32,7 @@ def write_cells(folder, makers):
     for name, maker in makers:
         layout = new_layout()
         maker(layout)
-        layout.write(str(folder / f"{name}.gds"))
+        write_gds(layout, folder / f"{name}.gds")
         print(f"wrote {folder / name}.gds")
 
 
