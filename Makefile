@@ -12,7 +12,7 @@ KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pai
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 ISOLATION_KEYS := $(addprefix build/gds/,slant_iso_nwell_tk.gds slant_iso_dnw_tk.gds slant_iso_ring_tk.gds)
 
-.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings spur-spectrum isolation isolation-run topology check signoff test clean
+.PHONY: all layout netlists merged extracted cells figures varactors floorplan rings-table imbalance-study crossings spur-spectrum isolation isolation-run topology datasheet check signoff test clean
 
 all: signoff
 
@@ -112,6 +112,16 @@ topology: layout
 	$(PY) -m slant.analysis.topology run -j 6 build/topology
 	$(PY) -m slant.analysis.topology table build/topology doc/topology_table.rst
 
+# the datasheet of slant_vco: signoff on the core, the assembly and the coil, the osc bench at 13 VTUNE points at
+# every corner for the tuning plot, and doc/datasheet.rst with its plots; make test holds the committed page to
+# the page that its own signoff runs give
+datasheet: layout netlists merged check
+	signoff run signoff/vco.toml
+	signoff run signoff/vco_top.toml
+	signoff run signoff/spiral.toml
+	$(PY) -m slant.analysis.datasheet sweep build/datasheet/sweep
+	$(PY) -m slant.analysis.datasheet write build/signoff build/datasheet/sweep doc
+
 check: layout merged
 	$(PY) -m slant.checks.taps $(KEYS)
 	$(PY) -m slant.checks.rings $(KEYS) build/gds/slant_vco.gds
@@ -130,6 +140,7 @@ test: layout netlists merged extracted check isolation-run
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; \
 	exit $$status
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(PY) -m slant.analysis.datasheet check build/signoff doc/datasheet.rst
 
 clean:
 	rm -rf build

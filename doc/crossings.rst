@@ -117,17 +117,18 @@ the crest of a known ripple on CT within 0.2 mV.
 Results
 -------
 
-From ``make crossings`` on commit 7d1c5db, whose four runs took 456 s on
-8 cores (203, 65, 147 and 41 s in the order above). The commits after it
-change only the manuals and signoff/pending. Every row that gates holds at
-every crossing, and the source keeps at least 0.19 V of headroom. The
-stretch rows of phase noise miss at two crossings, both at VTUNE = 0 V
-(the phase-noise item of the list below). They are listed as unmet in
-signoff/pending (slant:stretch:phase_noise) and not added to
-signoff/vco.toml as corners: a stretch row gates nothing there, and this
-change leaves every figure of the configuration as it was. Each figure of
-the earlier columns is the same as in the run on commit e896736 (the two
-tables diffed).
+From ``make crossings`` on commit a1f0213, whose four runs took 1061 s on
+6 cores (506, 130, 356 and 69 s in the order above). Every row that gates
+holds at every crossing, and the source keeps at least 0.19 V of headroom.
+The stretch row phase_noise_band_ends misses at two crossings, both at
+VTUNE = 0 V (the phase-noise item of the list below). The misses are listed
+in signoff/pending (slant:stretch:phase_noise) and not added to
+signoff/vco.toml as corners, because a stretch row gates nothing there.
+Every figure of the first table is the same as in the run on commit
+7d1c5db (the two tables diffed). That run judged the phase_noise row at
+every VTUNE point, and this one holds it at the leeson deck's own 0.6 V
+only, which moves its worst crossing from ff_hot at 0 V to ff_hot at
+0.6 V.
 
 .. include:: crossings_table.rst
 
@@ -159,16 +160,16 @@ The worst crossing of each row, from the same run:
   the largest swing of the run, 3.20 Vpp.
 - forward_v: 0.042 V at ss_cold_rc_low, VTUNE = 0.6 V, against 0.3 V.
 - Phase noise (stretch rows phase_noise and phase_noise_band_ends, the
-  same limit of -115 dBc/Hz at 1 MHz): the crossings run judges both at every
-  VTUNE point, as signoff sim does when it is given the points. The worst
-  corner of signoff/vco.toml is ss_hot at VTUNE = 0 V, -116.1 dBc/Hz with a
-  loaded Q of 4.54. The worst crossing is ff_hot at VTUNE = 0 V, -114.5
-  dBc/Hz with a loaded Q of 3.94, 0.53 dB past the limit; ss_hot with the
-  smaller coil (lscale 0.92) at VTUNE = 0 V is next, -114.7 dBc/Hz at a Q of
-  4.36, also past it. Every other point meets the rows, the nearest
-  ff_hot_rc_low at VTUNE = 0 V with -119.9 dBc/Hz. At VTUNE = 0.6 V, the
-  phase_noise row's own point in signoff/vco.toml, the closest is ff_hot
-  with -118.3 dBc/Hz and a Q of 4.88.
+  same limit of -115 dBc/Hz at 1 MHz): the phase_noise row names no VTUNE
+  and is held at the leeson deck's 0.6 V, the band-ends row at 0 and 1.2 V,
+  as in signoff/vco.toml. The worst corner of signoff/vco.toml is ss_hot at
+  VTUNE = 0 V, -116.1 dBc/Hz with a loaded Q of 4.54. The worst crossing is
+  ff_hot at VTUNE = 0 V, -114.5 dBc/Hz with a loaded Q of 3.94, 0.53 dB past
+  the band-ends row; ss_hot with the smaller coil (lscale 0.92) at VTUNE = 0 V
+  is next, -114.7 dBc/Hz at a Q of 4.36, also past it. Every other point
+  meets its row, the nearest ff_hot_rc_low at VTUNE = 0 V with -119.9
+  dBc/Hz. At VTUNE = 0.6 V, the phase_noise row's point, the closest is
+  ff_hot with -118.3 dBc/Hz and a Q of 4.88.
   Against ss_hot at the same VTUNE and temperature, the bench's log at
   ff_hot gives a lower Q (3.935 against 4.541, 1.24 dB in the Leeson
   expression) and a lower signal power (-4.43 against -3.35 dBm, 1.08 dB),

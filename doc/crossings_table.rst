@@ -1,4 +1,4 @@
-.. written by python -m slant.analysis.crossings table build/crossings doc/crossings_table.rst from the runs of make crossings on commit 7d1c5db, which took 456 s on 8 cores; do not edit
+.. written by python -m slant.analysis.crossings table build/crossings doc/crossings_table.rst from the runs of make crossings on commit a1f0213, which took 1061 s on 6 cores; do not edit
 
 Every figure at every crossing
 ------------------------------
@@ -751,9 +751,9 @@ The worst point of each row
      - met
    * - phase_noise (stretch)
      - at most -115
-     - -114.5
-     - ff_hot vtune=0
-     - **missed**
+     - -118.3
+     - ff_hot vtune=0.6
+     - met
    * - phase_noise_band_ends (stretch)
      - at most -115
      - -114.5

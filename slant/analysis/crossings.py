@@ -315,32 +315,37 @@ def worse(values, figure, rows, point):
     return min(values) if sense == "min" else max(values)
 
 
-def read_run(run, folder, rows):
-    """Each (figure, point) of a run's folder to the list of its values: the rows' from values.csv, and the
-    figures that no row judges from the logs of the benches' run folders."""
-    folder = Path(folder)
-    path = folder / "spec/values.csv"
+def value_lines(path, names, error=TableError):
+    """(row, place, value) of each line of a values.csv whose row is one of names."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise TableError(f"{path}: {error}") from None
-    figures = {row.name: row.figure for row in rows}
-    found = {}
+        text = Path(path).read_text()
+    except OSError as reason:
+        raise error(f"{path}: {reason}") from None
     reader = csv.DictReader(text.splitlines())
     if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
-        raise TableError(f"{path} has no row, where and value columns")
-    lines = list(reader)
-    for number, line in enumerate(lines, 2):
-        if line["row"] not in figures:
+        raise error(f"{path} has no row, where and value columns")
+    found = []
+    for number, line in enumerate(reader, 2):
+        if line["row"] not in names:
             continue
         try:
             value = float(line["value"])
         except (TypeError, ValueError):
-            raise TableError(f"{path}:{number}: cannot read the value {line['value']!r}") from None
+            raise error(f"{path}:{number}: cannot read the value {line['value']!r}") from None
         if not math.isfinite(value):
-            raise TableError(f"{path}:{number}: the value {line['value']!r} is not a number")
-        point = point_of(line["where"])
-        found.setdefault((figures[line["row"]], point), []).append(value)
+            raise error(f"{path}:{number}: the value {line['value']!r} is not a number")
+        found.append((line["row"], line["where"], value))
+    return found
+
+
+def read_run(run, folder, rows):
+    """Each (figure, point) of a run's folder to the list of its values: the rows' from values.csv, and the
+    figures that no row judges from the logs of the benches' run folders."""
+    folder = Path(folder)
+    figures = {row.name: row.figure for row in rows}
+    found = {}
+    for name, where, value in value_lines(folder / "spec/values.csv", figures):
+        found.setdefault((figures[name], point_of(where)), []).append(value)
     for bench in sorted(set(run.benches) & set(LOGGED)):
         for point in run.points():
             where = folder / "spec" / bench / folder_of(point)
