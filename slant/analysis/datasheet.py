@@ -361,7 +361,7 @@ def at_tt(values, rows, name, tune):
 
 TYPICAL = (("core_current", "current (mA)"), ("swing", "swing (Vpp)"), ("startup", "start-up (ns)"),
            ("pushing", "pushing (MHz/V)"), ("device_v", "device_v (V)"), ("forward_v", "forward_v (V)"),
-           ("iref_pin", "IREF (V)"))
+           ("iref_pin", "IREF (V)"), ("iref_pin_low_supply", "IREF at VDD - 50 mV (V)"))
 
 
 def typical_table(values, rows):
