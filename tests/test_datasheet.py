@@ -330,8 +330,8 @@ def test_check_of_a_page_that_names_no_commit_fails(tmp_path):
 
 
 def test_misses_name_each_row_past_its_limit(tmp_path):
-    text = make_page(tmp_path, {("spur", "tt"): -28.78, ("pushing", "ss_hot vtune=0.6"): 61.0})
+    text = " ".join(make_page(tmp_path, {("spur", "tt"): -28.78, ("pushing", "ss_hot vtune=0.6"): 61.0}).split())
     assert "Rows that miss their limit remain." in text
     assert "pushing at ss_hot, VTUNE 0.6 V; spur (stretch) at tt." in text
-    text = make_page(tmp_path / "met")
+    text = " ".join(make_page(tmp_path / "met").split())
     assert "Every row is met at every point." in text

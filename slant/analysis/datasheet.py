@@ -15,6 +15,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -227,7 +228,7 @@ def list_table(lines, start):
 def read_crossings(text):
     """The commit of the crossings run and each judged (figure, point) of its table to its value."""
     lines = text.split("\n")
-    made = re.search(r"on commit (\S+)", lines[0]) if lines else None
+    made = re.search(r"on commit (.+?), which took", lines[0]) if lines else None
     if not made:
         raise DatasheetError(f"{CROSSINGS_TABLE} names no commit in its first line")
     if EVERY_FIGURE not in lines:
@@ -444,13 +445,16 @@ def conditions_table(rows):
     every = included.get("corner", []) + data.get("corner", [])
     if [corner["name"] for corner in every] != corners:
         raise DatasheetError(f"cannot read the corners of {CONFIG}")
+    typical = next((corner for corner in every if corner["name"] == TT), None)
+    if typical is None:
+        raise DatasheetError(f"{CONFIG} has no corner {TT}")
     supplies = sorted({corner["vdd"] for corner in every})
     temps = sorted({corner["temp"] for corner in every})
     tunes = sorted({value for row in rows for key, values in row.at if key == "vtune" for value in values})
-    lines = [["VDD", f"{supplies[0]:g} V", f"{supplies[len(supplies) // 2]:g} V", f"{supplies[-1]:g} V"],
+    lines = [["VDD", f"{supplies[0]:g} V", f"{typical['vdd']:g} V", f"{supplies[-1]:g} V"],
              ["VTUNE", f"{tunes[0]:g} V", "", f"{tunes[-1]:g} V"],
              ["IREF, sunk from the pin", "", "100 uA", ""],
-             ["temperature", f"{temps[0]:g} C", "27 C", f"{temps[-1]:g} C"],
+             ["temperature", f"{temps[0]:g} C", f"{typical['temp']:g} C", f"{temps[-1]:g} C"],
              ["process corners", "", ", ".join(corners), ""]]
     return rst_table(["Condition", "Least", "Typical", "Greatest"], lines, [28, 24, 24, 24])
 
@@ -486,6 +490,9 @@ def page(signoff_folder, made, crossings_text, pending_path, template):
         "verdicts": verdict_table(reports),
         "open": open_table(reports, read_pending(pending_path)),
     }
+    for name, block in blocks.items():
+        if len(block) == 1:
+            blocks[name] = textwrap.wrap(block[0], 76, break_on_hyphens=False)
     out = []
     for line in template.split("\n"):
         marker = re.fullmatch(r"@(\w+)@", line.strip())
