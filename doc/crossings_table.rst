@@ -36,7 +36,7 @@ Every figure at every crossing
      - (6.174)
      - 2.232
      - 2.675
-   * - 
+   * -
      - 0.6
      - 2.493
      - 2.083
@@ -49,9 +49,9 @@ Every figure at every crossing
      - 0
      - -124.5
      - (7.747)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.481
      - 2.549
@@ -64,8 +64,8 @@ Every figure at every crossing
      - 0.00831
      - -126.2
      - (8.588)
-     - 
-     - 
+     -
+     -
    * - ss_hot
      - 0
      - 2.459
@@ -81,7 +81,7 @@ Every figure at every crossing
      - (4.541)
      - (2.253)
      - (2.674)
-   * - 
+   * -
      - 0.6
      - 2.486
      - 1.832
@@ -94,9 +94,9 @@ Every figure at every crossing
      - 0
      - -121.1
      - (6.63)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.485
      - 2.009
@@ -109,8 +109,8 @@ Every figure at every crossing
      - 0
      - -121.9
      - (6.833)
-     - 
-     - 
+     -
+     -
    * - ff_cold
      - 0
      - 2.525
@@ -126,7 +126,7 @@ Every figure at every crossing
      - (7.857)
      - (2.168)
      - (2.631)
-   * - 
+   * -
      - 0.6
      - 2.519
      - 2.19
@@ -139,9 +139,9 @@ Every figure at every crossing
      - 0.02999
      - -126.7
      - (7.829)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.484
      - 2.907
@@ -154,8 +154,8 @@ Every figure at every crossing
      - 0.03496
      - -129.2
      - (9.73)
-     - 
-     - 
+     -
+     -
    * - ss_cold
      - 0
      - 2.387
@@ -171,7 +171,7 @@ Every figure at every crossing
      - (7.219)
      - (2.324)
      - (2.666)
-   * - 
+   * -
      - 0.6
      - 2.38
      - 2.366
@@ -184,9 +184,9 @@ Every figure at every crossing
      - 0.01287
      - -127.3
      - (9)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.366
      - 2.737
@@ -199,8 +199,8 @@ Every figure at every crossing
      - 0.01861
      - -128.4
      - (9.48)
-     - 
-     - 
+     -
+     -
    * - ff_hot
      - 0
      - 2.553
@@ -216,7 +216,7 @@ Every figure at every crossing
      - (3.935)
      - (2.086)
      - (2.609)
-   * - 
+   * -
      - 0.6
      - 2.575
      - 1.437
@@ -229,9 +229,9 @@ Every figure at every crossing
      - 0
      - -118.3
      - (4.88)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.574
      - 1.876
@@ -244,8 +244,8 @@ Every figure at every crossing
      - 0
      - -121.1
      - (6.118)
-     - 
-     - 
+     -
+     -
    * - ff_hot_rc_low
      - 0
      - 2.573
@@ -261,7 +261,7 @@ Every figure at every crossing
      - (5.433)
      - (2.147)
      - (2.676)
-   * - 
+   * -
      - 0.6
      - 2.578
      - 1.764
@@ -274,9 +274,9 @@ Every figure at every crossing
      - 0
      - -121.2
      - (6.422)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.562
      - 2.365
@@ -289,8 +289,8 @@ Every figure at every crossing
      - 0
      - -124
      - (8.009)
-     - 
-     - 
+     -
+     -
    * - ss_cold_rc_low
      - 0
      - 2.388
@@ -306,7 +306,7 @@ Every figure at every crossing
      - (9.333)
      - (2.36)
      - (2.722)
-   * - 
+   * -
      - 0.6
      - 2.368
      - 2.633
@@ -319,9 +319,9 @@ Every figure at every crossing
      - 0.04235
      - -128.9
      - (10.95)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.339
      - 3.201
@@ -334,8 +334,8 @@ Every figure at every crossing
      - 0.0349
      - -130.4
      - (11.67)
-     - 
-     - 
+     -
+     -
    * - sf
      - 0
      - 2.463
@@ -351,7 +351,7 @@ Every figure at every crossing
      - (6.337)
      - (2.368)
      - (2.704)
-   * - 
+   * -
      - 0.6
      - 2.449
      - 2.219
@@ -364,9 +364,9 @@ Every figure at every crossing
      - 0.006718
      - -125
      - (8.424)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.442
      - 2.48
@@ -379,8 +379,8 @@ Every figure at every crossing
      - 0.01059
      - -125.9
      - (8.702)
-     - 
-     - 
+     -
+     -
    * - fs
      - 0
      - 2.527
@@ -396,7 +396,7 @@ Every figure at every crossing
      - (5.992)
      - (2.125)
      - (2.637)
-   * - 
+   * -
      - 0.6
      - 2.53
      - 1.85
@@ -409,9 +409,9 @@ Every figure at every crossing
      - 0
      - -122.8
      - (5.575)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.522
      - 2.581
@@ -424,8 +424,8 @@ Every figure at every crossing
      - 0.004193
      - -126.4
      - (8.438)
-     - 
-     - 
+     -
+     -
    * - tt lscale=0.92
      - 0
      - 2.491
@@ -441,7 +441,7 @@ Every figure at every crossing
      - (5.989)
      - 2.319
      - 2.793
-   * - 
+   * -
      - 0.6
      - 2.494
      - 2.02
@@ -454,9 +454,9 @@ Every figure at every crossing
      - 0
      - -123.9
      - (7.65)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.485
      - 2.454
@@ -469,8 +469,8 @@ Every figure at every crossing
      - 0.001261
      - -125.6
      - (8.482)
-     - 
-     - 
+     -
+     -
    * - tt lscale=1.08
      - 0
      - 2.498
@@ -486,7 +486,7 @@ Every figure at every crossing
      - (6.336)
      - 2.153
      - 2.569
-   * - 
+   * -
      - 0.6
      - 2.489
      - 2.139
@@ -499,9 +499,9 @@ Every figure at every crossing
      - 0
      - -125
      - (7.826)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.477
      - 2.637
@@ -514,8 +514,8 @@ Every figure at every crossing
      - 0.01391
      - -126.8
      - (8.673)
-     - 
-     - 
+     -
+     -
    * - ss_hot lscale=0.92
      - 0
      - 2.452
@@ -531,7 +531,7 @@ Every figure at every crossing
      - (4.363)
      - (2.339)
      - (2.788)
-   * - 
+   * -
      - 0.6
      - 2.485
      - 1.739
@@ -544,9 +544,9 @@ Every figure at every crossing
      - 0
      - -120.3
      - (6.467)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.485
      - 1.893
@@ -559,8 +559,8 @@ Every figure at every crossing
      - 0
      - -121.1
      - (6.65)
-     - 
-     - 
+     -
+     -
    * - ss_hot lscale=1.08
      - 0
      - 2.465
@@ -576,7 +576,7 @@ Every figure at every crossing
      - (4.712)
      - (2.177)
      - (2.572)
-   * - 
+   * -
      - 0.6
      - 2.484
      - 1.913
@@ -589,9 +589,9 @@ Every figure at every crossing
      - 0
      - -121.8
      - (6.772)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.483
      - 2.113
@@ -604,8 +604,8 @@ Every figure at every crossing
      - 0
      - -122.6
      - (6.996)
-     - 
-     - 
+     -
+     -
    * - ff_cold lscale=0.92
      - 0
      - 2.525
@@ -621,7 +621,7 @@ Every figure at every crossing
      - (7.737)
      - (2.262)
      - (2.754)
-   * - 
+   * -
      - 0.6
      - 2.519
      - 2.125
@@ -634,9 +634,9 @@ Every figure at every crossing
      - 0.02332
      - -126.2
      - (7.772)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.492
      - 2.839
@@ -649,8 +649,8 @@ Every figure at every crossing
      - 0.03286
      - -128.8
      - (9.774)
-     - 
-     - 
+     -
+     -
    * - ff_cold lscale=1.08
      - 0
      - 2.521
@@ -666,7 +666,7 @@ Every figure at every crossing
      - (7.956)
      - (2.085)
      - (2.52)
-   * - 
+   * -
      - 0.6
      - 2.512
      - 2.253
@@ -679,9 +679,9 @@ Every figure at every crossing
      - 0.03583
      - -127.2
      - (7.871)
-     - 
-     - 
-   * - 
+     -
+     -
+   * -
      - 1.2
      - 2.48
      - 2.969
@@ -694,8 +694,8 @@ Every figure at every crossing
      - 0.03689
      - -129.5
      - (9.673)
-     - 
-     - 
+     -
+     -
 
 The worst point of each row
 ---------------------------
@@ -792,7 +792,7 @@ Phase noise at the worst corner and the worst crossing
    :header-rows: 1
    :widths: 30 30 24 16
 
-   * - 
+   * -
      - At
      - Phase noise at 1 MHz (dBc/Hz)
      - Loaded Q

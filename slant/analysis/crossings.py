@@ -411,8 +411,8 @@ def rst_table(header, lines, widths=None):
         out.append(f"   :widths: {' '.join(str(width) for width in widths)}")
     out.append("")
     for line in [header] + lines:
-        out.append(f"   * - {line[0]}")
-        out += [f"     - {cell}" for cell in line[1:]]
+        out.append(f"   * - {line[0]}".rstrip())
+        out += [f"     - {cell}".rstrip() for cell in line[1:]]
     return out
 
 

@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from slant.analysis import crossings as cx
-from slant.analysis.crossings import commit
+from slant.analysis.crossings import commit, rst_table
 from slant.measure.headroom import PRINTED
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -314,17 +314,6 @@ def read_rows():
 
 
 # the page's tables
-
-def rst_table(header, lines, widths=None):
-    out = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        out.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    out.append("")
-    for line in [header] + lines:
-        out.append(f"   * - {line[0]}".rstrip())
-        out += [f"     - {cell}".rstrip() for cell in line[1:]]
-    return out
-
 
 def number(value, digits=4):
     return f"{value:,.0f}" if abs(value) >= 1e4 else f"{value:.{digits}g}"
