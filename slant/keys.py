@@ -1,5 +1,7 @@
 """Sizes of the test keys and of the VCO core, shared by their layouts and schematics."""
 
+from slant.sizes import BankSizes, CoreSizes, MimSizes, MirrorSizes, PairSizes
+
 PAIR = dict(finger_width=5.0, length=0.15, fingers=8, dummies=1)
 PAIR_P = dict(finger_width=5.0, length=0.35, fingers=48, dummies=1, kind="p")
 BANK = dict(finger_width=2.0, length=0.25, fingers=170, rows=10)
@@ -42,6 +44,8 @@ CORE_BANK = dict(BANK, fingers=270, rows=10)
 CORE_MIRROR = dict(finger_width=15.0, length=1.0, diode_fingers=8, ratio=24, rows=4, dummies=1)
 TANK_MIM = dict(width=14.4, length=14.4)
 CT_MIM = dict(width=40.0, length=40.0)
+CORE = CoreSizes(PairSizes(**CORE_PAIR), BankSizes(**CORE_BANK), MirrorSizes(**CORE_MIRROR), MimSizes(**TANK_MIM),
+                 MimSizes(**CT_MIM))
 
 # the isolation keys: 20 um windows 50 um apart edge to edge, as in the thesis (section 3.1), the outer ring
 # half that spacing clear of them so that it does not take the source's current next to the window; the

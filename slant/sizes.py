@@ -267,3 +267,26 @@ class DnwSizes:
         _at_least("ring_width", self.ring_width, DNW_RING)
         if self.ring_width < self.tap_width + 2 * rule("difftap.10").value - 1e-9:
             raise RuleError(rule("difftap.10"), "ring_width", self.ring_width)
+
+
+def _part(name, part, kind):
+    if not isinstance(part, kind):
+        raise SizeError(f"{name} must be {kind.__name__}, not {part!r}")
+
+
+@dataclass(frozen=True)
+class CoreSizes:
+    """slant_vco_core: the NMOS pair, the bank and tank capacitor of each side, the mirror and the centre-tap
+    capacitor."""
+    pair: PairSizes
+    bank: BankSizes
+    mirror: MirrorSizes
+    tank: MimSizes
+    decoupling: MimSizes
+
+    def __post_init__(self):
+        for name, kind in (("pair", PairSizes), ("bank", BankSizes), ("mirror", MirrorSizes), ("tank", MimSizes),
+                           ("decoupling", MimSizes)):
+            _part(name, getattr(self, name), kind)
+        if self.pair.kind != "n":
+            raise SizeError(f"the core's pair must be of kind 'n' (nfet_01v8_lvt), not {self.pair.kind!r}")

@@ -100,3 +100,17 @@ def test_core_schematic():
         (card,) = circuits[cell]["instances"]
         assert card[1:4] == ["TOP", "BOT", "sky130_fd_pr__cap_mim_m3_1"]
         assert f"w='{size['width']}'" in card and f"l='{size['length']}'" in card
+
+
+def test_core_at_other_sizes_is_one_call():
+    from dataclasses import replace
+
+    from slant.keys import CORE
+    from slant.layout.draw import new_layout
+    smaller = replace(CORE, pair=replace(CORE.pair, fingers=8), bank=replace(CORE.bank, fingers=170))
+    canvas, _ = vco_core(new_layout(), smaller, name="smaller_core")
+    shapes = Shapes(canvas)
+    nmos = (shapes["poly"] & shapes["diff"]) & shapes["nsdm"]
+    assert len(list(nmos.each())) == 2 * 8 + 2 * CORE.pair.dummies
+    varactors = (shapes["poly"] & shapes["tap"]) & shapes["nwell"]
+    assert len(list(varactors.each())) == 2 * 170

@@ -159,3 +159,19 @@ def test_shield_garbled():
         ShieldSizes(**(SHIELD | {"strip_width": "2"}))
     with pytest.raises(TypeError, match="missing"):
         ShieldSizes(layer="li", strip_width=2.0)
+
+
+# the core's sizes, one object of the primitives' sizes
+
+def test_core_sizes_refuse_a_pmos_pair():
+    from slant.keys import CORE
+    from slant.sizes import CoreSizes
+    with pytest.raises(SizeError, match="kind 'n'"):
+        CoreSizes(PairSizes(**PAIR_P), CORE.bank, CORE.mirror, CORE.tank, CORE.decoupling)
+
+
+def test_core_sizes_refuse_a_plain_dict():
+    from slant.keys import CORE
+    from slant.sizes import CoreSizes
+    with pytest.raises(SizeError, match="pair must be PairSizes"):
+        CoreSizes(PAIR, CORE.bank, CORE.mirror, CORE.tank, CORE.decoupling)

@@ -11,11 +11,11 @@ met2 bridges between the rings.
 """
 
 import sys
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 import klayout.db as db
 
-from slant.keys import CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, TANK_MIM
+from slant.keys import CORE
 from slant.layout.dnw import pair_in_dnw
 from slant.layout.draw import DBU, Box, Canvas, stack_fits, via1_column, via_stack, write_cells
 from slant.layout.guard_ring import guard_ring, ring_record, ring_sides
@@ -59,25 +59,25 @@ def _place(top, canvas, dx, dy, flip=False):
     top.cell.insert(db.CellInstArray(canvas.cell.cell_index(), trans))
 
 
-def _bank_in_ring(layout, name):
+def _bank_in_ring(layout, name, sizes):
     cell = Canvas(layout, name)
-    bank, bank_plan = varactor_bank(layout, name=f"{name}_bank", **CORE_BANK)
+    bank, bank_plan = varactor_bank(layout, name=f"{name}_bank", **asdict(sizes))
     cell.place(bank)
     inner = bank.bbox().grow(BANK_MARGIN)
     cell.place(guard_ring(layout, inner, "p", RING_WIDTH, "VSS", name=f"{name}_ring"))
     return cell, bank_plan, inner
 
 
-def vco_core(layout, name="slant_vco_core"):
-    """Draw the core; returns the canvas and its plan."""
+def vco_core(layout, sizes=CORE, name="slant_vco_core"):
+    """Draw the core at its CoreSizes; returns the canvas and its plan."""
     top = Canvas(layout, name)
     plan = CorePlan()
 
-    dnw, dnw_plan, pair_plan = pair_in_dnw(layout, f"{name}_dnw", **CORE_PAIR)
-    decoupling, decoupling_plan = mim_capacitor(layout, name=f"{name}_decoupling", **CT_MIM)
-    mirror, mirror_plan = current_mirror(layout, name=f"{name}_mirror", **CORE_MIRROR)
-    tank, tank_plan = mim_capacitor(layout, name=f"{name}_tank", **TANK_MIM)
-    bank, bank_plan, bank_inner = _bank_in_ring(layout, f"{name}_bank")
+    dnw, dnw_plan, pair_plan = pair_in_dnw(layout, f"{name}_dnw", **asdict(sizes.pair))
+    decoupling, decoupling_plan = mim_capacitor(layout, name=f"{name}_decoupling", **asdict(sizes.decoupling))
+    mirror, mirror_plan = current_mirror(layout, name=f"{name}_mirror", **asdict(sizes.mirror))
+    tank, tank_plan = mim_capacitor(layout, name=f"{name}_tank", **asdict(sizes.tank))
+    bank, bank_plan, bank_inner = _bank_in_ring(layout, f"{name}_bank", sizes.bank)
 
     # centre column, centred on x = 0
     dnw_box = dnw.bbox()
@@ -216,10 +216,10 @@ def vco_core(layout, name="slant_vco_core"):
 
     # VDD: the n-well ring of the pair up to the mirror's ring, on met1 under the decoupling capacitor
     # the n+ tap and its met1 run along the middle of the n-well ring
-    sizes = dnw_plan.sizes
-    tap_top = _moved(dnw_plan.ring_inner, *dnw_at).y1 + snap_down((sizes.ring_width - sizes.tap_width) / 2)
+    dnw_sizes = dnw_plan.sizes
+    tap_top = _moved(dnw_plan.ring_inner, *dnw_at).y1 + snap_down((dnw_sizes.ring_width - dnw_sizes.tap_width) / 2)
     mirror_ring = _moved(mirror_plan.ring_outer, *mirror_at)
-    top.rect("met1", Box(-RAIL / 2, snap(tap_top + sizes.tap_width / 2), RAIL / 2, mirror_ring.y0 + RING_WIDTH))
+    top.rect("met1", Box(-RAIL / 2, snap(tap_top + dnw_sizes.tap_width / 2), RAIL / 2, mirror_ring.y0 + RING_WIDTH))
     pin = _moved(mirror_plan.pins["VDD"], *mirror_at)
     plan.pins["VDD"] = ("met1", pin)
 

@@ -13,8 +13,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from slant.keys import (BANK_KEYS, CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, DNW_PAIR, MIM_KEY, MIRROR_KEY,
-                        PAIR_KEYS, PAIR_P_KEYS, RING_N_PAIR, TANK_MIM)
+from slant.keys import BANK_KEYS, CORE, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR_KEYS, PAIR_P_KEYS, RING_N_PAIR
 from slant.schematic.primitives import cross_coupled_pair, current_mirror, mim_capacitor, varactor_bank
 from slant.sizes import BankSizes, MimSizes, MirrorSizes, PairSizes
 
@@ -86,16 +85,16 @@ def ports_only(name, ports):
     return module
 
 
-def vco_core():
+def vco_core(sizes=CORE, name="slant_vco_core"):
     """Pair, banks, tank and centre-tap capacitors, and the current source fed from IREF."""
-    module = h.Module(name="slant_vco_core")
+    module = h.Module(name=name)
     for port in ("VDD", "VSS", "VTUNE", "IREF", "OUTP", "OUTN", "CT"):
         setattr(module, port, h.Port())
-    pair = cross_coupled_pair(PairSizes(**CORE_PAIR), name="slant_vco_core_pair")
-    bank = varactor_bank(BankSizes(**CORE_BANK), name="slant_vco_core_bank")
-    mirror = current_mirror(MirrorSizes(**CORE_MIRROR), name="slant_vco_core_mirror")
-    tank = mim_capacitor(MimSizes(**TANK_MIM), name="slant_vco_core_tank")
-    decoupling = mim_capacitor(MimSizes(**CT_MIM), name="slant_vco_core_decoupling")
+    pair = cross_coupled_pair(sizes.pair, name=f"{name}_pair")
+    bank = varactor_bank(sizes.bank, name=f"{name}_bank")
+    mirror = current_mirror(sizes.mirror, name=f"{name}_mirror")
+    tank = mim_capacitor(sizes.tank, name=f"{name}_tank")
+    decoupling = mim_capacitor(sizes.decoupling, name=f"{name}_decoupling")
 
     module.pair = pair(OUTP=module.OUTP, OUTN=module.OUTN, VSS=module.VSS)
     module.bank_p = bank(C0=module.OUTP, C1=module.VTUNE, VSS=module.VSS)
