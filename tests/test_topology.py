@@ -423,3 +423,29 @@ def test_coupling_share_against_the_simulated_series_pair(tmp_path):
     assert formula == pytest.approx(simulated, rel=0.02)
     with pytest.raises(topology.StudyError, match="has no coupling MIM"):
         topology.coupling_share(tmp_path, topology.CORES["nmos"])
+
+
+def test_specification_corners_of_the_complementary_core():
+    core = topology.CORES["cmos18_spec"]
+    found = {(job.corner, job.vtune) for job in topology.jobs(("cmos18_spec",)) if job.bench == "startup"}
+    assert found == {(corner, vtune) for corner in ("tt", "ss_hot", "ff_cold", "ss_cold") for vtune in (0.0, 0.9, 1.8)}
+    supplies = {corner.name: topology.supply(core, corner) for corner in core.corners}
+    assert supplies == {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71}
+    deck = topology.startup_deck(core, topology.CORNER["ff_cold"], 1.8, {})
+    assert ".param vdd=1.89" in deck and "vt vtune 0 1.8" in deck
+    assert core.n_pair == topology.CORES["cmos18"].n_pair and core.p_pair == topology.CORES["cmos18"].p_pair
+
+
+def test_specification_corners_stay_out_of_the_comparison():
+    points = points_for("nmos")
+    for corner in topology.SPEC_CORNERS:
+        for vtune in topology.SPEC_VTUNE:
+            points["cmos18_spec", corner.name, vtune] = dict(points["nmos", "tt", 0.0], swing_vpp=9.0)
+    bands = {(name, corner.name): {"f_min_ghz": 2.3, "f_max_ghz": 2.6, "gain_mhz_per_v": 150.0}
+             for name, corners in (("nmos", topology.CORNERS), ("cmos18_spec", topology.SPEC_CORNERS))
+             for corner in corners}
+    text = topology.write_table(points, bands, "test", cores=("nmos", "cmos18_spec"))
+    assert "complementary at 1.8 V, specification corners core (1.8 V)" in text
+    assert any(line.startswith("ff_cold  1.8") for line in text.splitlines())
+    swing = next(line for line in text.splitlines() if line.startswith("swing (Vpp)"))
+    assert "9.000" not in swing and swing.split()[-1] == "NMOS-only"

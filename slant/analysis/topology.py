@@ -21,7 +21,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -61,23 +61,26 @@ class Corner:
     process: str
     temp: float
     passives: str
-    low_supply: bool
+    supply: int                   # the core's nominal (0), low (1) or high (2) supply
 
 
 CORNERS = (
-    Corner("tt", "tt", 27, "typ", False),
-    Corner("ss_hot", "ss", 125, "high", True),
-    Corner("ss_cold", "ss", -40, "high", True),
-    Corner("ff_hot", "ff", 125, "high", True),
+    Corner("tt", "tt", 27, "typ", 0),
+    Corner("ss_hot", "ss", 125, "high", 1),
+    Corner("ss_cold", "ss", -40, "high", 1),
+    Corner("ff_hot", "ff", 125, "high", 1),
 )
-CORNER = {corner.name: corner for corner in CORNERS}
+# the corners of signoff/vco_cmos.limits.toml, where the second release's core is held
+SPEC_CORNERS = (CORNERS[0], CORNERS[1], Corner("ff_cold", "ff", -40, "low", 2), CORNERS[2])
+SPEC_VTUNE = (0.0, 0.9, 1.8)
+CORNER = {corner.name: corner for corner in CORNERS + SPEC_CORNERS}
 
 
 @dataclass(frozen=True)
 class Core:
     name: str
     title: str
-    supply: tuple                 # nominal and low supply
+    supply: tuple                 # nominal, low and high supply
     n_pair: tuple = ()            # PairSizes fields as (key, value) pairs
     p_pair: tuple = ()
     ratio: int = 0                # source fingers per diode finger, 0 for a core without a source
@@ -88,6 +91,8 @@ class Core:
     gate_bias: float = 0.0
     centre_tap: str = "ct"        # ct, vss or open
     extracted: tuple = ()         # kinds of pair taken from their extracted test key
+    corners: tuple = CORNERS
+    vtune: tuple = VTUNE
 
     @property
     def sourced(self):
@@ -109,16 +114,23 @@ def _pmos(fingers):
 # the NMOS-only core is slant_vco_core's schematic; the others are sized for the same start-up margin at
 # ss_hot with VTUNE = 0 V, and their tank MIM trimmed to the same band at tt
 CORES = {
-    "nmos": Core("nmos", "NMOS-only", (1.2, 1.14), n_pair=_sizes(CORE_PAIR), ratio=CORE_MIRROR["ratio"],
+    "nmos": Core("nmos", "NMOS-only", (1.2, 1.14, 1.26), n_pair=_sizes(CORE_PAIR), ratio=CORE_MIRROR["ratio"],
                  source_node="ct", tank_mim=TANK_MIM["width"], centre_tap="ct"),
-    "pmos": Core("pmos", "PMOS-only", (1.2, 1.14), p_pair=_sizes(PAIR_P), ratio=58, source_node="tail",
+    "pmos": Core("pmos", "PMOS-only", (1.2, 1.14, 1.26), p_pair=_sizes(PAIR_P), ratio=58, source_node="tail",
                  tank_mim=1.0, coupling_mim=46.0, bias_resistor=20.0, gate_bias=0.58, centre_tap="vss",
                  extracted=("p",)),
-    "cmos": Core("cmos", "complementary", (1.2, 1.14), n_pair=_sizes(dict(CORE_PAIR, fingers=24)),
+    "cmos": Core("cmos", "complementary", (1.2, 1.14, 1.26), n_pair=_sizes(dict(CORE_PAIR, fingers=24)),
                  p_pair=_pmos(28), tank_mim=2.0, centre_tap="open"),
-    "cmos18": Core("cmos18", "complementary at 1.8 V", (1.8, 1.71), n_pair=_sizes(dict(CORE_PAIR, fingers=12)),
-                   p_pair=_pmos(24), ratio=14, source_node="top", tank_mim=12.0, centre_tap="open"),
+    "cmos18": Core("cmos18", "complementary at 1.8 V", (1.8, 1.71, 1.89),
+                   n_pair=_sizes(dict(CORE_PAIR, fingers=12)), p_pair=_pmos(24), ratio=14, source_node="top",
+                   tank_mim=12.0, centre_tap="open"),
 }
+# the same core at the corners and VTUNE points of the second release's specification
+CORES["cmos18_spec"] = replace(CORES["cmos18"], name="cmos18_spec",
+                               title="complementary at 1.8 V, specification corners", corners=SPEC_CORNERS,
+                               vtune=SPEC_VTUNE)
+# the cores that the comparison tables hold against one another, at the study's own corners and VTUNE points
+COMPARED = ("nmos", "pmos", "cmos", "cmos18")
 
 
 def number(value):
@@ -192,7 +204,7 @@ def key_files(core, folder):
 
 
 def supply(core, corner):
-    return core.supply[1] if corner.low_supply else core.supply[0]
+    return core.supply[corner.supply]
 
 
 def top(core, corner, keys):
@@ -624,9 +636,9 @@ class Job:
 def jobs(cores=tuple(CORES)):
     found = []
     for name in cores:
-        for corner in CORNERS:
+        for corner in CORES[name].corners:
             found.append(Job(name, corner.name, "gain"))
-            for vtune in VTUNE:
+            for vtune in CORES[name].vtune:
                 found += [Job(name, corner.name, bench, vtune) for bench in ("startup", "pushing", "bias")]
     return found
 
@@ -718,19 +730,19 @@ def collect(folder, cores=tuple(CORES)):
     points, bands = {}, {}
     for name in cores:
         core = CORES[name]
-        for corner in CORNERS:
-            for vtune in VTUNE:
+        for corner in core.corners:
+            for vtune in core.vtune:
                 points[name, corner.name, vtune] = read_point(folder, core, corner, vtune)
-            ends = [points[name, corner.name, vtune] for vtune in (VTUNE[0], VTUNE[-1])]
-            bands[name, corner.name] = band_of(ends) | read_gain(Path(folder, name, corner.name, "gain"))
+            ends = [points[name, corner.name, vtune] for vtune in (core.vtune[0], core.vtune[-1])]
+            bands[name, corner.name] = band_of(ends, core.vtune) | read_gain(Path(folder, name, corner.name, "gain"))
     return points, bands
 
 
-def band_of(ends):
+def band_of(ends, tunes=VTUNE):
     """The band from the points at both ends of VTUNE; none when the core did not start at either end."""
     if not all(end["started"] for end in ends):
         return {"band_reason": "no oscillation at " + " and ".join(
-            f"VTUNE {vtune:g} V" for vtune, end in zip((VTUNE[0], VTUNE[-1]), ends) if not end["started"])}
+            f"VTUNE {vtune:g} V" for vtune, end in zip((tunes[0], tunes[-1]), ends) if not end["started"])}
     frequencies = [end["f_ghz"] for end in ends]
     return {"f_min_ghz": min(frequencies), "f_max_ghz": max(frequencies)}
 
@@ -796,8 +808,8 @@ def write_table(points, bands, note, cores=tuple(CORES), coupling=None):
     for name in cores:
         core, bounds = CORES[name], limits(CORES[name])
         rows = []
-        for corner in CORNERS:
-            for vtune in VTUNE:
+        for corner in core.corners:
+            for vtune in core.vtune:
                 figures = points[name, corner.name, vtune]
                 start = cell(figures, "startup_ns", 1, bounds.get("startup_ns"))
                 if not figures["started"]:
@@ -809,12 +821,12 @@ def write_table(points, bands, note, cores=tuple(CORES), coupling=None):
                      rst_table(["corner", "VTUNE (V)"] + [title for _, title, _ in POINT_COLUMNS], rows) +
                      reasons([(f"pushing at {corner.name}, VTUNE {vtune:g} V",
                                points[name, corner.name, vtune].get("pushing_reason"))
-                              for corner in CORNERS for vtune in VTUNE]))
+                              for corner in core.corners for vtune in core.vtune]))
 
     rows = []
     for name in cores:
         bounds = limits(CORES[name])
-        for corner in CORNERS:
+        for corner in CORES[name].corners:
             band = bands[name, corner.name]
             rows.append([CORES[name].title, corner.name] + [
                 cell(band, key, digits, bounds.get(key), corner.name)
@@ -822,12 +834,12 @@ def write_table(points, bands, note, cores=tuple(CORES), coupling=None):
     parts.append("Band and tuning gain at mid band (VTUNE 0.55 to 0.65 V)\n\n" +
                  rst_table(["core", "corner", "lowest (GHz)", "highest (GHz)", "gain (MHz/V)"], rows) +
                  reasons([(f"{figure} of the {CORES[name].title} core at {corner.name}",
-                           bands[name, corner.name].get(key)) for name in cores for corner in CORNERS
+                           bands[name, corner.name].get(key)) for name in cores for corner in CORES[name].corners
                           for figure, key in (("band", "band_reason"), ("gain", "gain_reason"))]))
 
     rows = []
     for name in cores:
-        figures = points[name, "ss_hot", VTUNE[0]]
+        figures = points[name, "ss_hot", CORES[name].vtune[0]]
         rows.append([CORES[name].title, f"{figures['pair_gm_ms']:.2f}", f"{figures['tank_g_ms']:.3f}",
                      f"{figures['f_tank_ghz']:.3f}", f"{figures['margin']:.3f}"])
     parts.append("Start-up margin at ss_hot, VTUNE = 0 V\n\n" +
@@ -835,7 +847,8 @@ def write_table(points, bands, note, cores=tuple(CORES), coupling=None):
 
     rows = []
     for name in cores:
-        currents = [points[name, corner.name, vtune].get("core_ma") for corner in CORNERS for vtune in VTUNE]
+        currents = [points[name, corner.name, vtune].get("core_ma") for corner in CORES[name].corners
+                    for vtune in CORES[name].vtune]
         known = [value for value in currents if value is not None]
         spread = [f"{min(known):.3f}", f"{max(known):.3f}"] if known else ["--", "--"]
         rows.append([CORES[name].title, *spread, str(len(currents) - len(known))])
@@ -848,16 +861,17 @@ def write_table(points, bands, note, cores=tuple(CORES), coupling=None):
                      f"{'--' if common is None else f'{common:.3f}'} V in this run.\n")
 
     rows = []
+    compared = [name for name in cores if name in COMPARED]
     for figure, sense in SENSES.items():
         worsts = {}
-        for name in cores:
+        for name in compared:
             values = [points[name, corner.name, vtune].get(figure) for corner in CORNERS for vtune in VTUNE]
             worsts[name] = worst(values, sense)
         title = TITLES.get(figure) or next(title for key, title, _ in POINT_COLUMNS if key == figure)
-        rows.append([title] + [("--" if worsts[name] is None else f"{worsts[name]:.3f}") for name in cores] +
+        rows.append([title] + [("--" if worsts[name] is None else f"{worsts[name]:.3f}") for name in compared] +
                     [", ".join(CORES[name].title for name in best(worsts, sense)) or "--"])
-    parts.append("Worst over the corners and VTUNE points, and the best core\n\n" +
-                 rst_table(["figure"] + [CORES[name].title for name in cores] + ["best"], rows))
+    parts.append("Worst over the study's corners and VTUNE points, and the best core\n\n" +
+                 rst_table(["figure"] + [CORES[name].title for name in compared] + ["best"], rows))
     if "pmos" in cores and all(name in cores for name in VCO3):
         parts.append("VCO1 (PMOS-only) against VCO3 (complementary), each figure as VCO1 against VCO3, the gain at "
                      f"mid band and the phase noise at VTUNE = {MID_BAND_POINT:g} V\n\n" +
