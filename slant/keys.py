@@ -1,6 +1,6 @@
 """Sizes of the test keys and of the VCO core, shared by their layouts and schematics."""
 
-from slant.sizes import BankSizes, CoreSizes, MimSizes, MirrorSizes, PairSizes
+from slant.sizes import BankSizes, CmosCoreSizes, CoreSizes, MimSizes, MirrorSizes, PairSizes
 
 PAIR = dict(finger_width=5.0, length=0.15, fingers=8, dummies=1)
 PAIR_P = dict(finger_width=5.0, length=0.35, fingers=48, dummies=1, kind="p")
@@ -46,6 +46,17 @@ TANK_MIM = dict(width=14.4, length=14.4)
 CT_MIM = dict(width=40.0, length=40.0)
 CORE = CoreSizes(PairSizes(**CORE_PAIR), BankSizes(**CORE_BANK), MirrorSizes(**CORE_MIRROR), MimSizes(**TANK_MIM),
                  MimSizes(**CT_MIM))
+
+# the complementary core of the second release: the pairs, source and decoupling of the topology study's core at
+# 1.8 V, and banks of one step of the later switched bank with the tank MIM that centres that step at tt
+CMOS_N_PAIR = dict(finger_width=5.0, length=0.15, fingers=12, dummies=1)
+CMOS_P_PAIR = dict(finger_width=5.0, length=0.35, fingers=24, dummies=1, kind="p")
+CMOS_BANK = dict(BANK, fingers=40, rows=4)
+CMOS_MIRROR = dict(finger_width=15.0, length=1.0, diode_fingers=8, ratio=14, rows=4, dummies=1)
+CMOS_TANK_MIM = dict(width=23.0, length=23.0)
+CMOS_DECOUPLING = dict(width=40.0, length=40.0)
+CMOS_CORE = CmosCoreSizes(PairSizes(**CMOS_N_PAIR), PairSizes(**CMOS_P_PAIR), BankSizes(**CMOS_BANK),
+                          MirrorSizes(**CMOS_MIRROR), MimSizes(**CMOS_TANK_MIM), MimSizes(**CMOS_DECOUPLING))
 
 # the isolation keys: 20 um windows 50 um apart edge to edge, as in the thesis (section 3.1), the outer ring
 # half that spacing clear of them so that it does not take the source's current next to the window; the

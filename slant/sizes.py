@@ -290,3 +290,23 @@ class CoreSizes:
             _part(name, getattr(self, name), kind)
         if self.pair.kind != "n":
             raise SizeError(f"the core's pair must be of kind 'n' (nfet_01v8_lvt), not {self.pair.kind!r}")
+
+
+@dataclass(frozen=True)
+class CmosCoreSizes:
+    """slant_vco_cmos_core: the NMOS and PMOS pairs, the bank and tank capacitor of each side, the mirror onto the
+    PMOS sources and their decoupling capacitor."""
+    n_pair: PairSizes
+    p_pair: PairSizes
+    bank: BankSizes
+    mirror: MirrorSizes
+    tank: MimSizes
+    decoupling: MimSizes
+
+    def __post_init__(self):
+        for name, kind in (("n_pair", PairSizes), ("p_pair", PairSizes), ("bank", BankSizes), ("mirror", MirrorSizes),
+                           ("tank", MimSizes), ("decoupling", MimSizes)):
+            _part(name, getattr(self, name), kind)
+        for name, kind in (("n_pair", "n"), ("p_pair", "p")):
+            if getattr(self, name).kind != kind:
+                raise SizeError(f"{name} must be of kind {kind!r}, not {getattr(self, name).kind!r}")

@@ -175,3 +175,12 @@ def test_core_sizes_refuse_a_plain_dict():
     from slant.sizes import CoreSizes
     with pytest.raises(SizeError, match="pair must be PairSizes"):
         CoreSizes(PAIR, CORE.bank, CORE.mirror, CORE.tank, CORE.decoupling)
+
+
+@pytest.mark.parametrize("field, kind", [("n_pair", "p"), ("p_pair", "n")])
+def test_cmos_core_sizes_refuse_a_pair_of_the_other_kind(field, kind):
+    from dataclasses import replace
+
+    from slant.keys import CMOS_CORE
+    with pytest.raises(SizeError, match=f"{field} must be of kind"):
+        replace(CMOS_CORE, **{field: replace(getattr(CMOS_CORE, field), kind=kind, length=0.35)})

@@ -434,6 +434,7 @@ def test_specification_corners_of_the_complementary_core():
     deck = topology.startup_deck(core, topology.CORNER["ff_cold"], 1.8, {})
     assert ".param vdd=1.89" in deck and "vt vtune 0 1.8" in deck
     assert core.n_pair == topology.CORES["cmos18"].n_pair and core.p_pair == topology.CORES["cmos18"].p_pair
+    assert "xbp outp vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=40" in topology.core_subcircuit(core)
 
 
 def test_specification_corners_stay_out_of_the_comparison():
@@ -445,7 +446,7 @@ def test_specification_corners_stay_out_of_the_comparison():
              for name, corners in (("nmos", topology.CORNERS), ("cmos18_spec", topology.SPEC_CORNERS))
              for corner in corners}
     text = topology.write_table(points, bands, "test", cores=("nmos", "cmos18_spec"))
-    assert "complementary at 1.8 V, specification corners core (1.8 V)" in text
+    assert "slant_vco_cmos_core core (1.8 V)" in text
     assert any(line.startswith("ff_cold  1.8") for line in text.splitlines())
     swing = next(line for line in text.splitlines() if line.startswith("swing (Vpp)"))
     assert "9.000" not in swing and swing.split()[-1] == "NMOS-only"

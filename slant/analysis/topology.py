@@ -29,7 +29,8 @@ import numpy as np
 from slant import kit
 from slant import netlist as merged_netlist
 from slant.analysis import commit
-from slant.keys import CORE_BANK, CORE_MIRROR, CORE_PAIR, CT_MIM, PAIR_P, TANK_MIM
+from slant.keys import (CMOS_BANK, CMOS_MIRROR, CMOS_N_PAIR, CMOS_P_PAIR, CMOS_TANK_MIM, CORE_BANK, CORE_MIRROR,
+                        CORE_PAIR, CT_MIM, PAIR_P, TANK_MIM)
 from slant.measure import device_voltages, leeson, startup
 from slant.measure.headroom import HeadroomError, printed, show_tables, shown
 from slant.sizes import BankSizes, MirrorSizes, PairSizes
@@ -93,6 +94,7 @@ class Core:
     extracted: tuple = ()         # kinds of pair taken from their extracted test key
     corners: tuple = CORNERS
     vtune: tuple = VTUNE
+    bank_fingers: int = CORE_BANK["fingers"]
 
     @property
     def sourced(self):
@@ -125,10 +127,12 @@ CORES = {
                    n_pair=_sizes(dict(CORE_PAIR, fingers=12)), p_pair=_pmos(24), ratio=14, source_node="top",
                    tank_mim=12.0, centre_tap="open"),
 }
-# the same core at the corners and VTUNE points of the second release's specification
-CORES["cmos18_spec"] = replace(CORES["cmos18"], name="cmos18_spec",
-                               title="complementary at 1.8 V, specification corners", corners=SPEC_CORNERS,
-                               vtune=SPEC_VTUNE)
+# slant_vco_cmos_core's sizes, the core above with banks of one step of the later switched bank, at the corners
+# and VTUNE points of the second release's specification
+CORES["cmos18_spec"] = replace(CORES["cmos18"], name="cmos18_spec", title="slant_vco_cmos_core",
+                               n_pair=_sizes(CMOS_N_PAIR), p_pair=_sizes(CMOS_P_PAIR), ratio=CMOS_MIRROR["ratio"],
+                               tank_mim=CMOS_TANK_MIM["width"], bank_fingers=CMOS_BANK["fingers"],
+                               corners=SPEC_CORNERS, vtune=SPEC_VTUNE)
 # the cores that the comparison tables hold against one another, at the study's own corners and VTUNE points
 COMPARED = ("nmos", "pmos", "cmos", "cmos18")
 
@@ -159,7 +163,7 @@ def core_subcircuit(core, keys=None):
         lines += pair_lines(core, kind, sizes, keys.get(kind))
 
     # banks, on the outputs or behind their coupling MIM with the gates biased through a resistor
-    bank = BankSizes(**CORE_BANK)
+    bank = BankSizes(**(CORE_BANK | {"fingers": core.bank_fingers}))
     for side in ("p", "n"):
         output = f"out{side}"
         gate = f"g{side}" if core.coupling_mim else output
