@@ -3,12 +3,13 @@ VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL_PY := $(HDL_VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml signoff/vco_top.toml signoff/isolation.toml
+CONFIGS := signoff/primitives.toml signoff/spiral.toml signoff/vco.toml signoff/vco_top.toml signoff/isolation.toml \
+	signoff/vco_cmos.toml
 KEYS := $(addprefix build/gds/,slant_pair_tk.gds slant_pair_min_tk.gds slant_pair_l1_tk.gds \
 	slant_pair_p_tk.gds slant_pair_p_min_tk.gds \
 	slant_varbank_tk.gds slant_varbank_min_tk.gds slant_varbank_w5p94_tk.gds slant_varbank_w5p04_tk.gds \
 	slant_varbank_hvt_tk.gds slant_ring_n_tk.gds slant_mirror_tk.gds slant_dnw_tk.gds slant_mim_tk.gds \
-	slant_vco_core.gds)
+	slant_vco_core.gds slant_vco_cmos_core.gds)
 SPIRAL_KEY := build/gds/slant_spiral_tk.gds
 ISOLATION_KEYS := $(addprefix build/gds/,slant_iso_nwell_tk.gds slant_iso_dnw_tk.gds slant_iso_ring_tk.gds)
 
@@ -29,13 +30,15 @@ $(HDL_VENV)/ready: requirements-hdl21.txt
 layout: $(VENV)/ready
 	$(PY) -m slant.layout.testkeys build/gds
 	$(PY) -m slant.layout.core build/gds
+	$(PY) -m slant.layout.cmos_core build/gds
 	$(PY) -m slant.layout.vco build/gds
 	$(PY) -m slant.layout.isolation build/gds
 
 # the core's extraction, with its fingers merged and each varactor bank in BANK_GROUPS instances, so that
 # a bank takes that many mismatch draws, is the netlist that signoff simulates; the own imbalance check
 # takes the one with each bank as one instance (doc/vco_core.rst, the imbalance study, gives the count);
-# the assembly's netlist for signoff/vco_top.toml is the merged core with the coil's model and the leads
+# the assembly's netlist for signoff/vco_top.toml is the merged core with the coil's model and the leads;
+# the complementary core's keeps each bank as one instance
 BANK_GROUPS := 7
 
 merged: layout
@@ -47,6 +50,8 @@ merged: layout
 		printf '%s\n' '.subckt slant_vco VDD VSS VTUNE IREF OUTP OUTN' \
 		'xcore VDD VSS VTUNE IREF OUTP OUTN CT slant_vco_core' 'xcoil OUTP OUTN CT VSS slant_vco_coil' \
 		'.ends slant_vco'; } > build/merged/slant_vco.spice
+	signoff extract signoff/vco_cmos.toml slant_vco_cmos_core -D merged=
+	$(PY) -m slant.netlist build/extracted/slant_vco_cmos_core.spice build/merged/slant_vco_cmos_core.spice
 
 # the 170-finger bank's extraction, which tests/test_rc.py holds against the bank_range row
 extracted: layout

@@ -52,7 +52,7 @@ CORE = CoreSizes(PairSizes(**CORE_PAIR), BankSizes(**CORE_BANK), MirrorSizes(**C
 CMOS_N_PAIR = dict(finger_width=5.0, length=0.15, fingers=12, dummies=1)
 CMOS_P_PAIR = dict(finger_width=5.0, length=0.35, fingers=24, dummies=1, kind="p")
 CMOS_BANK = dict(BANK, fingers=40, rows=4)
-CMOS_MIRROR = dict(finger_width=15.0, length=1.0, diode_fingers=8, ratio=14, rows=4, dummies=1)
+CMOS_MIRROR = dict(finger_width=15.0, length=1.0, diode_fingers=8, ratio=10, rows=4, dummies=1)
 CMOS_TANK_MIM = dict(width=23.0, length=23.0)
 CMOS_DECOUPLING = dict(width=40.0, length=40.0)
 CMOS_CORE = CmosCoreSizes(PairSizes(**CMOS_N_PAIR), PairSizes(**CMOS_P_PAIR), BankSizes(**CMOS_BANK),

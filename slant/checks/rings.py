@@ -67,6 +67,10 @@ def layout_plan(cell):
         from slant.layout.core import vco_core
         plan = vco_core(new_layout())[1]
         return plan.rings, plan.dnw
+    if cell == "slant_vco_cmos_core":
+        from slant.layout.cmos_core import vco_cmos_core
+        plan = vco_cmos_core(new_layout())[1]
+        return plan.rings, plan.dnw
     if cell == "slant_vco":
         from slant.layout.vco import vco
         plan = vco(new_layout())[1].core

@@ -68,6 +68,34 @@ def _bank_in_ring(layout, name, sizes):
     return cell, bank_plan, inner
 
 
+def drain_band(top, bus, ring, strap_x, sign):
+    """A pair's drain bus out past its ring on met2 to a met2 to met4 band at the tank strap; returns its boxes."""
+    band_y0, band_y1 = snap(bus.cy - PAIR_BAND / 2), snap(bus.cy + PAIR_BAND / 2)
+    if sign < 0:
+        reach = Box(ring.x0 - 2.5, bus.y0, bus.x0 + 0.5, bus.y1)
+        stack = Box(strap_x - TANK_STRAP / 2, band_y0, ring.x0 - 0.5, band_y1)
+    else:
+        reach = Box(bus.x1 - 0.5, bus.y0, ring.x1 + 2.5, bus.y1)
+        stack = Box(ring.x1 + 0.5, band_y0, strap_x + TANK_STRAP / 2, band_y1)
+    top.rect("met2", reach)
+    via_stack(top, stack, "met2", "met4")
+
+    # the reach is stacked up to met4 where the drain bus is tall enough, its cut arrays kept apart from
+    # the band's by a via spacing and two enclosures
+    clear = value("via3.2") + 2 * value("via3.4")
+    if sign < 0:
+        reach_cuts = Box(stack.x1 + clear, reach.y0, reach.x1, reach.y1)
+    else:
+        reach_cuts = Box(reach.x0, reach.y0, stack.x0 - clear, reach.y1)
+    reach_metals = ["met2"]
+    if stack_fits(reach_cuts, "met2", "met4"):
+        via_stack(top, reach_cuts, "met2", "met4")
+        for metal in ("met3", "met4"):
+            top.rect(metal, reach)
+        reach_metals += ["met3", "met4"]
+    return dict(stack=stack, reach=reach, bus=bus, reach_metals=reach_metals)
+
+
 def vco_core(layout, sizes=CORE, name="slant_vco_core"):
     """Draw the core at its CoreSizes; returns the canvas and its plan."""
     top = Canvas(layout, name)
@@ -130,36 +158,12 @@ def vco_core(layout, sizes=CORE, name="slant_vco_core"):
     # tank nodes on met4: pair drain bus, bank gate spine, tank top plate
     for net, side in sides.items():
         sign, flip = side["sign"], side["flip"]
-        bus = _moved(pair_plan.buses[net], *dnw_at)
-        ring = _moved(dnw_plan.ring_outer, *dnw_at)
         strap_x = sign * snap(half + COLUMN_GAP / 2)
         spine = _moved(bank_plan.spines["C0"], *side["bank_at"], flip=flip)
         tank_top = _moved(tank_plan.top, *side["tank_at"])
-        band_y0, band_y1 = snap(bus.cy - PAIR_BAND / 2), snap(bus.cy + PAIR_BAND / 2)
-        if sign < 0:
-            reach = Box(ring.x0 - 2.5, bus.y0, bus.x0 + 0.5, bus.y1)
-            stack = Box(strap_x - TANK_STRAP / 2, band_y0, ring.x0 - 0.5, band_y1)
-        else:
-            reach = Box(bus.x1 - 0.5, bus.y0, ring.x1 + 2.5, bus.y1)
-            stack = Box(ring.x1 + 0.5, band_y0, strap_x + TANK_STRAP / 2, band_y1)
-        top.rect("met2", reach)
-        via_stack(top, stack, "met2", "met4")
-
-        # the reach is stacked up to met4 where the drain bus is tall enough, its cut arrays kept apart from
-        # the band's by a via spacing and two enclosures
-        clear = value("via3.2") + 2 * value("via3.4")
-        if sign < 0:
-            reach_cuts = Box(stack.x1 + clear, reach.y0, reach.x1, reach.y1)
-        else:
-            reach_cuts = Box(reach.x0, reach.y0, stack.x0 - clear, reach.y1)
-        reach_metals = ["met2"]
-        if stack_fits(reach_cuts, "met2", "met4"):
-            via_stack(top, reach_cuts, "met2", "met4")
-            for metal in ("met3", "met4"):
-                top.rect(metal, reach)
-            reach_metals += ["met3", "met4"]
-
-        strap = Box(strap_x - TANK_STRAP / 2, min(stack.y0, spine.y0), strap_x + TANK_STRAP / 2, tank_top.y1)
+        band = drain_band(top, _moved(pair_plan.buses[net], *dnw_at), _moved(dnw_plan.ring_outer, *dnw_at), strap_x,
+                          sign)
+        strap = Box(strap_x - TANK_STRAP / 2, min(band["stack"].y0, spine.y0), strap_x + TANK_STRAP / 2, tank_top.y1)
         top.rect("met4", strap)
 
         via_stack(top, spine, "met1", "met4")
@@ -167,8 +171,7 @@ def vco_core(layout, sizes=CORE, name="slant_vco_core"):
         top.rect("met4", Box(min(tank_top.x0, strap.x0), tank_top.y1 - TANK_STRAP, max(tank_top.x1, strap.x1),
                              tank_top.y1))
         plan.pins[net] = ("met4", Box(tank_top.cx - PIN, tank_top.cy - PIN, tank_top.cx + PIN, tank_top.cy + PIN))
-        plan.tank[net] = dict(plate=tank_top, strap=strap, spine=spine, stack=stack, reach=reach, bus=bus,
-                              reach_metals=reach_metals)
+        plan.tank[net] = dict(plate=tank_top, strap=strap, spine=spine, **band)
 
         # bank wells down to the VTUNE rail on met3
         well = _moved(bank_plan.spines["C1"], *side["bank_at"], flip=flip)

@@ -271,12 +271,13 @@ def read_waveform(path):
 
 
 class Waveforms:
-    """The node voltages of a waveform from a start time on."""
+    """The node voltages of a waveform from a start time on, and up to an end time where one is given."""
 
-    def __init__(self, times, voltages, start):
-        keep = times >= start
+    def __init__(self, times, voltages, start, end=None):
+        keep = (times >= start) & (times <= end if end is not None else True)
         if keep.sum() < 2:
-            raise VoltageError(f"fewer than two points after {start * 1e9:g} ns")
+            raise VoltageError(f"fewer than two points after {start * 1e9:g} ns"
+                               + (f" and up to {end * 1e9:g} ns" if end is not None else ""))
         self.times = times[keep]
         self.voltages = {name: values[keep] for name, values in voltages.items()}
 
@@ -318,10 +319,10 @@ def forward_voltage(found, waveforms):
     return worst
 
 
-def measure(deck, waveform, from_ns=FROM_NS):
+def measure(deck, waveform, from_ns=FROM_NS, until_ns=None):
     """device_v and forward_v of a simulated deck, as Findings."""
     found = devices(*read_netlist(deck))
-    waveforms = Waveforms(*read_waveform(waveform), from_ns * 1e-9)
+    waveforms = Waveforms(*read_waveform(waveform), from_ns * 1e-9, None if until_ns is None else until_ns * 1e-9)
     return device_voltage(found, waveforms), forward_voltage(found, waveforms)
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from slant.keys import BANK_KEYS, CORE, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR_KEYS, PAIR_P_KEYS, RING_N_PAIR
+from slant.keys import BANK_KEYS, CMOS_CORE, CORE, DNW_PAIR, MIM_KEY, MIRROR_KEY, PAIR_KEYS, PAIR_P_KEYS, RING_N_PAIR
 from slant.schematic.primitives import cross_coupled_pair, current_mirror, mim_capacitor, varactor_bank
 from slant.sizes import BankSizes, MimSizes, MirrorSizes, PairSizes
 
@@ -106,6 +106,30 @@ def vco_core(sizes=CORE, name="slant_vco_core"):
     return module
 
 
+def vco_cmos_core(sizes=CMOS_CORE, name="slant_vco_cmos_core"):
+    """Both pairs, banks and tank capacitors, and the current source onto the PMOS sources with their decoupling."""
+    module = h.Module(name=name)
+    for port in ("VDD", "VSS", "VTUNE", "IREF", "OUTP", "OUTN"):
+        setattr(module, port, h.Port())
+    module.TOP = h.Signal()
+    n_pair = cross_coupled_pair(sizes.n_pair, name=f"{name}_npair")
+    p_pair = cross_coupled_pair(sizes.p_pair, name=f"{name}_ppair")
+    bank = varactor_bank(sizes.bank, name=f"{name}_bank")
+    mirror = current_mirror(sizes.mirror, name=f"{name}_mirror")
+    tank = mim_capacitor(sizes.tank, name=f"{name}_tank")
+    decoupling = mim_capacitor(sizes.decoupling, name=f"{name}_decoupling")
+
+    module.n_pair = n_pair(OUTP=module.OUTP, OUTN=module.OUTN, VSS=module.VSS)
+    module.p_pair = p_pair(OUTP=module.OUTP, OUTN=module.OUTN, VS=module.TOP, VDD=module.VDD)
+    module.bank_p = bank(C0=module.OUTP, C1=module.VTUNE, VSS=module.VSS)
+    module.bank_n = bank(C0=module.OUTN, C1=module.VTUNE, VSS=module.VSS)
+    module.tank_p = tank(TOP=module.OUTP, BOT=module.VSS)
+    module.tank_n = tank(TOP=module.OUTN, BOT=module.VSS)
+    module.mirror = mirror(VDD=module.VDD, IREF=module.IREF, OUT=module.TOP)
+    module.decoupling = decoupling(TOP=module.TOP, BOT=module.VSS)
+    return module
+
+
 def vco():
     """The core and the coil, the coil as its lumped model with the assembly's leads: the circuit every bench simulates.
 
@@ -131,7 +155,8 @@ CELLS |= {"slant_ring_n_tk": partial(supplied_pair_key, "slant_ring_n_tk", RING_
           "slant_mirror_tk": mirror_test_key,
           "slant_dnw_tk": partial(supplied_pair_key, "slant_dnw_tk", DNW_PAIR),
           "slant_mim_tk": mim_test_key}
-CELLS |= {"slant_spiral_tk": spiral_test_key, "slant_vco_core": vco_core, "slant_vco": vco}
+CELLS |= {"slant_spiral_tk": spiral_test_key, "slant_vco_core": vco_core, "slant_vco": vco,
+          "slant_vco_cmos_core": vco_cmos_core}
 CELLS |= {"slant_iso_nwell_tk": partial(ports_only, "slant_iso_nwell_tk", ("SRC", "RCV", "VSS")),
           "slant_iso_dnw_tk": partial(ports_only, "slant_iso_dnw_tk", ("SRC", "RCV", "DNW", "VSS")),
           "slant_iso_ring_tk": partial(ports_only, "slant_iso_ring_tk", ("SRC", "RCV", "VSS"))}

@@ -1,7 +1,7 @@
 """Deliberate test bug: removes the deep n-well layer from a built layout.
 
-The fault dnw_deleted of signoff/vco.toml runs this on a copy of the
-project; the deep n-well check must then fail.
+The fault dnw_deleted of signoff/vco.toml and signoff/vco_cmos.toml runs
+this on a copy of the project; the deep n-well check must then fail.
 
     python tests/faults/dnw_deleted.py build/gds/slant_vco_core.gds
 """

@@ -1,7 +1,8 @@
-"""Deliberate test bug: removes the core's outer p+ guard ring from a built layout.
+"""Deliberate test bug: removes a core's outer p+ guard ring from a built layout.
 
-The fault guard_ring_deleted of signoff/vco.toml runs this on a copy of the
-project; the ring check must then fail and name the missing ring.
+The fault guard_ring_deleted of signoff/vco.toml and signoff/vco_cmos.toml
+runs this on a copy of the project; the ring check must then fail and name
+the missing ring.
 
     python tests/faults/guard_ring_deleted.py build/gds/slant_vco_core.gds
 """
@@ -13,8 +14,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from slant.layout.core import vco_core  # noqa: E402
-from slant.layout.draw import new_layout  # noqa: E402
+from slant.checks.rings import layout_plan  # noqa: E402
 from slant.tech import LAYERS, value  # noqa: E402
 
 
@@ -22,7 +22,7 @@ def delete_ring(path):
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cell()
-    ring = next(found for found in vco_core(new_layout())[1].rings if found.name == "outer")
+    ring = next(found for found in layout_plan(top.name)[0] if found.name == "outer")
 
     # the ring's frame, widened by its implant's enclosure
     margin = value("psd.5b")
