@@ -23,6 +23,8 @@ from slant.layout.pair import cross_coupled_pair
 from slant.tech import snap, snap_down
 
 SOURCE_STRAP = 4.0    # met4 from the decoupling capacitor down onto the PMOS source bus
+SOURCE_PAD = 3.0      # met2 to met4 pad of the source bus beside the PMOS pair's ring
+SOURCE_CLEAR = 0.6    # the pad above the source bus, clear of the drain buses and the OUTP band
 
 
 @dataclass
@@ -97,7 +99,8 @@ def vco_cmos_core(layout, sizes=CMOS_CORE, name="slant_vco_cmos_core"):
         strap_x = sign * snap(half + COLUMN_GAP / 2)
         n_band = drain_band(top, _moved(n_plan.buses[net], *at["dnw"]), _moved(dnw_plan.ring_outer, *at["dnw"]),
                             strap_x, sign)
-        p_band = drain_band(top, _moved(p_plan.buses[net], *at["pmos"]), pmos_ring, strap_x, sign)
+        # the PMOS bands reach away from the source bus between the drain buses, which leaves the pair on the left
+        p_band = drain_band(top, _moved(p_plan.buses[net], *at["pmos"]), pmos_ring, strap_x, sign, away=sign)
         spine = _moved(bank_plan.spines["C0"], *side["bank_at"], flip=flip)
         tank_top = _moved(tank_plan.top, *side["tank_at"])
         strap = Box(strap_x - TANK_STRAP / 2, min(n_band["stack"].y0, spine.y0), strap_x + TANK_STRAP / 2,
@@ -173,11 +176,18 @@ def vco_cmos_core(layout, sizes=CMOS_CORE, name="slant_vco_cmos_core"):
     junction = Box(min(end.x0 for end in ends), junction_y - STRAP, max(end.x1 for end in ends), junction_y)
     top.rect("met4", junction)
     top.rect("met4", Box(decoupling_top.x0, decoupling_top.y0, decoupling_top.x1, junction.y1))
+    # a narrow pair's source bus holds no via2, so the bus runs out on met2 over the ring's left side and rises
+    # on a narrow riser to a pad clear of the OUTP band, which steps up to met4 and on up to the decoupling
+    # capacitor; wide met2 keeps 0.28 um (met2.3a) from the drain buses, which lie 0.2 um from the source bus
     source = _moved(p_plan.buses[p_plan.source], *at["pmos"])
-    landing = Box(-SOURCE_STRAP / 2, source.y0, SOURCE_STRAP / 2, source.y1)
-    via_stack(top, landing, "met2", "met4")
-    top.rect("met4", Box(landing.x0, landing.y0, landing.x1, decoupling_top.y0 + SOURCE_STRAP))
-    plan.tank["TOP"] = dict(junction=junction, landing=landing)
+    riser = Box(snap(pmos_ring.x0 - 0.1), source.y0, snap(pmos_ring.x0 + 0.4), snap(source.y1 + SOURCE_CLEAR + 0.5))
+    pad = Box(pmos_ring.x0 - 2.5, snap(source.y1 + SOURCE_CLEAR), riser.x1, snap(source.y1 + SOURCE_CLEAR + SOURCE_PAD))
+    top.rect("met2", Box(riser.x0, source.y0, source.x0 + 0.5, source.y1))
+    top.rect("met2", riser)
+    stack = via_stack(top, pad, "met2", "met4")
+    top.rect("met4", Box(stack.x0, stack.y0, stack.x1, decoupling_top.y0 + SOURCE_STRAP))
+    top.rect("met4", Box(stack.x0, decoupling_top.y0, decoupling_top.x1, decoupling_top.y0 + SOURCE_STRAP))
+    plan.tank["TOP"] = dict(junction=junction, riser=riser, stack=stack)
 
     # IREF out of the top on met3
     spines = [_moved(spine, *at["mirror"]) for spine in mirror_plan.spines["IREF"]]

@@ -68,9 +68,15 @@ def _bank_in_ring(layout, name, sizes):
     return cell, bank_plan, inner
 
 
-def drain_band(top, bus, ring, strap_x, sign):
-    """A pair's drain bus out past its ring on met2 to a met2 to met4 band at the tank strap; returns its boxes."""
+def drain_band(top, bus, ring, strap_x, sign, away=0):
+    """A pair's drain bus out past its ring on met2 to a met2 to met4 band at the tank strap; returns its boxes.
+
+    The band is centred on the bus, or with away = -1 or 1 reaches only below or above it, clear of the rows
+    on its other side.
+    """
     band_y0, band_y1 = snap(bus.cy - PAIR_BAND / 2), snap(bus.cy + PAIR_BAND / 2)
+    if away:
+        band_y0, band_y1 = (bus.y1 - PAIR_BAND, bus.y1) if away < 0 else (bus.y0, bus.y0 + PAIR_BAND)
     if sign < 0:
         reach = Box(ring.x0 - 2.5, bus.y0, bus.x0 + 0.5, bus.y1)
         stack = Box(strap_x - TANK_STRAP / 2, band_y0, ring.x0 - 0.5, band_y1)
