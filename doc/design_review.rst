@@ -475,6 +475,11 @@ so its coverage names the run or test that is to cover it.
        14:1 source, whose V_SD and V_DSAT the table prints at every point,
        at least 0.237 V apart, on commit 804a76f. tests/test_topology.py
        reads a dead run and a core that starts at some VTUNE points only.
+       The core at 1.8 V with slant_vco_cmos_core's sizes runs again at the
+       corners of signoff/vco_cmos.limits.toml, ff_cold at 1.89 V included,
+       and VTUNE 0, 0.9 and 1.8 V (make topology on commit 149004a), and the
+       drawn core holds its source at least 0.354 V above V_DSAT at every
+       corner of ``signoff run signoff/vco_cmos.toml`` (Complementary core).
    * - 17
      - The PMOS-only core's varactors sit on the flat side of their curve,
        since its tank common mode is 0 V, which gives a band of 2.54 to
@@ -520,9 +525,10 @@ Review of the second release
 The plan gained the second release, the complementary core at 1.8 V with a
 switched capacitor bank and an output buffer, and device-voltage rows on
 both cores. One review read the plan, the specification and the design
-basis, and its cases were worked from them without simulation. No block of the second release is built
-yet, so each coverage below names the rows, fault or run that is to cover
-it, under the locked pending rows vco_cmos:* and vco_cmos_top:*.
+basis, and its cases were worked from them without simulation. Of the
+second release only the complementary core is built, so each coverage below
+that is not built names the rows, fault or run that is to cover it, under
+the pending rows of vco_cmos and vco_cmos_top.
 
 .. list-table::
    :header-rows: 1
@@ -552,8 +558,15 @@ it, under the locked pending rows vco_cmos:* and vco_cmos_top:*.
        pushing steps, one VTUNE ramp for each code gives band and gain,
        each mismatch sample runs both end codes, and the second core's
        banks stay one instance each.
-     - Not built yet. The whole run timed on 2 cores and recorded under
-       slant:budget:ci_time by the issue that adds the bank.
+     - For the complementary core: benches/osc_cmos.sp gives start-up,
+       current, swing, frequency, imbalance, device voltages and pushing in
+       one 700 ns run at each corner, code and VTUNE point, and the merged
+       netlist keeps each bank as one instance. Its 24 runs and 40 mismatch
+       samples took 261 s on 8 cores in ``signoff run
+       signoff/vco_cmos.toml`` on commit d19ebe6, and its three faults
+       379 s. The band, the gain and the mismatch of both end codes come
+       with the bank, and the whole run on 2 cores is timed by the issue
+       that adds it, under slant:budget:ci_time.
    * - 22
      - The switched bank's off nodes have no valid bias at VDD or VSS. At
        ff_cold they swing about 0.58 V either way, so VDD takes them to

@@ -253,22 +253,48 @@ simulation or a hand calculation:
 Results
 -------
 
-``make topology`` runs the study (160 runs) and writes the table below and
+``make topology`` runs the study (200 runs) and writes the table below and
 doc/topology_table.csv. A figure marked with an asterisk misses its row: the
 rows of the first release's specification for the 1.2 V cores, those of the
 second release's for the core at 1.8 V, and the kit's 1.95 V and 0.3 V for
 device_v and forward_v. The band rows hold at tt for the first release and
 at every corner for the second.
 
-The table is from the run of ``make topology`` on commit 87bf2b8 (160 runs,
-226 s on 6 workers), written by the table step of commit d5779d8. Every
-figure equals that of the earlier run on commit 804a76f, except two that
-came from runs that do not oscillate and now show --: the complementary
-core's gain at ss_cold at 1.2 V, which read 106 MHz/V from 8 and 15 mVpp of
-ringing, and its pushing at ss_cold and VTUNE 1.2 V, which read
-2526 MHz/V although the run at the lower supply does not start.
+The table is from the run of ``make topology`` on commit 149004a (200 runs,
+285 s on 6 workers). Every figure of the four cores equals that of the
+earlier run on commit 87bf2b8, and the table adds slant_vco_cmos_core at the
+second release's corners (section below). The run on commit 87bf2b8 itself
+equalled the one on commit 804a76f, except two figures that came from runs
+that do not oscillate and show --: the complementary core's gain at ss_cold
+at 1.2 V, which read 106 MHz/V from 8 and 15 mVpp of ringing, and its
+pushing at ss_cold and VTUNE 1.2 V, which read 2526 MHz/V although the run
+at the lower supply does not start.
 
 .. include:: topology_table.rst
+
+The core at 1.8 V at the specification's corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The study's own corners run both supplies at their low end, so the
+complementary core at 1.8 V runs once more with slant_vco_cmos_core's sizes
+(Complementary core) at the corners of signoff/vco_cmos.limits.toml: tt at
+1.8 V, ss_hot and ss_cold at 1.71 V, and ff_cold (ff, -40 C, res and cap
+low) at 1.89 V, at VTUNE 0, 0.9 and 1.8 V. Its pairs, source device and
+decoupling are those of the core above. Its banks are 40 fingers a side, one
+step of the later switched bank, with a 23 um tank MIM, and its source is
+10:1. The comparison tables leave it out, since they hold every core at the
+study's own corners.
+
+In this run it meets every row that it can be held to without the bank and
+the buffer. The current lies within 1.050 to 1.119 mA, the swing is at least
+1.418 Vpp (ss_hot, VTUNE 0 V), start-up takes at most 34.9 ns and pushing
+at most 28.8 MHz/V, and the source keeps at least 0.381 V above V_DSAT
+(ss_cold). device_v reaches 1.938 V at ff_cold, 12 mV inside 1.95 V, from
+the PMOS pair's gate to its body at VDD as the outputs swing below VSS. At
+14:1, the study's ratio, the same core gave 1.952 V there (the run on commit
+654abd4), so the source was cut to 10:1. Its one step of band, 2.40 to
+2.55 GHz over the corners, misses band_low everywhere, as it must until the
+bank lands, and its gain at mid band is 13 to 68 MHz/V.
 
 Thesis claims
 ~~~~~~~~~~~~~
@@ -415,3 +441,8 @@ VTUNE = 0 V (-114.7 dBc/Hz). The switched capacitor bank is to take the gain
 down and widen the band. The output buffer and its load are not in this
 study, so output_power, buffer_current and load_pull are not estimated, and
 the buffer's capacitance will lower the band.
+
+slant_vco_cmos_core takes these sizes with three changes: banks of 40
+fingers a side with a 23 um tank MIM, one step of the later switched bank,
+and a 10:1 source, which keeps device_v inside 1.95 V at ff_cold (section
+The core at 1.8 V at the specification's corners).

@@ -1,4 +1,4 @@
-.. written by python -m slant.analysis.topology table from the run of make topology on commit 87bf2b8 (160 runs, 226 s on 6 workers); do not edit
+.. written by python -m slant.analysis.topology table from the run of make topology on commit 149004a (200 runs, 285 s on 6 workers); do not edit
 
 NMOS-only core (1.2 V)
 
@@ -78,6 +78,25 @@ ff_hot   0.6        2.541    1.570         1.653        31.9           8.5      
 ff_hot   1.2        2.617    1.564         1.889        33.4           28.3             0.683 / 0.219             1.684         0.000          6.14      2.45  -119.5                183.5
 =======  =========  =======  ============  ===========  =============  ===============  ========================  ============  =============  ========  ====  ====================  ========
 
+slant_vco_cmos_core core (1.8 V)
+
+=======  =========  =======  ============  ===========  =============  ===============  ========================  ============  =============  ========  ====  ====================  ========
+corner   VTUNE (V)  f (GHz)  current (mA)  swing (Vpp)  start-up (ns)  pushing (MHz/V)  source V_SD / V_DSAT (V)  device_v (V)  forward_v (V)  loaded Q  F     PN at 1 MHz (dBc/Hz)  FOM (dB)
+=======  =========  =======  ============  ===========  =============  ===============  ========================  ============  =============  ========  ====  ====================  ========
+tt       0          2.462    1.114         2.040        29.7           19.3             0.717 / 0.169             1.806         0.006          9.11      2.41  -124.1                188.9
+tt       0.9        2.513    1.112         2.140        28.3           19.9             0.699 / 0.169             1.814         0.014          9.64      2.39  -124.5                189.5
+tt       1.8        2.513    1.112         2.142        28.3           20.5             0.699 / 0.169             1.814         0.014          9.65      2.39  -124.5                189.5
+ss_hot   0          2.402    1.112         1.418        33.2           28.8             0.648 / 0.199             1.595         0.000          6.65      2.59  -118.3                183.1
+ss_hot   0.9        2.443    1.113         1.540        32.5           27.5             0.655 / 0.199             1.621         0.000          7.09      2.58  -119.1                184.0
+ss_hot   1.8        2.444    1.113         1.540        32.5           27.5             0.655 / 0.199             1.711         0.000          7.09      2.58  -119.1                184.0
+ff_cold  0          2.479    1.119         2.353        26.6           8.9              0.758 / 0.149             1.936         0.046          11.41     2.20  -127.7                192.3
+ff_cold  0.9        2.544    1.116         2.421        25.9           6.7              0.740 / 0.149             1.938         0.048          11.85     2.18  -127.7                192.6
+ff_cold  1.8        2.550    1.116         2.434        25.9           9.6              0.737 / 0.149             1.938         0.048          11.87     2.18  -127.8                192.6
+ss_cold  0          2.434    1.053         2.248        34.9           11.0             0.526 / 0.132             1.741         0.031          10.18     2.31  -126.9                192.1
+ss_cold  0.9        2.470    1.050         2.325        33.4           11.9             0.513 / 0.132             1.743         0.033          10.65     2.29  -127.2                192.5
+ss_cold  1.8        2.471    1.051         2.326        33.4           12.3             0.513 / 0.132             1.833         0.033          10.66     2.29  -127.2                192.5
+=======  =========  =======  ============  ===========  =============  ===============  ========================  ============  =============  ========  ====  ====================  ========
+
 Band and tuning gain at mid band (VTUNE 0.55 to 0.65 V)
 
 ======================  =======  ============  =============  ============
@@ -99,6 +118,10 @@ complementary at 1.8 V  tt       2.324         2.701          306*
 complementary at 1.8 V  ss_hot   2.386*        2.722          203*
 complementary at 1.8 V  ss_cold  2.434*        2.735          232*
 complementary at 1.8 V  ff_hot   2.131         2.617          376*
+slant_vco_cmos_core     tt       2.462*        2.513*         46
+slant_vco_cmos_core     ss_hot   2.402*        2.444*         13
+slant_vco_cmos_core     ff_cold  2.479*        2.550          68
+slant_vco_cmos_core     ss_cold  2.434*        2.471*         30
 ======================  =======  ============  =============  ============
 
 The band of the complementary core at ss_cold shows --: no oscillation at VTUNE 0 V.
@@ -113,6 +136,7 @@ NMOS-only               24.17                3.358           2.339            1.
 PMOS-only               24.43                3.388           2.382            1.803
 complementary           25.45                3.527           2.356            1.804
 complementary at 1.8 V  25.14                3.553           2.271            1.769
+slant_vco_cmos_core     20.10                2.564           2.364            1.960
 ======================  ===================  ==============  ===============  ======
 
 Current over the corners and VTUNE points
@@ -124,11 +148,12 @@ NMOS-only               2.354       2.576          0
 PMOS-only               4.908       5.981          0
 complementary           0.932       3.571          2
 complementary at 1.8 V  1.392       1.570          0
+slant_vco_cmos_core     1.050       1.119          0
 ======================  ==========  =============  ==========================
 
 The PMOS-only core's bank gates are biased at 0.58 V; the NMOS-only core's common mode at tt, VTUNE = 0.6 V is 0.581 V in this run.
 
-Worst over the corners and VTUNE points, and the best core
+Worst over the study's corners and VTUNE points, and the best core
 
 =========================  =========  =========  =============  ======================  ======================
 figure                     NMOS-only  PMOS-only  complementary  complementary at 1.8 V  best

@@ -163,6 +163,13 @@ the step and one that only starts after it, the pushing from two frequencies
 in either order, and the headroom of a kept run at ss_cold against a hand
 figure.
 
+The merged netlist (``make merged``) keeps every capacitance that Magic
+extracts, about 100 fF from each output to VSS, and holds no resistance of
+the tank straps, since slant/wiring.py writes the first core's straps only.
+The straps' resistance lowers the tank's Q, so the swing and start-up
+figures below err on the good side by its share of the tank's loss, which
+is not computed for this core.
+
 A mismatch sample runs the same deck at tt, VTUNE = 0.9 V and code 0. The
 imbalance row names the greater of codes 0 and 7, and code changes nothing
 yet. The merged netlist keeps each bank as one instance, so each bank takes

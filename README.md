@@ -15,7 +15,7 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 
 [doc/usage.rst](doc/usage.rst) is the manual of the primitives, with worked examples that draw guard rings around a user's own cell, a shield under a spiral, a varactor bank in its ring and the pair in deep n-well, netlist each at the same sizes and run signoff's DRC on a drawn key.
 
-The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst, and [doc/datasheet.rst](doc/datasheet.rst) is its datasheet: pins, operating conditions, the least and greatest figure of every row over the corners and the crossings with its margin, the typical figures at tt, plots and the open items. The guard rings and the deep n-well, the check that holds them on the layout, and the isolation study of three test keys (S21 from a source window to an n-well, a deep n-well and a guard-ringed receiver, from a substrate network in which each well is a meshed plate with the kit's sheet resistance) are described in doc/isolation.rst. doc/topology.rst compares NMOS-only, PMOS-only and complementary cores on the same tank and gives the starting point of the second release's complementary core. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
+The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst, and [doc/datasheet.rst](doc/datasheet.rst) is its datasheet: pins, operating conditions, the least and greatest figure of every row over the corners and the crossings with its margin, the typical figures at tt, plots and the open items. The guard rings and the deep n-well, the check that holds them on the layout, and the isolation study of three test keys (S21 from a source window to an n-well, a deep n-well and a guard-ringed receiver, from a substrate network in which each well is a meshed plate with the kit's sheet resistance) are described in doc/isolation.rst. doc/topology.rst compares NMOS-only, PMOS-only and complementary cores on the same tank and gives the starting point of the second release's complementary core. slant_vco_cmos_core, that complementary core at 1.8 V, is described in doc/vco_cmos.rst; its switched capacitor bank, output buffer and assembly are later steps. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
 
 ## Building
 
@@ -41,9 +41,10 @@ The Makefile creates two Python environments from pinned requirements. `.venv` h
 | signoff/spiral.toml | the spiral over its shield, and the rows that its lumped model must meet |
 | signoff/vco.toml | slant_vco_core on its merged extraction, with the spiral model, against the specification |
 | signoff/vco_top.toml | slant_vco, the whole assembly, in DRC, LVS and PEX and against its area row; the coil's LVS and PEX stand as 'tool:' rows, with the own assembly check in their place |
+| signoff/vco_cmos.toml | slant_vco_cmos_core on its merged extraction with the coil's model, its centre tap open, against the second release's specification; the rows that wait for the bank and the buffer stand on signoff/pending |
 | signoff/isolation.toml | the three isolation keys in DRC, LVS and PEX, their LVS as 'tool:' rows with the own net check in its place, the isolation bench at 10 ohm cm, and the study's table against the committed one |
 
-signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance, writes each varactor bank as 7 instances of m=39 or 38 so that signoff's mismatch samples draw each bank seven times, keeps every extracted capacitor and adds the resistance of the tank straps from `slant/wiring.py`, into build/merged/slant_vco_core.spice. The same netlist with each bank as one instance, build/merged/one/slant_vco_core.spice, is what the own imbalance check (`slant/checks/imbalance.py`) reads. `python -m slant.analysis.imbalance_study` runs the imbalance row's samples with 1, 5, 7, 10 and 17 groups per bank and writes doc/imbalance_study.rst, .csv and .png. The startup bench writes its waveform, and `slant/measure/startup.py` reads the startup figure from it. The osc bench writes the waveform of every node, and `slant/measure/device_voltages.py` reads from it and from the deck's netlist the greatest voltage across any transistor or varactor and the greatest forward bias of any source or drain junction. The pushing bench ends with a table of every transistor's operating point, from which `slant/measure/headroom.py` prints the current source's saturation voltage and its headroom at the lower supply. doc/crossings.rst gives every figure of the core at the crossings.
+signoff simulates slant_vco_core on a netlist of the project's own. `make merged` runs `signoff extract` on the core and then `slant/netlist.py`, which merges the fingers of each device into one instance, writes each varactor bank as 7 instances of m=39 or 38 so that signoff's mismatch samples draw each bank seven times, keeps every extracted capacitor and adds the resistance of the tank straps from `slant/wiring.py`, into build/merged/slant_vco_core.spice. It also extracts slant_vco_cmos_core and merges it with each bank as one instance, and without strap resistors, into build/merged/slant_vco_cmos_core.spice. The same netlist with each bank as one instance, build/merged/one/slant_vco_core.spice, is what the own imbalance check (`slant/checks/imbalance.py`) reads. `python -m slant.analysis.imbalance_study` runs the imbalance row's samples with 1, 5, 7, 10 and 17 groups per bank and writes doc/imbalance_study.rst, .csv and .png. The startup bench writes its waveform, and `slant/measure/startup.py` reads the startup figure from it. The osc bench writes the waveform of every node, and `slant/measure/device_voltages.py` reads from it and from the deck's netlist the greatest voltage across any transistor or varactor and the greatest forward bias of any source or drain junction. The pushing bench ends with a table of every transistor's operating point, from which `slant/measure/headroom.py` prints the current source's saturation voltage and its headroom at the lower supply. doc/crossings.rst gives every figure of the core at the crossings.
 
 ## Tools
 
@@ -63,16 +64,16 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 |---|---|
 | slant/tech.py | SKY130 layers and the rule values, each named after its rule |
 | slant/sizes.py | the sizes of each primitive, refused when they break a rule |
-| slant/layout/ | the primitives, the test keys, the isolation keys, the VCO core and the assembly slant_vco |
+| slant/layout/ | the primitives, the test keys, the isolation keys, the VCO core, the complementary core and the assembly slant_vco |
 | slant/schematic/ | the Hdl21 modules and the netlist writer |
 | slant/inductor.py | the lumped model of the spiral and its figures |
 | slant/netlist.py | the merged simulation netlist, written from Magic's extraction |
 | slant/wiring.py | the resistance of the core's tank straps, from the drawn layout (`python -m slant.wiring` prints each side's at 27 C and 125 C) |
-| slant/measure/ | the post scripts that signoff runs after a bench: the startup figure from the startup bench's waveform, device_v and forward_v from the osc bench's netlist and waveform, the current source's headroom at the pushing bench's lower supply, the loaded tank's Q with the Leeson estimate, and the spur's FFT reader, with the options that they share |
+| slant/measure/ | the post scripts that signoff runs after a bench: the startup figure from the startup bench's waveform, device_v and forward_v from the osc bench's netlist and waveform, the current source's headroom at the pushing bench's lower supply, the loaded tank's Q with the Leeson estimate, and the spur's FFT reader, and the complementary core's start-up, pushing, device voltages and headroom from its merged osc bench, with the options that they share |
 | slant/analysis/ | what writes a table or plot for a manual: the varactors' series R-C from two-port S-parameters, and its tables and plots, the floorplan picture of slant_vco, the crossings run and its table, the imbalance study, the isolation keys' substrate network and meshed wells with its sp bench, junction corners, table and plots, the topology study with its decks and table, and the datasheet with its page template |
 | slant/checks/ | the project's own checks, where signoff cannot judge a part: the taps, the guard rings and the deep n-well (doc/isolation.rst), the nets of the isolation keys with the reader of their windows, wells and rings that the isolation study shares, the spiral, the assembly, the coil's rows and the imbalance |
 | cells/ | generated schematics |
-| benches/ | ngspice decks: osc, startup, tuning, pushing, leeson and spur of the core, and the test keys' benches |
+| benches/ | ngspice decks: osc, startup, tuning, pushing, leeson and spur of the core, the complementary core's merged osc bench, and the test keys' benches |
 | tests/faults/ | the patches and scripts that plant the faults of signoff/vco.toml |
 | signoff/ | signoff configurations, the locked specification and the list of open items |
 | doc/ | design notes and the design review |
