@@ -110,7 +110,7 @@ isolation: layout
 	$(PY) -m slant.analysis.substrate build/isolation -j 6 --refine
 	$(PY) -m slant.analysis.isolation_figures build/isolation doc
 
-# the topology study of doc/topology.rst, outside make test: 160 ngspice runs of the four cores, each with one
+# the topology study of doc/topology.rst, outside make test: 200 ngspice runs of the five cores, each with one
 # thread, with the PMOS pair's extracted test key
 topology: layout
 	signoff extract signoff/primitives.toml slant_pair_p_tk

@@ -163,6 +163,14 @@ the step and one that only starts after it, the pushing from two frequencies
 in either order, and the headroom of a kept run at ss_cold against a hand
 figure.
 
+The pushing from the steps was compared once with a second simulation: the
+same deck at VDD = 1.75 V and 1.85 V, each read over 380 to 400 ns at its
+own supply (``signoff sim signoff/vco_cmos.toml osc --corner tt --at
+vdd=1.75,1.85 --at vtune=0.9 --at code=0`` on commit 292329d), gives
+2.39550 and 2.39739 GHz, 18.95 MHz/V, against 18.81 MHz/V from the steps
+at tt and VTUNE = 0.9 V in the run below. The 100 ns of settling after each
+step reads within 0.7 % of the two separate runs.
+
 The merged netlist (``make merged``) keeps every capacitance that Magic
 extracts, about 100 fF from each output to VSS, and holds no resistance of
 the tank straps, since slant/wiring.py writes the first core's straps only.

@@ -256,7 +256,7 @@ def test_nmos_core_holds_the_devices_of_the_schematic():
 def test_every_core_puts_its_banks_and_coil_in_place():
     for core in topology.CORES.values():
         deck = topology.core_subcircuit(core)
-        assert deck.count("sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=270") == 2
+        assert deck.count(f"sky130_fd_pr__cap_var_lvt w=2 l=0.25 m={core.bank_fingers}") == 2
         assert "slant_vco_coil" in deck
     assert "xcoil outp outn vss vss" in topology.core_subcircuit(topology.CORES["pmos"])
     assert "xsource" not in topology.core_subcircuit(topology.CORES["cmos"])

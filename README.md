@@ -30,7 +30,7 @@ Two commands cover the project, three more renew the varactor figures, the assem
 | `make rings-table` | writes the ring and deep n-well table of doc/isolation.rst from the ring check on the core and the assembly |
 | `make isolation` | runs the sp bench of every isolation key from its substrate network at every bias, deep n-well tie and resistivity, and every case again at half the wells' mesh pitch, and writes the table and plots of doc/isolation.rst (`make test` runs the study once into build/doc) |
 | `make crossings` | runs the osc, startup, tuning, pushing and leeson benches of the core at every corner of signoff/vco.toml and at the crossings that the specification's ranges allow, outside `make test`, and writes the table of doc/crossings.rst; it fails when a point gives no value |
-| `make topology` | runs the NMOS-only, PMOS-only and complementary cores on one tank at four corners and three VTUNE points, outside `make test`, and writes the table of doc/topology.rst |
+| `make topology` | runs the NMOS-only, PMOS-only and complementary cores on one tank at four corners and three VTUNE points, and slant_vco_cmos_core's sizes at the second release's corners, outside `make test`, and writes the table of doc/topology.rst |
 | `make datasheet` | runs signoff on signoff/vco.toml, signoff/vco_top.toml and signoff/spiral.toml and the osc bench at 13 VTUNE points at every corner, and writes doc/datasheet.rst and its plots from those runs and the crossings table; `make test` writes the page's text again from its own signoff runs and fails while it differs from the committed page |
 
 The Makefile creates two Python environments from pinned requirements. `.venv` holds klayout, numpy, scipy, pytest, scikit-rf and matplotlib for the project. `.venv-hdl21` holds hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin an older pydantic and so are kept apart. Every package is served by PyPI, so no substitute is needed. The schematics in cells/ are written by `slant/schematic/write.py`, and the spiral model and doc/inductor_figures.rst by `slant/inductor.py`. After a change, `make cells` renews them, and signoff fails the run while the committed copies differ from the ones just built.
