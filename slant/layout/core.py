@@ -102,6 +102,142 @@ def drain_band(top, bus, ring, strap_x, sign, away=0):
     return dict(stack=stack, reach=reach, bus=bus, reach_metals=reach_metals)
 
 
+def side_columns(half, bank_box, tank_box, bank_y, tank_top):
+    """Where each side's bank and tank capacitor go: the bank's bottom at bank_y, the capacitor's top at
+    tank_top, OUTP on the left, mirrored, and OUTN on the right."""
+    inner_edge = snap(half + COLUMN_GAP)
+    sides = {}
+    for side, sign, flip in (("OUTP", -1, True), ("OUTN", 1, False)):
+        bank_x = -inner_edge + bank_box.x0 if flip else inner_edge - bank_box.x0
+        tank_x = -inner_edge - tank_box.x1 if sign < 0 else inner_edge - tank_box.x0
+        sides[side] = dict(sign=sign, flip=flip, bank_at=(snap(bank_x), bank_y - bank_box.y0),
+                           tank_at=(snap(tank_x), snap(tank_top - tank_box.y1)))
+    return sides
+
+
+def bank_rings(plan, sides, bank_inner):
+    record = ring_record("bank", "p", bank_inner, RING_WIDTH, bank_inner.grow(-BANK_MARGIN))
+    for net, side in sides.items():
+        plan.rings.append(record.moved(*side["bank_at"], flip=side["flip"]).renamed(f"bank_{net.lower()}"))
+
+
+def outer_ring(layout, top, plan, name):
+    """The outer p+ ring round everything placed so far; returns its inner box and its sides by name."""
+    contents = top.bbox()
+    outer_inner = contents.grow(OUTER_MARGIN + 2 * RAIL)
+    top.place(guard_ring(layout, outer_inner, "p", RING_WIDTH, "VSS", name=f"{name}_ring"))
+    plan.outer = outer_inner.grow(RING_WIDTH)
+    plan.rings.insert(0, ring_record("outer", "p", outer_inner, RING_WIDTH, contents))
+    return outer_inner, dict(zip(("top", "bottom", "left", "right"), ring_sides(outer_inner, RING_WIDTH)))
+
+
+def tank_node(top, plan, net, side, strap_x, strap_y0, bank_plan, bank_inner, tank_plan, outer_sides):
+    """One side's met4 tank strap from strap_y0 up to the tank capacitor's top plate, joined to the bank's gate
+    spine, with the bank's wells stacked to met3 and the capacitor's bottom plate and the bank's ring tied to
+    the outer ring; returns the strap's boxes."""
+    sign, flip = side["sign"], side["flip"]
+    spine = _moved(bank_plan.spines["C0"], *side["bank_at"], flip=flip)
+    tank_top = _moved(tank_plan.top, *side["tank_at"])
+    strap = Box(strap_x - TANK_STRAP / 2, min(strap_y0, spine.y0), strap_x + TANK_STRAP / 2, tank_top.y1)
+    top.rect("met4", strap)
+
+    via_stack(top, spine, "met1", "met4")
+    top.rect("met4", Box(min(spine.x0, strap.x0), spine.y0, max(spine.x1, strap.x1), spine.y0 + TANK_STRAP))
+    top.rect("met4", Box(min(tank_top.x0, strap.x0), tank_top.y1 - TANK_STRAP, max(tank_top.x1, strap.x1),
+                         tank_top.y1))
+    plan.pins[net] = ("met4", Box(tank_top.cx - PIN, tank_top.cy - PIN, tank_top.cx + PIN, tank_top.cy + PIN))
+
+    # bank wells down to the VTUNE rail on met3
+    well = _moved(bank_plan.spines["C1"], *side["bank_at"], flip=flip)
+    via_stack(top, well, "met2", "met3")
+    side["well"] = well
+
+    # tank bottom plate and bank ring to the outer ring
+    frame = _moved(tank_plan.frame, *side["tank_at"])
+    outer = outer_sides["left" if sign < 0 else "right"]
+    ring = _moved(bank_inner.grow(RING_WIDTH), *side["bank_at"], flip=flip)
+    if sign < 0:
+        top.rect("met2", Box(outer.x0, frame.cy - RAIL / 2, frame.x0 + 0.4, frame.cy + RAIL / 2))
+        top.rect("met1", Box(outer.x0, ring.cy - RAIL / 2, ring.x0 + RING_WIDTH, ring.cy + RAIL / 2))
+    else:
+        top.rect("met2", Box(frame.x1 - 0.4, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
+        top.rect("met1", Box(ring.x1 - RING_WIDTH, ring.cy - RAIL / 2, outer.x1, ring.cy + RAIL / 2))
+    via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
+    side["bank_ring"] = ring
+    return dict(plate=tank_top, strap=strap, spine=spine)
+
+
+def vtune_rail(top, plan, sides, bottom):
+    """The VTUNE rail on met3 under the centre column, whose lowest block starts at bottom."""
+    rail_y = snap(bottom - OUTER_MARGIN / 2 - RAIL)
+    wells = [side["well"] for side in sides.values()]
+    for well in wells:
+        top.rect("met3", Box(well.x0, rail_y, well.x1, well.y1))
+    top.rect("met3", Box(min(well.x0 for well in wells), rail_y, max(well.x1 for well in wells), rail_y + RAIL))
+    plan.pins["VTUNE"] = ("met3", Box(-PIN, rail_y, PIN, rail_y + RAIL))
+
+
+def vss_ties(top, plan, dnw_plan, dnw_at, outer_sides, decoupling_plan, decoupling_at, sides):
+    """The p-well tap ring down to the outer ring over the n-well ring, and the decoupling capacitor's bottom
+    plate to the OUTP bank ring."""
+    tap_bottom = ring_sides(_moved(dnw_plan.tap_inner, *dnw_at), dnw_plan.sizes.tap_width)[1]
+    bottom = outer_sides["bottom"]
+    bridge = Box(-RAIL / 2, bottom.y0, RAIL / 2, tap_bottom.y1)
+    top.rect("met2", bridge)
+    via1_column(top, Box(bridge.x0, tap_bottom.y0, bridge.x1, tap_bottom.y1))
+    via1_column(top, Box(bridge.x0, bottom.y0, bridge.x1, bottom.y1))
+    plan.pins["VSS"] = ("met1", Box(bottom.x0 + 2, bottom.y0, bottom.x0 + 2 + PIN, bottom.y1))
+
+    frame = _moved(decoupling_plan.frame, *decoupling_at)
+    ring = sides["OUTP"]["bank_ring"]
+    link_y = (max(frame.y0, ring.y0) + min(frame.y1, ring.y1)) / 2
+    link = Box(ring.x1 - RING_WIDTH, snap(link_y - RAIL / 2), frame.x0 + 0.4, snap(link_y + RAIL / 2))
+    top.rect("met2", link)
+    via1_column(top, Box(ring.x1 - RING_WIDTH, link.y0, ring.x1, link.y1))
+
+
+def dnw_tap_top(dnw_plan, dnw_at):
+    """The top of the n+ tap that runs along the middle of the deep n-well's n-well ring."""
+    sizes = dnw_plan.sizes
+    tap = _moved(dnw_plan.ring_inner, *dnw_at).y1 + snap_down((sizes.ring_width - sizes.tap_width) / 2)
+    return snap(tap + sizes.tap_width / 2)
+
+
+def mirror_output(top, mirror_plan, mirror_at, decoupling_top):
+    """The mirror's OUT spines down to a met4 junction under its ring and on to the decoupling capacitor's top
+    plate; returns the junction."""
+    mirror_ring = _moved(mirror_plan.ring_outer, *mirror_at)
+    junction_y = snap(mirror_ring.y0 - 2.0)
+    ends = []
+    for spine in mirror_plan.spines["OUT"]:
+        spine = _moved(spine, *mirror_at)
+        top.rect("met3", Box(spine.x0, junction_y - STRAP, spine.x1, spine.y1))
+        ends.append(via_stack(top, Box(spine.x0, junction_y - STRAP, spine.x1, junction_y), "met3", "met4"))
+    junction = Box(min(end.x0 for end in ends), junction_y - STRAP, max(end.x1 for end in ends), junction_y)
+    top.rect("met4", junction)
+    top.rect("met4", Box(decoupling_top.x0, decoupling_top.y0, decoupling_top.x1, junction.y1))
+    return junction
+
+
+def iref_out(top, plan, mirror_plan, mirror_at, outer_inner):
+    """IREF out of the top on met3."""
+    spines = [_moved(spine, *mirror_at) for spine in mirror_plan.spines["IREF"]]
+    iref_top = snap(outer_inner.y1 - 0.5)
+    for spine in spines:
+        top.rect("met3", Box(spine.x0, spine.y0, spine.x1, iref_top))
+    iref = Box(spines[0].x0, iref_top - RAIL, spines[-1].x1, iref_top)
+    top.rect("met3", iref)
+    plan.pins["IREF"] = ("met3", iref)
+
+
+def finish(top, plan):
+    """Flatten the core and label its own pins only."""
+    top.cell.flatten(True)
+    top.strip_labels()
+    for net, (metal, box) in plan.pins.items():
+        top.pin(metal, box, net)
+
+
 def vco_core(layout, sizes=CORE, name="slant_vco_core"):
     """Draw the core at its CoreSizes; returns the canvas and its plan."""
     top = Canvas(layout, name)
@@ -126,18 +262,7 @@ def vco_core(layout, sizes=CORE, name="slant_vco_core"):
     half = max(mirror_placed.x1, decoupling_placed.x1, dnw_placed.x1)
 
     # side columns: the bank level with the decoupling capacitor, the tank capacitor level with the mirror
-    bank_box = bank.bbox()
-    tank_box = tank.bbox()
-    inner_edge = snap(half + COLUMN_GAP)
-    sides = {}
-    for side, sign, flip in (("OUTP", -1, True), ("OUTN", 1, False)):
-        if flip:
-            bank_at = (snap(-inner_edge + bank_box.x0), decoupling_placed.y0 - bank_box.y0)
-        else:
-            bank_at = (snap(inner_edge - bank_box.x0), decoupling_placed.y0 - bank_box.y0)
-        tank_x = -inner_edge - tank_box.x1 if sign < 0 else inner_edge - tank_box.x0
-        tank_at = (snap(tank_x), snap(mirror_placed.y1 - tank_box.y1))
-        sides[side] = dict(sign=sign, flip=flip, bank_at=bank_at, tank_at=tank_at)
+    sides = side_columns(half, bank.bbox(), tank.bbox(), decoupling_placed.y0, mirror_placed.y1)
 
     _place(top, dnw, *dnw_at)
     _place(top, decoupling, *decoupling_at)
@@ -149,115 +274,32 @@ def vco_core(layout, sizes=CORE, name="slant_vco_core"):
     plan.blocks.update(dnw=dnw_placed, decoupling=decoupling_placed, mirror=mirror_placed)
     plan.dnw = dnw_plan.moved(*dnw_at)
     plan.rings += plan.dnw.rings + [ring.moved(*mirror_at) for ring in mirror_plan.rings]
-    bank_ring = ring_record("bank", "p", bank_inner, RING_WIDTH, bank_inner.grow(-BANK_MARGIN))
-    for net, side in sides.items():
-        plan.rings.append(bank_ring.moved(*side["bank_at"], flip=side["flip"]).renamed(f"bank_{net.lower()}"))
-
-    # outer p+ guard ring
-    contents = top.bbox()
-    outer_inner = contents.grow(OUTER_MARGIN + 2 * RAIL)
-    top.place(guard_ring(layout, outer_inner, "p", RING_WIDTH, "VSS", name=f"{name}_ring"))
-    outer_sides = dict(zip(("top", "bottom", "left", "right"), ring_sides(outer_inner, RING_WIDTH)))
-    plan.outer = outer_inner.grow(RING_WIDTH)
-    plan.rings.insert(0, ring_record("outer", "p", outer_inner, RING_WIDTH, contents))
+    bank_rings(plan, sides, bank_inner)
+    outer_inner, outer_sides = outer_ring(layout, top, plan, name)
 
     # tank nodes on met4: pair drain bus, bank gate spine, tank top plate
     for net, side in sides.items():
-        sign, flip = side["sign"], side["flip"]
-        strap_x = sign * snap(half + COLUMN_GAP / 2)
-        spine = _moved(bank_plan.spines["C0"], *side["bank_at"], flip=flip)
-        tank_top = _moved(tank_plan.top, *side["tank_at"])
+        strap_x = side["sign"] * snap(half + COLUMN_GAP / 2)
         band = drain_band(top, _moved(pair_plan.buses[net], *dnw_at), _moved(dnw_plan.ring_outer, *dnw_at), strap_x,
-                          sign)
-        strap = Box(strap_x - TANK_STRAP / 2, min(band["stack"].y0, spine.y0), strap_x + TANK_STRAP / 2, tank_top.y1)
-        top.rect("met4", strap)
+                          side["sign"])
+        boxes = tank_node(top, plan, net, side, strap_x, band["stack"].y0, bank_plan, bank_inner, tank_plan,
+                          outer_sides)
+        plan.tank[net] = dict(boxes, **band)
 
-        via_stack(top, spine, "met1", "met4")
-        top.rect("met4", Box(min(spine.x0, strap.x0), spine.y0, max(spine.x1, strap.x1), spine.y0 + TANK_STRAP))
-        top.rect("met4", Box(min(tank_top.x0, strap.x0), tank_top.y1 - TANK_STRAP, max(tank_top.x1, strap.x1),
-                             tank_top.y1))
-        plan.pins[net] = ("met4", Box(tank_top.cx - PIN, tank_top.cy - PIN, tank_top.cx + PIN, tank_top.cy + PIN))
-        plan.tank[net] = dict(plate=tank_top, strap=strap, spine=spine, **band)
-
-        # bank wells down to the VTUNE rail on met3
-        well = _moved(bank_plan.spines["C1"], *side["bank_at"], flip=flip)
-        via_stack(top, well, "met2", "met3")
-        side["well"] = well
-
-        # tank bottom plate and bank ring to the outer ring
-        frame = _moved(tank_plan.frame, *side["tank_at"])
-        outer = outer_sides["left" if sign < 0 else "right"]
-        bank_ring = _moved(bank_inner.grow(RING_WIDTH), *side["bank_at"], flip=flip)
-        if sign < 0:
-            top.rect("met2", Box(outer.x0, frame.cy - RAIL / 2, frame.x0 + 0.4, frame.cy + RAIL / 2))
-            top.rect("met1", Box(outer.x0, bank_ring.cy - RAIL / 2, bank_ring.x0 + RING_WIDTH, bank_ring.cy + RAIL / 2))
-            via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
-        else:
-            top.rect("met2", Box(frame.x1 - 0.4, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
-            top.rect("met1", Box(bank_ring.x1 - RING_WIDTH, bank_ring.cy - RAIL / 2, outer.x1, bank_ring.cy + RAIL / 2))
-            via1_column(top, Box(outer.x0, frame.cy - RAIL / 2, outer.x1, frame.cy + RAIL / 2))
-        side["bank_ring"] = bank_ring
-
-    # VTUNE rail under the pair
-    rail_y = snap(dnw_placed.y0 - OUTER_MARGIN / 2 - RAIL)
-    wells = [side["well"] for side in sides.values()]
-    for well in wells:
-        top.rect("met3", Box(well.x0, rail_y, well.x1, well.y1))
-    top.rect("met3", Box(min(well.x0 for well in wells), rail_y, max(well.x1 for well in wells), rail_y + RAIL))
-    plan.pins["VTUNE"] = ("met3", Box(-PIN, rail_y, PIN, rail_y + RAIL))
-
-    # p-well tap ring down to the outer ring, over the n-well ring
-    tap_bottom = ring_sides(_moved(dnw_plan.tap_inner, *dnw_at), dnw_plan.sizes.tap_width)[1]
-    bottom = outer_sides["bottom"]
-    bridge = Box(-RAIL / 2, bottom.y0, RAIL / 2, tap_bottom.y1)
-    top.rect("met2", bridge)
-    via1_column(top, Box(bridge.x0, tap_bottom.y0, bridge.x1, tap_bottom.y1))
-    via1_column(top, Box(bridge.x0, bottom.y0, bridge.x1, bottom.y1))
-    plan.pins["VSS"] = ("met1", Box(bottom.x0 + 2, bottom.y0, bottom.x0 + 2 + PIN, bottom.y1))
-
-    # decoupling capacitor bottom plate to the OUTP bank ring
-    frame = _moved(decoupling_plan.frame, *decoupling_at)
-    bank_ring = sides["OUTP"]["bank_ring"]
-    link_y = (max(frame.y0, bank_ring.y0) + min(frame.y1, bank_ring.y1)) / 2
-    link = Box(bank_ring.x1 - RING_WIDTH, snap(link_y - RAIL / 2), frame.x0 + 0.4, snap(link_y + RAIL / 2))
-    top.rect("met2", link)
-    via1_column(top, Box(bank_ring.x1 - RING_WIDTH, link.y0, bank_ring.x1, link.y1))
+    vtune_rail(top, plan, sides, dnw_placed.y0)
+    vss_ties(top, plan, dnw_plan, dnw_at, outer_sides, decoupling_plan, decoupling_at, sides)
 
     # VDD: the n-well ring of the pair up to the mirror's ring, on met1 under the decoupling capacitor
-    # the n+ tap and its met1 run along the middle of the n-well ring
-    dnw_sizes = dnw_plan.sizes
-    tap_top = _moved(dnw_plan.ring_inner, *dnw_at).y1 + snap_down((dnw_sizes.ring_width - dnw_sizes.tap_width) / 2)
     mirror_ring = _moved(mirror_plan.ring_outer, *mirror_at)
-    top.rect("met1", Box(-RAIL / 2, snap(tap_top + dnw_sizes.tap_width / 2), RAIL / 2, mirror_ring.y0 + RING_WIDTH))
-    pin = _moved(mirror_plan.pins["VDD"], *mirror_at)
-    plan.pins["VDD"] = ("met1", pin)
+    top.rect("met1", Box(-RAIL / 2, dnw_tap_top(dnw_plan, dnw_at), RAIL / 2, mirror_ring.y0 + RING_WIDTH))
+    plan.pins["VDD"] = ("met1", _moved(mirror_plan.pins["VDD"], *mirror_at))
 
     # centre tap: the mirror's OUT spines down to the decoupling top plate
-    decoupling_top = _moved(decoupling_plan.top, *decoupling_at)
-    junction_y = snap(mirror_ring.y0 - 2.0)
-    ends = []
-    for spine in mirror_plan.spines["OUT"]:
-        spine = _moved(spine, *mirror_at)
-        top.rect("met3", Box(spine.x0, junction_y - STRAP, spine.x1, spine.y1))
-        ends.append(via_stack(top, Box(spine.x0, junction_y - STRAP, spine.x1, junction_y), "met3", "met4"))
-    junction = Box(min(end.x0 for end in ends), junction_y - STRAP, max(end.x1 for end in ends), junction_y)
-    top.rect("met4", junction)
-    top.rect("met4", Box(decoupling_top.x0, decoupling_top.y0, decoupling_top.x1, junction.y1))
+    junction = mirror_output(top, mirror_plan, mirror_at, _moved(decoupling_plan.top, *decoupling_at))
     plan.pins["CT"] = ("met4", Box(-PIN, junction.y0, PIN, junction.y1))
 
-    # IREF out of the top on met3
-    spines = [_moved(spine, *mirror_at) for spine in mirror_plan.spines["IREF"]]
-    iref_top = snap(outer_inner.y1 - 0.5)
-    for spine in spines:
-        top.rect("met3", Box(spine.x0, spine.y0, spine.x1, iref_top))
-    iref = Box(spines[0].x0, iref_top - RAIL, spines[-1].x1, iref_top)
-    top.rect("met3", iref)
-    plan.pins["IREF"] = ("met3", iref)
-
-    top.cell.flatten(True)
-    top.strip_labels()
-    for net, (metal, box) in plan.pins.items():
-        top.pin(metal, box, net)
+    iref_out(top, plan, mirror_plan, mirror_at, outer_inner)
+    finish(top, plan)
     return top, plan
 
 
