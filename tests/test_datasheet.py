@@ -95,8 +95,8 @@ def crossings_text(cells=None):
     lines = [".. written by python -m slant.analysis.crossings table on commit abc1234, which took 1 s; do not edit",
              "", ds.EVERY_FIGURE, "-" * len(ds.EVERY_FIGURE), "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Crossing", "     - VTUNE (V)"] + [f"     - {title}" for title in HEADER]
-    inside = {"osc.core_ma": "2.5", "osc.swing_vpp": "1.5", "startup.startup_ns": "70", "pushing.pushing_mhz_per_v": "20",
-              "pushing.headroom_v": "0.450 - 0.130 = 0.320", "osc.iref_v": "0.5", "pushing.iref_v": "0.45",
+    inside = {"osc.core_ma": "2.5", "osc.swing_vpp": "1.5", "startup.startup_ns": "70",
+              "pushing.pushing_mhz_per_v": "20", "pushing.headroom_v": "0.450 - 0.130 = 0.320", "osc.iref_v": "0.5", "pushing.iref_v": "0.45",
               "osc.device_v": "1.2", "osc.forward_v": "0.01", "leeson.pn_1mhz_dbchz": "-124",
               "leeson.q_loaded": "(7.7)", "tuning.f_min_ghz": "(2.2)", "tuning.f_max_ghz": "(2.7)"}
     for crossing, tune in (("tt", 0.0), ("ff_hot", 0.0), ("ff_hot", 0.6), ("ff_hot", 1.2)):
