@@ -113,6 +113,22 @@ def test_points_before_the_window_are_left_out(tmp_path):
     assert forward.value == pytest.approx(2.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("until_ns, spike", [(2.9, False), (3.0, True)], ids=["before", "at"])
+def test_points_after_the_window_are_left_out(tmp_path, until_ns, spike):
+    # a at 9 V at 3 ns only; a window from 1 ns that ends before it reads the case's own 1.951 V
+    folder = case(tmp_path, points=[(4, "v(a)", 9.0)])
+    device, _ = dv.measure(folder / "run.sp", folder / "osc.raw", 1, until_ns)
+    assert (device.value > 8) == spike
+    if not spike:
+        assert device.value == pytest.approx(1.951, abs=1e-9)
+
+
+def test_window_that_ends_before_two_points_fails(tmp_path):
+    folder = case(tmp_path)
+    with pytest.raises(dv.VoltageError, match="up to 1.5 ns"):
+        dv.measure(folder / "run.sp", folder / "osc.raw", 1, 1.5)
+
+
 def test_main_prints_figures_and_places_then_removes_the_waveform(tmp_path, capsys):
     folder = case(tmp_path)
     assert dv.main([str(folder)]) == 0
