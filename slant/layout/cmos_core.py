@@ -67,7 +67,7 @@ def vco_cmos_core(layout, sizes=CMOS_CORE, name="slant_vco_cmos_core"):
     outer_inner, outer_sides = outer_ring(layout, top, plan, name)
 
     # tank nodes on met4: both pairs' drain buses, the bank gate spine and the tank top plate; the PMOS bands
-    # reach away from the source bus between the drain buses, which leaves the pair on the left
+    # reach away from the pair's middle row, so that its source bus can leave on the left above the OUTP band
     pmos_ring = placed["pmos"]
     for net, side in sides.items():
         sign = side["sign"]
