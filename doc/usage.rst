@@ -56,7 +56,8 @@ and Deep n-well) and in Tank inductor (sections Coil and Ground shield).
 Installing
 ----------
 
-Two Python environments are built from the project's root:
+Two Python environments are built from the project's root, with the two
+commands of the README (section Installing):
 
 .. code-block:: console
 

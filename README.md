@@ -17,6 +17,15 @@ SLANT is a Python library of layout primitives for LC oscillators on the SKY130 
 
 The spiral comes with a lumped model, cells/slant_spiral.spice, that `slant/inductor.py` writes from the drawn geometry. Its parameter lscale (default 1) scales every inductor of the coil, and two rows of signoff/vco.toml hold the band with it at 0.92 and 1.08. doc/inductor.rst describes the coil, the shield, the model and its figures. doc/varactors.rst describes the varactor bank and the series R-C of each of its test keys. slant_vco_core, the VCO core built from the primitives, is described in doc/vco_core.rst. slant_vco, the core with the spiral, its shield and the leads between them, is described in doc/vco.rst, and [doc/datasheet.rst](doc/datasheet.rst) is its datasheet: pins, operating conditions, the least and greatest figure of every row over the corners and the crossings with its margin, the typical figures at tt, plots and the open items. The guard rings and the deep n-well, the check that holds them on the layout, and the isolation study of three test keys (S21 from a source window to an n-well, a deep n-well and a guard-ringed receiver, from a substrate network in which each well is a meshed plate with the kit's sheet resistance) are described in doc/isolation.rst. doc/topology.rst compares NMOS-only, PMOS-only and complementary cores on the same tank and gives the starting point of the second release's complementary core. slant_vco_cmos_core, that complementary core at 1.8 V, is described in doc/vco_cmos.rst; its switched capacitor bank, output buffer and assembly are later steps. The same model file holds slant_vco_coil, the coil with those leads, which every bench of the core places between its pins. signoff/pending lists every part of the specification that is still open.
 
+## Installing
+
+Two commands build the Python environments that the primitives need, from the project's root:
+
+    make .venv/ready          # klayout, numpy, scipy, pytest, scikit-rf and matplotlib, for the layout
+    make .venv-hdl21/ready    # hdl21 and sky130-hdl21, for the netlists
+
+[doc/usage.rst](doc/usage.rst) shows which scripts run in which environment.
+
 ## Building
 
 Two commands cover the project, three more renew the varactor figures, the assembly's picture and the ring table, one runs the core at the crossings, one the isolation study, one the topology study and one writes the datasheet.
