@@ -564,9 +564,11 @@ the pending rows of vco_cmos and vco_cmos_top.
        netlist keeps each bank as one instance. Its 24 runs and 40 mismatch
        samples took 261 s on 8 cores in ``signoff run
        signoff/vco_cmos.toml`` on commit d19ebe6, and its three faults
-       379 s. The band, the gain and the mismatch of both end codes come
-       with the bank, and the whole run on 2 cores is timed by the issue
-       that adds it, under slant:budget:ci_time.
+       379 s, and 889 s and 583 s in ``taskset -c 0,1 bash .ci/run`` on
+       commit 3613928, whose whole run took 69 min 32 s, over the 55
+       minutes (slant:budget:ci_time). The band, the gain and the mismatch
+       of both end codes come with the bank, whose issue times the run
+       again.
    * - 22
      - The switched bank's off nodes have no valid bias at VDD or VSS. At
        ff_cold they swing about 0.58 V either way, so VDD takes them to
@@ -716,6 +718,8 @@ Status
        on commit ce738ae on a slower machine with the same benches and
        netlists, 36 min 2 s on commit 8556e7f, and 42 min 32 s for the
        whole .ci/run with the meshed wells of the isolation study on commit
-       874a4e5 (VCO core, section Imbalance); the crossings and the topology study run outside CI and
-       add no corner; the second release's share is not timed
+       874a4e5 (VCO core, section Imbalance), and 69 min 32 s with the
+       complementary core's configuration on commit 3613928, over the
+       second release's 55 minutes; the crossings and the topology study
+       run outside CI and add no corner
      - slant:budget:ci_time

@@ -189,7 +189,8 @@ Figures
 
 From ``signoff run signoff/vco_cmos.toml`` on commit d19ebe6, code 0; code 7
 gives the same figures until the bank is placed. The run's spec took 261 s
-on 8 cores for the 24 osc runs and the 40 mismatch samples.
+on 8 cores for the 24 osc runs and the 40 mismatch samples, and 889 s on 2
+cores in ``taskset -c 0,1 bash .ci/run`` on commit 3613928.
 
 .. list-table::
    :header-rows: 1

@@ -762,7 +762,10 @@ within the budget, on a machine of 8 cores of which it was given two.
 With the isolation study's meshed wells, ``taskset -c 0,1 bash .ci/run``
 (the same command with the apt step before it) took 42 min 32 s on a clean
 clone of commit 874a4e5 with an empty HOME, with 1120 s and 584 s, within
-the budget, on the same kind of machine.
+the budget, on the same kind of machine. With the complementary core's configuration added,
+the same command took 69 min 32 s on a clean clone of commit 3613928, with
+1083 s and 632 s for this core's spec and faults, over the second release's
+55 minutes (slant:budget:ci_time).
 
 .. include:: imbalance_study.rst
 
